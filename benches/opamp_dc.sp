@@ -1,0 +1,23 @@
+* scf_opamp offset and supply current, enabled and in power-down
+
+.param vdd=3.3 ibias=0.25u
+
+* enabled buffer, fed from its own supply source
+von vddon 0 {vdd}
+vcm cm 0 {vdd/2}
+ib vddon bias {ibias}
+xon vddon 0 cm out out bias 0 scf_opamp
+
+* power-down, inputs at vdd/2 and the bias source off
+voff vddoff 0 {vdd}
+xoff vddoff 0 cm inoff outoff biasoff vddoff scf_opamp
+rin inoff cm 1k
+
+.control
+op
+let offset_mv = 1000*(v(out) - v(cm))
+let idd_ua = -1e6*i(von)
+let ipd_na = -1e9*i(voff)
+print offset_mv idd_ua ipd_na
+.endc
+.end

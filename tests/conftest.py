@@ -1,0 +1,40 @@
+"""Shared test helpers"""
+
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def _toml(table):
+    """A sizes table as TOML text; enough for the flat keys and [device.NAME] tables of a sizes file."""
+    lines = []
+    for key, value in table.items():
+        if not isinstance(value, dict):
+            lines.append(f"{key} = {value!r}".replace("'", '"'))
+    for name, entry in table.get("device", {}).items():
+        lines.append(f"\n[device.{name}]")
+        lines += [f"{key} = {value!r}".replace("'", '"') for key, value in entry.items()]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture
+def sizes_case(tmp_path):
+    """Write the base sizes case with changes, and return its path."""
+
+    def make(changes=None, name="sizes.toml", **top):
+        table = tomllib.loads((CASES / "sizes_base.toml").read_text())
+        table.update(top)
+        for device, entry in (changes or {}).items():
+            if entry is None:
+                del table["device"][device]
+            else:
+                table["device"].setdefault(device, {}).update(entry)
+        path = tmp_path / name
+        path.write_text(_toml(table))
+        return path
+
+    return make
