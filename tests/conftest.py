@@ -9,15 +9,20 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
+def _value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return f'"{value}"'
+    return repr(value)
+
+
 def _toml(table):
     """A sizes table as TOML text; enough for the flat keys and [device.NAME] tables of a sizes file."""
-    lines = []
-    for key, value in table.items():
-        if not isinstance(value, dict):
-            lines.append(f"{key} = {value!r}".replace("'", '"'))
+    lines = [f"{key} = {_value(value)}" for key, value in table.items() if not isinstance(value, dict)]
     for name, entry in table.get("device", {}).items():
         lines.append(f"\n[device.{name}]")
-        lines += [f"{key} = {value!r}".replace("'", '"') for key, value in entry.items()]
+        lines += [f"{key} = {_value(value)}" for key, value in entry.items()]
     return "\n".join(lines) + "\n"
 
 
