@@ -1,0 +1,124 @@
+Design review findings
+======================
+
+This table follows each finding of the design review of the scf_bump plan to the part of the project that answers it. Where no test or run covers a finding yet, the last column names the open item in signoff/pending that holds it. The second review's cases come after the first review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Halving the op-amp tail moves the gain error at 127 Hz by about 0.001 dB against a 0.3 dB bar, so a gain row cannot catch it.
+     - Serious
+     - The settle row is expected to catch the halved tail. The gain entry stays in as an expected miss with its figures.
+     - Not covered yet. The tail is drawn as repeated units (tests/test_apply.py), and the patch and its entries are ``aloe:fault:halved_tail``.
+   * - S2
+     - Two synchroniser flops on the same edge put release near 350 us.
+     - Serious
+     - The first flop samples on the edge that starts p1, the second on the edge that starts p2.
+     - Not covered yet: ``aloe:cell:sequencer``, ``scf_bump:spec:startup``.
+   * - S3
+     - The preset leaves 2.4 to 5.6 mV per section at release from finite gain, wiring at x and the reset switch's charge.
+     - Serious
+     - The op-amp is sized for 80 dB of gain and 0.3 mV of systematic offset, the reset switch is dummy-compensated, and the sizing bench bounds the preset error.
+     - Gain and systematic offset are the stretch rows ``opamp_gain`` and ``opamp_offset`` of signoff/scf_bump.toml, on the extracted op-amp at every corner. The preset bound is ``aloe:study:opamp_settle`` and ``aloe:tool:size``.
+   * - S4
+     - Extracted wiring, the 45 % duty cycle and the ss corner's resistors and capacitors take a design sized to 45 us to about 49 us.
+     - Serious
+     - The tool sizes to 35 us at schematic level with every corner's models loaded as signoff loads them.
+     - Not covered yet: ``aloe:tool:size``, ``scf_bump:spec:settle``.
+   * - S5
+     - An nfet of L = 0.5 um holding off the supply leaks 1.2 nA/um at ff_hot, so the planned device width leaks 310 to 590 nA.
+     - Serious
+     - Every nfet that holds off the supply in power-down is at L = 1 um or more.
+     - The sizes reader refuses such an nfet under 1 um (tests/test_sizes.py, 0.99 um refused and 1.0 um accepted). The op-amp's power-down current is the stretch row ``opamp_ipd`` at every corner. The block's row is ``scf_bump:spec:idd_powerdown``.
+   * - S6
+     - ``derive`` reported but never refused a target that it cannot realise.
+     - Serious
+     - ``derive`` exits non-zero with its reason on such a target.
+     - Not covered yet: ``aloe:tool:derive``.
+   * - S7
+     - Wiring between the driven and the x-side plates of the CR units adds capacitance to CR, 0.115 dB per fF at 20 Hz.
+     - Serious
+     - Driven-side wiring leaves each array on one side and x-side wiring on the other.
+     - Not covered yet: ``aloe:cell:caparray``, ``scf_bump:spec:gain_20hz``.
+   * - M1
+     - A frozen output reads a settle time of 0 us.
+     - Minor
+     - The bench prints 50 us when the end-of-phase step is more than 2 % from the ideal step.
+     - Not covered yet: ``scf_bump:spec:settle``.
+   * - M2
+     - A tone fit without the natural modes is 0.20 dB off at 20 Hz.
+     - Minor
+     - The fit includes both natural modes.
+     - Not covered yet: ``scf_bump:spec:gain_20hz``.
+   * - M3
+     - A switched transient gives neither phase margin nor open-loop gain.
+     - Minor
+     - An AC loop-gain run of each op-amp inside its section, frozen in p1 and in p2.
+     - The op-amp alone is measured in benches/opamp_ac.sp with a feedback factor of 0.5 and a 3 pF load. The run inside a section is ``aloe:study:opamp_settle``.
+   * - M4
+     - A TPE study with parallel workers depends on the order in which runs finish.
+     - Minor
+     - Ask and tell in fixed batches.
+     - Not covered yet: ``aloe:tool:size``.
+   * - M5
+     - A step of more than 1.25 V overloads section 1.
+     - Minor
+     - The datasheet says so.
+     - Not covered yet: ``aloe:cell:sections``.
+   * - M6
+     - During the preset, C1 and C2 hang on vcm, and a 1 uA divider settles with 14 us.
+     - Minor
+     - Count the error in the start-up residual, or raise the divider current during the preset.
+     - Not covered yet: ``aloe:cell:vcm``.
+   * - M7
+     - Just after release the output offset reads about 5 Vos.
+     - Minor
+     - The offset bench measures at the end of the preset's p1.
+     - Not covered yet: ``aloe:study:startup_offset``.
+   * - M8
+     - An odd or single tail unit cannot be halved exactly.
+     - Minor
+     - The tail is an even number of units, at least two, never m=.
+     - tests/test_sizes.py refuses counts 0, 1, 3 and 5 and accepts 2, 4 and 6. tests/test_apply.py checks that counts of 2 and 4 give that many tail devices in the netlist and 4 in the extracted layout.
+   * - M9
+     - The fault patch goes stale when sizes are regenerated.
+     - Minor
+     - A test checks that the patch applies.
+     - Not covered yet: ``aloe:fault:halved_tail``.
+   * - M10
+     - The CI budget left out the fault copies and the start-up runs.
+     - Minor
+     - CI time is measured on two cores.
+     - The CI time of each release is given in doc/scf_opamp.rst. The whole flow is not built yet.
+   * - M11
+     - Model loading dominates a sizing trial.
+     - Minor
+     - The tool may load a subset of the library, tested against the full library at one point.
+     - Not covered yet: ``aloe:tool:size``.
+   * - R2-1
+     - Random op-amp offset can step the output out of the 5 mV start-up band at release, by 2(Vos2 - Vos1).
+     - Serious
+     - Three-sigma random offset enters the release budget.
+     - The op-amp's offset with mismatch is the stretch row ``opamp_offset_random`` (16 samples, three sigma). The start-up bench with mismatch is ``aloe:study:startup_offset``.
+   * - R2-2
+     - A short low pulse on en, or a power-down with clk stopped, can leave the flops set, so that no preset runs.
+     - Serious
+     - The flops and the preset state are cleared asynchronously while en is low.
+     - Not covered yet: ``aloe:cell:sequencer``, ``aloe:study:startup_pulse``.
+   * - R2-3
+     - A start-up bench that raises en at one time only misses the other worst case.
+     - Minor
+     - The start-up bench runs en just before and just after the first flop's sampling edge.
+     - Not covered yet: ``aloe:study:startup_en_timing``.
+   * - R2-4
+     - The preset error bound holds only at 50 % duty, while p1 can be as short as 45 % of the period.
+     - Minor
+     - The preset bound and the start-up bench are applied at 45 % and 55 % duty.
+     - Not covered yet: ``aloe:study:preset_duty``.
