@@ -2,7 +2,7 @@
 
 import re
 
-NUMBER = re.compile(r"^([-+0-9.eE]+)(u?)$")
+NUMBER = re.compile(r"^([-+0-9.eE]+)u?$")
 
 
 def _value(text):

@@ -33,13 +33,17 @@ def _netlist(sized, tmp_path):
     return (output / "scf_opamp.spice").read_text()
 
 
+def _magic(script, folder):
+    return subprocess.run(
+        [_tool("magic"), "-dnull", "-noconsole", "-rcfile", MAGICRC, str(script)],
+        cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
+
+
 def _layout(tmp_path):
     """Run the Magic generator and Magic's own extraction, and return the extracted netlist text."""
     folder = tmp_path / "build" / "layout"
     for script in (ROOT / "layout" / "scf_opamp.tcl", CASES / "extract_scf_opamp.tcl"):
-        run = subprocess.run(
-            [_tool("magic"), "-dnull", "-noconsole", "-rcfile", MAGICRC, str(script)],
-            cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
+        run = _magic(script, folder)
         assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     return (folder / "scf_opamp_extracted.spice").read_text()
 
@@ -62,7 +66,7 @@ def test_schematic_keeps_the_input_pair_apart(sizes_case, tmp_path, inn_width, i
 def test_schematic_repeats_the_tail(sizes_case, tmp_path, count):
     sized, _ = _apply(sizes_case, tmp_path, M5={"count": count, "w": 1.5})
     netlist = _netlist(sized, tmp_path)
-    tail = [name for name, nets, size in devices(netlist, NFET) if nets[0] == "tail" and nets[1] == "ibias"]
+    tail = [name for name, nets, _ in devices(netlist, NFET) if nets[0] == "tail" and nets[1] == "ibias"]
     assert len(tail) == count
     assert " m=1" in netlist and not any(f"m={n}" in netlist for n in range(2, 9))
 
@@ -105,9 +109,7 @@ def test_layout_repeats_the_tail(sizes_case, tmp_path):
 def test_layout_without_sizes_refused(tmp_path):
     folder = tmp_path / "build" / "layout"
     folder.mkdir(parents=True)
-    run = subprocess.run(
-        [_tool("magic"), "-dnull", "-noconsole", "-rcfile", MAGICRC, str(ROOT / "layout" / "scf_opamp.tcl")],
-        cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
+    run = _magic(ROOT / "layout" / "scf_opamp.tcl", folder)
     assert run.returncode != 0
     assert not (folder / "scf_opamp.mag").exists()
 
