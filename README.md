@@ -14,7 +14,13 @@ Run every test:
 
     make test
 
-`make views` builds the schematic netlists (xschem, into build/xschem) and the layouts (Magic, into build/layout) from the sizes files under sizes/. `.ci/run` creates a Python environment in .venv, runs `make test`, builds the views and runs the sign-off.
+`make views` builds the schematic netlists (xschem, into build/xschem) and the layouts (Magic, into build/layout) from the sizes files under sizes/. `.ci/run` runs `make test`, builds the views and runs the sign-off.
+
+## Python environment
+
+Both commands need nothing beyond the EDA tools, the kit and `python3` (3.11 or newer, with its venv module). The first target that runs Python creates the project's environment in .venv with `python3 -m venv`, upgrades pip and installs the package in editable form with its test extra (`pip install -e ".[test]"`), which brings pytest from PyPI. The environment is installed again whenever pyproject.toml is newer than it, and `make env` makes it alone. Every target that runs Python uses .venv/bin/python, never the `python3` on PATH.
+
+On this machine (8 cores), in a clean clone with an empty HOME, the first `make test` took 23 s, of which about 16 s went to creating the environment and 6 s to the tests, and the first `make signoff` took 26 s including the environment (runs at the commit that added this section).
 
 ## Tools
 
