@@ -13,7 +13,7 @@ CELLS := scf_opamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.mag)
 
-.PHONY: all env views netlists layouts test signoff clean
+.PHONY: all env derive views netlists layouts test signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -28,6 +28,10 @@ $(ENVIRONMENT): pyproject.toml
 	$(PYTHON) -m pip install -q --upgrade pip
 	$(PYTHON) -m pip install -q -e ".[test]"
 	touch $@
+
+# ratios of the embedded target, and the response plot in build/derive
+derive: $(ENVIRONMENT)
+	$(PYTHON) -m aloe_sizer derive
 
 views: netlists layouts
 

@@ -2,11 +2,11 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-from . import apply, sizes
+from . import apply, derive, kit, sizes
 
 NOT_BUILT = {
-    "derive": "splits the target into sections and derives the capacitor ratios",
     "size": "runs the Optuna study over batch ngspice and writes the sizes file",
     "verify": "compares the predicted figures with signoff's report.json",
 }
@@ -21,6 +21,27 @@ def _apply(arguments):
     return 0
 
 
+def _derive(arguments):
+    target = derive.read_target(arguments.target)
+    print(f"aloe-sizer derive: reading {arguments.target or 'the embedded target ' + target.name}")
+    try:
+        derived = derive.derive(target)
+    except derive.Refused as error:
+        print(f"aloe-sizer derive: refused: {error}", file=sys.stderr)
+        return 1
+    print(derive.table(derived))
+
+    # ratios file and plot
+    ratios = Path(arguments.ratios or f"sizes/{target.name}_ratios.toml")
+    ratios.parent.mkdir(parents=True, exist_ok=True)
+    ratios.write_text(derive.ratios_text(derived))
+    print(f"aloe-sizer derive: wrote {ratios}")
+    picture = Path(arguments.plot or f"build/derive/{target.name}_response.png")
+    derive.plot(derived, picture)
+    print(f"aloe-sizer derive: wrote {picture}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="aloe-sizer", description="Switched-capacitor filter sizing on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -28,6 +49,10 @@ def main(argv=None):
     applying.add_argument("sizes", nargs="+", help="sizes files, such as sizes/scf_opamp.toml")
     applying.add_argument("--schematics", default="xschem", help="folder of the drawn schematics (default xschem)")
     applying.add_argument("--output", default="build", help="build folder (default build)")
+    deriving = commands.add_parser("derive", help="split the target into sections and derive the capacitor ratios")
+    deriving.add_argument("target", nargs="?", help="target file (default: the embedded bump target)")
+    deriving.add_argument("--ratios", help="ratios file to write (default sizes/NAME_ratios.toml)")
+    deriving.add_argument("--plot", help="plot to write (default build/derive/NAME_response.png)")
     for name, words in NOT_BUILT.items():
         commands.add_parser(name, help=f"{words} (not built yet)")
     arguments = parser.parse_args(argv)
@@ -36,8 +61,10 @@ def main(argv=None):
         print(f"aloe-sizer {arguments.command}: this step is not built yet; it is an open item in signoff/pending", file=sys.stderr)
         return 2
     try:
+        if arguments.command == "derive":
+            return _derive(arguments)
         return _apply(arguments)
-    except (sizes.SizesError, apply.ApplyError, OSError) as error:
+    except (sizes.SizesError, apply.ApplyError, derive.TargetError, kit.KitError, OSError) as error:
         print(f"aloe-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -41,7 +41,7 @@ This table follows each finding of the design review of the scf_bump plan to the
      - ``derive`` reported but never refused a target that it cannot realise.
      - Serious
      - ``derive`` exits non-zero with its reason on such a target.
-     - Not covered yet: ``aloe:tool:derive``.
+     - tests/test_derive.py: the 5 kHz case passes, 2 kHz is refused on the 0.1 dB bound (0.160 dB at 64 Hz), fc = 3310 Hz just inside and 3309 Hz just past that bound, 7 kHz finds 66 units where 50 round to 1, 3, 6 and 3 (2.3 dB off at 20 Hz), 7 kHz with 250 units allowed is refused, the unit limit and the quantisation bound each just inside and just past, a complex pole pair, a right-half-plane zero, a gain of the wrong sign, an unpaired pole, a garbled file, garbled values and a missing file. The sampled target comes from the unquantised ratios.
    * - S7
      - Wiring between the driven and the x-side plates of the CR units adds capacitance to CR, 0.115 dB per fF at 20 Hz.
      - Serious

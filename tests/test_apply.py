@@ -114,7 +114,7 @@ def test_layout_without_sizes_refused(tmp_path):
     assert not (folder / "scf_opamp.mag").exists()
 
 
-@pytest.mark.parametrize("step", ["derive", "size", "verify"])
+@pytest.mark.parametrize("step", ["size", "verify"])
 def test_steps_not_built_yet_fail(step, capsys):
     assert cli.main([step]) == 2
     assert "not built yet" in capsys.readouterr().err

@@ -2,7 +2,7 @@
 
 aloe-sizer takes a target s-domain transfer function to a switched-capacitor block on SKY130 with 3.3 V devices. It derives the capacitor ratios from R = 1/(C fc), checks them against the exact sampled response, sizes the op-amps and switches with Optuna over batch ngspice, and writes the sizes into xschem schematics and Magic layout generators. The first block is `scf_bump`, a 4:1 mux and two first-order sections for (s+200)(s+800)/(s+400)^2 at 10 kHz, with power-down and fast start.
 
-This release holds the project's skeleton and its first cell, the two-stage Miller op-amp `scf_opamp`, with hand-picked sizes. The derive, size and verify steps of the tool and the other cells of `scf_bump` are not built yet. Each of them is an open item in signoff/pending.
+This release holds the tool's derive step, the project's skeleton and its first cell, the two-stage Miller op-amp `scf_opamp`, with hand-picked sizes. The size and verify steps of the tool and the other cells of `scf_bump` are not built yet. Each of them is an open item in signoff/pending.
 
 ## Commands
 
@@ -28,7 +28,35 @@ The project needs these tools on PATH: `signoff`, xschem, Magic, Netgen, ngspice
 
 `signoff` is the project's sign-off. `signoff run signoff/scf_bump.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and Netgen), extraction, and the benches on the extracted netlists at every corner of the specification. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the open list in signoff/pending, which CI prints, and the block is not signed off.
 
-The Python package needs Python 3.11 and, for now, nothing beyond the standard library. pytest runs the tests. numpy, scipy, optuna, spicelib and matplotlib will be added with the steps that import them.
+The Python package needs Python 3.11, numpy and matplotlib, which pip installs from PyPI into .venv. pytest runs the tests. scipy, optuna and spicelib will be added with the steps that import them.
+
+## Ratios
+
+`aloe-sizer derive` (or `make derive`) takes a target file, splits it into inverting first-order sections -(C1/C2)(s + a)/(s + b), and derives the ratios CR1/C1 = a/fc and CR2/C2 = b/fc from R = 1/(C fc). Zeros and poles are paired in rising order, as in the worked example of the reference design "Switched capacitor filter for (s+200)(s+800)/(s+400)²" (section "Design"), and the gain constant is shared equally among the sections. With no argument it reads the embedded target of the first release, aloe_sizer/targets/scf_bump.toml.
+
+| Key | Meaning |
+|---|---|
+| name | Name of the target, used for the output files |
+| gain or dc_gain | Gain constant k of T(s) = k (s - z1)(s - z2)... / (s - p1)(s - p2)..., or the gain at DC |
+| zeros, poles | Real zeros and poles in rad/s, as numbers; a complex one is written [re, im] and refused |
+| fc | Clock rate in Hz |
+| frequencies | Frequencies in Hz where the responses are checked and reported |
+| band | Lowest and highest frequency in Hz of the band that is reported, and over which the rounding is judged |
+| capacitors.unit_um | Side of the square cap_mim_m3_1 unit in um |
+| capacitors.c_units | Units of C2 in each section that the search starts from |
+| capacitors.max_units | Units of all sections together, dummies not counted, that the rounding may use |
+| reference.c_pf | Optional. C2 in pF at which the capacitors are also printed, for a comparison with a worked design |
+
+The tool computes the exact sampled response of each section from the charge balance at the summing node, H(z) = -(C1 (1 - 1/z) + CR1)/(C2 (1 - 1/z) + CR2), and of the cascade. The sampled target of the gain rows is the response of the unquantised ratios. The rounded capacitors use the fewest units of C2, from c_units up, whose response stays within 0.1 dB of the sampled target at DC, at the check frequencies and over the band. The unit's capacitance comes from the kit's nominal area and perimeter coefficients of cap_mim_m3_1 (53.28 fF for a 5 um unit).
+
+`derive` exits with status 1 and its reason, and writes nothing, when a zero or pole is not real and negative, when zeros and poles are not paired one for one, when the sign of the gain is not that of the cascade, when the sampled response of the unquantised ratios lies more than 0.1 dB from T(jw) at a check frequency (the clock is too low), when no rounding within max_units holds the 0.1 dB, or when the target file is missing or garbled. Otherwise it prints the ratio table, the capacitors at the reference scale and the deviations at each check frequency, and writes two files:
+
+| File | Contents |
+|---|---|
+| sizes/NAME_ratios.toml | The ratios, unit counts and check figures, read by the later steps. It is generated, and the committed copy for the default target must match the command's output (a test checks this) |
+| build/derive/NAME_response.png | The magnitudes of T(jw), the sampled target and the quantised response over the band |
+
+`--ratios` and `--plot` write elsewhere. For the bump filter at 10 kHz the output gives CR1/C1 = 0.02 and CR2/C2 = 0.04 in section 1, 0.08 and 0.04 in section 2, the reference design's 2 pF, 4 pF, 8 pF and 4 pF at 100 pF, and 50, 50, 1 and 2 units and 50, 50, 4 and 2 units, 209 in all. The sampled response lies +0.0017 dB, -0.0343 dB and -0.0221 dB from T(jw) at 20 Hz, 64 Hz and 127 Hz, and the rounding adds nothing because the ratios are whole units (from `aloe-sizer derive` at the commit that added this section).
 
 ## Sizes
 
@@ -57,7 +85,7 @@ The current sizes/scf_opamp.toml was picked by hand and will be replaced by the 
 | xschem/ | Schematics and symbols |
 | layout/ | Magic Tcl generators |
 | benches/ | ngspice decks in signoff's deck format |
-| sizes/ | Sizes files |
+| sizes/ | Sizes files and the ratios file that `derive` writes |
 | signoff/ | The configuration, the copy of the locked limits and the open list |
-| tests/ | pytest tests, with own inputs in tests/cases |
+| tests/ | pytest tests, with own inputs in tests/cases and deliberate test bugs, as patches, in tests/faults |
 | doc/ | Cell descriptions and the design review table |
