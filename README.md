@@ -18,9 +18,9 @@ Run every test:
 
 ## Python environment
 
-Both commands need nothing beyond the EDA tools, the kit and `python3` (3.11 or newer, with its venv module). The first target that runs Python creates the project's environment in .venv with `python3 -m venv`, upgrades pip and installs the package in editable form with its test extra (`pip install -e ".[test]"`), which brings pytest from PyPI. The environment is installed again whenever pyproject.toml is newer than it, and `make env` makes it alone. Every target that runs Python uses .venv/bin/python, never the `python3` on PATH.
+Both commands need nothing beyond the EDA tools, the kit and `python3` (3.11 or newer, with its venv module). The first target that runs Python creates the project's environment in .venv with `python3 -m venv`, upgrades pip and installs the package in editable form with its test extra (`pip install -e ".[test]"`), which brings numpy, matplotlib and pytest from PyPI. The environment is installed again whenever pyproject.toml is newer than it, and `make env` makes it alone. Every target that runs Python uses .venv/bin/python, never the `python3` on PATH.
 
-On this machine (8 cores), in a clean clone with an empty HOME, the first `make test` took 23 s, of which about 16 s went to creating the environment and 6 s to the tests, and the first `make signoff` took 26 s including the environment (runs at the commit that added this section).
+On this machine (8 cores), in a clean clone with an empty HOME, the first `make test` took 34 s, of which about 23 s went to creating the environment (pip, numpy, matplotlib and pytest) and 11 s to the tests, and the first `make signoff` took 37 s including the environment (runs at the commit that added the derive step).
 
 ## Tools
 
