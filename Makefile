@@ -13,9 +13,18 @@ CELLS := scf_opamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.mag)
 
+# cells drawn from the schematic and generator of another name, as in aloe_sizer/cells.py
+TEMPLATE_scf_xswitch_s2 := scf_xswitchd
+TEMPLATE_scf_xswitch_hold := scf_xswitchd
+TEMPLATE_scf_xswitch_top := scf_xswitchd
+TEMPLATE_scf_caparray1 := scf_caparray
+TEMPLATE_scf_caparray2 := scf_caparray
+template = $(or $(TEMPLATE_$(1)),$(1))
+
 .PHONY: all env derive views netlists layouts test signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
+.SECONDEXPANSION:
 
 all: views
 
@@ -40,7 +49,7 @@ netlists: $(NETLISTS)
 layouts: $(LAYOUTS)
 
 # sized schematic copies and layout parameters
-build/xschem/%.sch build/layout/%_sizes.tcl &: sizes/%.toml xschem/%.sch $(wildcard aloe_sizer/*.py) | $(ENVIRONMENT)
+build/xschem/%.sch build/layout/%_sizes.tcl &: sizes/%.toml xschem/$$(call template,$$*).sch $(wildcard aloe_sizer/*.py) | $(ENVIRONMENT)
 	$(PYTHON) -m aloe_sizer apply $< --schematics xschem --output build
 
 # xschem needs its user folder, and an undo in memory when several netlists start together
@@ -49,9 +58,10 @@ build/xschem/%.spice: build/xschem/%.sch xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	grep -q '^\*\*\.subckt $* ' $@
 
-build/layout/%.mag: build/layout/%_sizes.tcl layout/%.tcl
+# the generator learns the cell's name from CELL
+build/layout/%.mag: build/layout/%_sizes.tcl layout/$$(call template,$$*).tcl layout/lib.tcl
 	rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
+	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$(call template,$*).tcl </dev/null >$*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
 	test -s $@
 
 test: $(ENVIRONMENT)

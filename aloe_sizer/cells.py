@@ -10,12 +10,28 @@ class Device:
     repeated: bool = False
     even: bool = False
     role: str = ""
+    holds_supply: bool = True
 
 
 NFET, PFET, MIM = "nfet", "pfet", "mim"
 
-# Every nfet of the op-amp holds off the supply in some state of power-down, so all of them take the long minimum length.
+# An nfet that holds off the supply in some state of power-down takes the long minimum length.
 NFET_MIN_LENGTH_UM = 1.0
+
+# dummied x-side switch, one cell for each use because the dummy's share of charge differs
+DUMMIED_SWITCH = [
+    Device("MP", PFET, role="switch, gate onb, between x and y"),
+    Device("MD", PFET, role="dummy on x, gate on, source and drain on x"),
+]
+
+# section capacitor array, drawn from its placement map
+CAPACITOR_ARRAY = [
+    Device("C1", MIM, repeated=True, role="input capacitor units, vi to x"),
+    Device("C2", MIM, repeated=True, role="feedback capacitor units, vo to x"),
+    Device("CR1", MIM, repeated=True, role="switched input capacitor units, a to b"),
+    Device("CR2", MIM, repeated=True, role="switched feedback capacitor units, d to c"),
+    Device("CD", MIM, repeated=True, role="dummy units, both plates on vss"),
+]
 
 CELLS = {
     "scf_opamp": [
@@ -34,4 +50,30 @@ CELLS = {
         Device("M13", NFET, role="power-down inverter"),
         Device("C1", MIM, role="Miller capacitor"),
     ],
+    "scf_tgate": [
+        Device("MN", NFET, role="nfet half, gate on", holds_supply=False),
+        Device("MP", PFET, role="pfet half, gate onb"),
+    ],
+    "scf_xswitch": [
+        Device("MP", PFET, role="switch, gate onb, between x and y"),
+    ],
+    "scf_xswitch_s2": DUMMIED_SWITCH,
+    "scf_xswitch_hold": DUMMIED_SWITCH,
+    "scf_xswitch_top": DUMMIED_SWITCH,
+    "scf_caparray1": CAPACITOR_ARRAY,
+    "scf_caparray2": CAPACITOR_ARRAY,
 }
+
+# cells drawn from the schematic and the generator of another name
+TEMPLATES = {
+    "scf_xswitch_s2": "scf_xswitchd",
+    "scf_xswitch_hold": "scf_xswitchd",
+    "scf_xswitch_top": "scf_xswitchd",
+    "scf_caparray1": "scf_caparray",
+    "scf_caparray2": "scf_caparray",
+}
+
+
+def template(cell):
+    """The name of the schematic and the layout generator that a cell is drawn from."""
+    return TEMPLATES.get(cell, cell)

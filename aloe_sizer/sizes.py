@@ -92,7 +92,7 @@ def _device(path, device, entry):
         if value < low or high is not None and value > high:
             raise SizesError(f"{where}: {key} = {value} lies outside the kit's range for a {device.kind} ({low} to {high or 'any'} um)")
         values[key] = float(value)
-    if device.kind == cells.NFET and values["l"] < cells.NFET_MIN_LENGTH_UM:
+    if device.kind == cells.NFET and device.holds_supply and values["l"] < cells.NFET_MIN_LENGTH_UM:
         raise SizesError(f"{where}: an nfet that holds off the supply in power-down needs l >= {cells.NFET_MIN_LENGTH_UM} um, not {values['l']}")
     count = 1
     if device.repeated:

@@ -1,76 +1,13 @@
 # scf_opamp layout
 
-proc fail {message} {
-    puts stderr "scf_opamp: $message"
-    exit 1
-}
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+start_cell scf_opamp
 
-# Read the sizes
-set sizes_file scf_opamp_sizes.tcl
-if {![file readable $sizes_file]} {
-    fail "cannot read $sizes_file in [pwd]; run aloe-sizer apply first"
-}
-if {[catch {source $sizes_file} message]} {
-    fail "cannot source $sizes_file: $message"
-}
-puts "scf_opamp: read sizes from [file normalize $sizes_file]"
-
-# Check the sizes
+# Read and check the sizes
+read_sizes
 set transistors {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13}
-set missing {}
-foreach name [concat $transistors C1] {
-    foreach key {w l} {
-        if {![info exists size($name.$key)]} {
-            lappend missing $name.$key
-        } elseif {![string is double -strict $size($name.$key)] || $size($name.$key) <= 0} {
-            fail "$name.$key is not a positive number: $size($name.$key)"
-        }
-    }
-}
-foreach name {M5 M7} {
-    if {![info exists size($name.count)]} {
-        lappend missing $name.count
-    } elseif {![string is integer -strict $size($name.count)] || $size($name.count) < 1} {
-        fail "$name.count is not a positive integer: $size($name.count)"
-    }
-}
-if {[llength $missing] > 0} {
-    fail "$sizes_file lacks [join $missing {, }]"
-}
-foreach name $transistors {
-    if {$size($name.l) < 0.5} {
-        fail "$name.l is $size($name.l) um, below the 0.5 um of a g5v0d10v5 device"
-    }
-}
-foreach key {C1.w C1.l} {
-    if {$size($key) < 2.0 || $size($key) > 30.0} {
-        fail "$key is $size($key) um, outside the 2 to 30 um of one MIM unit"
-    }
-}
-
-# Convert to the 10 nm size grid and 5 nm internal units
-proc snap_um {value} {
-    return [expr {round($value * 100.0) / 100.0}]
-}
-proc iu {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-proc set_box {x1 y1 x2 y2} {
-    box values ${x1}i ${y1}i ${x2}i ${y2}i
-}
-proc rect {layer x1 y1 x2 y2} {
-    set_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Split a width into equal units
-proc unit_width {name total parts} {
-    set width [snap_um [expr {double($total) / $parts}]]
-    if {$width < 0.42} {
-        fail "$name needs units of $width um to make $total um in $parts, below 0.42 um"
-    }
-    return $width
-}
+check_sizes [concat $transistors C1] {M5 M7}
+check_ranges $transistors C1
 
 # Record a device: one ringed cell of nf fingers, with the gate net of each finger
 # and the net of each diffusion strip from the left
@@ -149,60 +86,13 @@ set rows [list \
     [concat M13 [lindex $groups(M5) 0] $input_pair [lrange $groups(M5) 1 end]] \
     [concat M12 M10 $mirror M11 M6]]
 
-# Generate one cell for each distinct device, gates contacted on top only.  Ring
-# sides are shared by neighbours, so only the left side and the right side of the
-# last device in a row carry contacts; two contact rows would crowd each other.
+# Generate one cell for each distinct device.  Ring sides are shared by
+# neighbours, so only the left side and the right side of the last device in a
+# row carry contacts; two contact rows would crowd each other.
 proc device_cell {name right_contacts} {
-    global fet generated
-    set kind [dict get $fet($name) kind]
-    set width [dict get $fet($name) w]
-    set length [dict get $fet($name) l]
-    set fingers [dict get $fet($name) nf]
-    set key $kind/$width/$length/$fingers/$right_contacts
-    if {![info exists generated($key)]} {
-        set cell [magic::gencell_makecell \
-            sky130::sky130_fd_pr__${kind}_g5v0d10v5 \
-            w $width l $length nf $fingers m 1 guard 1 topc 1 botc 0 \
-            glc 1 grc $right_contacts gtc 0 gbc 0 \
-            full_metal 1 viasrc 100 viadrn 100 viagate 100]
-        set generated($key) [dict create cell $cell \
-            outline [cellname list property $cell FIXED_BBOX] \
-            {*}[measure_device $cell $kind $length $fingers]]
-    }
-    return $generated($key)
-}
-
-# Measure fingers and contacts
-proc select_box {layer x1 y1 x2 y2} {
-    set_box $x1 $y1 $x2 $y2
-    select clear
-    select area $layer
-    set found [select bbox]
-    select clear
-    return $found
-}
-proc measure_device {cell kind length fingers} {
-    set contact_type mv[string index $kind 0]dc
-    pushstack $cell
-    select top cell
-    lassign [select bbox] x1 y1 x2 y2
-    lassign [select_box mv$kind $x1 $y1 $x2 $y2] gate_x1 gate_y1 gate_x2 gate_y2
-    lassign [select_box $contact_type $x1 $y1 $x2 $y2] strip_x1 strip_y1 strip_x2 strip_y2
-    lassign [select_box $contact_type $x1 $y1 $gate_x1 $y2] first_x1 first_y1 first_x2 first_y2
-    lassign [select_box pc $x1 $y1 $x2 $y2] poly_x1 poly_y1 poly_x2 poly_y2
-    popstack
-    set contact [expr {$first_x2 - $first_x1}]
-    set pitch [expr {($strip_x2 - $strip_x1 - $contact) / $fingers}]
-    set gate_x {}
-    for {set finger 0} {$finger < $fingers} {incr finger} {
-        lappend gate_x [expr {$gate_x1 + [iu $length] / 2 + $finger * $pitch}]
-    }
-    set strip_x {}
-    for {set strip 0} {$strip <= $fingers} {incr strip} {
-        lappend strip_x [expr {$strip_x1 + $contact / 2 + $strip * $pitch}]
-    }
-    return [list gate_x $gate_x strip_x $strip_x strip_rows [list $strip_y1 $strip_y2] \
-        strip_y [expr {($strip_y1 + $strip_y2) / 2}] poly_y [expr {($poly_y1 + $poly_y2) / 2}]]
+    global fet
+    return [fet_cell [dict get $fet($name) kind] [dict get $fet($name) w] [dict get $fet($name) l] \
+        [dict get $fet($name) nf] $right_contacts]
 }
 
 # Set route dimensions in internal units
@@ -520,37 +410,21 @@ if {[catch {
         if {[info exists trunk_x($net)]} {
             set x $trunk_x($net)
             set y [tcl::mathfunc::min {*}$net_tracks($net)]
-            set_box [expr {$x - $trunk_half}] [expr {$y - $trunk_half}] \
+            label_port $net metal3 $index [expr {$x - $trunk_half}] [expr {$y - $trunk_half}] \
                 [expr {$x + $trunk_half}] [expr {$y + $trunk_half}]
-            label $net c metal3
         } else {
             set key [lindex [array names track *,$net] 0]
             lassign $span($key) a b
-            set_box $a [expr {$track_y($key) - $track_width / 2}] $b [expr {$track_y($key) + $track_width / 2}]
-            label $net c metal2
+            label_port $net metal2 $index $a [expr {$track_y($key) - $track_width / 2}] \
+                $b [expr {$track_y($key) + $track_width / 2}]
         }
-        port make $index
         incr index
     }
 
-    # Move the corner to the origin
-    select top cell
-    set_box {*}[select bbox]
-    select area
-    move to 0i 0i
-
     # Flatten the devices into scf_opamp, which then stands alone and extracts flat
-    flatten scf_opamp
-    load scf_opamp
-    select top cell
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
-    puts [format "scf_opamp: %.2f um by %.2f um, %.0f um2" [expr {($x2 - $x1) / 200.0}] \
-        [expr {($y2 - $y1) / 200.0}] [expr {($x2 - $x1) * ($y2 - $y1) / 40000.0}]]
+    flatten_into_cell
 } message]} {
     fail "layout failed: $message\n$::errorInfo"
 }
 
-save scf_opamp
-puts "scf_opamp: wrote [file normalize scf_opamp.mag]"
-quit -noprompt
+save_cell
