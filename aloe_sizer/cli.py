@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import apply, derive, kit, sizes
+from . import apply, derive, extracted, kit, sizes
 
 NOT_BUILT = {
     "size": "runs the Optuna study over batch ngspice and writes the sizes file",
@@ -42,6 +42,18 @@ def _derive(arguments):
     return 0
 
 
+def _check(arguments):
+    if arguments.check == "coupling":
+        results = [extracted.check_coupling(path) for path in arguments.netlists]
+    else:
+        results = [extracted.check_ratios(arguments.ratios, arguments.netlists)]
+    for lines, _ in results:
+        print("\n".join(lines))
+    failed = sum(not passed for _, passed in results)
+    print(f"aloe-sizer check {arguments.check}: " + (f"{failed} failed" if failed else "passed"))
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="aloe-sizer", description="Switched-capacitor filter sizing on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -53,6 +65,11 @@ def main(argv=None):
     deriving.add_argument("target", nargs="?", help="target file (default: the embedded bump target)")
     deriving.add_argument("--ratios", help="ratios file to write (default sizes/NAME_ratios.toml)")
     deriving.add_argument("--plot", help="plot to write (default build/derive/NAME_response.png)")
+    checking = commands.add_parser("check", help="check extracted capacitor arrays")
+    checking.add_argument("check", choices=["coupling", "ratios"], help="coupling: driven-side to x-side wiring; "
+                          "ratios: capacitor ratios against the unit counts")
+    checking.add_argument("netlists", nargs="+", help="extracted array netlists, section 1 first")
+    checking.add_argument("--ratios", default="sizes/scf_bump_ratios.toml", help="ratios file (default %(default)s)")
     for name, words in NOT_BUILT.items():
         commands.add_parser(name, help=f"{words} (not built yet)")
     arguments = parser.parse_args(argv)
@@ -63,8 +80,11 @@ def main(argv=None):
     try:
         if arguments.command == "derive":
             return _derive(arguments)
+        if arguments.command == "check":
+            return _check(arguments)
         return _apply(arguments)
-    except (sizes.SizesError, apply.ApplyError, derive.TargetError, kit.KitError, OSError) as error:
+    except (sizes.SizesError, apply.ApplyError, derive.TargetError, extracted.ExtractionError, kit.KitError,
+            OSError) as error:
         print(f"aloe-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,194 @@
+"""Checks on the extracted capacitor arrays"""
+
+import dataclasses
+import re
+import tomllib
+from pathlib import Path
+
+from . import derive, kit
+
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnum]?)$", re.I)
+
+# nets of an array by side; C1 (vi to x) and C2 (vo to x) are the capacitors themselves
+DRIVEN = ("vi", "vo", "a", "d")
+X_SIDE = ("x", "b", "c")
+QUIET = ("vss",)
+INTENDED = {frozenset(("vi", "x")), frozenset(("vo", "x"))}
+COUPLING_BOUND_FF = 0.5
+
+# plates of each capacitor of an array, top first as the extraction writes them
+PLATES = {"C1": ("x", "vi"), "C2": ("x", "vo"), "CR1": ("b", "a"), "CR2": ("c", "d")}
+
+
+class ExtractionError(Exception):
+    pass
+
+
+@dataclasses.dataclass
+class Netlist:
+    path: Path
+    name: str
+    ports: list
+    nets: set
+    mims: list  # (top, bottom, w, l) in um
+    wiring: dict  # frozenset of two nets to F
+
+
+def value(text):
+    """A SPICE number with an optional scale suffix."""
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    scale = 1e6 if match[2].lower() == "meg" else SUFFIXES[match[2].lower()]
+    return float(match[1]) * scale
+
+
+def read(path):
+    """The one subcircuit of an extracted netlist, or ExtractionError."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ExtractionError(f"{path}: can't read the extracted netlist ({error.strerror})") from None
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append((number, line))
+
+    netlist = None
+    for number, line in lines:
+        words = line.split()
+        where = f"{path}:{number}"
+        head = words[0].lower()
+        if head == ".subckt":
+            if netlist is not None:
+                raise ExtractionError(f"{where}: a second subcircuit; expected one flat cell")
+            netlist = Netlist(path, words[1], words[2:], set(words[2:]), [], {})
+            continue
+        if head == ".ends":
+            break
+        if netlist is None:
+            raise ExtractionError(f"{where}: a line before the .subckt line")
+        try:
+            if head.startswith("c") and len(words) == 4:
+                pair = frozenset(words[1:3])
+                netlist.nets.update(words[1:3])
+                if len(pair) == 2:
+                    netlist.wiring[pair] = netlist.wiring.get(pair, 0.0) + value(words[3])
+            elif head.startswith("x") and MIM_MODEL in words:
+                position = words.index(MIM_MODEL)
+                parameters = dict(word.split("=", 1) for word in words[position + 1:])
+                netlist.mims.append((words[1], words[2], value(parameters["w"]), value(parameters["l"])))
+                netlist.nets.update(words[1:position])
+            elif head.startswith("x"):
+                netlist.nets.update(word for word in words[1:] if "=" not in word)
+            else:
+                raise ValueError("not a device this check reads")
+        except (ValueError, KeyError) as error:
+            raise ExtractionError(f"{where}: unparsed line ({error}): {line.strip()}") from None
+    if netlist is None:
+        raise ExtractionError(f"{path}: no .subckt line")
+    return netlist
+
+
+def couplings(netlist, driven=DRIVEN, x_side=X_SIDE, quiet=QUIET):
+    """Every wiring capacitance in F between a driven-side and an x-side net, largest first."""
+    known = set(driven) | set(x_side) | set(quiet)
+    if unknown := sorted(netlist.nets - known):
+        raise ExtractionError(f"{netlist.path}: can't classify the nets {', '.join(unknown)}")
+    found = []
+    for first in driven:
+        for second in x_side:
+            pair = frozenset((first, second))
+            if pair not in INTENDED:
+                found.append((first, second, netlist.wiring.get(pair, 0.0)))
+    return sorted(found, key=lambda item: -item[2])
+
+
+def check_coupling(path, bound_ff=COUPLING_BOUND_FF):
+    """(report lines, passed) for one extracted array."""
+    netlist = read(path)
+    found = couplings(netlist)
+    lines = [f"{netlist.name}: driven-side to x-side wiring capacitance, bound {bound_ff:g} fF"]
+    for first, second, farads in found:
+        flag = "FAIL" if farads * 1e15 > bound_ff else "ok"
+        lines.append(f"  {first:>3} to {second:<3} {farads * 1e15:8.4f} fF  {flag}")
+    largest = found[0]
+    passed = largest[2] * 1e15 <= bound_ff
+    lines.append(f"  largest: {largest[0]} to {largest[1]}, {largest[2] * 1e15:.4f} fF, "
+                 + ("within the bound" if passed else "over the bound"))
+    return lines, passed
+
+
+def mim_ff(w, l, coefficients):
+    """Nominal capacitance in fF of one MIM of w by l um."""
+    bias = (coefficients["m3_dw"] + coefficients["tol_m3"]) * 1e6
+    width, length = w + bias, l + bias
+    return (coefficients["camimc"] * width * length + coefficients["cpmimc"] * 2 * (width + length)) * 1e15
+
+
+def kit_coefficients(name="sky130"):
+    folder = kit.kit_folder(name)
+    return {key: kit.parameter(folder, relative, key) for key, relative in kit.MIM_FILES.items()}
+
+
+def capacitors(netlist, coefficients):
+    """C1, C2, CR1 and CR2 of an array in fF: MIM units between their plates plus the wiring between them."""
+    found = {}
+    for name, (top, bottom) in PLATES.items():
+        units = [mim for mim in netlist.mims if mim[:2] == (top, bottom)]
+        if not units:
+            raise ExtractionError(f"{netlist.path}: no MIM unit with its top plate on {top} and its bottom on {bottom}")
+        drawn = sum(mim_ff(w, l, coefficients) for _, _, w, l in units)
+        found[name] = {"units": len(units), "mim_ff": drawn,
+                       "wiring_ff": netlist.wiring.get(frozenset((top, bottom)), 0.0) * 1e15}
+        found[name]["total_ff"] = drawn + found[name]["wiring_ff"]
+    reversed_units = [mim for mim in netlist.mims if (mim[1], mim[0]) in PLATES.values()]
+    if reversed_units:
+        raise ExtractionError(f"{netlist.path}: {len(reversed_units)} MIM units with their plates the wrong way round")
+    return found
+
+
+def check_ratios(ratios_path, paths, coefficients=None, bound_db=derive.BOUND_DB):
+    """(report lines, passed): the extracted arrays' ratios against the unit counts, and the cascade's error."""
+    try:
+        ratios = tomllib.loads(Path(ratios_path).read_text())
+        sections = ratios["section"]
+        fc = float(ratios["fc"])
+    except (OSError, ValueError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise ExtractionError(f"{ratios_path}: not a readable ratios file ({error})") from None
+    if len(sections) != len(paths):
+        raise ExtractionError(f"{ratios_path} has {len(sections)} sections against {len(paths)} extracted arrays")
+    coefficients = coefficients or kit_coefficients()
+
+    lines = ["section  ratio    units    extracted  error %"]
+    drawn, exact = [], []
+    for number, (section, path) in enumerate(zip(sections, paths), 1):
+        found = capacitors(read(path), coefficients)
+        for name in PLATES:
+            key = f"{name.lower()}_units"
+            if found[name]["units"] != section[key]:
+                raise ExtractionError(f"{path}: {found[name]['units']} units of {name} against {section[key]} in {ratios_path}")
+        for numerator, denominator in (("CR1", "C1"), ("CR2", "C2"), ("C1", "C2")):
+            expected = section[f"{numerator.lower()}_units"] / section[f"{denominator.lower()}_units"]
+            measured = found[numerator]["total_ff"] / found[denominator]["total_ff"]
+            lines.append(f"{number:7d}  {numerator + '/' + denominator:7s}  {expected:7.4f}  {measured:9.5f}  "
+                         f"{100 * (measured / expected - 1):+7.3f}")
+        values = {name: found[name]["total_ff"] for name in PLATES}
+        drawn.append(derive.Section(section["zero"], section["pole"], values["C1"], values["CR1"], values["C2"], values["CR2"]))
+        exact.append(derive.Section(section["zero"], section["pole"], section["c1_units"], section["cr1_units"],
+                                    section["c2_units"], section["cr2_units"]))
+
+    # error of the extracted cascade against the drawn units at the check frequencies
+    checks = [float(check["frequency"]) for check in ratios.get("check", [])] or [20.0, 64.0, 127.0]
+    errors = derive.decibels(derive.cascade(drawn, checks, fc)) - derive.decibels(derive.cascade(exact, checks, fc))
+    frequency, error = derive.worst(list(zip(checks, errors)))
+    passed = abs(error) <= bound_db
+    lines.append(f"extracted cascade against the drawn units: worst {error:+.4f} dB at {frequency:g} Hz, "
+                 f"bound {bound_db:g} dB, " + ("within" if passed else "over"))
+    return lines, passed
+
