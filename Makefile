@@ -10,6 +10,7 @@ PYTHON := $(VENV)/bin/python
 ENVIRONMENT := $(VENV)/installed
 
 CELLS := scf_opamp
+CELLS += scf_tgate scf_xswitch scf_xswitch_s2 scf_xswitch_hold scf_xswitch_top
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.mag)
 

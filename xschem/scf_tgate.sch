@@ -1,0 +1,51 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Transmission gate, 3.3 V devices} -620 -420 0 0 0.5 0.5 {}
+T {Sizes come from the sizes file of the cell through aloe-sizer apply} -620 -385 0 0 0.3 0.3 {}
+T {Closed while on is high and onb low. MN lies between signal nodes and never holds off the supply} -620 160 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -580 -300 0 0 {name=p1 lab=a}
+C {devices/iopin.sym} -580 -270 0 0 {name=p2 lab=b}
+C {devices/ipin.sym} -580 -240 0 0 {name=p3 lab=on}
+C {devices/ipin.sym} -580 -210 0 0 {name=p4 lab=onb}
+C {devices/iopin.sym} -580 -180 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -580 -150 0 0 {name=p6 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 50 0 0 {name=MN
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 20 0 1 {name=l1 lab=a}
+C {devices/lab_pin.sym} -20 50 0 0 {name=l2 lab=on}
+C {devices/lab_pin.sym} 20 80 0 1 {name=l3 lab=b}
+C {devices/lab_pin.sym} 20 50 0 1 {name=l4 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -100 0 0 {name=MP
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -130 0 1 {name=l5 lab=a}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l6 lab=onb}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l7 lab=b}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l8 lab=vdd}
