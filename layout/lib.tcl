@@ -174,3 +174,424 @@ proc save_cell {} {
     puts "$cell: wrote [file normalize $cell.mag]"
     quit -noprompt
 }
+
+# Device rows and channel routing, route dimensions in internal units
+set track_width 56
+set track_pitch 84
+set track_space 28
+set via1_half 26
+set via2_half 28
+set via3_half 32
+set via_reach 32
+set track_reach 40
+set trunk_half 40
+set trunk_pitch 170
+set channel_margin 50
+set subchannel_gap 16
+set ring_diff_half [iu 0.145]
+set ring_li_half [iu 0.085]
+set well_overlap [iu 0.475]
+
+# Neighbours in a row overlap their rings by 50 nm less than fully, so the
+# shared side is wide enough to keep the MV n implants of the two devices 0.7 um apart.
+set ring_shift 10
+
+# Start the cell that holds the placed devices until they are flattened
+proc start_placement {} {
+    global cell vias
+    units internal
+    snap internal
+    cellname create ${cell}_placed
+    load ${cell}_placed
+    set_box 0 0 0 0
+    set vias {}
+}
+
+# Record a device: one ringed cell of nf fingers, with the gate net of each finger
+# and the net of each diffusion strip from the left
+proc add_device {name kind width length gates strips} {
+    global fet
+    set fet($name) [dict create kind $kind w $width l [snap_um $length] \
+        nf [llength $gates] gates $gates strips $strips]
+}
+
+# Generate one cell for each distinct device.  Ring sides are shared by
+# neighbours, so only the left side and the right side of the last device in a
+# row carry contacts; two contact rows would crowd each other.
+proc generate_rows {rows} {
+    global fet
+    foreach row $rows {
+        set last [lindex $row end]
+        foreach name $row {
+            set d $fet($name)
+            set fet($name) [dict merge $d [fet_cell [dict get $d kind] [dict get $d w] [dict get $d l] \
+                [dict get $d nf] [expr {$name eq $last}]]]
+        }
+    }
+}
+
+# Place rows side by side, centred on x = 0, and record each row's extent and kind
+proc place_rows {rows} {
+    global fet ring_shift row_left row_right row_height row_kind row_count
+    set row_count [llength $rows]
+    for {set r 0} {$r < $row_count} {incr r} {
+        set row [lindex $rows $r]
+        set row_width [expr {-$ring_shift}]
+        foreach name $row {
+            lassign [dict get $fet($name) outline] x1 y1 x2 y2
+            incr row_width [expr {$x2 - $x1 + $ring_shift}]
+        }
+        set x [expr {-$row_width / 2}]
+        set row_left($r) $x
+        set row_right($r) [expr {$x + $row_width}]
+        set row_height($r) 0
+        foreach name $row {
+            lassign [dict get $fet($name) outline] x1 y1 x2 y2
+            dict set fet($name) row $r
+            dict set fet($name) left $x
+            dict set fet($name) dx [expr {$x - $x1}]
+            dict set fet($name) dy [expr {-$y1}]
+            set row_height($r) [expr {max($row_height($r), $y2 - $y1)}]
+            incr x [expr {$x2 - $x1 + $ring_shift}]
+        }
+        set row_kind($r) [dict get $fet([lindex $row 0]) kind]
+    }
+}
+
+# Collect pins, strips in the channel below their row and gates in the one above
+proc collect_pins {rows} {
+    global cell fet pins row_count
+    set pins {}
+    set fingers 0
+    foreach name [concat {*}$rows] {
+        set d $fet($name)
+        set r [dict get $d row]
+        set dx [dict get $d dx]
+        foreach net [dict get $d strips] x [dict get $d strip_x] {
+            lappend pins [list $net $r sd [expr {$dx + $x}] $name]
+        }
+        foreach net [dict get $d gates] x [dict get $d gate_x] {
+            lappend pins [list $net [expr {$r + 1}] gate [expr {$dx + $x}] $name]
+        }
+        incr fingers [dict get $d nf]
+    }
+    puts "$cell: $fingers transistors in [llength [concat {*}$rows]] rings on $row_count rows"
+}
+
+# Choose the nets that need a metal3 trunk: those with pins in more than one
+# channel or part, and those named in always
+proc choose_trunks {{always {}}} {
+    global pins net_x
+    array unset net_x
+    foreach pin $pins {
+        lassign $pin net channel part x
+        set place($net,$channel,$part) 1
+        lappend net_x($net) $x
+    }
+    set trunk_nets {}
+    foreach net [lsort [array names net_x]] {
+        if {[llength [array names place $net,*]] > 1 || $net in $always} {
+            lappend trunk_nets $net
+        }
+    }
+    return $trunk_nets
+}
+
+# Mean x of a net's pins, where its trunk would like to be
+proc wanted_x {net} {
+    global net_x
+    return [expr {round([tcl::mathop::+ {*}$net_x($net)] / double([llength $net_x($net)]))}]
+}
+
+# Spread the trunks a pitch apart, near their pins.  An anchor net keeps the
+# given x, and the others move away from it on either side.
+proc spread_trunks {nets {anchor {}} {anchor_x 0}} {
+    global trunk_x trunk_pitch
+    array unset trunk_x
+    if {$anchor eq ""} {
+        set items {}
+        foreach net $nets {
+            lappend items [list $net [wanted_x $net]]
+        }
+        set previous {}
+        foreach item [lsort -integer -index 1 $items] {
+            lassign $item net x
+            set trunk_x($net) [expr {$previous eq "" ? $x : max($x, $previous + $trunk_pitch)}]
+            set previous $trunk_x($net)
+        }
+        return
+    }
+    set trunk_x($anchor) $anchor_x
+    set left_side {}
+    set right_side {}
+    foreach net $nets {
+        if {$net eq $anchor} {
+            continue
+        } elseif {[wanted_x $net] < $anchor_x} {
+            lappend left_side [list $net [wanted_x $net]]
+        } else {
+            lappend right_side [list $net [wanted_x $net]]
+        }
+    }
+    set previous $anchor_x
+    foreach item [lsort -integer -decreasing -index 1 $left_side] {
+        lassign $item net x
+        set trunk_x($net) [expr {min($x, $previous - $trunk_pitch)}]
+        set previous $trunk_x($net)
+    }
+    set previous $anchor_x
+    foreach item [lsort -integer -index 1 $right_side] {
+        lassign $item net x
+        set trunk_x($net) [expr {max($x, $previous + $trunk_pitch)}]
+        set previous $trunk_x($net)
+    }
+}
+
+# Span each net's tracks over its pins and trunk, and assign tracks by the left-edge method
+proc assign_tracks {} {
+    global cell pins trunk_x span track track_count row_count track_reach track_space
+    array unset span
+    array unset track
+    array unset track_count
+    foreach pin $pins {
+        lassign $pin net channel part x
+        lappend span_x($channel,$part,$net) $x
+        if {[info exists trunk_x($net)]} {
+            lappend span_x($channel,$part,$net) $trunk_x($net)
+        }
+    }
+    foreach key [array names span_x] {
+        set span($key) [list [expr {[tcl::mathfunc::min {*}$span_x($key)] - $track_reach}] \
+            [expr {[tcl::mathfunc::max {*}$span_x($key)] + $track_reach}]]
+    }
+    set track_total 0
+    for {set channel 0} {$channel <= $row_count} {incr channel} {
+        foreach part {gate sd} {
+            set items {}
+            foreach key [array names span $channel,$part,*] {
+                lappend items [list [lindex [split $key ,] 2] {*}$span($key)]
+            }
+            set ends {}
+            foreach item [lsort -integer -index 1 $items] {
+                lassign $item net a b
+                set chosen [llength $ends]
+                for {set t 0} {$t < [llength $ends]} {incr t} {
+                    if {[lindex $ends $t] + $track_space <= $a} {
+                        set chosen $t
+                        break
+                    }
+                }
+                if {$chosen == [llength $ends]} {
+                    lappend ends $b
+                } else {
+                    lset ends $chosen $b
+                }
+                set track($channel,$part,$net) $chosen
+            }
+            set track_count($channel,$part) [llength $ends]
+            incr track_total [llength $ends]
+        }
+    }
+    puts "$cell: [array size trunk_x] trunks, $track_total tracks in [expr {$row_count + 1}] channels"
+}
+
+# Stack channels and rows from the bottom, gate tracks below strip tracks in
+# each channel.  The gap between the two sets keeps their metal1 stubs apart.
+# Return the top of the last channel.
+proc stack_channels {} {
+    global track track_count track_y net_tracks row_y row_kind row_height row_count
+    global channel_margin track_width track_pitch track_space subchannel_gap ring_diff_half well_overlap
+    array unset track_y
+    array unset net_tracks
+    set y 0
+    for {set channel 0} {$channel <= $row_count} {incr channel} {
+        set gates $track_count($channel,gate)
+        set strips $track_count($channel,sd)
+        set first [expr {$y + $channel_margin + $track_width / 2}]
+        set base($channel,gate) $first
+        set base($channel,sd) [expr {$first + $gates * $track_pitch + ($gates > 0 ? $subchannel_gap : 0)}]
+        set height [expr {2 * $channel_margin + ($gates + $strips) * $track_pitch - $track_space \
+            + ($gates > 0 && $strips > 0 ? $subchannel_gap : 0)}]
+
+        # Keep the n-well of a p-channel row 0.5 um clear of the taps below
+        if {$channel > 0 && $channel < $row_count && $row_kind($channel) eq "pfet"} {
+            set height [expr {max($height, $well_overlap - $ring_diff_half + [iu 0.5])}]
+        }
+        incr y $height
+        if {$channel < $row_count} {
+            set row_y($channel) [expr {$y + $ring_diff_half}]
+            incr y [expr {$row_height($channel) + 2 * $ring_diff_half}]
+        }
+    }
+    foreach key [array names track] {
+        lassign [split $key ,] channel part net
+        set track_y($key) [expr {$base($channel,$part) + $track($key) * $track_pitch}]
+        lappend net_tracks($net) $track_y($key)
+    }
+    return $y
+}
+
+# Place the devices and fill the well over each p-channel row, so that rings
+# of unequal height leave no notch
+proc place_devices {rows} {
+    global fet row_y row_left row_right row_height row_kind row_count well_overlap
+    foreach name [concat {*}$rows] {
+        set d $fet($name)
+        set y $row_y([dict get $d row])
+        set_box [dict get $d left] $y [dict get $d left] $y
+        select cell [getcell [dict get $d cell]]
+        identify $name
+        select clear
+        dict set fet($name) dy [expr {$y + [dict get $d dy]}]
+    }
+    for {set r 0} {$r < $row_count} {incr r} {
+        if {$row_kind($r) eq "pfet"} {
+            rect nwell [expr {$row_left($r) - $well_overlap}] [expr {$row_y($r) - $well_overlap}] \
+                [expr {$row_right($r) + $well_overlap}] [expr {$row_y($r) + $row_height($r) + $well_overlap}]
+        }
+    }
+}
+
+# Tie supply strips at the ends of a device to its ring
+proc tie_end_strips {rows {supplies {vss vdd}}} {
+    global fet ring_li_half
+    foreach name [concat {*}$rows] {
+        set d $fet($name)
+        lassign [dict get $d outline] x1 y1 x2 y2
+        lassign [dict get $d strip_rows] low high
+        set dx [dict get $d dx]
+        set dy [dict get $d dy]
+        if {[lindex [dict get $d strips] 0] in $supplies} {
+            rect locali [expr {$dx + $x1 - $ring_li_half}] [expr {$dy + $low}] \
+                [expr {$dx + [lindex [dict get $d strip_x] 0]}] [expr {$dy + $high}]
+        }
+        if {[lindex [dict get $d strips] end] in $supplies} {
+            rect locali [expr {$dx + [lindex [dict get $d strip_x] end]}] [expr {$dy + $low}] \
+                [expr {$dx + $x2 + $ring_li_half}] [expr {$dy + $high}]
+        }
+    }
+}
+
+# Draw metal1 stubs from strips down and from gates up to their metal2 tracks, and the tracks
+proc draw_tracks {} {
+    global fet pins track track_y span vias via1_half via_reach track_width
+    foreach pin $pins {
+        lassign $pin net channel part x name
+        set d $fet($name)
+        set ty $track_y($channel,$part,$net)
+        if {$part eq "sd"} {
+            set start [expr {[dict get $d dy] + [dict get $d strip_y]}]
+            rect metal1 [expr {$x - $via1_half}] [expr {$ty - $via_reach}] [expr {$x + $via1_half}] $start
+        } else {
+            set start [expr {[dict get $d dy] + [dict get $d poly_y]}]
+            rect metal1 [expr {$x - $via1_half}] $start [expr {$x + $via1_half}] [expr {$ty + $via_reach}]
+        }
+        lappend vias [list via1 $x $ty $via1_half]
+    }
+    foreach key [array names track] {
+        lassign $span($key) a b
+        rect metal2 $a [expr {$track_y($key) - $track_width / 2}] $b [expr {$track_y($key) + $track_width / 2}]
+    }
+}
+
+# Draw a net's metal3 trunk over its tracks and any further heights in reach
+proc draw_trunk {net {reach {}}} {
+    global trunk_x net_tracks vias trunk_half via2_half
+    set x $trunk_x($net)
+    set low [tcl::mathfunc::min {*}$net_tracks($net) {*}$reach]
+    set high [tcl::mathfunc::max {*}$net_tracks($net) {*}$reach]
+    rect metal3 [expr {$x - $trunk_half}] [expr {$low - $trunk_half}] \
+        [expr {$x + $trunk_half}] [expr {$high + $trunk_half}]
+    foreach ty $net_tracks($net) {
+        lappend vias [list via2 $x $ty $via2_half]
+    }
+}
+
+# Paint the vias last, so that no wire paints over them
+proc paint_vias {} {
+    global vias
+    foreach via $vias {
+        lassign $via layer x y half
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# Label a routed net as a port, on its trunk at the lowest track or else on a metal2 track
+proc label_net {net index} {
+    global trunk_x net_tracks track track_y span trunk_half track_width
+    if {[info exists trunk_x($net)]} {
+        set x $trunk_x($net)
+        set y [tcl::mathfunc::min {*}$net_tracks($net)]
+        label_port $net metal3 $index [expr {$x - $trunk_half}] [expr {$y - $trunk_half}] \
+            [expr {$x + $trunk_half}] [expr {$y + $trunk_half}]
+        return
+    }
+    set keys [array names track *,$net]
+    if {[llength $keys] == 0} {
+        fail "net $net has no track or trunk to label"
+    }
+    set key [lindex $keys 0]
+    lassign $span($key) a b
+    label_port $net metal2 $index $a [expr {$track_y($key) - $track_width / 2}] \
+        $b [expr {$track_y($key) + $track_width / 2}]
+}
+
+# Label the tap ring of a row as a port, on a metal1 strap over the left side of its ring
+proc label_ring {net index r} {
+    global row_left row_y row_height
+    set x $row_left($r)
+    set low [expr {$row_y($r) + $row_height($r) / 4}]
+    set high [expr {$row_y($r) + 3 * $row_height($r) / 4}]
+    rect metal1 [expr {$x - [iu 0.145]}] [expr {$low - [iu 0.06]}] [expr {$x + [iu 0.145]}] [expr {$high + [iu 0.06]}]
+    rect viali [expr {$x - [iu 0.085]}] $low [expr {$x + [iu 0.085]}] $high
+    label_port $net metal1 $index [expr {$x - [iu 0.145]}] $low [expr {$x + [iu 0.145]}] $high
+}
+
+# Draw a cell of device rows whose supplies are only their tap rings: pfet
+# rings are vdd and nfet rings vss.  Every other port is routed to metal.
+proc draw_device_rows {rows ports} {
+    global row_kind row_count pins
+    start_placement
+    generate_rows $rows
+    place_rows $rows
+    collect_pins $rows
+    set trunks [choose_trunks]
+    spread_trunks $trunks
+    assign_tracks
+    stack_channels
+    place_devices $rows
+    draw_tracks
+    foreach net $trunks {
+        draw_trunk $net
+    }
+    paint_vias
+
+    # Label the ports in order
+    set routed {}
+    foreach pin $pins {
+        lappend routed [lindex $pin 0]
+    }
+    set index 1
+    foreach net $ports {
+        if {$net in $routed} {
+            label_net $net $index
+        } else {
+            if {$net ni {vdd vss}} {
+                fail "port $net has no pin"
+            }
+            set ring_kind [expr {$net eq "vdd" ? "pfet" : "nfet"}]
+            set found 0
+            for {set r 0} {$r < $row_count && !$found} {incr r} {
+                if {$row_kind($r) eq $ring_kind} {
+                    label_ring $net $index $r
+                    set found 1
+                }
+            }
+            if {!$found} {
+                fail "port $net has no pin and no $ring_kind ring"
+            }
+        }
+        incr index
+    }
+    flatten_into_cell
+}
