@@ -175,7 +175,9 @@ proc save_cell {} {
     quit -noprompt
 }
 
-# Device rows and channel routing, route dimensions in internal units
+# Device rows and channel routing
+
+# Set route dimensions in internal units
 set track_width 56
 set track_pitch 84
 set track_space 28

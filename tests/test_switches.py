@@ -1,4 +1,4 @@
-"""Switch cells: sizes, wells, injected charge and the dummies"""
+"""Switch cells"""
 
 import os
 import re

@@ -1,0 +1,288 @@
+Switch cells
+============
+
+The two filter sections use three kinds of switch, each drawn as a cell of its own from 3.3 V devices (``nfet_g5v0d10v5`` and ``pfet_g5v0d10v5``). The driven side uses transmission gates. Every switch on x, b or c is a single pfet in the ordinary n-well at vdd, driven from 0 V (closed) to vdd (open), because such a pfet leaks about 20 times less at 125 C than a transmission gate. A pfet well tied to vcm is never used, because x, b and c forward-bias it at the switching edges. The x-side switches whose channel charge would otherwise differ between a normal p1 and the preset's first p1 carry a dummy pfet on x, with source and drain on x and the gate on the complementary phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Use
+     - Devices
+   * - ``scf_tgate``
+     - S1, S3, S6, S8 (driven side)
+     - MN (gate on) and MP (gate onb) between a and b
+   * - ``scf_xswitch``
+     - S4, S7
+     - MP (gate onb) between x and y
+   * - ``scf_xswitch_s2``
+     - S2, S5
+     - MP between x and y, dummy MD on x (gate on)
+   * - ``scf_xswitch_hold``
+     - x hold of the preset, y on vcm
+     - MP between x and y, dummy MD on x (gate on)
+   * - ``scf_xswitch_top``
+     - Top-plate switches t1 and t2
+     - MP between x and y, dummy MD on x (gate on)
+
+The three dummied cells are drawn from one schematic (xschem/scf_xswitchd.sch) and one generator (layout/scf_xswitchd.tcl), and differ only in their sizes files, because the share of channel charge that reaches x differs with the use. Connect x to the summing node (or to b and c for S4 and S7) and y to the far end.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Cells
+     - Direction
+     - Description
+   * - a, b
+     - ``scf_tgate``
+     - inout
+     - Switched nodes
+   * - x
+     - x-side cells
+     - inout
+     - Node on the x side (x, b or c), which carries the dummy
+   * - y
+     - x-side cells
+     - inout
+     - Far end (the capacitor plate, vcm or a top plate)
+   * - on
+     - ``scf_tgate``, dummied cells
+     - input
+     - High closes the gate. In the dummied cells it drives the dummy, and is the complement of onb
+   * - onb
+     - every cell
+     - input
+     - Low closes the switch
+   * - vdd
+     - every cell
+     - supply
+     - n-well of every pfet, labelled on the ring of the pfet row
+   * - vss
+     - ``scf_tgate``
+     - ground
+     - Substrate tie of MN, labelled on the ring of the nfet row
+
+The x-side cells have no substrate tap of their own, so the block's taps must hold the substrate under them. Their extracted netlists show this as ``untied_substrate``, which signoff ties to ground.
+
+Sizes
+-----
+
+The sizes are hand-picked from the study "Switch charge in the preset" and kept in sizes/CELL.toml until ``aloe-sizer size`` writes them. Widths and lengths are in um, and every length is 0.5 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Switch W
+     - Dummy W
+   * - ``scf_tgate``
+     - MN 1, MP 1
+     - none
+   * - ``scf_xswitch``
+     - 1
+     - none
+   * - ``scf_xswitch_s2``
+     - 1
+     - 0.5
+   * - ``scf_xswitch_hold``
+     - 1.2
+     - 0.42
+   * - ``scf_xswitch_top``
+     - 1
+     - 0.5
+
+MN of the transmission gate sits between signal nodes and never holds off the supply in power-down, so it may take L = 0.5 um (aloe_sizer/cells.py marks it so). No other switch has an nfet. The top-plate switch takes the dummy of S2, because its far end is a capacitor too.
+
+Layout
+------
+
+Each generator reads build/layout/CELL_sizes.tcl and draws with ``draw_device_rows`` from layout/lib.tcl. Each device is a ringed ``g5v0d10v5`` transistor from the kit's generator. The transmission gate has its nfet row below its pfet row, with a and b joined by metal 3 trunks. The x-side cells have one pfet row, with the dummy's ring next to the switch's so that the x strips are close together. Strips and gates reach metal 2 tracks, where a, b, x, y, on and onb are labelled. vdd and vss are labelled on a metal 1 strap over the left side of their ring.
+
+The cells measure 3.08 um by 8.29 um (``scf_tgate``), 3.08 um by 4.06 um (``scf_xswitch``) and 5.26 um by 4.06 um (``scf_xswitch_s2``).
+
+Characterisation
+----------------
+
+Every figure below comes from one sign-off run, ``signoff run signoff/scf_bump.toml`` at commit 2f93f72 ("Switch symbols"), on the netlists that signoff extracted from the layouts, at the five corners of the specification. Each figure is a stretch row of signoff/scf_bump.toml, so it is printed and gates nothing.
+
+The benches are benches/switch_tgate.sp, benches/switch_x.sp and benches/switch_xd.sp:
+
+- The on-resistance is 10 mV over the current through the closed switch. The transmission gate is swept from vdd/2 - 1.25 V to vdd/2 + 1.25 V in 10 mV steps and the worst value is reported. The x-side switches are measured at vcm = vdd/2.
+- The injected charge is the charge that enters the 100 fF capacitor on x (on a for the gate) when the switch opens at vcm with 1 ns edges. The far end has another 100 fF, or sits on vcm where stated. For a dummied cell, the pair opens the switch and closes the dummy together, and the switch alone is the same cell with the dummy's gate held at vdd.
+- The leakage is the current into both ends of the open switch, each held at vcm. It is positive into the nodes, so the nfet junction of the gate gives a negative figure. ngspice adds gmin across every junction, which is 1.65 pA at vcm with the default, so the benches set gmin to 1e-16 S.
+
+Transmission gate ``scf_tgate``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Worst on-resistance from vdd/2 - 1.25 V to vdd/2 + 1.25 V (kOhm)
+     - 13.9
+     - 21.3
+     - 25.3
+     - 8.92
+     - 11.1
+   * - Charge into a (fC)
+     - -0.656
+     - -1.72
+     - -0.620
+     - -0.749
+     - -2.21
+   * - Leakage (pA)
+     - -2.5e-4
+     - -12.6
+     - -6.9e-6
+     - -3.5e-6
+     - -12.6
+
+x-side switch ``scf_xswitch``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - On-resistance at vcm (kOhm)
+     - 31.2
+     - 46.2
+     - 85.7
+     - 19.5
+     - 22.1
+   * - Charge into x (fC)
+     - 1.05
+     - 1.14
+     - 0.800
+     - 1.20
+     - 1.55
+   * - Leakage (pA)
+     - 3.5e-4
+     - 0.594
+     - 3.0e-4
+     - 3.6e-4
+     - 0.594
+
+Dummied switch ``scf_xswitch_s2``. ``scf_xswitch_top`` has the same sizes and layout, and its rows agree with these to three digits at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - On-resistance at vcm (kOhm)
+     - 31.2
+     - 46.2
+     - 85.7
+     - 19.5
+     - 22.1
+   * - Charge into x, pair, y on 100 fF (fC)
+     - -0.091
+     - -0.066
+     - -0.073
+     - -0.098
+     - -0.079
+   * - Charge into x, switch alone, y on 100 fF (fC)
+     - 1.04
+     - 1.45
+     - 0.788
+     - 1.18
+     - 1.85
+   * - Charge into x, pair, y on vcm (fC)
+     - -0.095
+     - -0.085
+     - -0.075
+     - -0.105
+     - -0.120
+   * - Charge into x, switch alone, y on vcm (fC)
+     - 1.03
+     - 0.940
+     - 0.787
+     - 1.17
+     - 1.32
+   * - Leakage (pA)
+     - 7.0e-4
+     - 1.56
+     - 6.0e-4
+     - 7.2e-4
+     - 1.56
+
+Dummied switch ``scf_xswitch_hold``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - On-resistance at vcm (kOhm)
+     - 26.4
+     - 38.7
+     - 76.5
+     - 16.6
+     - 18.6
+   * - Charge into x, pair, y on 100 fF (fC)
+     - 0.249
+     - 0.437
+     - 0.183
+     - 0.288
+     - 0.560
+   * - Charge into x, switch alone, y on 100 fF (fC)
+     - 1.23
+     - 1.76
+     - 0.938
+     - 1.40
+     - 2.24
+   * - Charge into x, pair, y on vcm (fC)
+     - 0.243
+     - 0.225
+     - 0.181
+     - 0.279
+     - 0.317
+   * - Charge into x, switch alone, y on vcm (fC)
+     - 1.23
+     - 1.12
+     - 0.936
+     - 1.39
+     - 1.57
+   * - Leakage (pA)
+     - 7.1e-4
+     - 1.66
+     - 6.0e-4
+     - 7.3e-4
+     - 1.66
+
+The slowest switch is at ss_cold, where the x-side pfet reaches 85.7 kOhm, 9 ns with 100 fF. The transmission gate leaks 12.6 pA at 125 C and the plain x-side pfet 0.59 pA, as in the study (12.8 pA and 0.6 pA).
+
+Charge and the dummies
+----------------------
+
+With equal capacitors on both ends, half the channel charge and the whole overlap charge of the gate swing reach x. For ``scf_xswitch`` at tt the kit's model card gives toxe = 11.75 nm (2.94 fF/um2) and cgso = 0.194 fF/um, and the closed switch has a threshold of 1.22 V at vcm, so the overdrive is 0.43 V. The channel charge of the 1 um by 0.5 um gate is then 0.63 fC and the overlap charge 0.64 fC, which gives 0.96 fC at x. The schematic gives 0.93 fC at tt, and the extracted cell 1.05 fC, the difference being the wiring between onb and x. tests/test_switches.py makes this comparison on the schematic within 15 %.
+
+The dummy of ``scf_xswitch_s2`` leaves -0.09 fC of the 1.04 fC of the switch alone at tt after extraction (-0.02 fC of 0.92 fC on the schematic), whether y is on a capacitor or on vcm.
+
+The dummy of ``scf_xswitch_hold`` does not cancel its switch in this bench. With 1 ns edges and 100 fF on x, about half the hold's charge reaches x even when y is on vcm, and the W 0.42 dummy leaves 0.18 fC to 0.32 fC at x after extraction (0.24 fC at tt). The study saw only 36 % to 38 % of the hold's charge reach x in the section, and matched the W 1.2 hold with the W 0.42 dummy there. The test of the hold's cancellation in tests/test_switches.py is therefore marked as an expected failure. The dummy's width must be settled in the section's release bench, not in this one.
+
+Leakage of the dummied cells
+----------------------------
+
+The dummied cells leak 1.56 pA (``scf_xswitch_s2``) and 1.66 pA (``scf_xswitch_hold``) at 125 C after extraction, against 0.95 pA and 1.00 pA on the schematic. Magic's extraction gives the dummy, whose source and drain are both on x, the whole diffusion area of x as its source area while the switch keeps its own drain area, so the area of x is counted about 1.8 times (Magic's areas for a device whose source and drain share a net have been wrong before, RTimothyEdwards/magic issue 237). With the dummy's own area put back by hand into the extracted netlists of that run, the switch_xd bench gives 0.95 pA and 1.00 pA at ff_hot, as the schematic does. The extracted figure is therefore high, and signoff's row keeps it.
