@@ -36,7 +36,7 @@ This table follows each finding of the design review of the scf_bump plan to the
      - An nfet of L = 0.5 um holding off the supply leaks 1.2 nA/um at ff_hot, so the planned device width leaks 310 to 590 nA.
      - Serious
      - Every nfet that holds off the supply in power-down is at L = 1 um or more.
-     - The sizes reader refuses such an nfet under 1 um (tests/test_sizes.py, 0.99 um refused and 1.0 um accepted). The op-amp's power-down current is the stretch row ``opamp_ipd`` at every corner. The block's row is ``scf_bump:spec:idd_powerdown``.
+     - The sizes reader refuses such an nfet under 1 um (tests/test_sizes.py, 0.99 um refused and 1.0 um accepted). The switch cells have one nfet, the transmission gate's, which sits between signal nodes and never holds off the supply, so it is marked so in aloe_sizer/cells.py and may be 0.5 um long (tests/test_switches.py checks that it is the only such nfet). The op-amp's power-down current is the stretch row ``opamp_ipd`` at every corner. The block's row is ``scf_bump:spec:idd_powerdown``.
    * - S6
      - ``derive`` reported but never refused a target that it cannot realise.
      - Serious
@@ -122,3 +122,13 @@ This table follows each finding of the design review of the scf_bump plan to the
      - Minor
      - The preset bound and the start-up bench are applied at 45 % and 55 % duty.
      - Not covered yet: ``aloe:study:preset_duty``.
+   * - R4-3
+     - The preset's first p1 lacks the half share of channel charge that a normal opening of S2 and S5 leaves on x, so the preset landed 9 mV to 19 mV off.
+     - Serious
+     - Single pfets on x with a dummy of their own sized width for S2, S5, the x hold and the top-plate switches, and the release error measured against the filter's own settled value.
+     - The dummied cells ``scf_xswitch_s2``, ``scf_xswitch_hold`` and ``scf_xswitch_top`` (doc/scf_switches.rst), whose charge into x with and without the dummy is a stretch row at every corner on the extracted cells. tests/test_switches.py shows the S2 dummy cancelling its switch with the far end on a capacitor. The x hold's dummy does not cancel in the cell bench, a listed miss (``aloe:test:hold_dummy``). The release error is ``aloe:cell:sections`` and ``aloe:study:opamp_settle``.
+   * - R4-4
+     - Junction leakage on x sets a DC offset of about -21 mV at 125 C with transmission gates on x.
+     - Serious
+     - Every switch on x, b or c is a single pfet in the n-well at vdd.
+     - The leakage of every switch cell open at vcm is a stretch row at every corner on the extracted cells: 12.6 pA for the transmission gate and 0.594 pA for the single pfet at ff_hot (signoff run at commit 2f93f72, as doc/scf_switches.rst gives them). tests/test_switches.py checks that every x-side pfet sits in a well at vdd. The extracted dummied cells read high (``aloe:extraction:dummy_diffusion``). The settled offset of a section is ``aloe:cell:sections``.
