@@ -11,6 +11,7 @@ class Device:
     even: bool = False
     role: str = ""
     holds_supply: bool = True
+    letter: str = ""  # its mark in a placement map
 
 
 NFET, PFET, MIM = "nfet", "pfet", "mim"
@@ -26,11 +27,11 @@ DUMMIED_SWITCH = [
 
 # section capacitor array, drawn from its placement map
 CAPACITOR_ARRAY = [
-    Device("C1", MIM, repeated=True, role="input capacitor units, vi to x"),
-    Device("C2", MIM, repeated=True, role="feedback capacitor units, vo to x"),
-    Device("CR1", MIM, repeated=True, role="switched input capacitor units, a to b"),
-    Device("CR2", MIM, repeated=True, role="switched feedback capacitor units, d to c"),
-    Device("CD", MIM, repeated=True, role="dummy units, both plates on vss"),
+    Device("C1", MIM, repeated=True, letter="A", role="input capacitor units, vi to x"),
+    Device("C2", MIM, repeated=True, letter="B", role="feedback capacitor units, vo to x"),
+    Device("CR1", MIM, repeated=True, letter="R", role="switched input capacitor units, a to b"),
+    Device("CR2", MIM, repeated=True, letter="S", role="switched feedback capacitor units, d to c"),
+    Device("CD", MIM, repeated=True, letter="D", role="dummy units, both plates on vss"),
 ]
 
 CELLS = {
@@ -72,6 +73,11 @@ TEMPLATES = {
     "scf_caparray1": "scf_caparray",
     "scf_caparray2": "scf_caparray",
 }
+
+
+def letters(cell):
+    """The placement map's letter of each device of a placed cell, or an empty dict."""
+    return {device.letter: device.name for device in CELLS[cell] if device.letter}
 
 
 def template(cell):

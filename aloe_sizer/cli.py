@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import apply, derive, kit, sizes
+from . import apply, derive, kit, place, sizes
 
 NOT_BUILT = {
     "size": "runs the Optuna study over batch ngspice and writes the sizes file",
@@ -42,6 +42,13 @@ def _derive(arguments):
     return 0
 
 
+def _place(arguments):
+    print(f"aloe-sizer place: reading {arguments.ratios or place.DEFAULT_RATIOS}")
+    for written in place.place_all(arguments.ratios, arguments.output):
+        print(f"aloe-sizer place: wrote {written}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="aloe-sizer", description="Switched-capacitor filter sizing on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -53,6 +60,9 @@ def main(argv=None):
     deriving.add_argument("target", nargs="?", help="target file (default: the embedded bump target)")
     deriving.add_argument("--ratios", help="ratios file to write (default sizes/NAME_ratios.toml)")
     deriving.add_argument("--plot", help="plot to write (default build/derive/NAME_response.png)")
+    placing = commands.add_parser("place", help="write the common-centroid placement map of each section's capacitor array")
+    placing.add_argument("ratios", nargs="?", help=f"ratios file (default {place.DEFAULT_RATIOS})")
+    placing.add_argument("--output", default="sizes", help="folder of the sizes files to write (default sizes)")
     for name, words in NOT_BUILT.items():
         commands.add_parser(name, help=f"{words} (not built yet)")
     arguments = parser.parse_args(argv)
@@ -63,8 +73,10 @@ def main(argv=None):
     try:
         if arguments.command == "derive":
             return _derive(arguments)
+        if arguments.command == "place":
+            return _place(arguments)
         return _apply(arguments)
-    except (sizes.SizesError, apply.ApplyError, derive.TargetError, kit.KitError, OSError) as error:
+    except (sizes.SizesError, apply.ApplyError, derive.TargetError, kit.KitError, place.PlaceError, OSError) as error:
         print(f"aloe-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
 

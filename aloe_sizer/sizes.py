@@ -32,6 +32,7 @@ class Sizes:
     kit: str
     cell: str
     devices: dict  # name to Size
+    placement: tuple = ()  # rows of letters, north row first
 
     def __getitem__(self, name):
         return self.devices[name]
@@ -57,7 +58,8 @@ def read(path):
         raise SizesError(f"{path}: {error}") from None
     if table["cell"] not in cells.CELLS:
         raise SizesError(f"{path}: cell {table['cell']!r} is not one of {', '.join(cells.CELLS)}")
-    unknown = set(table) - {"kit", "cell", "device"}
+    letters = cells.letters(table["cell"])
+    unknown = set(table) - {"kit", "cell", "device"} - ({"placement"} if letters else set())
     if unknown:
         raise SizesError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
 
@@ -71,7 +73,35 @@ def read(path):
     if extra := [name for name in given if name not in expected]:
         raise SizesError(f"{path}: {table['cell']} has no device {', '.join(extra)}")
     devices = {name: _device(path, expected[name], given[name]) for name in expected}
-    return Sizes(path, table["kit"], table["cell"], devices)
+    placement = _placement(path, table.get("placement"), letters, devices) if letters else ()
+    return Sizes(path, table["kit"], table["cell"], devices, placement)
+
+
+def _placement(path, given, letters, devices):
+    """The rows of a placement map, checked against the device counts."""
+    where = f"{path}: placement"
+    if not isinstance(given, dict) or set(given) != {"rows"}:
+        raise SizesError(f"{where} must be a [placement] table with rows = [...] and nothing else")
+    rows = given["rows"]
+    if not isinstance(rows, list) or len(rows) < 3 or not all(isinstance(row, str) for row in rows):
+        raise SizesError(f"{where}: rows must be a list of at least three strings, north row first")
+    if len({len(row) for row in rows}) != 1 or len(rows[0]) < 3:
+        raise SizesError(f"{where}: the rows differ in length or are shorter than three positions")
+    if strange := sorted({mark for row in rows for mark in row} - set(letters)):
+        raise SizesError(f"{where}: unknown letters {', '.join(strange)}; the letters are {', '.join(letters)}")
+
+    # ring
+    dummy = next(mark for mark, name in letters.items() if name == "CD")
+    edge = rows[0] + rows[-1] + "".join(row[0] + row[-1] for row in rows)
+    if set(edge) != {dummy}:
+        raise SizesError(f"{where}: the outer ring must be dummies ({dummy}) all round")
+
+    # counts
+    for mark, name in letters.items():
+        drawn = sum(row.count(mark) for row in rows)
+        if drawn != devices[name].count:
+            raise SizesError(f"{where}: holds {drawn} of {name} ({mark}), but its count is {devices[name].count}")
+    return tuple(rows)
 
 
 def _device(path, device, entry):
