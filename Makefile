@@ -9,7 +9,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 ENVIRONMENT := $(VENV)/installed
 
-CELLS := scf_opamp
+CELLS := scf_opamp scf_caparray1 scf_caparray2
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.mag)
 

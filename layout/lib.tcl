@@ -174,3 +174,56 @@ proc save_cell {} {
     puts "$cell: wrote [file normalize $cell.mag]"
     quit -noprompt
 }
+
+# Routines of the capacitor array generator, which the switch generators can share
+
+# Place a generated cell with its origin at x, y and give the instance a name
+proc place_cell {made name x y} {
+    lassign [cellname list property $made FIXED_BBOX] x1 y1
+    set_box [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x1}] [expr {$y + $y1}]
+    select cell [getcell $made]
+    identify $name
+    select clear
+}
+
+# Return the bounding box of one layer of a generated cell, within an area of it or in all of it
+proc cell_layer_box {made layer {area {}}} {
+    pushstack $made
+    if {$area eq ""} {
+        select top cell
+        set area [select bbox]
+    }
+    set found [select_box $layer {*}$area]
+    popstack
+    if {[llength $found] != 4} {
+        fail "$made has no $layer in [join $area { }]"
+    }
+    return $found
+}
+
+# Paint a square contact of a given side centred on a point
+proc contact {layer x y side} {
+    set half [expr {$side / 2}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Draw a substrate tap ring with local interconnect and metal1 on the centre line of a box.
+# The contacts stop 0.3 um short of each corner, as in the kit's guard rings.
+proc tap_ring {x1 y1 x2 y2} {
+    set half [iu 0.085]
+    set metal_half [iu 0.15]
+    set inset [iu 0.3]
+    foreach {a b c d} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2 $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+        foreach layer {psd li} {
+            rect $layer [expr {$a - $half}] [expr {$b - $half}] [expr {$c + $half}] [expr {$d + $half}]
+        }
+        rect metal1 [expr {$a - $metal_half}] [expr {$b - $metal_half}] [expr {$c + $metal_half}] [expr {$d + $metal_half}]
+        if {$b == $d} {
+            set contacts [list [expr {$a + $inset}] [expr {$b - $half}] [expr {$c - $inset}] [expr {$d + $half}]]
+        } else {
+            set contacts [list [expr {$a - $half}] [expr {$b + $inset}] [expr {$c + $half}] [expr {$d - $inset}]]
+        }
+        rect psc {*}$contacts
+        rect mcon {*}$contacts
+    }
+}
