@@ -1,0 +1,8 @@
+# Two capacitors of one unit each: their centroids can't both lie on the centre cell
+unit_um = 5.0
+
+[[section]]
+c1_units = 50
+c2_units = 50
+cr1_units = 1
+cr2_units = 1
