@@ -175,7 +175,7 @@ proc save_cell {} {
     quit -noprompt
 }
 
-# Routines of the capacitor array generator, which the switch generators can share
+# Placing generated cells, contacts and substrate taps
 
 # Place a generated cell with its origin at x, y and give the instance a name
 proc place_cell {made name x y} {

@@ -232,69 +232,111 @@ if {[catch {
     }
 
     # Cover the bottom plates that face the centre row with their own top plates
-    foreach {row side} [list [expr {$band + 1}] -1 [expr {$band - 1}] 1] {
-        for {set column 1} {$column < $last_column} {incr column} {
-            if {[lindex $plates($device($row,$column)) 0] eq "x" && [lindex $plates($device($band,$column)) 0] ne "x"} {
-                set x [expr {$column * $pitch_x}]
-                set edge [expr {$side < 0 ? $top_y1 : $top_y2}]
-                set reach [expr {$side < 0 ? $m3_y1 - 20 : $m3_y2 + 20}]
-                rect metal4 [expr {$x + $top_x1}] [expr {$row_y($row) + min($edge, $reach) - ($side < 0 ? 0 : 10)}] \
-                    [expr {$x + $top_x2}] [expr {$row_y($row) + max($edge, $reach) + ($side < 0 ? 10 : 0)}]
-            }
+    for {set column 1} {$column < $last_column} {incr column} {
+        if {[lindex $plates($device($band,$column)) 0] eq "x"} {
+            continue
+        }
+        set x [expr {$column * $pitch_x}]
+        set above [expr {$band + 1}]
+        set below [expr {$band - 1}]
+        if {[lindex $plates($device($above,$column)) 0] eq "x"} {
+            rect metal4 [expr {$x + $top_x1}] [expr {$row_y($above) + $m3_y1 - 20}] \
+                [expr {$x + $top_x2}] [expr {$row_y($above) + $top_y1 + 10}]
+        }
+        if {[lindex $plates($device($below,$column)) 0] eq "x"} {
+            rect metal4 [expr {$x + $top_x1}] [expr {$row_y($below) + $top_y2 - 10}] \
+                [expr {$x + $top_x2}] [expr {$row_y($below) + $m3_y2 + 20}]
         }
     }
 
-    # Find the columns of the switched units' top plates, and the column nearest
-    # the centre that is free to take x out to the north
+    # Group the switched units of the centre row into runs of one net. Each run
+    # takes its top plate north on one metal5 wire, from its column nearest the
+    # centre; x goes north from the free column nearest the centre.
+    set middle [expr {$columns / 2}]
     set columns_of(b) {}
     set columns_of(c) {}
+    set runs {}
+    set previous ""
     for {set column 1} {$column < $last_column} {incr column} {
         set net [lindex $plates($device($band,$column)) 0]
-        if {$net in {b c}} {
-            lappend columns_of($net) $column
+        if {$net ni {b c}} {
+            set previous ""
+            continue
         }
+        if {$net eq $previous} {
+            lset runs end 1 [concat [lindex $runs end 1] $column]
+        } else {
+            lappend runs [list $net [list $column]]
+        }
+        set previous $net
+    }
+    foreach run $runs {
+        lassign $run net members
+        set nearest {}
+        foreach column $members {
+            lappend nearest [list [expr {abs($column - $middle)}] $column]
+        }
+        lappend columns_of($net) [lindex [lsort -integer -index 0 $nearest] 0 1]
     }
     set free {}
     for {set column 1} {$column < $last_column} {incr column} {
         if {$column ni [concat $columns_of(b) $columns_of(c)]} {
-            lappend free [list [expr {abs($column - $columns / 2)}] $column]
+            lappend free $column
         }
     }
-    set columns_of(x) [list [lindex [lsort -integer -index 0 $free] 0 1]]
+    set nearest {}
+    foreach column $free {
+        lappend nearest [list [expr {abs($column - $middle)}] $column]
+    }
+    set columns_of(x) [list [lindex [lsort -integer -index 0 $nearest] 0 1]]
     foreach net {b c x} {
-        if {[llength $columns_of($net)] == 0} {
+        if {[llength $columns_of($net)] == 0 || [lindex $columns_of($net) 0] eq ""} {
             fail "no column of the array can take $net out to the north"
         }
     }
 
-    # A via4 can't stand on the MIM contact under a top plate. The one of b or c
-    # stands on a metal4 tab just north of its plate, and the one of x on the strap
-    # between the top row and the ring.
+    # A via4 can't stand on the MIM contact under a top plate. A switched unit's
+    # plate reaches its via4 through a metal4 tab just north of it, joined across
+    # its run above the bottom plates' via3 columns. The via4 of x stand on the
+    # strap between the top row and the ring, one in each free column, so that
+    # every piece of the metal5 plane below is on x.
     set tab_via [expr {$top_y2 + 20 + $via4_side / 2}]
     if {$tab_via + $via4_side / 2 > $pitch_y + $band_space + $top_y1 - $metal4_space} {
         fail "no room for a via4 between a top plate of the centre row and the row above"
+    }
+    if {$tab_via + $via4_side / 2 - $strip_y2 - $metal4_space < [iu 0.3]} {
+        fail "no room for metal4 across a run between the via3 columns and the row above"
     }
     set gap_via [expr {($top_y2 + $pitch_y + $top_y1) / 2}]
     if {$pitch_y + $top_y1 - $top_y2 < $via4_side + 2 * $metal4_space} {
         fail "no room for a via4 between the top row and the ring"
     }
-    foreach net {b c x} {
-        foreach column $columns_of($net) {
+    foreach run $runs {
+        lassign $run net members
+        set y1 [expr {$row_y($band) + $top_y2 - 10}]
+        set y2 [expr {$row_y($band) + $tab_via + $via4_side / 2}]
+        foreach column $members {
             set x [expr {$column * $pitch_x + $top_x}]
-            if {$net eq "x"} {
-                set start($column) [expr {$row_y([expr {$last_row - 1}]) + $gap_via}]
-            } else {
+            rect metal4 [expr {$x - $via4_side / 2}] $y1 [expr {$x + $via4_side / 2}] $y2
+            if {$column in $columns_of($net)} {
                 set start($column) [expr {$row_y($band) + $tab_via}]
-                rect metal4 [expr {$x - $via4_side / 2}] [expr {$row_y($band) + $top_y2 - 10}] \
-                    [expr {$x + $via4_side / 2}] $start($column)
+                lappend vias [list via4 $x $start($column) $via4_side]
             }
-            lappend vias [list via4 $x $start($column) $via4_side]
         }
+        rect metal4 [expr {[lindex $members 0] * $pitch_x + $top_x - $via4_side / 2}] \
+            [expr {$row_y($band) + $strip_y2 + $metal4_space}] \
+            [expr {[lindex $members end] * $pitch_x + $top_x + $via4_side / 2}] $y2
+    }
+    foreach column $free {
+        set start($column) [expr {$row_y([expr {$last_row - 1}]) + $gap_via}]
+        lappend vias [list via4 [expr {$column * $pitch_x + $top_x}] $start($column) $via4_side]
     }
 
     # Cover the north half with metal5 on x, slotted for b and c, so that the edges
-    # of their wires see x beside them and not the bottom plates below
-    set plane_y1 [expr {$row_y([expr {$band + 1}]) + $m3_y1 - 20}]
+    # of their wires see x beside them and not the bottom plates below. The plane
+    # starts over the middle of the row above the centre row: nearer, it adds more
+    # to a and d on x, which act as CR, than it takes from b and c on vi and vo.
+    set plane_y1 $row_y([expr {$band + 1}])
     set plane_y2 [expr {$row_y($last_row) + $m3_y2}]
     rect metal5 $m3_x1 $plane_y1 [expr {$last_column * $pitch_x + $m3_x2}] $plane_y2
     foreach column [concat $columns_of(b) $columns_of(c)] {
