@@ -21,7 +21,7 @@ TEMPLATE_scf_caparray1 := scf_caparray
 TEMPLATE_scf_caparray2 := scf_caparray
 template = $(or $(TEMPLATE_$(1)),$(1))
 
-.PHONY: all env derive views netlists layouts test signoff clean
+.PHONY: all env derive place views netlists layouts test signoff clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -41,6 +41,10 @@ $(ENVIRONMENT): pyproject.toml
 # ratios of the embedded target, and the response plot in build/derive
 derive: $(ENVIRONMENT)
 	$(PYTHON) -m aloe_sizer derive
+
+# placement maps of the capacitor arrays, from the committed ratios file
+place: $(ENVIRONMENT)
+	$(PYTHON) -m aloe_sizer place
 
 views: netlists layouts
 
