@@ -10,9 +10,9 @@ from . import cells, sizes
 KIT = "sky130"
 DEFAULT_RATIOS = Path("sizes/scf_bump_ratios.toml")
 
-# A map holds at most this many positions on a side, dummy ring included. Magic's
-# extraction and netgen's match of a larger array take minutes, and 361 units of
-# 5 um already exceed the area that the plan gives both arrays.
+# A map holds at most this many positions on a side, dummy ring included. At the
+# drawn pitch of a 5 um unit, 19 by 19 positions take about 19,000 um2, more than
+# the plan's 15,000 um2 for both arrays.
 MAX_SIDE = 19
 
 DUMMY, MAIN, SWITCHED = "CD", ("C1", "C2"), ("CR1", "CR2")
@@ -79,7 +79,7 @@ def _checked(counts):
             raise PlaceError(f"{name} = {count} units: every capacitor needs at least one unit")
     odd = [name for name in (*MAIN, *SWITCHED) if counts[name] % 2]
     if len(odd) > 1:
-        raise PlaceError(f"{' and '.join(odd)} both have an odd count of units; the centre cell takes the odd unit "
+        raise PlaceError(f"{', '.join(odd)} have odd counts of units; the centre cell takes the odd unit "
                          "of one capacitor, so the centroids of two can't both lie at the centre")
     return odd[0] if odd else None
 

@@ -80,7 +80,7 @@ def test_centroid_of_a_hand_drawn_map():
 # refusals
 
 @pytest.mark.parametrize("name, words", [
-    ("two_odd", "both have an odd count"),
+    ("two_odd", "CR1, CR2 have odd counts"),
     ("negative", "at least one unit"),
     ("zero", "at least one unit"),
 ])
