@@ -12,7 +12,7 @@ DEFAULT_RATIOS = Path("sizes/scf_bump_ratios.toml")
 
 # A map holds at most this many positions on a side, dummy ring included. At the
 # drawn pitch of a 5 um unit, 19 by 19 positions take about 19,000 um2, more than
-# the plan's 15,000 um2 for both arrays.
+# the 15,000 um2 for both arrays in the area budget of aloe-sizer architecture (Layout).
 MAX_SIDE = 19
 
 DUMMY, MAIN, SWITCHED = "CD", ("C1", "C2"), ("CR1", "CR2")

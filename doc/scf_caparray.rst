@@ -69,7 +69,7 @@ In the centre row, every run of switched units of one capacitor has a dummy on i
 Plates and wiring
 -----------------
 
-Terminal c0 of the kit's ``cap_mim_m3_1`` is the top plate (capm, joined to metal 4 by the MIM contact) and c1 the bottom plate (metal 3). The schematic's netlist and Magic's extraction both list the top plate first. Every top plate faces x, b or c and every bottom plate faces vi, vo, a or d, as the plan's parasitic-insensitive sections require.
+Terminal c0 of the kit's ``cap_mim_m3_1`` is the top plate (capm, joined to metal 4 by the MIM contact) and c1 the bottom plate (metal 3). The schematic's netlist and Magic's extraction both list the top plate first. Every top plate faces x, b or c and every bottom plate faces vi, vo, a or d, as the section "Sections" of aloe-sizer architecture orients them against parasitics.
 
 The driven-side nets leave the array on the west side and reach their ports at the south edge, and the x-side nets leave on the north side. The two never run side by side:
 
@@ -140,7 +140,7 @@ The extracted netlist, build/extracted/CELL.spice, keeps the port names as net n
      - 0.1045
      - 0.1118
 
-Note that a to b and d to c lie across the switched capacitors' own plates, in parallel with CR1 and CR2. Most of them is each unit's top-plate metal 4 over its own bottom plate, which every C1 and C2 unit carries too (vi to x is 195.7 fF over the 50 units of C1 in scf_caparray1). Every other pair of a driven-side and an x-side net stays below the plan's 0.5 fF, the largest being vi to b of scf_caparray2 at 0.27 fF. The a to x and d to x couplings act as further CR1 and CR2 and stay below 0.15 fF.
+Note that a to b and d to c lie across the switched capacitors' own plates, in parallel with CR1 and CR2. Most of them is each unit's top-plate metal 4 over its own bottom plate, which every C1 and C2 unit carries too (vi to x is 195.7 fF over the 50 units of C1 in scf_caparray1). Every other pair of a driven-side and an x-side net stays below the 0.5 fF that finding S7 of the Design review of the scf_bump plan sets, the largest being vi to b of scf_caparray2 at 0.27 fF. The a to x and d to x couplings act as further CR1 and CR2 and stay below 0.15 fF.
 
 Building
 --------
