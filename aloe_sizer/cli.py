@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import apply, derive, extracted, kit, sizes
+from . import apply, derive, extracted, kit, place, sizes
 
 NOT_BUILT = {
     "size": "runs the Optuna study over batch ngspice and writes the sizes file",
@@ -54,6 +54,13 @@ def _check(arguments):
     return 1 if failed else 0
 
 
+def _place(arguments):
+    print(f"aloe-sizer place: reading {arguments.ratios or place.DEFAULT_RATIOS}")
+    for written in place.place_all(arguments.ratios, arguments.output):
+        print(f"aloe-sizer place: wrote {written}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="aloe-sizer", description="Switched-capacitor filter sizing on SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -70,6 +77,9 @@ def main(argv=None):
                           "ratios: capacitor ratios against the unit counts")
     checking.add_argument("netlists", nargs="+", help="extracted array netlists, section 1 first")
     checking.add_argument("--ratios", default="sizes/scf_bump_ratios.toml", help="ratios file (default %(default)s)")
+    placing = commands.add_parser("place", help="write the common-centroid placement map of each section's capacitor array")
+    placing.add_argument("ratios", nargs="?", help=f"ratios file (default {place.DEFAULT_RATIOS})")
+    placing.add_argument("--output", default="sizes", help="folder of the sizes files to write (default sizes)")
     for name, words in NOT_BUILT.items():
         commands.add_parser(name, help=f"{words} (not built yet)")
     arguments = parser.parse_args(argv)
@@ -82,9 +92,11 @@ def main(argv=None):
             return _derive(arguments)
         if arguments.command == "check":
             return _check(arguments)
+        if arguments.command == "place":
+            return _place(arguments)
         return _apply(arguments)
     except (sizes.SizesError, apply.ApplyError, derive.TargetError, extracted.ExtractionError, kit.KitError,
-            OSError) as error:
+            place.PlaceError, OSError) as error:
         print(f"aloe-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
 
