@@ -23,7 +23,7 @@ TEMPLATE_scf_caparray1 := scf_caparray
 TEMPLATE_scf_caparray2 := scf_caparray
 template = $(or $(TEMPLATE_$(1)),$(1))
 
-.PHONY: all env derive place views netlists layouts test signoff clean
+.PHONY: all env derive place views netlists layouts test signoff checks check-coupling check-ratios clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -75,6 +75,21 @@ test: $(ENVIRONMENT)
 
 signoff: views
 	signoff run signoff/scf_bump.toml
+
+# own checks of the extracted capacitor arrays, on signoff's extraction
+ARRAYS := scf_caparray1 scf_caparray2
+EXTRACTED := $(ARRAYS:%=build/extracted/%.spice)
+
+checks: check-coupling check-ratios
+
+$(EXTRACTED) &: $(ARRAYS:%=build/layout/%.mag) $(ARRAYS:%=build/xschem/%.spice)
+	signoff extract signoff/scf_bump.toml $(ARRAYS)
+
+check-coupling: $(EXTRACTED) | $(ENVIRONMENT)
+	$(PYTHON) -m aloe_sizer check coupling $(EXTRACTED)
+
+check-ratios: $(EXTRACTED) | $(ENVIRONMENT)
+	$(PYTHON) -m aloe_sizer check ratios $(EXTRACTED)
 
 clean:
 	rm -rf build

@@ -11,15 +11,18 @@ MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnum]?)$", re.I)
 
-# nets of an array by side; C1 (vi to x) and C2 (vo to x) are the capacitors themselves
+# nets of an array by side
 DRIVEN = ("vi", "vo", "a", "d")
 X_SIDE = ("x", "b", "c")
 QUIET = ("vss",)
-INTENDED = {frozenset(("vi", "x")), frozenset(("vo", "x"))}
 COUPLING_BOUND_FF = 0.5
 
 # plates of each capacitor of an array, top first as the extraction writes them
 PLATES = {"C1": ("x", "vi"), "C2": ("x", "vo"), "CR1": ("b", "a"), "CR2": ("c", "d")}
+
+# Wiring between a capacitor's own plates is part of it, and so is every capacitance from its
+# driven plate to the x side: it is charged in p1 and emptied in p2 like the capacitor itself.
+OWN_PLATES = {frozenset(plates) for plates in PLATES.values()}
 
 
 class ExtractionError(Exception):
@@ -104,7 +107,7 @@ def couplings(netlist, driven=DRIVEN, x_side=X_SIDE, quiet=QUIET):
     for first in driven:
         for second in x_side:
             pair = frozenset((first, second))
-            if pair not in INTENDED:
+            if pair not in OWN_PLATES:
                 found.append((first, second, netlist.wiring.get(pair, 0.0)))
     return sorted(found, key=lambda item: -item[2])
 
@@ -137,15 +140,15 @@ def kit_coefficients(name="sky130"):
 
 
 def capacitors(netlist, coefficients):
-    """C1, C2, CR1 and CR2 of an array in fF: MIM units between their plates plus the wiring between them."""
+    """C1, C2, CR1 and CR2 of an array in fF: MIM units between their plates plus the wiring from the driven plate to the x side."""
     found = {}
     for name, (top, bottom) in PLATES.items():
         units = [mim for mim in netlist.mims if mim[:2] == (top, bottom)]
         if not units:
             raise ExtractionError(f"{netlist.path}: no MIM unit with its top plate on {top} and its bottom on {bottom}")
         drawn = sum(mim_ff(w, l, coefficients) for _, _, w, l in units)
-        found[name] = {"units": len(units), "mim_ff": drawn,
-                       "wiring_ff": netlist.wiring.get(frozenset((top, bottom)), 0.0) * 1e15}
+        wiring = sum(netlist.wiring.get(frozenset((bottom, side)), 0.0) for side in X_SIDE) * 1e15
+        found[name] = {"units": len(units), "mim_ff": drawn, "wiring_ff": wiring}
         found[name]["total_ff"] = drawn + found[name]["wiring_ff"]
     reversed_units = [mim for mim in netlist.mims if (mim[1], mim[0]) in PLATES.values()]
     if reversed_units:

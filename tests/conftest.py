@@ -1,5 +1,8 @@
 """Shared test helpers"""
 
+import os
+import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -7,6 +10,17 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+
+
+def magic(script, folder, cell=None):
+    """Run a Magic script in folder, with CELL set when a cell is named."""
+    program = shutil.which("magic")
+    if program is None:
+        pytest.fail("magic is not on PATH")
+    environment = {**os.environ, "CELL": cell} if cell else dict(os.environ)
+    return subprocess.run([program, "-dnull", "-noconsole", "-rcfile", MAGICRC, str(script)], cwd=folder,
+                          env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
 
 
 def _value(value):

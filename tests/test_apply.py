@@ -7,11 +7,10 @@ import subprocess
 import pytest
 
 from aloe_sizer import apply, cli, sizes
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, magic
 from netlists import devices, width_by_gate
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
-MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
 
 
 def _tool(name):
@@ -33,17 +32,11 @@ def _netlist(sized, tmp_path):
     return (output / "scf_opamp.spice").read_text()
 
 
-def _magic(script, folder):
-    return subprocess.run(
-        [_tool("magic"), "-dnull", "-noconsole", "-rcfile", MAGICRC, str(script)],
-        cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=600)
-
-
 def _layout(tmp_path):
     """Run the Magic generator and Magic's own extraction, and return the extracted netlist text."""
     folder = tmp_path / "build" / "layout"
     for script in (ROOT / "layout" / "scf_opamp.tcl", CASES / "extract_scf_opamp.tcl"):
-        run = _magic(script, folder)
+        run = magic(script, folder)
         assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     return (folder / "scf_opamp_extracted.spice").read_text()
 
@@ -109,7 +102,7 @@ def test_layout_repeats_the_tail(sizes_case, tmp_path):
 def test_layout_without_sizes_refused(tmp_path):
     folder = tmp_path / "build" / "layout"
     folder.mkdir(parents=True)
-    run = _magic(ROOT / "layout" / "scf_opamp.tcl", folder)
+    run = magic(ROOT / "layout" / "scf_opamp.tcl", folder)
     assert run.returncode != 0
     assert not (folder / "scf_opamp.mag").exists()
 

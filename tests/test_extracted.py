@@ -2,8 +2,8 @@
 
 import pytest
 
-from aloe_sizer import cli, derive, extracted
-from conftest import CASES, ROOT
+from aloe_sizer import apply, cli, derive, extracted, sizes
+from conftest import CASES, ROOT, magic
 
 RATIOS = ROOT / "sizes" / "scf_bump_ratios.toml"
 HEADER = ".subckt scf_caparray{n} vi vo x a b c d vss\n"
@@ -36,28 +36,29 @@ def test_coupling_049_passes():
     lines, passed = extracted.check_coupling(CASES / "array_coupling_049.spice")
     print("\n".join(lines))
     assert passed
-    assert "largest: a to b, 0.4900 fF" in lines[-1]
+    assert "largest: vi to b, 0.4900 fF" in lines[-1]
 
 
 def test_coupling_051_fails():
     lines, passed = extracted.check_coupling(CASES / "array_coupling_051.spice")
     print("\n".join(lines))
     assert not passed
-    assert "a to b, 0.5100 fF, over the bound" in lines[-1]
+    assert "vi to b, 0.5100 fF, over the bound" in lines[-1]
 
 
-def test_intended_capacitors_are_not_couplings():
+def test_own_plates_are_not_couplings():
     found = extracted.couplings(extracted.read(CASES / "array_coupling_049.spice"))
-    assert ("vi", "x") not in [(first, second) for first, second, _ in found]
+    pairs = [(first, second) for first, second, _ in found]
+    assert ("vi", "x") not in pairs and ("a", "b") not in pairs and ("d", "c") not in pairs
     assert dict(((first, second), farads) for first, second, farads in found)[("a", "x")] == pytest.approx(0.8e-16)
 
 
-@pytest.mark.parametrize("order", [("a b 0.3e-15", "d c 0.45e-15"), ("d c 0.45e-15", "a b 0.3e-15")])
+@pytest.mark.parametrize("order", [("vi c 0.3e-15", "d b 0.45e-15"), ("d b 0.45e-15", "vi c 0.3e-15")])
 def test_largest_coupling_in_either_order(tmp_path, order):
     path = tmp_path / "array.spice"
     path.write_text(HEADER.format(n=1) + "".join(f"Cw{n} {line}\n" for n, line in enumerate(order)) + ".ends\n")
     first, second, farads = extracted.couplings(extracted.read(path))[0]
-    assert (first, second, farads) == ("d", "c", pytest.approx(0.45e-15))
+    assert (first, second, farads) == ("d", "b", pytest.approx(0.45e-15))
 
 
 def test_missing_extraction_fails(tmp_path):
@@ -132,6 +133,13 @@ def test_wiring_on_cr1_moves_the_gain_at_20hz(tmp_path):
     assert "at 20 Hz" in lines[-1]
 
 
+def test_driven_plate_to_x_counts_in_cr1(tmp_path):
+    one, _ = _sections(tmp_path, [("a", "x", 0.4e-15), ("a", "c", 0.1e-15), ("vi", "b", 0.3e-15)])
+    found = extracted.capacitors(extracted.read(one), extracted.kit_coefficients())
+    assert found["CR1"]["wiring_ff"] == pytest.approx(0.5)
+    assert found["C1"]["wiring_ff"] == pytest.approx(0.3)
+
+
 @pytest.mark.parametrize("farads, ok", [(0.86e-15, True), (0.862e-15, False)])
 def test_cascade_bound_just_inside_and_just_past(tmp_path, farads, ok):
     _, passed = extracted.check_ratios(RATIOS, _sections(tmp_path, [("a", "b", farads)]))
@@ -181,3 +189,22 @@ def test_value_suffixes():
     with pytest.raises(ValueError):
         extracted.value("0.5 fF")
     assert derive.BOUND_DB == 0.1
+
+
+# the committed array, drawn and extracted by Magic
+
+def test_drawn_array_against_the_hand_calculation(tmp_path):
+    read = sizes.read(ROOT / "sizes" / "scf_caparray1.toml")
+    apply.apply(read, ROOT / "xschem", tmp_path / "build")
+    folder = tmp_path / "build" / "layout"
+    print("drawing and extracting scf_caparray1")
+    for script in (ROOT / "layout" / "scf_caparray.tcl", CASES / "extract_scf_caparray.tcl"):
+        run = magic(script, folder, "scf_caparray1")
+        assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    found = extracted.capacitors(extracted.read(folder / "scf_caparray1_extracted.spice"), extracted.kit_coefficients())
+
+    # 2.00 fF/um2 and 0.19 fF/um on a side narrowed by the 0.025 um metal 3 bias; 1 % catches one unit of 50
+    unit = 2.00 * 4.975 ** 2 + 0.19 * 4 * 4.975
+    for name, units in (("C1", 50), ("C2", 50), ("CR1", 1), ("CR2", 2)):
+        print(f"{name}: {found[name]['mim_ff']:.1f} fF drawn against {units * unit:.1f} fF by hand")
+        assert found[name]["mim_ff"] == pytest.approx(units * unit, rel=0.01)

@@ -1,17 +1,12 @@
 """Placement maps of the capacitor arrays"""
 
-import os
-import shutil
-import subprocess
-
 import pytest
 
 from aloe_sizer import apply, cli, place, sizes
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, magic
 from netlists import devices
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
 LETTERS = {"C1": "A", "C2": "B", "CR1": "R", "CR2": "S", "CD": "D"}
 
 
@@ -213,15 +208,6 @@ def test_layout_parameters_carry_the_map():
 
 # layout
 
-def _magic(script, folder, cell):
-    magic = shutil.which("magic")
-    if magic is None:
-        pytest.fail("magic is not on PATH")
-    return subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", MAGICRC, str(script)], cwd=folder,
-                          env={**os.environ, "CELL": cell}, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                          timeout=600)
-
-
 @pytest.mark.parametrize("number", [1, 2])
 def test_layout_draws_the_map(tmp_path, number):
     """The small case puts CR1 = 1 and CR2 = 2 in its first array and the other order in its second."""
@@ -231,7 +217,7 @@ def test_layout_draws_the_map(tmp_path, number):
     folder = tmp_path / "build" / "layout"
     print(f"drawing and extracting {read.cell} with {', '.join(f'{name} {size.count}' for name, size in read.devices.items())}")
     for script in (ROOT / "layout" / "scf_caparray.tcl", CASES / "extract_scf_caparray.tcl"):
-        run = _magic(script, folder, read.cell)
+        run = magic(script, folder, read.cell)
         assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
     found = {}
     for _, nets, size in devices((folder / f"{read.cell}_extracted.spice").read_text(), MIM):
@@ -249,6 +235,6 @@ def test_layout_without_a_map_refused(tmp_path):
     parameters = folder / "scf_caparray1_sizes.tcl"
     text = parameters.read_text()
     parameters.write_text(text[:text.index("array set device_of")])
-    run = _magic(ROOT / "layout" / "scf_caparray.tcl", folder, "scf_caparray1")
+    run = magic(ROOT / "layout" / "scf_caparray.tcl", folder, "scf_caparray1")
     assert run.returncode != 0 and "no placement map" in run.stdout + run.stderr
     assert not (folder / "scf_caparray1.mag").exists()
