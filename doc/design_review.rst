@@ -46,7 +46,7 @@ This table follows each finding of the design review of the scf_bump plan to the
      - Wiring between the driven and the x-side plates of the CR units adds capacitance to CR, 0.115 dB per fF at 20 Hz.
      - Serious
      - Driven-side wiring leaves each array on one side and x-side wiring on the other.
-     - Not covered yet: ``aloe:cell:caparray``, ``scf_bump:spec:gain_20hz``.
+     - The arrays ``scf_caparray1`` and ``scf_caparray2`` take the driven-side nets out on metal 2 and metal 3 to the south and the x-side nets on metal 4 and metal 5 to the north (doc/scf_caparray.rst). ``aloe-sizer check coupling``, run by CI on signoff's extraction, holds every capacitance from a, d, vi or vo to b, c or x outside a capacitor's own plates within 0.5 fF (largest 0.266 fF, vi to b of section 2), and ``aloe-sizer check ratios`` counts the rest into the capacitors and holds the extracted cascade within 0.1 dB of the drawn units (+0.043 dB at 20 Hz); both figures are from ``make checks`` at the commit that added them. tests/test_extracted.py has the 0.49 fF and 0.51 fF cases and the drawn C1 against the hand calculation. The gain row is ``scf_bump:spec:gain_20hz``.
    * - M1
      - A frozen output reads a settle time of 0 us.
      - Minor

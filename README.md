@@ -2,7 +2,7 @@
 
 aloe-sizer takes a target s-domain transfer function to a switched-capacitor block on SKY130 with 3.3 V devices. It derives the capacitor ratios from R = 1/(C fc), checks them against the exact sampled response, sizes the op-amps and switches with Optuna over batch ngspice, and writes the sizes into xschem schematics and Magic layout generators. The first block is `scf_bump`, a 4:1 mux and two first-order sections for (s+200)(s+800)/(s+400)^2 at 10 kHz, with power-down and fast start.
 
-This release holds the tool's derive step, the project's skeleton and its first cell, the two-stage Miller op-amp `scf_opamp`, with hand-picked sizes. The size and verify steps of the tool and the other cells of `scf_bump` are not built yet. Each of them is an open item in signoff/pending.
+This release holds the tool's derive and place steps, the two-stage Miller op-amp `scf_opamp`, the capacitor arrays of both sections and the switch cells, each through DRC, LVS and extraction, with hand-picked sizes. The size and verify steps of the tool and the other cells of `scf_bump` are not built yet. Each of them is an open item in signoff/pending.
 
 ## Commands
 
@@ -60,15 +60,26 @@ The tool computes the exact sampled response of each section from the charge bal
 
 ## Sizes
 
-Each cell has one sizes file, sizes/CELL.toml. It gives the width and length in um of every device and the unit count of repeated devices (the op-amp's tail M5 and sink M7). `aloe-sizer apply sizes/scf_opamp.toml` writes a sized copy of the schematic to build/xschem and the layout parameters to build/layout/scf_opamp_sizes.tcl, so the netlist and the layout always come from the same file. The reader refuses a missing or garbled file, a size of zero or less, a size outside the kit's range, an odd or single tail count, an nfet shorter than 1 um where it holds off the supply in power-down, and a kit that is not on this machine.
+Each cell has one sizes file, sizes/CELL.toml. It gives the width and length in um of every device and the unit count of repeated devices (the op-amp's tail M5 and sink M7, and the units of a capacitor array). `aloe-sizer apply sizes/scf_opamp.toml` writes a sized copy of the schematic to build/xschem and the layout parameters to build/layout/scf_opamp_sizes.tcl, so the netlist and the layout always come from the same file. The reader refuses a missing or garbled file, a size of zero or less, a size outside the kit's range, an odd or single tail count, an nfet shorter than 1 um where it holds off the supply in power-down, and a kit that is not on this machine.
 
-The current sizes/scf_opamp.toml was picked by hand and will be replaced by the output of `aloe-sizer size`.
+The sizes files of the op-amp and the switches were picked by hand and will be replaced by the output of `aloe-sizer size`. The three dummied switches are drawn from one schematic and one generator (xschem/scf_xswitchd.sch, layout/scf_xswitchd.tcl), and the two arrays from xschem/scf_caparray.sch and layout/scf_caparray.tcl, which learn the cell's name from the variable CELL that the Makefile sets. Every generator uses the shared routines of layout/lib.tcl.
 
 ## Capacitor arrays
 
 `aloe-sizer place` (or `make place`) reads the ratios file (default sizes/scf_bump_ratios.toml) and writes the sizes file of each section's capacitor array, sizes/scf_caparray1.toml and sizes/scf_caparray2.toml. Each holds the unit side, the unit counts of C1, C2, CR1, CR2 and the dummies CD, and a common-centroid placement map, one string of letters for each row from north to south (A for C1, B for C2, R for CR1, S for CR2, D for a grounded dummy). The files are generated, and the committed copies must match the command's output (a test checks this).
 
 `place` exits with status 1 and its reason, and writes nothing, when a count is not a whole number of at least 1, when more than one capacitor has an odd count (only one odd unit can take the centre cell), when the map would need more than 19 by 19 positions with its dummy ring, or when the ratios file is missing or garbled. The sizes reader refuses a map whose counts differ from the device counts, whose outer ring is not all dummies, or that holds an unknown letter. The cells are described in doc/scf_caparray.rst.
+
+Two own checks read signoff's extraction of the arrays (`signoff extract signoff/scf_bump.toml scf_caparray1 scf_caparray2`, which writes build/extracted/). `make checks` runs both, and CI runs them after the sign-off. A failing check fails CI unless it is listed in signoff/pending as `aloe:check:coupling` or `aloe:check:ratios`, and a listed check that passes fails CI too.
+
+| Command | What it checks | Fails when |
+|---|---|---|
+| `aloe-sizer check coupling NETLIST...` | Wiring capacitance from a driven-side net (vi, vo, a, d) to an x-side net (x, b, c), leaving out each capacitor's own plates (vi to x, vo to x, a to b, d to c) | Any pair holds more than 0.5 fF, a net has a name it can't classify, or a line can't be read |
+| `aloe-sizer check ratios NETLIST1 NETLIST2` | CR1/C1, CR2/C2 and C1/C2 of each section against the unit counts of the ratios file, with every capacitance from a capacitor's driven plate to the x side counted into it, because it is charged in p1 and emptied in p2 like the capacitor | A unit count or plate orientation differs from the ratios file, or the extracted cascade lies more than 0.1 dB from the drawn units at a check frequency |
+
+## Switches
+
+The switch cells of the sections are described in doc/scf_switches.rst, with their on-resistance, injected charge and leakage at every corner. The driven side uses the transmission gate `scf_tgate`. Every switch on x, b or c is a single pfet in the n-well at vdd: `scf_xswitch` for S4 and S7, and `scf_xswitch_s2`, `scf_xswitch_hold` and `scf_xswitch_top`, which carry a dummy on x of their own width, for S2 and S5, the x hold and the top-plate switches.
 
 ## Op-amp
 
