@@ -2,13 +2,12 @@
 
 import dataclasses
 import math
-import tomllib
 from importlib import resources
 from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from . import kit, tomlfile
 
 BOUND_DB = 0.1
 BOLTZMANN = 1.380649e-23
@@ -108,12 +107,7 @@ def default_target():
 def read_target(path=None):
     """The target in a TOML file (the embedded default when None), or TargetError."""
     source = default_target() if path is None else Path(path)
-    if not source.is_file():
-        raise TargetError(f"{source}: no such target file")
-    try:
-        table = tomllib.loads(source.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise TargetError(f"{source}: not a readable TOML file ({error})") from None
+    table = tomlfile.load(source, TargetError, "target")
     if unknown := set(table) - TARGET_KEYS:
         raise TargetError(f"{source}: unknown keys {', '.join(sorted(unknown))}")
 

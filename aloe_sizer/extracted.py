@@ -2,10 +2,9 @@
 
 import dataclasses
 import re
-import tomllib
 from pathlib import Path
 
-from . import derive, kit
+from . import derive, kit, tomlfile
 
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -158,12 +157,12 @@ def capacitors(netlist, coefficients):
 
 def check_ratios(ratios_path, paths, coefficients=None, bound_db=derive.BOUND_DB):
     """(report lines, passed): the extracted arrays' ratios against the unit counts, and the cascade's error."""
+    ratios = tomlfile.load(Path(ratios_path), ExtractionError, "ratios")
     try:
-        ratios = tomllib.loads(Path(ratios_path).read_text())
         sections = ratios["section"]
         fc = float(ratios["fc"])
-    except (OSError, ValueError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
-        raise ExtractionError(f"{ratios_path}: not a readable ratios file ({error})") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise ExtractionError(f"{ratios_path}: not a readable ratios file (missing or bad {error})") from None
     if len(sections) != len(paths):
         raise ExtractionError(f"{ratios_path} has {len(sections)} sections against {len(paths)} extracted arrays")
     coefficients = coefficients or kit_coefficients()

@@ -2,10 +2,9 @@
 
 import dataclasses
 import math
-import tomllib
 from pathlib import Path
 
-from . import cells, sizes
+from . import cells, sizes, tomlfile
 
 KIT = "sky130"
 DEFAULT_RATIOS = Path("sizes/scf_bump_ratios.toml")
@@ -40,12 +39,7 @@ class Ratios:
 def read_ratios(path=None):
     """The unit side and the unit counts of each section in a ratios file, or PlaceError."""
     path = Path(path or DEFAULT_RATIOS)
-    if not path.is_file():
-        raise PlaceError(f"{path}: no such ratios file")
-    try:
-        table = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise PlaceError(f"{path}: not a readable TOML file ({error})") from None
+    table = tomlfile.load(path, PlaceError, "ratios")
 
     # unit side
     unit = table.get("unit_um")

@@ -2,10 +2,9 @@
 
 import dataclasses
 import math
-import tomllib
 from pathlib import Path
 
-from . import cells, kit
+from . import cells, kit, tomlfile
 
 # kit limits in um, from the device generators' defaults
 LIMITS = {
@@ -41,12 +40,7 @@ class Sizes:
 def read(path):
     """The sizes in a file, or SizesError saying what is wrong with it."""
     path = Path(path)
-    if not path.is_file():
-        raise SizesError(f"{path}: no such sizes file")
-    try:
-        table = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizesError(f"{path}: not a readable TOML file ({error})") from None
+    table = tomlfile.load(path, SizesError, "sizes")
 
     # header
     for key in ("kit", "cell"):

@@ -173,7 +173,7 @@ def test_reversed_plates_refused(tmp_path):
 def test_garbled_ratios_file_refused(tmp_path):
     garbled = tmp_path / "ratios.toml"
     garbled.write_text("fc = [\n")
-    with pytest.raises(extracted.ExtractionError, match="not a readable ratios file"):
+    with pytest.raises(extracted.ExtractionError, match="not a readable"):
         extracted.check_ratios(garbled, _sections(tmp_path))
 
 
