@@ -71,3 +71,79 @@ l = 1.0
 [device.C1]
 w = 25.0
 l = 25.0
+
+# nulling pair, about a fifth of the input pair's transconductance
+[device.M14]
+w = 1.0
+l = 15.0
+
+[device.M15]
+w = 1.0
+l = 15.0
+
+# nulling tail, repeated units at half the bias diode's W/L
+[device.M16]
+w = 1.0
+l = 4.0
+count = 2
+
+# stores, about 0.5 pF each
+[device.C2]
+w = 15.7
+l = 15.7
+
+[device.C3]
+w = 15.7
+l = 15.7
+
+# storage pfets, sized for the store 140 mV below vcm at ss_cold
+[device.M17]
+w = 0.7
+l = 0.5
+
+[device.M18]
+w = 0.7
+l = 0.5
+
+# far transmission gates
+[device.M19]
+w = 0.42
+l = 1.0
+
+[device.M20]
+w = 0.42
+l = 1.0
+
+[device.M21]
+w = 0.42
+l = 0.5
+
+[device.M22]
+w = 0.42
+l = 0.5
+
+# holds of the middle nodes at vcm
+[device.M23]
+w = 0.42
+l = 1.0
+
+[device.M24]
+w = 0.42
+l = 1.0
+
+# inverters of az and aze
+[device.M25]
+w = 1.0
+l = 0.5
+
+[device.M26]
+w = 1.0
+l = 1.0
+
+[device.M27]
+w = 1.0
+l = 0.5
+
+[device.M28]
+w = 1.0
+l = 1.0
