@@ -9,7 +9,7 @@ ib1 vdd bias1 {ibias}
 ib2 vdd bias2 {ibias}
 
 * open-loop gain: loop closed at DC through a 1 TOhm resistor, ac drive at inp
-xa vdd 0 inpa inna outa bias1 0 scf_opamp
+xa vdd 0 inpa inna outa bias1 0 cm 0 0 scf_opamp
 vin inpa cm dc 0 ac 1
 rfa outa inna 1e12
 cfa outa inna {cfb}
@@ -17,12 +17,19 @@ cia inna cm {cfb}
 cla outa 0 {cload}
 
 * loop gain: a series source breaks the loop at the output
-xb vdd 0 cm innb outb bias2 0 scf_opamp
+xb vdd 0 cm innb outb bias2 0 cm 0 0 scf_opamp
 vbreak outb fbb dc 0 ac 1
 rfb fbb innb 1e12
 cfb fbb innb {cfb}
 cib innb cm {cfb}
 clb outb 0 {cload}
+
+* Hold the stores at vcm, as a nulling at zero offset leaves them, because with az low they
+* float and the DC solution takes them up to vdd through the junctions of the storage pfets.
+vsa xa.store_out cm 0
+vsb xa.store_cm cm 0
+vsc xb.store_out cm 0
+vsd xb.store_cm cm 0
 
 .control
 ac dec 20 0.1 100meg
