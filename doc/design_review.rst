@@ -105,8 +105,8 @@ This table follows each finding of the design review of the scf_bump plan to the
    * - R2-1
      - Random op-amp offset can step the output out of the 5 mV start-up band at release, by 2(Vos2 - Vos1).
      - Serious
-     - Three-sigma random offset enters the release budget.
-     - The op-amp's offset with mismatch is the stretch row ``opamp_offset_random`` (16 samples, three sigma). The start-up bench with mismatch is ``aloe:study:startup_offset``.
+     - Offset auto-zero in the op-amp, done in the preset's p2, with a residual-offset row of 0.25 mV at three sigma.
+     - The op-amp auto-zeroes through a nulling input (doc/scf_opamp.rst, Auto-zero). Its residual offset with mismatch is the stretch row ``opamp_az_residual_random`` (16 samples at tt, 0.049 mV at three sigma against 0.25 mV on the extracted netlist), and without the nulling the row ``opamp_offset_random`` still prints the raw offset. The start-up bench with mismatch is ``aloe:study:startup_offset``.
    * - R2-2
      - A short low pulse on en, or a power-down with clk stopped, can leave the flops set, so that no preset runs.
      - Serious
@@ -132,3 +132,14 @@ This table follows each finding of the design review of the scf_bump plan to the
      - Serious
      - Every switch on x, b or c is a single pfet in the n-well at vdd.
      - The leakage of every switch cell open at vcm is a stretch row at every corner on the extracted cells: 12.6 pA for the transmission gate and 0.594 pA for the single pfet at ff_hot (signoff run at commit 2f93f72, as doc/scf_switches.rst gives them). tests/test_switches.py checks that every x-side pfet sits in a well at vdd. The extracted dummied cells read high (``aloe:extraction:dummy_diffusion``). The settled offset of a section is ``aloe:cell:sections``.
+   * - R3-6
+     - The stored correction leaks away at 125 C through the nfet junctions of transmission-gate nulling switches.
+     - Serious
+     - Each store is reached through a pfet in the n-well at vdd behind a far switch whose middle node is held at vcm while open, drawn alike for both stores.
+     - The nulling switches of scf_opamp (doc/scf_opamp.rst, Auto-zero). The hold rows are ``aloe:cell:opamp_autozero``.
+   * - R5-3
+     - A single W/L 0.42/1 pfet storage switch weakens to 27.5 MOhm 125 mV below vcm at ss_cold and takes the nulling loop's phase margin to about 20 degrees.
+     - Serious
+     - The storage switch is sized with the nulling range's largest offset injected.
+     - The storage pfets are 0.7/0.5. The stretch row ``opamp_azloop_pm`` gives the nulling loop's margin at every corner with 0 and 25 mV of either sign injected (61.8 degrees at worst, ss_cold and -25 mV), and ``opamp_az_cancels_25mv`` the residual there (0.041 mV at worst against 0.05 mV), on the extracted netlist.
+

@@ -35,6 +35,15 @@ Ports
    * - pd
      - input
      - High for power-down, 3.3 V logic
+   * - vcm
+     - input
+     - Mid-supply reference, to which the vcm-side store is nulled
+   * - az
+     - input
+     - High during the nulling phase, 3.3 V logic
+   * - aze
+     - input
+     - Early copy of az, which falls 0.2 us before it and opens the storage pfets first
 
 Devices
 -------
@@ -91,10 +100,45 @@ The tail M5 and the sink M7 are repeated unit instances, never one device with m
 
 With 0.25 uA into ibias, the tail carries 0.5 uA and the sink 1 uA, so the supply current is 7 times the bias current, 1.75 uA. The simulated figure is 1.761 uA at tt.
 
+Auto-zero
+---------
+
+The op-amp cancels its own input offset through a nulling input. A small nfet pair M14 and M15 (W/L 1/15, about a fifth of the main pair's transconductance, 0.196 to 0.237 over the corners) with its own tail of two repeated units M16 feeds the first stage's outputs d1 and o1. Its gates sit on two MIM stores C2 and C3 (15.7 um square, about 0.5 pF each, bottom plates on vss). While az is high, the inputs are shorted by the section (x joined to vcm), the out-side store is joined to out and the vcm-side store to vcm, and the nulling loop drives out until the first stage is balanced. The stored difference then cancels the offset of both pairs and of the mirror.
+
+Each store is reached through a storage pfet (M17, M18, W/L 0.7/0.5, in the ordinary n-well at vdd) and a far transmission gate (M19 to M22). The middle node between them is held at vcm by M23 and M24 while the switches are open, so that the channel of the storage pfet sees at most the stored correction. The storage pfets open first, on the fall of aze, and the far gates open and the holds close 0.2 us later, on the fall of az. Of three orders tried at 25 mV of either sign at every corner, this one left the smallest residual in schematic runs of the nulling bench (34 uV, against 57 uV with every switch on az and 76 uV with the far gate first). Every twin is drawn alike and sees the same voltages, so that its injection and leakage are common-mode to the nulling pair. The storage pfet is sized for the vo-side store 125 mV to 145 mV below vcm at ss_cold, where a W/L 0.42/1 device measured 27.8 MOhm and left the loop 10 degrees of phase margin. The driver M6 was narrowed from 8 um to 5 um to keep the current density of the mirror diode, which now carries the nulling current too. The layout draws the nulling pair in ABBA order and the out-side store with its switches as the mirror image of the vcm-side one.
+
+The figures below come from ``signoff run signoff/scf_bump.toml`` at the commit that added the auto-zero rows, on the extracted netlist at the five corners. The nulling phase lasts 44 us (the shortest phase at 45 % duty) and the residual is read 100 us after it, with the op-amp as a unity-gain buffer at vcm (benches/opamp_az.sp). The loop margin comes from an AC run with the loop broken at the gate of M14 (benches/opamp_azloop.py).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bar
+     - Worst figure
+   * - Residual offset, no offset injected
+     - 0.25 mV
+     - -0.0053 mV at ff_hot
+   * - Residual offset with mismatch, 16 samples at tt, three sigma
+     - 0.25 mV
+     - 0.049 mV
+   * - Residual offset with 25 mV of either sign injected
+     - 0.05 mV
+     - -0.041 mV at ff_hot (+25 mV)
+   * - Nulling settled in 44 us, against a 300 us phase
+     - 0.05 mV
+     - below 0.0001 mV at every corner
+   * - Phase margin of the nulling loop, 0 and 25 mV of either sign
+     - 55 degrees
+     - 61.8 degrees at ss_cold (-25 mV)
+
+The hold of the stores over the start-up bench's 20 ms, the hold time and the largest offset that the nulling cancels are not measured yet (``aloe:cell:opamp_autozero``). The kit's junction leakage has no mismatch and does not vary with reverse bias, so a simulated hold can show only the common-mode droop of the stores, never their differential leakage.
+
+With the nulling input, the enabled current is 1.946 uA to 2.019 uA over the corners (1.984 uA at tt), the gain at least 85.6 dB (ss_hot), the normal loop's phase margin at least 60.3 degrees (ff_cold) and the systematic offset at most 0.261 mV (ff_hot), from the same run. The Characterisation section below gives the op-amp before the nulling input was added.
+
 Power-down
 ----------
 
-When pd is high, M9 pulls ibias to vss, which turns off the bias diode, the tail and the sink. M10 and M11 pull the first-stage output and the mirror gate to vdd, which turns off the mirror and the driver M6. No gate is left floating, and out is not driven. Every nfet that holds off the supply in power-down (M5, M7, M8, M9 and M13) has L = 1 um or more, because an nfet of L = 0.5 um leaks about 1.2 nA per um of width at ff, 125 C and 3.6 V. The sizes reader refuses a shorter length for these devices.
+When pd is high, M9 pulls ibias to vss, which turns off the bias diode, the tail, the sink and the nulling tail M16. M10 and M11 pull the first-stage output and the mirror gate to vdd, which turns off the mirror and the driver M6. No gate is left floating, and out is not driven. Every nfet that holds off the supply in power-down (M5, M7, M8, M9 and M13) has L = 1 um or more, because an nfet of L = 0.5 um leaks about 1.2 nA per um of width at ff, 125 C and 3.6 V. The sizes reader refuses a shorter length for these devices.
 
 The bias source must also stop in power-down. In the benches it is an ideal current source, which the ``aloe:cell:bias`` item replaces with the block's own reference.
 

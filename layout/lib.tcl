@@ -198,13 +198,17 @@ set well_overlap [iu 0.475]
 # shared side is wide enough to keep the MV n implants of the two devices 0.7 um apart.
 set ring_shift 10
 
-# Start the cell that holds the placed devices until they are flattened
-proc start_placement {} {
+# Start the cell that holds the placed devices until they are flattened, or a
+# block of the cell under another name
+proc start_placement {{name ""}} {
     global cell vias
+    if {$name eq ""} {
+        set name ${cell}_placed
+    }
     units internal
     snap internal
-    cellname create ${cell}_placed
-    load ${cell}_placed
+    cellname create $name
+    load $name
     set_box 0 0 0 0
     set vias {}
 }
@@ -280,6 +284,14 @@ proc collect_pins {rows} {
     puts "$cell: $fingers transistors in [llength [concat {*}$rows]] rings on $row_count rows"
 }
 
+# Tie the tap ring of a row to a routed net, from the left side of the ring to a
+# track in the channel below the row (sd) or above it (gate)
+proc add_ring_pin {net r part} {
+    global pins row_left
+    set channel [expr {$part eq "sd" ? $r : $r + 1}]
+    lappend pins [list $net $channel $part $row_left($r) ring:$r]
+}
+
 # Choose the nets that need a metal3 trunk: those with pins in more than one
 # channel or part, and those named in always
 proc choose_trunks {{always {}}} {
@@ -346,6 +358,48 @@ proc spread_trunks {nets {anchor {}} {anchor_x 0}} {
         lassign $item net x
         set trunk_x($net) [expr {max($x, $previous + $trunk_pitch)}]
         set previous $trunk_x($net)
+    }
+}
+
+# Place trunks near their pins, with some nets at a fixed x.  Every trunk keeps a
+# pitch from the others, and from a fixed one at least its clearance.
+proc place_trunks {nets fixed {clearance 0}} {
+    global trunk_x trunk_pitch
+    array unset trunk_x
+    set taken {}
+    foreach {net x} $fixed {
+        set trunk_x($net) $x
+        lappend taken [list $x [expr {max($trunk_pitch, $clearance)}]]
+    }
+    set items {}
+    foreach net $nets {
+        if {![info exists trunk_x($net)]} {
+            lappend items [list $net [wanted_x $net]]
+        }
+    }
+    foreach item [lsort -integer -index 1 $items] {
+        lassign $item net wanted
+        set candidates [list $wanted]
+        foreach place $taken {
+            lassign $place x need
+            lappend candidates [expr {$x - $need}] [expr {$x + $need}]
+        }
+        set best {}
+        foreach x $candidates {
+            set free 1
+            foreach place $taken {
+                lassign $place other need
+                if {abs($x - $other) < $need} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free && ($best eq "" || abs($x - $wanted) < abs($best - $wanted))} {
+                set best $x
+            }
+        }
+        set trunk_x($net) $best
+        lappend taken [list $best $trunk_pitch]
     }
 }
 
@@ -474,13 +528,35 @@ proc tie_end_strips {rows {supplies {vss vdd}}} {
     }
 }
 
+# Draw a metal1 strap with contacts over the middle half of the left side of a row's
+# ring, and return its lower and upper ends
+proc ring_strap {r} {
+    global row_left row_y row_height
+    set x $row_left($r)
+    set low [expr {$row_y($r) + $row_height($r) / 4}]
+    set high [expr {$row_y($r) + 3 * $row_height($r) / 4}]
+    rect metal1 [expr {$x - [iu 0.145]}] [expr {$low - [iu 0.06]}] [expr {$x + [iu 0.145]}] [expr {$high + [iu 0.06]}]
+    rect viali [expr {$x - [iu 0.085]}] $low [expr {$x + [iu 0.085]}] $high
+    return [list $low $high]
+}
+
 # Draw metal1 stubs from strips down and from gates up to their metal2 tracks, and the tracks
 proc draw_tracks {} {
     global fet pins track track_y span vias via1_half via_reach track_width
     foreach pin $pins {
         lassign $pin net channel part x name
-        set d $fet($name)
         set ty $track_y($channel,$part,$net)
+        if {[string match ring:* $name]} {
+            lassign [ring_strap [string range $name 5 end]] low high
+            if {$part eq "sd"} {
+                rect metal1 [expr {$x - $via1_half}] [expr {$ty - $via_reach}] [expr {$x + $via1_half}] $low
+            } else {
+                rect metal1 [expr {$x - $via1_half}] $high [expr {$x + $via1_half}] [expr {$ty + $via_reach}]
+            }
+            lappend vias [list via1 $x $ty $via1_half]
+            continue
+        }
+        set d $fet($name)
         if {$part eq "sd"} {
             set start [expr {[dict get $d dy] + [dict get $d strip_y]}]
             rect metal1 [expr {$x - $via1_half}] [expr {$ty - $via_reach}] [expr {$x + $via1_half}] $start
@@ -540,12 +616,9 @@ proc label_net {net index} {
 
 # Label the tap ring of a row as a port, on a metal1 strap over the left side of its ring
 proc label_ring {net index r} {
-    global row_left row_y row_height
+    global row_left
     set x $row_left($r)
-    set low [expr {$row_y($r) + $row_height($r) / 4}]
-    set high [expr {$row_y($r) + 3 * $row_height($r) / 4}]
-    rect metal1 [expr {$x - [iu 0.145]}] [expr {$low - [iu 0.06]}] [expr {$x + [iu 0.145]}] [expr {$high + [iu 0.06]}]
-    rect viali [expr {$x - [iu 0.085]}] $low [expr {$x + [iu 0.085]}] $high
+    lassign [ring_strap $r] low high
     label_port $net metal1 $index [expr {$x - [iu 0.145]}] $low [expr {$x + [iu 0.145]}] $high
 }
 
@@ -648,5 +721,126 @@ proc tap_ring {x1 y1 x2 y2} {
         }
         rect psc {*}$contacts
         rect mcon {*}$contacts
+    }
+}
+
+# Blocks, buses and capacitor plates
+
+# Return the bounding box of a drawn cell
+proc cell_box {made} {
+    if {[cellname list self] eq $made} {
+        select top cell
+        set found [select bbox]
+        select clear
+        return $found
+    }
+    pushstack $made
+    select top cell
+    set found [select bbox]
+    select clear
+    popstack
+    return $found
+}
+
+# Place a drawn block with its lower-left corner at x, y, flipped sideways and
+# upsidedown as asked, and return what block_point needs to map its points
+proc place_block {made name x y {flips {}}} {
+    lassign [cell_box $made] x1 y1 x2 y2
+    set_box $x $y $x $y
+    select cell [getcell $made]
+    identify $name
+    foreach flip $flips {
+        $flip
+    }
+    select clear
+    return [dict create x $x y $y x1 $x1 y1 $y1 x2 $x2 y2 $y2 \
+        sideways [expr {"sideways" in $flips}] upsidedown [expr {"upsidedown" in $flips}]]
+}
+
+# Map a point of a placed block to the cell that holds it
+proc block_point {block x y} {
+    return [list [block_x $block $x] [block_y $block $y]]
+}
+proc block_x {block value} {
+    set left [dict get $block x]
+    if {[dict get $block sideways]} {
+        return [expr {$left + [dict get $block x2] - $value}]
+    }
+    return [expr {$left + $value - [dict get $block x1]}]
+}
+proc block_y {block value} {
+    set bottom [dict get $block y]
+    if {[dict get $block upsidedown]} {
+        return [expr {$bottom + [dict get $block y2] - $value}]
+    }
+    return [expr {$bottom + $value - [dict get $block y1]}]
+}
+
+# Draw metal2 bus lines a track pitch apart downwards from top, one for each net
+# in order, and drop a metal3 wire to its line from each point {net x y}, or
+# only a via and a pad of the minimum metal3 area where y is empty.  Return the
+# height and ends of each line.
+proc draw_bus {nets top drops} {
+    global vias track_pitch track_width track_reach trunk_half via2_half
+    set line_y [dict create]
+    set index 0
+    foreach net $nets {
+        dict set line_y $net [expr {$top - $index * $track_pitch}]
+        incr index
+    }
+    foreach drop $drops {
+        lassign $drop net x y
+        set ly [dict get $line_y $net]
+        if {$y eq ""} {
+            set y [expr {$ly + [iu 0.3]}]
+        }
+        lappend ends($net) $x
+        rect metal3 [expr {$x - $trunk_half}] [expr {min($y, $ly) - $trunk_half}] \
+            [expr {$x + $trunk_half}] [expr {max($y, $ly) + $trunk_half}]
+        lappend vias [list via2 $x $ly $via2_half]
+    }
+    set lines [dict create]
+    foreach net $nets {
+        if {![info exists ends($net)]} {
+            fail "bus line $net has no drop"
+        }
+        set ly [dict get $line_y $net]
+        set x1 [expr {[tcl::mathfunc::min {*}$ends($net)] - $track_reach}]
+        set x2 [expr {[tcl::mathfunc::max {*}$ends($net)] + $track_reach}]
+        rect metal2 $x1 [expr {$ly - $track_width / 2}] $x2 [expr {$ly + $track_width / 2}]
+        dict set lines $net [list $ly $x1 $x2]
+    }
+    return $lines
+}
+
+# Join a metal3 wire ending at x, via_y to the top plate of a MIM whose edge is at
+# edge_y: a via3 and a metal4 strap that reaches 1.5 um past the edge
+proc top_plate_strap {x via_y edge_y} {
+    global vias trunk_half via3_half
+    set inside [expr {$edge_y > $via_y ? $edge_y + [iu 1.5] : $edge_y - [iu 1.5]}]
+    rect metal4 [expr {$x - $trunk_half}] [expr {min($via_y, $inside) - $trunk_half}] \
+        [expr {$x + $trunk_half}] [expr {max($via_y, $inside) + $trunk_half}]
+    lappend vias [list via3 $x $via_y $via3_half]
+}
+
+# Draw a metal2 path through points {x y ...}, each segment horizontal or vertical.
+# Its ends reach past the points as track ends do, for the vias there.
+proc metal2_path {points} {
+    global track_width track_reach
+    set half [expr {$track_width / 2}]
+    set last [expr {[llength $points] - 2}]
+    for {set k 2} {$k <= $last} {incr k 2} {
+        lassign [lrange $points [expr {$k - 2}] [expr {$k + 1}]] x y nx ny
+        set start [expr {$k == 2 ? $track_reach : $half}]
+        set end [expr {$k == $last ? $track_reach : $half}]
+        if {$x == $nx} {
+            set low [expr {$y < $ny ? $y - $start : $ny - $end}]
+            set high [expr {$y < $ny ? $ny + $end : $y + $start}]
+            rect metal2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+        } else {
+            set low [expr {$x < $nx ? $x - $start : $nx - $end}]
+            set high [expr {$x < $nx ? $nx + $end : $x + $start}]
+            rect metal2 $low [expr {$y - $half}] $high [expr {$y + $half}]
+        }
     }
 }

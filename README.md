@@ -93,6 +93,8 @@ The switch cells of the sections are described in doc/scf_switches.rst, with the
 | out | output | Second-stage output |
 | ibias | input | Bias current into the bias diode, 0.25 uA in the benches |
 | pd | input | High for power-down |
+| vcm | input | Mid-supply reference of the auto-zero |
+| az, aze | input | High during the nulling phase; aze is the early copy that falls 0.2 us before az |
 
 ## Layout of the repository
 
