@@ -117,3 +117,31 @@ def test_kit_not_installed_refused(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.KitError, match="not installed"):
         kit.kit_folder("sky130")
+
+
+# nulling input of the auto-zero
+
+@pytest.mark.parametrize("count, ok", [(1, False), (3, False), (2, True), (4, True)])
+def test_nulling_tail_must_halve(sizes_case, count, ok):
+    path = sizes_case({"M16": {"count": count}})
+    if ok:
+        assert sizes.read(path)["M16"].count == count
+    else:
+        with pytest.raises(sizes.SizesError, match="must be even and at least 2"):
+            sizes.read(path)
+
+
+@pytest.mark.parametrize("side, ok", [(1.99, False), (2.0, True), (30.0, True), (30.01, False)])
+def test_store_within_the_kit_range(sizes_case, side, ok):
+    path = sizes_case({"C2": {"w": side}})
+    if ok:
+        assert sizes.read(path)["C2"].w == side
+    else:
+        with pytest.raises(sizes.SizesError, match="outside the kit's range"):
+            sizes.read(path)
+
+
+@pytest.mark.parametrize("device", ["M14", "M16", "C3", "M24"])
+def test_missing_nulling_device_refused(sizes_case, device):
+    with pytest.raises(sizes.SizesError, match=f"no sizes for {device}"):
+        sizes.read(sizes_case({device: None}))
