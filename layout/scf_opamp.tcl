@@ -30,19 +30,21 @@ proc repeat_unit {name kind width length drain gate source count} {
     add_device $name $kind $width $length $gates $strips
 }
 
-# Interdigitate a pair as ABBA fingers in one diffusion, or as four separate
-# devices in the same order when the halves differ
-proc add_abba {a b kind common} {
+# Split a pair into halves, with its nets and whether the halves are alike
+proc pair_halves {a b common} {
     global size
     set half_a [unit_width $a $size($a.w) 2]
     set half_b [unit_width $b $size($b.w) 2]
     lassign [dict get $common $a] drain_a gate_a source
     lassign [dict get $common $b] drain_b gate_b
-    if {$half_a == $half_b && [snap_um $size($a.l)] == [snap_um $size($b.l)]} {
-        add_device $a$b $kind $half_a $size($a.l) [list $gate_a $gate_b $gate_b $gate_a] \
-            [list $drain_a $source $drain_b $source $drain_a]
-        return [list $a$b]
-    }
+    set alike [expr {$half_a == $half_b && [snap_um $size($a.l)] == [snap_um $size($b.l)]}]
+    return [list $half_a $half_b $drain_a $gate_a $source $drain_b $gate_b $alike]
+}
+
+# Add the halves of an unlike pair as four separate devices in ABBA order
+proc add_split_pair {a b kind halves} {
+    global size
+    lassign $halves half_a half_b drain_a gate_a source drain_b gate_b
     add_device ${a}a $kind $half_a $size($a.l) [list $gate_a] [list $drain_a $source]
     add_device ${b}a $kind $half_b $size($b.l) [list $gate_b] [list $source $drain_b]
     add_device ${b}b $kind $half_b $size($b.l) [list $gate_b] [list $drain_b $source]
@@ -50,24 +52,33 @@ proc add_abba {a b kind common} {
     return [list ${a}a ${b}a ${b}b ${a}b]
 }
 
+# Interdigitate a pair as ABBA fingers in one diffusion, or as four separate
+# devices in the same order when the halves differ
+proc add_abba {a b kind common} {
+    global size
+    set halves [pair_halves $a $b $common]
+    lassign $halves half_a half_b drain_a gate_a source drain_b gate_b alike
+    if {$alike} {
+        add_device $a$b $kind $half_a $size($a.l) [list $gate_a $gate_b $gate_b $gate_a] \
+            [list $drain_a $source $drain_b $source $drain_a]
+        return [list $a$b]
+    }
+    return [add_split_pair $a $b $kind $halves]
+}
+
 # Cross a pair over two rows, A B below B A, as one two-finger device in each
 # row, or as four separate devices when the halves differ.  Return the two rows.
 proc add_quad {a b kind common} {
     global size
-    set half_a [unit_width $a $size($a.w) 2]
-    set half_b [unit_width $b $size($b.w) 2]
-    lassign [dict get $common $a] drain_a gate_a source
-    lassign [dict get $common $b] drain_b gate_b
-    if {$half_a == $half_b && [snap_um $size($a.l)] == [snap_um $size($b.l)]} {
+    set halves [pair_halves $a $b $common]
+    lassign $halves half_a half_b drain_a gate_a source drain_b gate_b alike
+    if {$alike} {
         add_device $a${b}_0 $kind $half_a $size($a.l) [list $gate_a $gate_b] [list $drain_a $source $drain_b]
         add_device $a${b}_1 $kind $half_a $size($a.l) [list $gate_b $gate_a] [list $drain_b $source $drain_a]
         return [list [list $a${b}_0] [list $a${b}_1]]
     }
-    add_device ${a}a $kind $half_a $size($a.l) [list $gate_a] [list $drain_a $source]
-    add_device ${b}a $kind $half_b $size($b.l) [list $gate_b] [list $source $drain_b]
-    add_device ${b}b $kind $half_b $size($b.l) [list $gate_b] [list $drain_b $source]
-    add_device ${a}b $kind $half_a $size($a.l) [list $gate_a] [list $source $drain_a]
-    return [list [list ${a}a ${b}a] [list ${b}b ${a}b]]
+    set split [add_split_pair $a $b $kind $halves]
+    return [list [lrange $split 0 1] [lrange $split 2 3]]
 }
 
 # Add a single-finger device of one unit
