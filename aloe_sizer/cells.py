@@ -67,6 +67,8 @@ CELLS = {
         Device("M26", NFET, role="inverter of az"),
         Device("M27", PFET, role="inverter of aze"),
         Device("M28", NFET, role="inverter of aze"),
+        Device("M29", PFET, role="dummy on store_out, gate az"),
+        Device("M30", PFET, role="dummy on store_cm, gate az"),
     ],
     "scf_tgate": [
         Device("MN", NFET, role="nfet half, gate on", holds_supply=False),

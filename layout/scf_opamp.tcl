@@ -5,13 +5,13 @@ start_cell scf_opamp
 
 # Read and check the sizes
 read_sizes
-set transistors {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28}
+set transistors {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15 M16 M17 M18 M19 M20 M21 M22 M23 M24 M25 M26 M27 M28 M29 M30}
 set capacitors {C1 C2 C3}
 check_sizes [concat $transistors $capacitors] {M5 M7 M16}
 check_ranges $transistors $capacitors
 
 # The vcm-side store is drawn as the mirror image of the out-side store, so each twin needs the sizes of its partner
-foreach {first second} {M17 M18 M19 M20 M21 M22 M23 M24 C2 C3} {
+foreach {first second} {M17 M18 M19 M20 M21 M22 M23 M24 M29 M30 C2 C3} {
     foreach key {w l} {
         if {[snap_um $size($first.$key)] != [snap_um $size($second.$key)]} {
             fail "$second.$key is $size($second.$key) um, but the stores are mirror images and $first.$key is $size($first.$key) um"
@@ -171,11 +171,12 @@ proc draw_clock_drivers {name} {
 proc draw_store {name axis_space} {
     global size trunk_x cap_clearance wire_end trunk_half
     start_placement $name
+    add_single M29 pfet az {z z}
     add_single M17 pfet azeb {z m}
     add_single M21 pfet azb {m f}
     add_single M23 nfet azb {c m}
     add_single M19 nfet az {m f}
-    set rows {M17 {M23 M19} M21}
+    set rows {{M29 M17} {M23 M19} M21}
     generate_rows $rows
     place_rows $rows
     collect_pins $rows

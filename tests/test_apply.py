@@ -155,7 +155,7 @@ def test_layout_keeps_the_nulling_pair_apart(sizes_case, tmp_path, d1_width, o1_
     assert len(gates[d1]) == len(gates[o1]) == 1 and gates[d1] != gates[o1]
 
 
-@pytest.mark.parametrize("device, twin", [("M18", "M17"), ("M24", "M23"), ("C3", "C2")])
+@pytest.mark.parametrize("device, twin", [("M18", "M17"), ("M24", "M23"), ("M30", "M29"), ("C3", "C2")])
 def test_layout_with_unlike_twins_refused(sizes_case, tmp_path, device, twin):
     print(f"drawing with {device} 10 nm wider than {twin}")
     base = sizes.read(sizes_case())[twin].w

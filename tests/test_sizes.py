@@ -141,7 +141,7 @@ def test_store_within_the_kit_range(sizes_case, side, ok):
             sizes.read(path)
 
 
-@pytest.mark.parametrize("device", ["M14", "M16", "C3", "M24"])
+@pytest.mark.parametrize("device", ["M14", "M16", "C3", "M24", "M29"])
 def test_missing_nulling_device_refused(sizes_case, device):
     with pytest.raises(sizes.SizesError, match=f"no sizes for {device}"):
         sizes.read(sizes_case({device: None}))

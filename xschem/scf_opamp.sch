@@ -11,6 +11,7 @@ T {Every nfet that holds off the supply in power-down is at L = 1 um or more} -6
 T {Nulling input: az high joins out to store_out and vcm to store_cm through equal switch twins} 680 -420 0 0 0.3 0.3 {}
 T {The storage pfets M17, M18 open on the fall of aze, then the far gates M19 to M22 on the fall of az,} 680 -395 0 0 0.3 0.3 {}
 T {and the holds M23, M24 then keep mid_out and mid_cm at vcm} 680 -370 0 0 0.3 0.3 {}
+T {The dummies M29, M30 on the stores turn on as az falls, after the storage pfets, and take up their channel charge} 680 -345 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -580 -300 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -580 -270 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -580 -230 0 0 {name=p3 lab=inp}
@@ -534,3 +535,39 @@ C {devices/lab_pin.sym} 1570 170 0 1 {name=l116 lab=azeb}
 C {devices/lab_pin.sym} 1530 200 0 0 {name=l117 lab=aze}
 C {devices/lab_pin.sym} 1570 230 0 1 {name=l118 lab=vss}
 C {devices/lab_pin.sym} 1570 200 0 1 {name=l119 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 600 0 0 {name=M29
+L=0.5
+W=0.95
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1120 570 0 1 {name=l120 lab=store_out}
+C {devices/lab_pin.sym} 1080 600 0 0 {name=l121 lab=az}
+C {devices/lab_pin.sym} 1120 630 0 1 {name=l122 lab=store_out}
+C {devices/lab_pin.sym} 1120 600 0 1 {name=l123 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 600 0 0 {name=M30
+L=0.5
+W=0.95
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 570 0 1 {name=l124 lab=store_cm}
+C {devices/lab_pin.sym} 1280 600 0 0 {name=l125 lab=az}
+C {devices/lab_pin.sym} 1320 630 0 1 {name=l126 lab=store_cm}
+C {devices/lab_pin.sym} 1320 600 0 1 {name=l127 lab=vdd}

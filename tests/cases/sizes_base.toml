@@ -147,3 +147,11 @@ l = 0.5
 [device.M28]
 w = 1.0
 l = 1.0
+
+[device.M29]
+w = 0.72
+l = 0.5
+
+[device.M30]
+w = 0.72
+l = 0.5
