@@ -3,12 +3,17 @@
 import csv
 import math
 import os
+import re
 import shutil
 import subprocess
 
 from conftest import ROOT
 
 CONFIG = "signoff/scf_bump.toml"
+LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+EPSILON_OX = 3.9 * 8.854e-12
+VDD_TT = 3.3
 
 
 class FigureError(Exception):
@@ -52,14 +57,63 @@ def build_netlists(cells):
     subprocess.run(["make", "-s", *targets], cwd=ROOT, check=True, timeout=600)
 
 
-def simulate(bench, folder, corner="tt"):
-    """Run one bench on the schematics with signoff sim at one corner and return its values."""
+def simulate(bench, folder, corner="tt", at=None):
+    """Run one bench on the schematics with signoff sim at one corner, and at one setting of a
+    parameter when at is given as NAME=VALUE, and return its values."""
     if shutil.which("signoff") is None:
         raise FigureError("signoff is not on PATH")
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "-j", "1", "--out", str(folder)]
+    if at is not None:
+        command += ["--at", at]
     print("running " + " ".join(command))
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
     print(run.stdout[-3000:])
     if run.returncode != 0:
         raise FigureError(f"signoff sim {bench} failed with {run.returncode}: {run.stderr[-2000:]}")
     return read_values(os.path.join(folder, "spec", "values.csv"))
+
+
+def ngspice(deck, folder):
+    """Run one ngspice deck in batch mode on one thread and return what it printed, or FigureError."""
+    if shutil.which("ngspice") is None:
+        raise FigureError("ngspice is not on PATH")
+    print(f"running ngspice on {deck}")
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600,
+                         env={**os.environ, "OMP_NUM_THREADS": "1"})
+    if run.returncode != 0:
+        raise FigureError(f"ngspice failed on {deck} with {run.returncode}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    return run.stdout
+
+
+def printed(text, name):
+    """The number that ngspice printed as name = value, or FigureError."""
+    match = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M)
+    if match is None:
+        raise FigureError(f"ngspice printed no {name}:\n{text[-2000:]}")
+    return float(match[1])
+
+
+def closed_pfet(width, length, folder):
+    """Threshold of a closed pfet switch at vcm, and toxe and cgso of the kit's model card at tt."""
+    deck = folder / "closed.sp"
+    deck.write_text(f"""* closed pfet switch at vcm
+.lib {LIBRARY} tt
+.temp 27
+vdd vdd 0 {VDD_TT}
+vcm cm 0 {VDD_TT / 2}
+xm cm 0 cm vdd {PFET} w={width} l={length}
+.control
+op
+print @m.xm.m{PFET}[vth]
+showmod m.xm.m{PFET} : toxe cgso
+.endc
+.end
+""")
+    text = ngspice(deck, folder)
+    found = {}
+    for key, pattern in (("vth", r"\[vth\] = (\S+)"), ("toxe", r"^\s*toxe\s+(\S+)"), ("cgso", r"^\s*cgso\s+(\S+)")):
+        match = re.search(pattern, text, re.M)
+        if match is None:
+            raise FigureError(f"ngspice printed no {key}:\n{text[-2000:]}")
+        found[key] = float(match[1])
+    return found

@@ -1,23 +1,15 @@
 """Switch cells"""
 
-import os
-import re
-import shutil
-import subprocess
-
 import pytest
 
 from aloe_sizer import cells, sizes
 from conftest import CASES, ROOT
-from figures import FigureError, build_netlists, figure, read_values, simulate
+from figures import EPSILON_OX, PFET, VDD_TT, FigureError, build_netlists, closed_pfet, figure, read_values, simulate
 from netlists import devices
 
-PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 SWITCHES = ["scf_tgate", "scf_xswitch", "scf_xswitch_s2", "scf_xswitch_hold", "scf_xswitch_top"]
 X_SIDE = SWITCHES[1:]
 DUMMIED = SWITCHES[2:]
-EPSILON_OX = 3.9 * 8.854e-12
-VDD_TT = 3.3
 
 
 @pytest.fixture(scope="module")
@@ -70,44 +62,13 @@ def test_dummy_sits_on_x_with_the_complementary_phase(netlists, cell):
     assert parameters["w"] == sizes.read(ROOT / "sizes" / f"{cell}.toml")["MD"].w
 
 
-def _closed_pfet(width, length, folder):
-    """Threshold of the closed switch at vcm, and toxe and cgso of the kit's model card at tt."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    deck = folder / "closed.sp"
-    deck.write_text(f"""* closed x-side switch at vcm
-.lib {library} tt
-.temp 27
-vdd vdd 0 {VDD_TT}
-vcm cm 0 {VDD_TT / 2}
-xm cm 0 cm vdd {PFET} w={width} l={length}
-.control
-op
-print @m.xm.m{PFET}[vth]
-showmod m.xm.m{PFET} : toxe cgso
-.endc
-.end
-""")
-    print(f"running ngspice on {deck}")
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=300,
-                         env={**os.environ, "OMP_NUM_THREADS": "1"})
-    found = {}
-    for key, pattern in (("vth", r"\[vth\] = (\S+)"), ("toxe", r"^\s*toxe\s+(\S+)"), ("cgso", r"^\s*cgso\s+(\S+)")):
-        match = re.search(pattern, run.stdout, re.M)
-        if match is None:
-            pytest.fail(f"ngspice printed no {key}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-        found[key] = float(match[1])
-    return found
-
-
 def test_x_switch_charge_matches_hand_calculation(tmp_path):
     build_netlists(["scf_xswitch"])
     simulated = figure(simulate("switch_x", tmp_path / "sim"), "xswitch_qinj", "tt")
 
     # Half the channel charge and the whole overlap charge of the gate swing reach x
     size = sizes.read(ROOT / "sizes" / "scf_xswitch.toml")["MP"]
-    model = _closed_pfet(size.w, size.l, tmp_path)
+    model = closed_pfet(size.w, size.l, tmp_path)
     oxide = EPSILON_OX / model["toxe"]
     area = size.w * size.l * 1e-12
     overdrive = VDD_TT / 2 - abs(model["vth"])
