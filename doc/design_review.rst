@@ -106,7 +106,7 @@ This table follows each finding of the design review of the scf_bump plan to the
      - Random op-amp offset can step the output out of the 5 mV start-up band at release, by 2(Vos2 - Vos1).
      - Serious
      - Offset auto-zero in the op-amp, done in the preset's p2, with a residual-offset row of 0.25 mV at three sigma.
-     - The op-amp auto-zeroes through a nulling input (doc/scf_opamp.rst, Auto-zero). Its residual offset with mismatch is the stretch row ``opamp_az_residual_random`` (16 samples at tt, 0.049 mV at three sigma against 0.25 mV on the extracted netlist), and without the nulling the row ``opamp_offset_random`` still prints the raw offset. The start-up bench with mismatch is ``aloe:study:startup_offset``.
+     - The op-amp part: scf_opamp auto-zeroes through a nulling input (doc/scf_opamp.rst, Auto-zero in normal operation). Its residual with mismatch is the stretch row ``opamp_az_residual_random`` (16 samples at tt, -0.038 mV to +0.055 mV at three sigma on the extracted netlist, bar 0.25 mV), and ``opamp_offset_random`` still prints the raw offset (9.22 mV sigma from 1000 samples at tt). The startup row with 16 mismatch samples is ``aloe:study:startup_offset``.
    * - R2-2
      - A short low pulse on en, or a power-down with clk stopped, can leave the flops set, so that no preset runs.
      - Serious
@@ -122,6 +122,31 @@ This table follows each finding of the design review of the scf_bump plan to the
      - Minor
      - The preset bound and the start-up bench are applied at 45 % and 55 % duty.
      - Not covered yet: ``aloe:study:preset_duty``.
+   * - R3-1
+     - Sizing the input pair for offset puts about 1.9 pF on x, whose sampled noise carries 6.4 mV at three sigma into the release.
+     - Serious
+     - Keep the pair small (Cx below about 0.15 pF) and cancel the offset by auto-zero.
+     - The input pair stays W/L 4/2 (two devices of 8 um2, sizes/scf_opamp.toml) and the offset is cancelled by the nulling input (stretch rows ``opamp_az_residual`` and ``opamp_az_residual_random``). The noise share of the band is ``aloe:study:startup_offset``.
+   * - R3-2
+     - The binding start-up row never saw mismatch in CI.
+     - Serious
+     - A startup row of the project's own with samples = 16 at tt, gating once met.
+     - Not covered yet: ``aloe:study:startup_offset``.
+   * - R3-3
+     - A large input pair drops section 2's preset feedback factor and the mirror's pole near the crossover.
+     - Minor
+     - Moot with the small pair; the sizing bench checks phase margin in the normal loop, the preset's p1 and the nulling loop.
+     - The normal loop's margin is the stretch row ``opamp_pm`` and the nulling loop's ``opamp_azloop_pm``, at every corner on the extracted op-amp. The preset's p1 is ``aloe:study:opamp_settle`` and ``aloe:tool:size``.
+   * - R3-4
+     - The preset error bound applied before the release, while finite-gain, offset and vcm errors arrive at the release.
+     - Minor
+     - Measure the deterministic bound one clock period after release against the filter's own settled value.
+     - Not covered yet: ``aloe:cell:sections``, ``aloe:study:opamp_settle``.
+   * - R3-5
+     - A low pulse on en narrower than the flops' minimum clear width could power the bias down without clearing the flops.
+     - Minor
+     - The analog power-down and the clear follow one copy of en whose low pulses are stretched to at least 2 us.
+     - Not covered yet: ``aloe:cell:sequencer``, ``aloe:study:startup_pulse``.
    * - R4-3
      - The preset's first p1 lacks the half share of channel charge that a normal opening of S2 and S5 leaves on x, so the preset landed 9 mV to 19 mV off.
      - Serious
@@ -136,10 +161,19 @@ This table follows each finding of the design review of the scf_bump plan to the
      - The stored correction leaks away at 125 C through the nfet junctions of transmission-gate nulling switches.
      - Serious
      - Each store is reached through a pfet in the n-well at vdd behind a far switch whose middle node is held at vcm while open, drawn alike for both stores.
-     - The nulling switches of scf_opamp (doc/scf_opamp.rst, Auto-zero). The hold rows are ``aloe:cell:opamp_autozero``.
+     - The nulling switches of scf_opamp (doc/scf_opamp.rst). The stretch row ``opamp_az_hold`` moves the residual by -0.050 mV at ff_hot and -0.026 mV at ss_hot over 20 ms with out swinging 1 V (bar 0.1 mV), and ``opamp_az_hold_time`` gives 402 ms at ff_hot and at least 1000 ms (the run's cap) at the other corners, on the extracted netlist. The common-mode droop moves the residual through the stores' 1.07 fF difference of wiring capacitance (doc/scf_opamp.rst, Hold of the stores).
+   * - R4-5
+     - A hold of 1 s within 0.1 mV at 125 C is out of reach, by analysis.
+     - Minor
+     - The hold bar is 0.1 mV over the start-up bench's 20 ms, both stores' switches see the same voltages, and the datasheet states the hold time at every corner.
+     - The stretch rows ``opamp_az_hold`` (ff_hot and ss_hot) and ``opamp_az_hold_time`` (every corner, simulated up to 1 s), with the figures under R3-6.
    * - R5-3
      - A single W/L 0.42/1 pfet storage switch weakens to 27.5 MOhm 125 mV below vcm at ss_cold and takes the nulling loop's phase margin to about 20 degrees.
      - Serious
      - The storage switch is sized with the nulling range's largest offset injected.
-     - The storage pfets are 0.7/0.5. The stretch row ``opamp_azloop_pm`` gives the nulling loop's margin at every corner with 0 and 25 mV of either sign injected (61.8 degrees at worst, ss_cold and -25 mV), and ``opamp_az_cancels_25mv`` the residual there (0.041 mV at worst against 0.05 mV), on the extracted netlist.
-
+     - The storage pfets are 1.26/0.5. The stretch row ``opamp_azloop_pm`` gives the nulling loop's margin at every corner with 0 and 37 mV (four sigma) of either sign injected: at least 55.2 degrees except 50.1 degrees at ss_cold and -37 mV, a listed miss (``aloe:cell:opamp_autozero``). ``opamp_az_cancels_37mv`` leaves at most 0.022 mV there (bar 0.05 mV), ``opamp_az_settle`` shows the nulling settled within 0.0001 mV in 44 us, and ``opamp_az_range`` cancels at least 52.7 mV (ss_cold, bar 37 mV), all on the extracted netlist.
+   * - R5-10
+     - The kit's junction leakage does not vary with reverse bias and has no mismatch, so a simulated hold shows only common-mode droop.
+     - Minor
+     - The datasheet says that the differential part is not simulated.
+     - doc/scf_opamp.rst, Hold of the stores.

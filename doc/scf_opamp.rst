@@ -69,7 +69,7 @@ Devices
      - 2
    * - M6
      - Second-stage driver
-     - 8 / 1
+     - 3.5 / 1
      - 1
    * - M7
      - Second-stage sink
@@ -95,45 +95,172 @@ Devices
      - Miller capacitor, top plate at the first-stage output
      - 25 / 25
      - 1
+   * - M14, M15
+     - Nulling pair (M14 at store_out, drain d1; M15 at store_cm, drain o1)
+     - 1 / 15
+     - 1 each
+   * - M16
+     - Nulling tail
+     - 1 / 4
+     - 4
+   * - C2, C3
+     - Stores, top plates store_out and store_cm, bottom plates on vss
+     - 15.7 / 15.7
+     - 1 each
+   * - M17, M18
+     - Storage pfets, store to middle node, gate azeb
+     - 1.26 / 0.5
+     - 1 each
+   * - M19, M20
+     - Far gates, nfet halves (mid_out to out, mid_cm to vcm), gate az
+     - 1 / 1
+     - 1 each
+   * - M21, M22
+     - Far gates, pfet halves, gate azb
+     - 1 / 0.5
+     - 1 each
+   * - M23, M24
+     - Holds of mid_out and mid_cm at vcm, gate azb
+     - 0.42 / 1
+     - 1 each
+   * - M25 to M28
+     - Inverters of az (M25, M26) and aze (M27, M28)
+     - 1 / 0.5 (pfets) and 1 / 1 (nfets)
+     - 1 each
+   * - M29, M30
+     - Dummies on store_out and store_cm, source and drain on the store, gate az
+     - 0.72 / 0.5
+     - 1 each
 
-The tail M5 and the sink M7 are repeated unit instances, never one device with m=. The tail count is even and at least two, so that it can be halved exactly.
+The tails M5 and M16 and the sink M7 are repeated unit instances, never one device with m=. Each tail count is even and at least two, so that it can be halved exactly.
 
-With 0.25 uA into ibias, the tail carries 0.5 uA and the sink 1 uA, so the supply current is 7 times the bias current, 1.75 uA. The simulated figure is 1.761 uA at tt.
+With 0.25 uA into ibias, the tail carries 0.5 uA, the nulling tail 0.5 uA and the sink 1 uA, so the supply current is 9 times the bias current, 2.25 uA. The extracted figure is 2.205 uA at tt (table below).
 
-Auto-zero
----------
+Auto-zero in normal operation
+-----------------------------
 
-The op-amp cancels its own input offset through a nulling input. A small nfet pair M14 and M15 (W/L 1/15, about a fifth of the main pair's transconductance, 0.196 to 0.237 over the corners) with its own tail of two repeated units M16 feeds the first stage's outputs d1 and o1. Its gates sit on two MIM stores C2 and C3 (15.7 um square, about 0.5 pF each, bottom plates on vss). While az is high, the inputs are shorted by the section (x joined to vcm), the out-side store is joined to out and the vcm-side store to vcm, and the nulling loop drives out until the first stage is balanced. The stored difference then cancels the offset of both pairs and of the mirror.
+The op-amp cancels its own input offset through a nulling input. A small nfet pair M14 and M15 (W/L 1/15) with its own tail of four repeated units M16 feeds the first stage's outputs d1 and o1. Its transconductance is about a third to a quarter of the main pair's: the stored difference of the nulling bench on the schematic is 3.2 times the injected offset at tt and 3.6 times at ss_cold. Its gates sit on two MIM stores C2 and C3 (15.7 um square, about 0.5 pF each, bottom plates on vss).
 
-Each store is reached through a storage pfet (M17, M18, W/L 0.7/0.5, in the ordinary n-well at vdd) and a far transmission gate (M19 to M22). The middle node between them is held at vcm by M23 and M24 while the switches are open, so that the channel of the storage pfet sees at most the stored correction. The storage pfets open first, on the fall of aze, and the far gates open and the holds close 0.2 us later, on the fall of az. Of three orders tried at 25 mV of either sign at every corner, this one left the smallest residual in schematic runs of the nulling bench (34 uV, against 57 uV with every switch on az and 76 uV with the far gate first). Every twin is drawn alike and sees the same voltages, so that its injection and leakage are common-mode to the nulling pair. The storage pfet is sized for the vo-side store 125 mV to 145 mV below vcm at ss_cold, where a W/L 0.42/1 device measured 27.8 MOhm and left the loop 10 degrees of phase margin. The driver M6 was narrowed from 8 um to 5 um to keep the current density of the mirror diode, which now carries the nulling current too. The layout draws the nulling pair in ABBA order and the out-side store with its switches as the mirror image of the vcm-side one.
+While az is high, the section shorts the inputs (x joined to vcm), the out-side store is joined to out and the vcm-side store to vcm, and the nulling loop drives out until the first stage is balanced. The stored difference then cancels the offset of both pairs and of the mirror. When az falls the op-amp works as before, with the correction held on the stores for the whole active period.
 
-The figures below come from ``signoff run signoff/scf_bump.toml`` at the commit that added the auto-zero rows, on the extracted netlist at the five corners. The nulling phase lasts 44 us (the shortest phase at 45 % duty) and the residual is read 100 us after it, with the op-amp as a unity-gain buffer at vcm (benches/opamp_az.sp). The loop margin comes from an AC run with the loop broken at the gate of M14 (benches/opamp_azloop.py).
+Each store is reached through a storage pfet (M17, M18, in the ordinary n-well at vdd) and a far transmission gate (M19 to M22). The middle node between them is held at vcm by M23 and M24 while the switches are open, so that the storage pfet's channel sees at most the stored correction. The storage pfets open first, on the fall of aze, and the far gates open and the holds close 0.2 us later, on the fall of az. Of three orders tried at 25 mV of either sign at every corner on the schematic, this one left the smallest residual (34 uV, against 57 uV with every switch on az and 76 uV with the far gate first).
+
+The dummies M29 and M30 (source and drain both on the store) turn on as az falls, after the storage pfets have opened, and take up the storage pfets' channel charge, which depends on the store's voltage and so grows with the offset. An earlier form had the dummies on aze, so that they turned on while the storage pfets were turning off. On the schematic it cancelled well, but after extraction the wiring of aze coupled about 0.41 fF into each middle node, and the storage pfets, which turn off at instants that depend on each store's voltage, caught different shares of that kick: the residual with 33 mV injected grew to -0.080 mV at ss_cold (bar 0.05 mV) and the nulling range fell to 18.4 mV. Removing only that coupling from the extracted netlist took the residual back to -0.011 mV. With the dummies on az the kick arrives when both storage pfets are off, and the widths 0.63 um and 0.8 um, run on the extracted cell with 33 mV of either sign, left at worst 0.022 mV with opposite trends at ff_hot and ss_cold; 0.72 um is drawn.
+
+Every twin is drawn alike and sees the same voltages, so that its injection and leakage are common-mode to the nulling pair. The storage pfet is sized for the out-side store about 135 mV below vcm at ss_cold with 37 mV injected, where a W/L 0.42/1 device measured 27.8 MOhm. The driver M6 is 3.5 um wide, a little below the current density of the mirror diode, which now carries the nulling current too and whose drain sits lower; 4 um and 3 um traded the systematic offset against the normal loop's phase margin on the schematic.
+
+Four sigma of the input offset
+------------------------------
+
+Without the auto-zero the input offset with mismatch is 9.22 mV sigma at tt on the extracted netlist, from 1000 samples (``signoff sim signoff/scf_bump.toml opamp_dc --corner tt --samples 1000``, at the commit that moved the dummies to az). Earlier 200-sample draws gave 8.2 mV to 10.7 mV, and the first 16-sample row gave 4.6 mV, which was low by chance. Four sigma is therefore 37 mV, and the rows below inject 37 mV of either sign. CI's row ``opamp_offset_random`` uses 200 samples (three sigma 28.4 mV and 26.7 mV about the mean in the run below).
+
+Figures of the auto-zero
+------------------------
+
+Every figure below comes from ``signoff run signoff/scf_bump.toml`` at the commit that moved the dummies to az, on the netlist extracted from the layout, at the five corners of the specification. The bias current is 0.25 uA from an ideal source, and out carries 5 pF.
+
+- benches/opamp_az.sp: a nulling phase of 44 us (the shortest phase at 45 % duty), then a unity-gain buffer at vcm; the residual is out - vcm 100 us after the switches open. The settling is the residual after 44 us minus that after a 300 us phase.
+- benches/opamp_azloop.py: the nulling loop, frozen in the nulling phase, broken at the gate of M14 by an AC source.
+- benches/opamp_azhold.sp: after the nulling, the op-amp drives a gain of -1 through two 2 pF capacitors, out swings 1 V around vcm at 100 Hz for two periods, and the buffer's residual is read again 20 ms after the first reading.
+- benches/opamp_azdrift.sp: the buffer runs on for 1 s; the hold time is the first time after the first reading at which the residual has moved by 1 mV.
+- benches/opamp_azrange.py: the nulling bench at offsets found by bisection to 0.5 mV, up to 100 mV of each sign; the range is the smaller of the two largest offsets that leave at most 0.05 mV.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Bar
-     - Worst figure
-   * - Residual offset, no offset injected
-     - 0.25 mV
-     - -0.0053 mV at ff_hot
-   * - Residual offset with mismatch, 16 samples at tt, three sigma
-     - 0.25 mV
-     - 0.049 mV
-   * - Residual offset with 25 mV of either sign injected
-     - 0.05 mV
-     - -0.041 mV at ff_hot (+25 mV)
-   * - Nulling settled in 44 us, against a 300 us phase
-     - 0.05 mV
-     - below 0.0001 mV at every corner
-   * - Phase margin of the nulling loop, 0 and 25 mV of either sign
-     - 55 degrees
-     - 61.8 degrees at ss_cold (-25 mV)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Residual, no offset (mV)
+     - within 0.25
+     - -0.0001
+     - -0.0003
+     - 0.0001
+     - -0.0005
+     - -0.0030
+   * - Residual, +37 mV injected (mV)
+     - within 0.05
+     - -0.012
+     - -0.009
+     - -0.003
+     - -0.012
+     - -0.015
+   * - Residual, -37 mV injected (mV)
+     - within 0.05
+     - -0.001
+     - -0.003
+     - -0.022
+     - -0.001
+     - 0.002
+   * - Nulling settled in 44 us, worst of 0 and 37 mV of either sign (mV)
+     - within 0.05
+     - below 0.0001
+     - below 0.0001
+     - below 0.0001
+     - below 0.0001
+     - below 0.0001
+   * - Nulling loop's phase margin, no offset (deg)
+     - at least 55
+     - 59.6
+     - 63.4
+     - 60.5
+     - 55.2
+     - 56.6
+   * - Nulling loop's phase margin, +37 mV (deg)
+     - at least 55
+     - 61.2
+     - 64.3
+     - 64.8
+     - 57.5
+     - 57.4
+   * - Nulling loop's phase margin, -37 mV (deg)
+     - at least 55
+     - 61.2
+     - 64.2
+     - 50.1 (missed)
+     - 57.7
+     - 57.6
+   * - Change of the residual over 20 ms, out swinging (mV)
+     - within 0.1
+     - not run
+     - -0.026
+     - not run
+     - not run
+     - -0.050
+   * - Hold time to 1 mV (ms, capped at 1000)
+     - none
+     - 1000
+     - 1000
+     - 1000
+     - 1000
+     - 402
+   * - Nulling range (mV, capped at 100)
+     - at least 37
+     - 100
+     - 100
+     - 52.7
+     - 89.1
+     - 96.5
 
-The hold of the stores over the start-up bench's 20 ms, the hold time and the largest offset that the nulling cancels are not measured yet (``aloe:cell:opamp_autozero``). The kit's junction leakage has no mismatch and does not vary with reverse bias, so a simulated hold can show only the common-mode droop of the stores, never their differential leakage.
+With mismatch, 16 samples at tt give a residual of -0.038 mV to +0.055 mV at three sigma about the mean (row ``opamp_az_residual_random``, bar 0.25 mV).
 
-With the nulling input, the enabled current is 1.946 uA to 2.019 uA over the corners (1.984 uA at tt), the gain at least 85.6 dB (ss_hot), the normal loop's phase margin at least 60.3 degrees (ff_cold) and the systematic offset at most 0.261 mV (ff_hot), from the same run. The Characterisation section below gives the op-amp before the nulling input was added.
+The hold time is simulated up to 1 s, so 1000 ms means that the residual moved by less than 1 mV in the whole run; the figure is capped there. The hold rows run at the hot corners only, where the junctions leak most.
+
+The nulling loop misses its margin at ss_cold with -37 mV injected: 50.1 degrees against 55. There the out-side store sits about 135 mV below vcm. The AC run shows the phase falling from -117 degrees at 100 kHz to -185 degrees at 400 kHz, steeper than one pole, and the crossover near 140 kHz. Three changes were run on the extracted netlist at -33 mV (52.95 degrees there): storage pfets 2.0 um wide (+0.8 degrees), far gates 2 um wide as well (+1.1 degrees), and the nulling pair 20 um long, which lowers the crossover to 120 kHz (-1.0 degrees). A 3 pF load in place of 5 pF gave +4.9 degrees, so the output pole takes a large share. The row stays a listed miss with its figure (``aloe:cell:opamp_autozero``) until the sizing step resizes the second stage; the earlier schematic attempts (nulling pair 6 um to 20 um long, stores 17 um and 17.5 um, the storage pfet widened, the far gates widened, M6 3 um to 4 um) all stayed between 51 and 54.7 degrees at -33 mV.
+
+Hold of the stores
+------------------
+
+The kit's junction leakage has no mismatch and does not vary with reverse bias, so the simulated hold shows only the common-mode droop of the stores, never their differential leakage. The differential leakage is not simulated. The common-mode droop still moves the residual, because the two stores' capacitances differ after extraction: store_cm has 42.75 fF of wiring capacitance and store_out 41.68 fF, 1.07 fF apart, mostly to vss (a Magic extraction of the drawn cell with signoff's settings, outside CI). With equal leakage, the smaller store moves faster. In an extracted hold run at ff_hot (dummies then on aze), setting both stores' wiring capacitance alike turned the 20 ms change from -0.055 mV to +0.012 mV, and giving the dummies their drawn junction area instead of the extracted one (``aloe:extraction:dummy_diffusion``) halved it to -0.029 mV. The same difference sets the hold time of 402 ms at ff_hot.
+
+Auto-zero in power-down
+-----------------------
+
+In power-down M9 pulls ibias to vss, which also turns off the nulling tail M16, so the nulling input draws no current. The stores keep whatever charge they hold and droop towards vdd through the storage pfets' junctions, so the section's start-up runs a fresh nulling in its preset after every power-down. The switches follow az and aze, which the sequencer is to hold low in power-down (``aloe:cell:sequencer``, not built yet).
 
 Power-down
 ----------
@@ -147,24 +274,27 @@ Layout
 
 layout/scf_opamp.tcl draws the cell with the kit's device generators, from the parameters that ``aloe-sizer apply`` writes into build/layout/scf_opamp_sizes.tcl. The script stops with an error when a size is missing or out of range, and never draws with default sizes.
 
-The cell is drawn in three rows of transistors with the Miller capacitor above them:
+The cell is drawn in five rows of transistors with the Miller capacitor above them and the stores below, from the bottom:
 
-- The bottom nfet row holds the sinks M7 on both sides of the bias diode M8, with the clamp M9.
-- The middle nfet row holds the input pair as ABBA fingers in one diffusion (d1, tail, o1, tail, d1), with the tail units of M5 split on both sides, and M13.
-- The top pfet row holds the mirror as ABBA fingers (d1, vdd, o1, vdd, d1), the clamps M10 and M11, M12 and the driver M6.
+- The nulling pair M14 and M15 as a crossed quad in one row, so that each device's halves sit on both sides of the other's.
+- The nulling tail units M16.
+- The sinks M7 on both sides of the bias diode M8, with the clamp M9.
+- The input pair as ABBA fingers in one diffusion (d1, tail, o1, tail, d1), with the tail units of M5 split on both sides, and M13.
+- The mirror as ABBA fingers (d1, vdd, o1, vdd, d1), the clamps M10 and M11, M12 and the driver M6 in fingers of the mirror's height.
 
-Each row sits inside the generators' guard rings, joined into one ring, with nfet rings tied to vss and the n-well taps to vdd. Short wires run in local interconnect and metal 1, channel tracks in metal 2, and longer trunks in metal 3. The out net reaches the capacitor's metal 3 bottom plate, and the first-stage output reaches its top plate through metal 4. Every port is labelled on metal in the top cell.
+Below the rows the two stores lie side by side, their plates level and their bottom-plate columns joined on the mirror axis. Each store's switches (M29 and M17 next to the capacitor, then M23 and M19, then M21) form one block, drawn once for the out side and placed as its mirror image for the vcm side, so that the twins are mirrored. The stores' wiring still differs by 1.07 fF (Hold of the stores). The inverters of az and aze sit between the blocks, and one bus below them carries vss, vdd, vcm, azeb, azb, az, aze and out to both blocks. out runs down the mirror axis between the plates, so that both stores see it alike.
+
+Each row sits inside the generators' guard rings, joined into one ring, with nfet rings tied to vss and the n-well taps to vdd. Short wires run in local interconnect and metal 1, channel tracks in metal 2, and longer trunks in metal 3. The out net reaches the capacitor's metal 3 bottom plate, and the first-stage output reaches its top plate through metal 4. Every port is labelled on metal in the top cell. The cell is 35.12 um by 98.15 um, 3447 um2.
 
 Where M1 and M2 (or M3 and M4) have unequal sizes, the generator draws each half as a separate device, still in ABBA order.
 
 In the extracted netlist, inn couples 1.09 fF to ibias and inp only 0.38 fF, because the inn track runs next to the ibias track in one channel. The systematic offset after extraction (below) stays within the stretch bar.
 
+
 Characterisation
 ----------------
 
-Every figure below comes from one sign-off run, ``signoff run signoff/scf_bump.toml`` at commit 42c4889 ("Magic generator for scf_opamp"), on the netlist extracted by signoff from the layout (154.7 fF of wiring capacitance) at the five corners of the specification. The bias current is 0.25 uA from an ideal source.
-
-benches/opamp_ac.sp measures the open-loop gain at 1 Hz with the loop closed at DC through 1 TOhm and a feedback factor of 0.5 from two 2 pF capacitors, and the loop gain of the same network with a 3 pF load, broken by a series source at the output. benches/opamp_dc.sp measures the offset of a unity-gain buffer at vdd/2 and the supply currents of an enabled and a powered-down op-amp.
+Every figure below comes from the same run as the auto-zero figures, ``signoff run signoff/scf_bump.toml`` at the commit that moved the dummies to az, on the extracted netlist at the five corners. benches/opamp_ac.sp measures the open-loop gain at 1 Hz with the loop closed at DC through 1 TOhm and a feedback factor of 0.5 from two 2 pF capacitors, and the loop gain of the same network with a 3 pF load, broken by a series source at the output. benches/opamp_dc.sp measures the offset of a unity-gain buffer at vdd/2 with the stores held at vcm, and the supply currents of an enabled and a powered-down op-amp.
 
 .. list-table::
    :header-rows: 1
@@ -178,52 +308,52 @@ benches/opamp_ac.sp measures the open-loop gain at 1 Hz with the loop closed at 
      - ff_hot
    * - Open-loop DC gain (dB)
      - at least 80
-     - 92.6
-     - 88.9
-     - 94.9
-     - 95.1
-     - 89.4
+     - 86.9
+     - 83.2
+     - 89.2
+     - 89.3
+     - 83.6
    * - Phase margin (deg)
      - at least 55
-     - 65.6
-     - 68.1
-     - 66.1
-     - 62.6
-     - 64.7
+     - 62.0
+     - 65.2
+     - 61.7
+     - 58.3
+     - 62.0
    * - Loop unity-gain frequency (kHz)
      - none
-     - 253
-     - 174
-     - 283
-     - 359
-     - 219
+     - 247
+     - 171
+     - 276
+     - 347
+     - 214
    * - Systematic input offset (mV)
      - within 0.3
-     - 0.074
-     - 0.106
-     - 0.034
-     - 0.078
-     - 0.173
+     - 0.079
+     - 0.047
+     - 0.006
+     - 0.124
+     - 0.227
    * - Supply current, enabled (uA)
      - none
-     - 1.761
-     - 1.761
-     - 1.750
-     - 1.763
-     - 1.772
+     - 2.205
+     - 2.185
+     - 2.138
+     - 2.240
+     - 2.264
    * - Supply current, power-down (nA)
      - none
-     - 0.030
-     - 0.114
-     - 0.026
-     - 0.032
-     - 0.177
+     - 0.075
+     - 0.245
+     - 0.066
+     - 0.081
+     - 0.417
 
-The bars are the plan's op-amp bounds, entered as stretch rows of signoff/scf_bump.toml, so they are printed and do not gate the sign-off. The worst corner is ss_hot for gain (88.9 dB), ff_cold for phase margin (62.6 degrees) and ff_hot for offset (0.17 mV).
+The bars are the plan's op-amp bounds, entered as stretch rows of signoff/scf_bump.toml, so they are printed and do not gate the sign-off. The worst corner is ss_hot for gain (83.2 dB), ff_cold for phase margin (58.3 degrees) and ff_hot for offset (0.23 mV).
 
-As a hand check of the unity-gain frequency, each input device carries 0.25 uA in moderate inversion, which gives a transconductance of about 5 uS. With the Miller capacitor at about 1.27 pF (625 um2 at 2 fF/um2 plus the perimeter) and a feedback factor of 0.5, the loop crosses unity near 310 kHz. The simulated 253 kHz at tt is within 20 % of this, and the feedback factor falls a little below 0.5 with the input capacitance.
+As a hand check of the unity-gain frequency, each input device carries 0.25 uA in moderate inversion, which gives a transconductance of about 5 uS. With the Miller capacitor at about 1.27 pF (625 um2 at 2 fF/um2 plus the perimeter) and a feedback factor of 0.5, the loop crosses unity near 310 kHz. The simulated 247 kHz at tt is within 25 % of this, and the feedback factor falls a little below 0.5 with the input capacitance. The nulling loop's crossover is checked the same way in tests/test_azbenches.py: gm of M14 over 2 pi C1 gives 190 kHz at tt on the schematic against 173 kHz from benches/opamp_azloop.py.
 
-Random offset
--------------
+Tests
+-----
 
-With mismatch, 16 samples at tt on the extracted netlist give an input offset of plus or minus 13.8 mV at three sigma (a sigma of 4.6 mV). The same bench on the schematic gave 18 mV at three sigma. This is far larger than the systematic offset, and it matters for the fast start of the filter: at release each section's output can step by twice its op-amp's offset. The start-up bench with mismatch samples is not built yet, so this is an open item (``aloe:study:startup_offset``). Either the release must cancel the offset or the input pair and mirror must grow to about 20 times their area for 1 mV of sigma.
+tests/test_autozero.py widens one storage pfet to twice its width, in both orders, and compares the residual's change on the schematic at tt with a hand calculation of the extra channel and overlap charge on the store, scaled by the ratio of transconductances (hand -0.694 mV and +0.694 mV against -0.709 mV and +0.709 mV at the commit that moved the dummies to az). tests/test_azbenches.py checks the range script's bisection (just past the bar, the smaller sign in both orders, the cap, nothing cancelling), its deck against signoff's run of the nulling bench at 20 mV, the loop script's gate split and its crossover against the hand figure above, and the hold-time deck with a stand-in op-amp: a drift of 0.99 mV and 1.01 mV in the second, a faster drift, an excursion during the nulling that must not count, and a missing op-amp, which must fail.
