@@ -14,6 +14,8 @@ Run every test:
 
     make test
 
+`.ci/run` on a clean clone with an empty HOME, held to two cores of this machine with `taskset -c 0,1`, took 488 s, of which 201 s went to the tests and about 260 s to the benches of the sign-off (run at the commit that added the auto-zero hold, hold-time and range benches).
+
 `make views` builds the schematic netlists (xschem, into build/xschem) and the layouts (Magic, into build/layout) from the sizes files under sizes/. `.ci/run` runs `make test`, builds the views and runs the sign-off.
 
 ## Python environment
