@@ -27,8 +27,8 @@ DUMMIED_SWITCH = [
 
 # section capacitor array, drawn from its placement map
 CAPACITOR_ARRAY = [
-    Device("C1", MIM, repeated=True, letter="A", role="input capacitor units, vi to x"),
-    Device("C2", MIM, repeated=True, letter="B", role="feedback capacitor units, vo to x"),
+    Device("C1", MIM, repeated=True, letter="A", role="input capacitor units, vi to t1"),
+    Device("C2", MIM, repeated=True, letter="B", role="feedback capacitor units, vo to t2"),
     Device("CR1", MIM, repeated=True, letter="R", role="switched input capacitor units, a to b"),
     Device("CR2", MIM, repeated=True, letter="S", role="switched feedback capacitor units, d to c"),
     Device("CD", MIM, repeated=True, letter="D", role="dummy units, both plates on vss"),

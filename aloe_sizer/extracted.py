@@ -12,16 +12,21 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnum]?)
 
 # nets of an array by side
 DRIVEN = ("vi", "vo", "a", "d")
-X_SIDE = ("x", "b", "c")
+X_SIDE = ("t1", "t2", "b", "c")
 QUIET = ("vss",)
 COUPLING_BOUND_FF = 0.5
 
 # plates of each capacitor of an array, top first as the extraction writes them
-PLATES = {"C1": ("x", "vi"), "C2": ("x", "vo"), "CR1": ("b", "a"), "CR2": ("c", "d")}
+PLATES = {"C1": ("t1", "vi"), "C2": ("t2", "vo"), "CR1": ("b", "a"), "CR2": ("c", "d")}
+
+# top plates of C1 and C2, switched together to vcm in the preset and to x in normal operation
+SUMMING = ("t1", "t2")
 
 # Wiring between a capacitor's own plates is part of it, and so is every capacitance from its
 # driven plate to the x side: it is charged in p1 and emptied in p2 like the capacitor itself.
+# t1 and t2 always stand at one potential, so vi to t2 belongs to C1 as much as vi to t1 does.
 OWN_PLATES = {frozenset(plates) for plates in PLATES.values()}
+OWN_PLATES |= {frozenset((PLATES[name][1], top)) for name in ("C1", "C2") for top in SUMMING}
 
 
 class ExtractionError(Exception):
@@ -119,6 +124,12 @@ def check_coupling(path, bound_ff=COUPLING_BOUND_FF):
     for first, second, farads in found:
         flag = "FAIL" if farads * 1e15 > bound_ff else "ok"
         lines.append(f"  {first:>3} to {second:<3} {farads * 1e15:8.4f} fF  {flag}")
+
+    # driven plates of C1 and C2 to the other's top plate, which count into the capacitor
+    for name, other in (("C1", "C2"), ("C2", "C1")):
+        bottom, top = PLATES[name][1], PLATES[other][0]
+        farads = netlist.wiring.get(frozenset((bottom, top)), 0.0)
+        lines.append(f"  {bottom:>3} to {top:<3} {farads * 1e15:8.4f} fF  part of {name}")
     largest = found[0]
     passed = largest[2] * 1e15 <= bound_ff
     lines.append(f"  largest: {largest[0]} to {largest[1]}, {largest[2] * 1e15:.4f} fF, "

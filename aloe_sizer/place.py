@@ -148,8 +148,7 @@ def _fill(rows, columns, band, remaining):
         pairs[colour].sort()
 
     # Spares come from the colour with units to spare, outermost first. They keep off the
-    # centre row and off the rows beside it outside the switched units' columns, whose
-    # units carry x past the centre row.
+    # centre row and off the rows beside it outside the switched units' columns.
     wanted = {0: remaining["C1"] // 2, 1: remaining["C2"] // 2}
     spare_pairs = len(pairs[0]) + len(pairs[1]) - wanted[0] - wanted[1]
     last = first + len(band) - 1

@@ -776,6 +776,15 @@ proc block_y {block value} {
     return [expr {$bottom + $value - [dict get $block y1]}]
 }
 
+# Paint a plane of one layer with a vertical slot of the given width centred on each x
+proc slotted_plane {layer x1 y1 x2 y2 slots width} {
+    rect $layer $x1 $y1 $x2 $y2
+    foreach x $slots {
+        set_box [expr {$x - $width / 2}] [expr {$y1 - 10}] [expr {$x + $width / 2}] [expr {$y2 + 10}]
+        erase $layer
+    }
+}
+
 # Draw metal2 bus lines a track pitch apart downwards from top, one for each net
 # in order, and drop a metal3 wire to its line from each point {net x y}, or
 # only a via and a pad of the minimum metal3 area where y is empty.  Return the

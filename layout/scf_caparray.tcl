@@ -45,13 +45,14 @@ foreach name $capacitors {
 set band [expr {$rows / 2}]
 
 # Plates of each capacitor, top plate first
-array set plates {C1 {x vi} C2 {x vo} CR1 {b a} CR2 {c d} CD {vss vss}}
+array set plates {C1 {t1 vi} C2 {t2 vo} CR1 {b a} CR2 {c d} CD {vss vss}}
 
 # Metal2 tracks under each row, as offsets from the unit's centre. The centre row
-# carries a and d too; no other row has them.
+# carries a and d too, next to its middle and so furthest from the straps of t1
+# and t2 beside the row; no other row has them.
 set track_pitch [iu 1.0]
 array set track_offset [list vss $track_pitch vi [expr {-$track_pitch}] vo 0]
-array set band_offset [list a [expr {-2 * $track_pitch}] vi [expr {-$track_pitch}] vo 0 vss $track_pitch d [expr {2 * $track_pitch}]]
+array set band_offset [list vi [expr {-2 * $track_pitch}] a [expr {-$track_pitch}] vo 0 d $track_pitch vss [expr {2 * $track_pitch}]]
 
 # Set route dimensions in internal units
 set capm_to_metal3 [iu 1.34]
@@ -67,7 +68,7 @@ set metal5_space 320
 set strap_pitch [iu 2.0]
 set bridge_half [iu 0.5]
 set edge_margin [iu 2.0]
-set band_space [iu 1.4]
+set band_space [iu 2.4]
 
 if {[catch {
     units internal
@@ -199,59 +200,79 @@ if {[catch {
     set tap_y2 [expr {$row_y($last_row) + $m3_y2 + [iu 0.6]}]
     tap_ring $tap_x $tap_y1 $tap_x2 $tap_y2
 
-    # Join the top plates on x: straps between stacked units, and across the
-    # gaps between rows except next to the centre row, where they would run
-    # beside the bottom plates of the switched units
-    for {set row 1} {$row < $last_row - 1} {incr row} {
-        for {set column 1} {$column < $last_column} {incr column} {
-            if {[lindex $plates($device($row,$column)) 0] eq "x" && [lindex $plates($device([expr {$row + 1}],$column)) 0] eq "x"} {
-                set x [expr {$column * $pitch_x}]
-                rect metal4 [expr {$x + $top_x1}] [expr {$row_y($row) + $top_y2 - 10}] \
-                    [expr {$x + $top_x2}] [expr {$row_y([expr {$row + 1}]) + $top_y1 + 10}]
-            }
-        }
-    }
-    set strap_x1 [expr {$pitch_x + $top_x1}]
-    set strap_x2 [expr {($last_column - 1) * $pitch_x + $top_x2}]
-    for {set row 0} {$row < $last_row} {incr row} {
-        if {$row == $band || $row + 1 == $band} {
-            continue
-        }
-        set y1 [expr {$row_y($row) + $strip_y2 + $metal4_space}]
-        set y2 [expr {$row_y([expr {$row + 1}]) + $strip_y1 - $metal4_space}]
-        rect metal4 $strap_x1 $y1 $strap_x2 $y2
-        for {set column 1} {$column < $last_column} {incr column} {
-            set x [expr {$column * $pitch_x}]
-            if {$row > 0 && [lindex $plates($device($row,$column)) 0] eq "x"} {
-                rect metal4 [expr {$x + $top_x1}] [expr {$row_y($row) + $top_y2 - 10}] [expr {$x + $top_x2}] $y2
-            }
-            if {$row + 1 < $last_row && [lindex $plates($device([expr {$row + 1}],$column)) 0] eq "x"} {
-                rect metal4 [expr {$x + $top_x1}] $y1 [expr {$x + $top_x2}] [expr {$row_y([expr {$row + 1}]) + $top_y1 + 10}]
-            }
+    # Give each gap between rows one top-plate net, t1 and t2 in turn outwards
+    # from the centre row, so that every row has a gap of each net beside it
+    for {set gap 0} {$gap < $last_row} {incr gap} {
+        if {$gap < $band} {
+            set owner($gap) [lindex {t1 t2} [expr {($band - 1 - $gap) % 2}]]
+        } else {
+            set owner($gap) [lindex {t2 t1} [expr {($gap - $band) % 2}]]
         }
     }
 
-    # Cover the bottom plates that face the centre row with their own top plates
-    for {set column 1} {$column < $last_column} {incr column} {
-        if {[lindex $plates($device($band,$column)) 0] eq "x"} {
-            continue
+    # Place the straps in the gaps. Beside the centre row each strap keeps to the
+    # outer row, clear of its covers and away from the switched units.
+    set strap_x1 [expr {$pitch_x + $top_x1}]
+    set strap_x2 [expr {($last_column - 1) * $pitch_x + $top_x2}]
+    set strap_width [expr {$pitch_y - $strip_y2 + $strip_y1 - 2 * $metal4_space}]
+    for {set gap 0} {$gap < $last_row} {incr gap} {
+        set above [expr {$gap + 1}]
+        if {$gap == $band - 1} {
+            set strap_y1($gap) [expr {$row_y($gap) + $m3_y2 + 20 + $metal4_space}]
+            set strap_y2($gap) [expr {$strap_y1($gap) + $strap_width}]
+        } elseif {$gap == $band} {
+            set strap_y2($gap) [expr {$row_y($above) + $m3_y1 - 20 - $metal4_space}]
+            set strap_y1($gap) [expr {$strap_y2($gap) - $strap_width}]
+        } else {
+            set strap_y1($gap) [expr {$row_y($gap) + $strip_y2 + $metal4_space}]
+            set strap_y2($gap) [expr {$row_y($above) + $strip_y1 - $metal4_space}]
         }
-        set x [expr {$column * $pitch_x}]
-        set above [expr {$band + 1}]
-        set below [expr {$band - 1}]
-        if {[lindex $plates($device($above,$column)) 0] eq "x"} {
-            rect metal4 [expr {$x + $top_x1}] [expr {$row_y($above) + $m3_y1 - 20}] \
-                [expr {$x + $top_x2}] [expr {$row_y($above) + $top_y1 + 10}]
-        }
-        if {[lindex $plates($device($below,$column)) 0] eq "x"} {
-            rect metal4 [expr {$x + $top_x1}] [expr {$row_y($below) + $top_y2 - 10}] \
-                [expr {$x + $top_x2}] [expr {$row_y($below) + $m3_y2 + 20}]
+        rect metal4 $strap_x1 $strap_y1($gap) $strap_x2 $strap_y2($gap)
+    }
+
+    # Take t1 up the first column inside the ring and t2 up the last, mirror
+    # images of each other about the centre
+    set columns_of(t1) 1
+    set columns_of(t2) [expr {$last_column - 1}]
+
+    # Join each top plate to the strap of its net on a tab across one gap, and
+    # cover the edge of its bottom plate on the other gap with its own metal4,
+    # clear of the via4 that a tab across the gap may carry. Under the wires of t1
+    # and t2 the covers are left out, so that the straps there can take a via4 in
+    # the middle of the gap.
+    set tab_via [expr {$top_y2 + 20 + $via4_side / 2}]
+    set pad_reach [expr {$tab_via + $via4_side / 2}]
+    for {set row 1} {$row < $last_row} {incr row} {
+        for {set column 1} {$column < $last_column} {incr column} {
+            set net [lindex $plates($device($row,$column)) 0]
+            if {$net ni {t1 t2}} {
+                continue
+            }
+            set x [expr {$column * $pitch_x}]
+            set below [expr {$row - 1}]
+            set y $row_y($row)
+            if {$owner($row) eq $net} {
+                set member($row,$column) $row
+                rect metal4 [expr {$x + $top_x1}] [expr {$y + $top_y2 - 10}] [expr {$x + $top_x2}] $strap_y2($row)
+                set cover [list [expr {max($y + $m3_y1 - 20, $strap_y2($below) + $metal4_space, $row_y($below) + $pad_reach + $metal4_space)}] \
+                    [expr {$y + $top_y1 + 10}]]
+            } elseif {$owner($below) eq $net} {
+                set member($below,$column) $row
+                rect metal4 [expr {$x + $top_x1}] $strap_y1($below) [expr {$x + $top_x2}] [expr {$y + $top_y1 + 10}]
+                set cover [list [expr {$y + $top_y2 - 10}] \
+                    [expr {min($y + $m3_y2 + 20, $strap_y1($row) - $metal4_space, $row_y([expr {$row + 1}]) - $pad_reach - $metal4_space)}]]
+            } else {
+                fail "$device($row,$column) in row $row has no strap of $net beside it"
+            }
+            if {$column ni [list $columns_of(t1) $columns_of(t2)]} {
+                rect metal4 [expr {$x + $top_x1}] [lindex $cover 0] [expr {$x + $top_x2}] [lindex $cover 1]
+            }
         }
     }
 
     # Group the switched units of the centre row into runs of one net. Each run
     # takes its top plate north on one metal5 wire, from its column nearest the
-    # centre; x goes north from the free column nearest the centre.
+    # centre.
     set middle [expr {$columns / 2}]
     set columns_of(b) {}
     set columns_of(c) {}
@@ -278,38 +299,38 @@ if {[catch {
         }
         lappend columns_of($net) [lindex [lsort -integer -index 0 $nearest] 0 1]
     }
-    set free {}
-    for {set column 1} {$column < $last_column} {incr column} {
-        if {$column ni [concat $columns_of(b) $columns_of(c)]} {
-            lappend free $column
+    foreach net {b c} {
+        if {[llength $columns_of($net)] == 0} {
+            fail "no column of the array can take $net out to the north"
         }
     }
-    set nearest {}
-    foreach column $free {
-        lappend nearest [list [expr {abs($column - $middle)}] $column]
-    }
-    set columns_of(x) [list [lindex [lsort -integer -index 0 $nearest] 0 1]]
-    foreach net {b c x} {
-        if {[llength $columns_of($net)] == 0 || [lindex $columns_of($net) 0] eq ""} {
-            fail "no column of the array can take $net out to the north"
+
+    # Keep the wires of b and c off the columns of t1 and t2 and their neighbours.
+    # A plane piece between two wires would have no via to its net.
+    foreach net {t1 t2} {
+        set column $columns_of($net)
+        if {[lindex $plates($device($band,$column)) 0] in {b c}} {
+            fail "column $column of the centre row holds a switched unit, and $net can't cross it"
+        }
+        foreach other [concat $columns_of(b) $columns_of(c)] {
+            if {abs($other - $column) < 2} {
+                fail "column $other takes a wire of b or c beside the wire of $net in column $column"
+            }
         }
     }
 
     # A via4 can't stand on the MIM contact under a top plate. A switched unit's
     # plate reaches its via4 through a metal4 tab just north of it, joined across
-    # its run above the bottom plates' via3 columns. The via4 of x stand on the
-    # strap between the top row and the ring, one in each free column, so that
-    # every piece of the metal5 plane below is on x.
-    set tab_via [expr {$top_y2 + 20 + $via4_side / 2}]
-    if {$tab_via + $via4_side / 2 > $pitch_y + $band_space + $top_y1 - $metal4_space} {
-        fail "no room for a via4 between a top plate of the centre row and the row above"
+    # its run above the bottom plates' via3 columns. The via4 of t1 and t2 stand
+    # on the straps, in the middle of the gaps.
+    if {$row_y($band) + $tab_via + $via4_side / 2 > $strap_y1($band) - $metal4_space} {
+        fail "no room for a via4 between a top plate of the centre row and the strap above"
     }
     if {$tab_via + $via4_side / 2 - $strip_y2 - $metal4_space < [iu 0.3]} {
         fail "no room for metal4 across a run between the via3 columns and the row above"
     }
-    set gap_via [expr {($top_y2 + $pitch_y + $top_y1) / 2}]
     if {$pitch_y + $top_y1 - $top_y2 < $via4_side + 2 * $metal4_space} {
-        fail "no room for a via4 between the top row and the ring"
+        fail "no room for a via4 on a strap between two rows"
     }
     foreach run $runs {
         lassign $run net members
@@ -327,32 +348,73 @@ if {[catch {
             [expr {$row_y($band) + $strip_y2 + $metal4_space}] \
             [expr {[lindex $members end] * $pitch_x + $top_x + $via4_side / 2}] $y2
     }
-    foreach column $free {
-        set start($column) [expr {$row_y([expr {$last_row - 1}]) + $gap_via}]
-        lappend vias [list via4 [expr {$column * $pitch_x + $top_x}] $start($column) $via4_side]
-    }
 
-    # Cover the north half with metal5 on x, slotted for b and c, so that the edges
-    # of their wires see x beside them and not the bottom plates below. The plane
-    # starts over the middle of the row above the centre row: nearer, it adds more
-    # to a and d on x, which act as CR, than it takes from b and c on vi and vo.
-    set plane_y1 $row_y([expr {$band + 1}])
-    set plane_y2 [expr {$row_y($last_row) + $m3_y2}]
-    rect metal5 $m3_x1 $plane_y1 [expr {$last_column * $pitch_x + $m3_x2}] $plane_y2
+    # Cover the south half with metal5 on t1 and the north half with metal5 on t2,
+    # each up to the wire of the other net, so that t1 and t2 see alike wiring.
+    # The north plane is slotted for b and c, so that the edges of their wires see
+    # t2 beside them and not the bottom plates below. It stops over the middle of
+    # the row above the centre row: nearer, it adds more to a and d on t2, which
+    # act as CR, than it takes from b and c on vi and vo. The south plane mirrors it.
+    set slot [expr {$metal5_width + 2 * $metal5_space}]
+    set west_edge [expr {$pitch_x + $m3_x1}]
+    set east_edge [expr {($last_column - 1) * $pitch_x + $m3_x2}]
+    set t1_x [expr {$columns_of(t1) * $pitch_x + $top_x}]
+    set t2_x [expr {$columns_of(t2) * $pitch_x + $top_x}]
+    set plane(t1) [list $west_edge [expr {$row_y(0) + $m3_y1}] [expr {$t2_x - $slot / 2}] $row_y([expr {$band - 1}])]
+    set plane(t2) [list [expr {$t1_x + $slot / 2}] $row_y([expr {$band + 1}]) $east_edge [expr {$row_y($last_row) + $m3_y2}]]
+    set slots(t1) {}
+    set slots(t2) {}
     foreach column [concat $columns_of(b) $columns_of(c)] {
-        set x [expr {$column * $pitch_x + $top_x}]
-        set_box [expr {$x - $metal5_width / 2 - $metal5_space}] [expr {$plane_y1 - 10}] \
-            [expr {$x + $metal5_width / 2 + $metal5_space}] [expr {$plane_y2 + 10}]
-        erase metal5
+        lappend slots(t2) [expr {$column * $pitch_x + $top_x}]
+    }
+    foreach net {t1 t2} {
+        slotted_plane metal5 {*}$plane($net) $slots($net) $slot
     }
 
-    # Take b, c and x up on metal5 beyond the ring, join the columns of b and of
-    # c on metal4 there, and carry one column of each on to the north edge
+    # Stand a via4 on each strap wherever metal5 of its net lies above: on the
+    # wire of its net in the middle of the gap, and under the plane of its half on
+    # each tab, clear of the cover across the gap
+    for {set gap 0} {$gap < $last_row} {incr gap} {
+        set net $owner($gap)
+        lassign $plane($net) x1 y1 x2 y2
+        for {set column 1} {$column < $last_column} {incr column} {
+            set x [expr {$column * $pitch_x + $top_x}]
+            if {$column == $columns_of($net)} {
+                set y [expr {($strap_y1($gap) + $strap_y2($gap)) / 2}]
+                lappend vias [list via4 $x $y $via4_side]
+                if {![info exists start($column)] || $y < $start($column)} {
+                    set start($column) $y
+                }
+                continue
+            }
+            if {![info exists member($gap,$column)]} {
+                continue
+            }
+            if {$member($gap,$column) == $gap} {
+                set y [expr {$row_y($gap) + $tab_via}]
+            } else {
+                set y [expr {$row_y($member($gap,$column)) - $tab_via}]
+            }
+            set on_plane [expr {$y > $y1 && $y < $y2 && $x - $slot / 2 >= $x1 && $x + $slot / 2 <= $x2}]
+            foreach slot_x $slots($net) {
+                if {abs($x - $slot_x) < $slot} {
+                    set on_plane 0
+                }
+            }
+            if {$on_plane} {
+                lappend vias [list via4 $x $y $via4_side]
+            }
+        }
+    }
+
+    # Take b, c, t1 and t2 up on metal5 beyond the ring, join the columns of b and
+    # of c on metal4 there, and carry one column of each on to the north edge.
+    # The wires of t1 and t2 start at their lowest via.
     set join_y [expr {$tap_y2 + $edge_margin}]
     set join(b) $join_y
     set join(c) [expr {$join_y + $strap_pitch}]
     set north [expr {$join(c) + $strap_pitch + $edge_margin}]
-    foreach net {b c x} {
+    foreach net {b c t1 t2} {
         set port_column($net) [lindex [lsort -integer $columns_of($net)] 0]
         set xs {}
         foreach column $columns_of($net) {
@@ -377,14 +439,14 @@ if {[catch {
         contact $layer $x $y $side
     }
 
-    # Label the ports in order: the driven plates at the trunks' south ends, x, b
-    # and c at the north ends of their metal5, and vss on the ring
+    # Label the ports in order: the driven plates at the trunks' south ends, t1,
+    # t2, b and c at the north ends of their metal5, and vss on the ring
     set index 1
-    foreach net {vi vo x a b c d vss} {
+    foreach net {vi vo t1 t2 a b c d vss} {
         if {$net in {vi vo a d}} {
             label_port $net metal3 $index [expr {$trunk_x($net) - $trunk_width / 2}] $south \
                 [expr {$trunk_x($net) + $trunk_width / 2}] [expr {$south + $trunk_width}]
-        } elseif {$net in {x b c}} {
+        } elseif {$net in {t1 t2 b c}} {
             set x [expr {$port_column($net) * $pitch_x + $top_x}]
             label_port $net metal5 $index [expr {$x - $metal5_width / 2}] [expr {$north - $metal5_width}] \
                 [expr {$x + $metal5_width / 2}] $north

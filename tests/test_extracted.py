@@ -6,7 +6,7 @@ from aloe_sizer import apply, cli, derive, extracted, sizes
 from conftest import CASES, ROOT, magic
 
 RATIOS = ROOT / "sizes" / "scf_bump_ratios.toml"
-HEADER = ".subckt scf_caparray{n} vi vo x a b c d vss\n"
+HEADER = ".subckt scf_caparray{n} vi vo t1 t2 a b c d vss\n"
 
 
 def _array(path, counts, wiring=(), number=1):
@@ -49,8 +49,42 @@ def test_coupling_051_fails():
 def test_own_plates_are_not_couplings():
     found = extracted.couplings(extracted.read(CASES / "array_coupling_049.spice"))
     pairs = [(first, second) for first, second, _ in found]
-    assert ("vi", "x") not in pairs and ("a", "b") not in pairs and ("d", "c") not in pairs
-    assert dict(((first, second), farads) for first, second, farads in found)[("a", "x")] == pytest.approx(0.8e-16)
+    assert ("vi", "t1") not in pairs and ("a", "b") not in pairs and ("d", "c") not in pairs
+    assert dict(((first, second), farads) for first, second, farads in found)[("a", "t1")] == pytest.approx(0.8e-16)
+
+
+@pytest.mark.parametrize("farads, ok", [(0.49e-15, True), (0.51e-15, False)])
+def test_t1_to_a_just_inside_and_just_past(tmp_path, farads, ok):
+    path = tmp_path / "array.spice"
+    path.write_text(HEADER.format(n=1) + f"Cw0 t1 a {farads:g}\nCw1 vi b 0.2e-15\n.ends\n")
+    lines, passed = extracted.check_coupling(path)
+    print("\n".join(lines))
+    assert passed == ok
+    assert lines[-1].startswith(f"  largest: a to t1, {farads * 1e15:.4f} fF")
+
+
+def test_x_side_to_x_side_is_not_coupling(tmp_path):
+    path = tmp_path / "array.spice"
+    wiring = ["t1 t2 160e-15", "t1 b 4.5e-15", "t2 c 22e-15", "b c 0.4e-15", "vi b 0.1e-15"]
+    path.write_text(HEADER.format(n=1) + "".join(f"Cw{n} {line}\n" for n, line in enumerate(wiring)) + ".ends\n")
+    lines, passed = extracted.check_coupling(path)
+    print("\n".join(lines))
+    assert passed
+    pairs = {frozenset((first, second)) for first, second, _ in extracted.couplings(extracted.read(path))}
+    assert not pairs & {frozenset(pair) for pair in (("t1", "t2"), ("t1", "b"), ("t2", "c"), ("b", "c"))}
+    assert "largest: vi to b, 0.1000 fF" in lines[-1]
+
+
+def test_driven_plate_to_the_other_top_plate_is_part_of_the_capacitor(tmp_path):
+    one, _ = _sections(tmp_path, [("vi", "t2", 40e-15), ("vo", "t1", 41e-15), ("a", "t2", 0.3e-15)])
+    lines, passed = extracted.check_coupling(one)
+    print("\n".join(lines))
+    assert passed and "largest: a to t2, 0.3000 fF" in lines[-1]
+    assert "vi to t2   40.0000 fF  part of C1" in "\n".join(lines)
+    found = extracted.capacitors(extracted.read(one), extracted.kit_coefficients())
+    assert found["C1"]["wiring_ff"] == pytest.approx(40.0)
+    assert found["C2"]["wiring_ff"] == pytest.approx(41.0)
+    assert found["CR1"]["wiring_ff"] == pytest.approx(0.3)
 
 
 @pytest.mark.parametrize("order", [("vi c 0.3e-15", "d b 0.45e-15"), ("d b 0.45e-15", "vi c 0.3e-15")])
@@ -87,6 +121,15 @@ def test_unclassified_net_fails(tmp_path):
         extracted.check_coupling(path)
 
 
+def test_joined_top_plate_net_fails(tmp_path):
+    # an array drawn with one x for both top plates, as before t1 and t2 were split
+    path = tmp_path / "array.spice"
+    path.write_text(".subckt scf_caparray1 vi vo x a b c d vss\nX0 x vi sky130_fd_pr__cap_mim_m3_1 l=5 w=5\n"
+                    "Cw0 a x 0.1e-15\n.ends\n")
+    with pytest.raises(extracted.ExtractionError, match="can't classify the nets x$"):
+        extracted.check_coupling(path)
+
+
 def test_netlist_without_subcircuit_fails(tmp_path):
     path = tmp_path / "array.spice"
     path.write_text("* nothing here\n")
@@ -111,7 +154,7 @@ def test_unit_against_the_hand_calculation():
 
 @pytest.mark.parametrize("count, ok", [(50, True), (49, False), (51, False)])
 def test_c1_within_one_percent_of_the_hand_calculation(tmp_path, count, ok):
-    path = _array(tmp_path / "one.spice", {"C1": count, "C2": 50, "CR1": 1, "CR2": 2}, [("vi", "x", 1.5e-15)])
+    path = _array(tmp_path / "one.spice", {"C1": count, "C2": 50, "CR1": 1, "CR2": 2}, [("vi", "t1", 1.5e-15)])
     found = extracted.capacitors(extracted.read(path), extracted.kit_coefficients())
     hand = 50 * (2.00 * 4.975 ** 2 + 0.19 * 4 * 4.975) + 1.5
     print(f"C1 of {count} units: {found['C1']['total_ff']:.2f} fF against {hand:.2f} fF by hand")
@@ -134,7 +177,7 @@ def test_wiring_on_cr1_moves_the_gain_at_20hz(tmp_path):
 
 
 def test_driven_plate_to_x_counts_in_cr1(tmp_path):
-    one, _ = _sections(tmp_path, [("a", "x", 0.4e-15), ("a", "c", 0.1e-15), ("vi", "b", 0.3e-15)])
+    one, _ = _sections(tmp_path, [("a", "t1", 0.4e-15), ("a", "c", 0.1e-15), ("vi", "b", 0.3e-15)])
     found = extracted.capacitors(extracted.read(one), extracted.kit_coefficients())
     assert found["CR1"]["wiring_ff"] == pytest.approx(0.5)
     assert found["C1"]["wiring_ff"] == pytest.approx(0.3)

@@ -223,7 +223,7 @@ def test_layout_draws_the_map(tmp_path, number):
     for _, nets, size in devices((folder / f"{read.cell}_extracted.spice").read_text(), MIM):
         assert size == {"w": 5.0, "l": 5.0}
         found[tuple(nets)] = found.get(tuple(nets), 0) + 1
-    wanted = {("x", "vi"): read["C1"].count, ("x", "vo"): read["C2"].count, ("b", "a"): read["CR1"].count,
+    wanted = {("t1", "vi"): read["C1"].count, ("t2", "vo"): read["C2"].count, ("b", "a"): read["CR1"].count,
               ("c", "d"): read["CR2"].count, ("vss", "vss"): read["CD"].count}
     assert found == wanted
 

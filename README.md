@@ -76,7 +76,7 @@ Two own checks read signoff's extraction of the arrays (`signoff extract signoff
 
 | Command | What it checks | Fails when |
 |---|---|---|
-| `aloe-sizer check coupling NETLIST...` | Wiring capacitance from a driven-side net (vi, vo, a, d) to an x-side net (x, b, c), leaving out each capacitor's own plates (vi to x, vo to x, a to b, d to c) | Any pair holds more than 0.5 fF, a net has a name it can't classify, or a line can't be read |
+| `aloe-sizer check coupling NETLIST...` | Wiring capacitance from a driven-side net (vi, vo, a, d) to an x-side net (t1, t2, b, c), leaving out each capacitor's own plates (vi to t1, vo to t2, a to b, d to c) and vi to t2 and vo to t1, which are parts of C1 and C2 because t1 and t2 are always switched together. Wiring among t1, t2, b and c is x side to x side | Any pair holds more than 0.5 fF, a net has a name it can't classify, or a line can't be read |
 | `aloe-sizer check ratios NETLIST1 NETLIST2` | CR1/C1, CR2/C2 and C1/C2 of each section against the unit counts of the ratios file, with every capacitance from a capacitor's driven plate to the x side counted into it, because it is charged in p1 and emptied in p2 like the capacitor | A unit count or plate orientation differs from the ratios file, or the extracted cascade lies more than 0.1 dB from the drawn units at a check frequency |
 
 ## Switches
