@@ -125,11 +125,12 @@ def check_coupling(path, bound_ff=COUPLING_BOUND_FF):
         flag = "FAIL" if farads * 1e15 > bound_ff else "ok"
         lines.append(f"  {first:>3} to {second:<3} {farads * 1e15:8.4f} fF  {flag}")
 
-    # driven plates of C1 and C2 to the other's top plate, which count into the capacitor
+    # List vi to t2 and vo to t1, which count into C1 and C2
     for name, other in (("C1", "C2"), ("C2", "C1")):
         bottom, top = PLATES[name][1], PLATES[other][0]
         farads = netlist.wiring.get(frozenset((bottom, top)), 0.0)
         lines.append(f"  {bottom:>3} to {top:<3} {farads * 1e15:8.4f} fF  part of {name}")
+
     largest = found[0]
     passed = largest[2] * 1e15 <= bound_ff
     lines.append(f"  largest: {largest[0]} to {largest[1]}, {largest[2] * 1e15:.4f} fF, "

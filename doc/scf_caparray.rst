@@ -1,12 +1,16 @@
 scf_caparray1 and scf_caparray2
 ===============================
 
-Each first-order section keeps its four capacitors in one array of equal ``cap_mim_m3_1`` units of 5 um by 5 um: C1 from vi to x, C2 from vo to x, CR1 from a to b and CR2 from d to c. ``scf_caparray1`` holds section 1 (C1 = C2 = 50 units, CR1 = 1, CR2 = 2) and ``scf_caparray2`` section 2 (C1 = C2 = 50, CR1 = 4, CR2 = 2). Both cells are drawn from one schematic, xschem/scf_caparray.sch, and one generator, layout/scf_caparray.tcl, with the counts and the placement map of sizes/scf_caparray1.toml or sizes/scf_caparray2.toml.
+Each first-order section keeps its four capacitors in one array of equal ``cap_mim_m3_1`` units of 5 um by 5 um: C1 from vi to t1, C2 from vo to t2, CR1 from a to b and CR2 from d to c. ``scf_caparray1`` holds section 1 (C1 = C2 = 50 units, CR1 = 1, CR2 = 2) and ``scf_caparray2`` section 2 (C1 = C2 = 50, CR1 = 4, CR2 = 2). Both cells are drawn from one schematic, xschem/scf_caparray.sch, and one generator, layout/scf_caparray.tcl, with the counts and the placement map of sizes/scf_caparray1.toml or sizes/scf_caparray2.toml.
+
+In normal operation the section's switches join t1 and t2 to its summing node x, so that C1 and C2 act as one capacitor each between their driven net and x. During the fast-start preset the same top plates are switched to vcm, apart from x, while C1 tracks vi and C2 tracks vo. t1 and t2 therefore always stand at one potential, at x or at vcm.
 
 The units are placed in common centroid. The switched units CR1 and CR2 sit in the centre row, in point-symmetric pairs about the centre cell, and a capacitor with an odd count puts its odd unit on the centre cell. C1 and C2 fill the rest of the array as a checkerboard, also in point-symmetric pairs, so that the centroid of every capacitor falls on the centre of the array. Positions left over are grounded dummies, and a full ring of grounded dummies surrounds the array.
 
 Ports
 -----
+
+The ports are listed in the order of the schematic and the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -20,9 +24,12 @@ Ports
    * - vo
      - driven
      - Bottom plates of C2, the op-amp output
-   * - x
+   * - t1
      - x side
-     - Top plates of C1 and C2, the summing node
+     - Top plates of C1, joined to x in normal operation and held at vcm in the preset
+   * - t2
+     - x side
+     - Top plates of C2, joined to x in normal operation and held at vcm in the preset
    * - a
      - driven
      - Bottom plates of CR1, switched between vi and vcm
@@ -62,28 +69,29 @@ You write both maps with ``aloe-sizer place`` (or ``make place``) from the unit 
    DDDDBABADDD
    DDDDDDDDDDD
 
-In the centre row, every run of switched units of one capacitor has a dummy on its west and on its east side, so that no other net faces its plates across a column gap. The centre row of section 2 is DADSDRRDRRDSDAD, in an array of 15 by 11 positions with the ring. The grid is the smallest one of odd rows and columns that holds the units with at least one column of C1 and C2 on either side of the centre row. Spare positions are taken from the outermost pairs and never from the centre row or the units beside it that carry x past the centre row.
+In the centre row, every run of switched units of one capacitor has a dummy on its west and on its east side, so that no other net faces its plates across a column gap. The centre row of section 2 is DADSDRRDRRDSDAD, in an array of 15 by 11 positions with the ring. The grid is the smallest one of odd rows and columns that holds the units with at least one column of C1 and C2 on either side of the centre row. Spare positions are taken from the outermost pairs and never from the centre row, nor from the rows beside it outside the switched units' columns.
 
 ``place`` refuses a count that is not a whole number of at least 1, more than one capacitor with an odd count, and an array that needs more than 19 by 19 positions with its ring. The sizes reader refuses a map whose letter counts differ from the device counts, whose outer ring is not all dummies, or that holds an unknown letter.
 
 Plates and wiring
 -----------------
 
-Terminal c0 of the kit's ``cap_mim_m3_1`` is the top plate (capm, joined to metal 4 by the MIM contact) and c1 the bottom plate (metal 3). The schematic's netlist and Magic's extraction both list the top plate first. Every top plate faces x, b or c and every bottom plate faces vi, vo, a or d, as the section "Sections" of aloe-sizer architecture orients them against parasitics.
+Terminal c0 of the kit's ``cap_mim_m3_1`` is the top plate (capm, joined to metal 4 by the MIM contact) and c1 the bottom plate (metal 3). The schematic's netlist and Magic's extraction both list the top plate first. Every top plate faces t1, t2, b or c and every bottom plate faces vi, vo, a or d, as the section "Sections" of aloe-sizer architecture orients them against parasitics.
 
 The driven-side nets leave the array on the west side and reach their ports at the south edge, and the x-side nets leave on the north side. The two never run side by side:
 
-- Each bottom plate drops through a via2, between its MIM and the kit's via3 column, onto a metal 2 track under its row. The tracks run west under the dummy ring to metal 3 trunks for vi, vo, a and d outside the ring, which run south to the ports. Only the centre row carries the a and d tracks, so these never pass under another row. The vss tracks end on a substrate tap ring around the array.
-- The top plates of C1 and C2 are joined on metal 4 by straps between stacked units and across the row gaps, except the gaps beside the centre row, where a strap would run along the bottom plates of the switched units. The units above and below the switched units cover their own bottom plates with metal 4 on x towards the centre row.
-- Each run of switched units joins its top plates on metal 4 north of the plates and takes them north on one metal 5 wire, which crosses the array over the top plates of x. A metal 5 plane on x covers the north half of the array with a slot for each wire, so that the wires' edges see x and not the bottom plates below. Beyond the ring the wires of b and of c are joined on metal 4, and one wire of each goes on to the north edge.
+- Each bottom plate drops through a via2, between its MIM and the kit's via3 column, onto a metal 2 track under its row. The tracks run west under the dummy ring to metal 3 trunks for vi, vo, a and d outside the ring, which run south to the ports. Only the centre row carries the a and d tracks, next to its middle, so these never pass under another row and keep furthest from the top-plate straps beside the centre row. The vss tracks end on a substrate tap ring around the array.
+- Each gap between two rows holds one metal 4 strap, on t1 and t2 in turn outwards from the centre row, with t1 just south of it and t2 just north. Every row therefore has a strap of each net beside it, and C1 and C2 stay two separate networks in the checkerboard. Each top plate of C1 and C2 reaches the strap of its own net across one gap and covers the edge of its bottom plate on the other gap with its own metal 4.
+- A metal 5 plane on t1 covers the south half of the array and one on t2 the north half. t1 goes north on a metal 5 wire in the first column inside the ring and t2 in the last, and every strap takes a via4 to the plane or the wire of its net. The wiring of t1 is the mirror image of that of t2 about the centre of the array, so that both nets see about the same wiring capacitance.
+- Each run of switched units joins its top plates on metal 4 north of the plates and takes them north on one metal 5 wire through a slot of the t2 plane, so that the wires' edges see t2 and not the bottom plates below. Beyond the ring the wires of b and of c are joined on metal 4, and one wire of each goes on to the north edge with the wires of t1 and t2.
 - Every dummy ties its top plate to its bottom plate with metal 4, and the ring's bottom plates form one metal 3 ring on vss.
 
-The rows beside the centre row are moved out by 1.4 um on both sides, which keeps the centroids in place and keeps the switched units' plates further from x. The pitch is 8.10 um by 6.60 um, set by the 1.34 um that the kit requires from a MIM to foreign metal 3.
+The rows beside the centre row are moved out by 2.4 um on both sides, which keeps the centroids in place and keeps the straps of t1 and t2 in those gaps further from the switched units' bottom plates. The pitch is 8.10 um by 6.60 um, set by the 1.34 um that the kit requires from a MIM to foreign metal 3.
 
 Layout figures
 --------------
 
-These figures come from ``signoff run signoff/scf_bump.toml --only drc,lvs,pex`` and ``signoff extract signoff/scf_bump.toml scf_caparray1 scf_caparray2`` at commit 800b170. Both cells passed drc in both decks, lvs with sizes (165 devices and 8 ports, in the configured port order) and pex.
+These figures come from ``signoff run signoff/scf_bump.toml --only drc,lvs,pex``, ``signoff extract signoff/scf_bump.toml scf_caparray1 scf_caparray2`` and ``make checks`` at commit 827a7de. Both cells passed drc in both decks, lvs with sizes (165 devices and 9 ports, in the configured port order) and pex. The rest of the sign-off, whose benches do not read the arrays, was not run for them. The wiring capacitance of t1 and of t2 is the sum of every extracted wiring capacitance on that net, t1 to t2 included.
 
 .. list-table::
    :header-rows: 1
@@ -92,16 +100,25 @@ These figures come from ``signoff run signoff/scf_bump.toml --only drc,lvs,pex``
      - scf_caparray1
      - scf_caparray2
    * - Outline (um)
-     - 93.39 by 111.20
-     - 125.79 by 84.80
+     - 93.39 by 113.20
+     - 125.79 by 86.80
    * - Area (um2)
-     - 10,392
-     - 10,672
+     - 10,579
+     - 10,924
    * - Wiring capacitance (fF)
-     - 998.9
-     - 1,022.7
+     - 1,215.0
+     - 1,259.7
+   * - Wiring capacitance of t1 (fF)
+     - 476.7
+     - 483.6
+   * - Wiring capacitance of t2 (fF)
+     - 489.8
+     - 493.5
+   * - t1 to t2 (fF)
+     - 173.2
+     - 171.0
 
-The extracted netlist, build/extracted/CELL.spice, keeps the port names as net names and has no other nets. Each unit is an instance of ``sky130_fd_pr__cap_mim_m3_1`` with its top plate first, the dummies included with both plates on vss, and the wiring capacitances stand as lines ``Cw<n> NET1 NET2 FARADS`` between ports. Every capacitance between a driven-side and an x-side net, and a and d to x, as the extraction gave them (fF):
+The extracted netlist, build/extracted/CELL.spice, keeps the port names as net names and has no other nets. Each unit is an instance of ``sky130_fd_pr__cap_mim_m3_1`` with its top plate first, the dummies included with both plates on vss, and the wiring capacitances stand as lines ``Cw<n> NET1 NET2 FARADS`` between ports. The capacitances between a driven-side and an x-side net outside C1 and C2, as the extraction gave them (fF), are:
 
 .. list-table::
    :header-rows: 1
@@ -111,38 +128,64 @@ The extracted netlist, build/extracted/CELL.spice, keeps the port names as net n
      - scf_caparray2
    * - a to b
      - 2.757
-     - 11.858
+     - 11.863
    * - d to c
-     - 5.534
-     - 5.534
+     - 5.514
+     - 5.514
    * - a to c
      - 0.0035
      - 0.0035
    * - d to b
-     - 0.0141
-     - 0.0877
+     - 0.0035
+     - 0.0191
    * - vi to b
-     - 0.0675
-     - 0.2664
+     - 0.1097
+     - 0.2485
    * - vi to c
-     - 0.1217
-     - 0.1148
+     - 0.1922
+     - 0.1695
    * - vo to b
-     - 0.0916
-     - 0.1513
+     - 0.1259
+     - 0.1480
    * - vo to c
-     - 0.1886
-     - 0.1629
-   * - a to x
-     - 0.0747
-     - 0.1441
-   * - d to x
-     - 0.1045
-     - 0.1118
+     - 0.2572
+     - 0.2004
+   * - a to t1
+     - 0.0595
+     - 0.2157
+   * - a to t2
+     - 0.0485
+     - 0.1251
+   * - d to t1
+     - 0.1054
+     - 0.1076
+   * - d to t2
+     - 0.1003
+     - 0.1035
 
-Note that a to b and d to c lie across the switched capacitors' own plates, in parallel with CR1 and CR2. Most of them is each unit's top-plate metal 4 over its own bottom plate, which every C1 and C2 unit carries too (vi to x is 195.7 fF over the 50 units of C1 in scf_caparray1). Every other pair of a driven-side and an x-side net stays below the 0.5 fF that finding S7 of the Design review of the scf_bump plan sets, the largest being vi to b of scf_caparray2 at 0.27 fF. The a to x and d to x couplings act as further CR1 and CR2 and stay below 0.15 fF.
+Note that a to b and d to c lie across the switched capacitors' own plates, in parallel with CR1 and CR2. Most of them is each unit's top-plate metal 4 over its own bottom plate, which every C1 and C2 unit carries too (vi to t1 is 170.8 fF over the 50 units of C1 in scf_caparray1). Every other pair of a driven-side and an x-side net stays below the 0.5 fF that finding S7 of the Design review of the scf_bump plan sets, the largest being vo to c at 0.26 fF in scf_caparray1 and vi to b at 0.25 fF in scf_caparray2. The couplings of a and d to t1 and t2 act as further CR1 and CR2 and stay below 0.22 fF.
+
+In the checkerboard each bottom plate of C1 also faces top plates of C2, and each bottom plate of C2 those of C1. vi to t2 is 41.8 fF in scf_caparray1 and 41.6 fF in scf_caparray2, and vo to t1 is 41.3 fF and 41.4 fF. Because t1 and t2 always stand at one potential, this wiring is charged and emptied like C1 and C2 themselves. ``aloe-sizer check coupling`` therefore prints it as part of C1 and C2 and does not hold it to the 0.5 fF, and ``aloe-sizer check ratios`` counts it into C1 and C2 with every other capacitance from their driven plates to the x side. The ratios check gave these deviations from the unit counts (%):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio
+     - Section 1
+     - Section 2
+   * - CR1/C1
+     - -2.413
+     - -2.115
+   * - CR2/C2
+     - -2.416
+     - -2.407
+   * - C1/C2
+     - +0.009
+     - +0.021
+
+The extracted cascade lies +0.0553 dB from the drawn units at 20 Hz, its worst check frequency, within the 0.1 dB bound.
 
 Building
 --------
 
-``make views`` writes the sized schematic copies and the layout parameters with ``aloe-sizer apply``, netlists both schematics and runs the generator once for each cell, with the cell's name in CELL. The generator stops with an error when the units differ in size, when the map is missing or disagrees with the counts, or when the unit leaves no room for a via, and never draws a default array.
+``make views`` writes the sized schematic copies and the layout parameters with ``aloe-sizer apply``, netlists both schematics and runs the generator once for each cell, with the cell's name in CELL. The generator stops with an error when the units differ in size, when the map is missing or disagrees with the counts, when the unit leaves no room for a via, when a top plate has no strap of its net beside it, or when a wire of b or c would fall on or next to the column of t1 or t2, and never draws a default array.
