@@ -12,8 +12,9 @@ ENVIRONMENT := $(VENV)/installed
 CELLS := scf_opamp
 CELLS += scf_tgate scf_xswitch scf_xswitch_s2 scf_xswitch_hold scf_xswitch_top
 CELLS += scf_caparray1 scf_caparray2
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LAYOUTS := $(CELLS:%=build/layout/%.mag)
+SECTIONS := scf_section1 scf_section2
+NETLISTS := $(CELLS:%=build/xschem/%.spice) $(SECTIONS:%=build/xschem/%.spice)
+LAYOUTS := $(CELLS:%=build/layout/%.mag) $(SECTIONS:%=build/layout/%.mag)
 
 # cells drawn from the schematic and generator of another name, as in aloe_sizer/cells.py
 TEMPLATE_scf_xswitch_s2 := scf_xswitchd
@@ -58,6 +59,28 @@ layouts: $(LAYOUTS)
 build/xschem/%.sch build/layout/%_sizes.tcl &: sizes/%.toml xschem/$$(call template,$$*).sch $(wildcard aloe_sizer/*.py) | $(ENVIRONMENT)
 	$(PYTHON) -m aloe_sizer apply $< --schematics xschem --output build
 
+# Copy the symbols beside the sized schematics, because xschem looks for a symbol's schematic next
+# to it first; each array gets its own copy of the array symbol.
+build/xschem/scf_caparray%.sym: xschem/scf_caparray.sym
+	mkdir -p build/xschem
+	cp $< $@
+
+build/xschem/%.sym: xschem/%.sym
+	mkdir -p build/xschem
+	cp $< $@
+
+# section schematics from one template, each with its own array
+build/xschem/scf_section%.sch: xschem/scf_section.sch
+	mkdir -p build/xschem
+	sed 's/{scf_caparray\.sym}/{scf_caparray$*.sym}/' $< > $@
+	grep -q '{scf_caparray$*.sym}' $@
+
+# a section netlists the sized copies of its cells
+SECTION_CELLS := scf_opamp scf_tgate scf_xswitch scf_xswitch_s2 scf_xswitch_hold scf_xswitch_top
+SECTION_VIEWS := $(SECTION_CELLS:%=build/xschem/%.sch) $(SECTION_CELLS:%=build/xschem/%.sym)
+build/xschem/scf_section1.spice: build/xschem/scf_caparray1.sym build/xschem/scf_caparray1.sch $(SECTION_VIEWS)
+build/xschem/scf_section2.spice: build/xschem/scf_caparray2.sym build/xschem/scf_caparray2.sch $(SECTION_VIEWS)
+
 # xschem needs its user folder, and an undo in memory when several netlists start together
 build/xschem/%.spice: build/xschem/%.sch xschem/xschemrc
 	mkdir -p $(HOME)/.xschem
@@ -70,6 +93,12 @@ build/layout/%.mag: build/layout/%_sizes.tcl layout/$$(call template,$$*).tcl la
 	cd build/layout && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$(call template,$*).tcl </dev/null >$*.magic.log 2>&1 || { tail -20 $*.magic.log; exit 1; }
 	test -s $@
 
+# a section places its built cells, so it waits for them
+build/layout/scf_section%.mag: layout/scf_section.tcl layout/lib.tcl build/layout/scf_caparray%.mag $(SECTION_CELLS:%=build/layout/%.mag)
+	rm -f $@
+	cd build/layout && CELL=scf_section$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/scf_section.tcl </dev/null >scf_section$*.magic.log 2>&1 || { tail -20 scf_section$*.magic.log; exit 1; }
+	test -s $@
+
 test: $(ENVIRONMENT)
 	$(PYTHON) -m pytest -q
 
@@ -79,14 +108,16 @@ signoff: views
 # own checks of the extracted capacitor arrays, on signoff's extraction
 ARRAYS := scf_caparray1 scf_caparray2
 EXTRACTED := $(ARRAYS:%=build/extracted/%.spice)
+EXTRACTED_SECTIONS := $(SECTIONS:%=build/extracted/%.spice)
 
 checks: check-coupling check-ratios
 
-$(EXTRACTED) &: $(ARRAYS:%=build/layout/%.mag) $(ARRAYS:%=build/xschem/%.spice)
-	signoff extract signoff/scf_bump.toml $(ARRAYS)
+$(EXTRACTED) $(EXTRACTED_SECTIONS) &: $(ARRAYS:%=build/layout/%.mag) $(ARRAYS:%=build/xschem/%.spice) \
+		$(SECTIONS:%=build/layout/%.mag) $(SECTIONS:%=build/xschem/%.spice)
+	signoff extract signoff/scf_bump.toml $(ARRAYS) $(SECTIONS)
 
-check-coupling: $(EXTRACTED) | $(ENVIRONMENT)
-	$(PYTHON) -m aloe_sizer check coupling $(EXTRACTED)
+check-coupling: $(EXTRACTED) $(EXTRACTED_SECTIONS) | $(ENVIRONMENT)
+	$(PYTHON) -m aloe_sizer check coupling $(EXTRACTED) $(EXTRACTED_SECTIONS)
 
 check-ratios: $(EXTRACTED) | $(ENVIRONMENT)
 	$(PYTHON) -m aloe_sizer check ratios $(EXTRACTED)

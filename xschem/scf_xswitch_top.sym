@@ -2,7 +2,6 @@ v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-schematic=scf_xswitchd.sch
 template="name=x1"
 }
 V {}
