@@ -72,7 +72,7 @@ def main(argv=None):
     deriving.add_argument("target", nargs="?", help="target file (default: the embedded bump target)")
     deriving.add_argument("--ratios", help="ratios file to write (default sizes/NAME_ratios.toml)")
     deriving.add_argument("--plot", help="plot to write (default build/derive/NAME_response.png)")
-    checking = commands.add_parser("check", help="check extracted capacitor arrays")
+    checking = commands.add_parser("check", help="check extracted capacitor arrays and sections")
     checking.add_argument("check", choices=["coupling", "ratios"], help="coupling: driven-side to x-side wiring; "
                           "ratios: capacitor ratios against the unit counts")
     checking.add_argument("netlists", nargs="+", help="extracted array netlists, section 1 first")

@@ -1,4 +1,4 @@
-"""Checks on the extracted capacitor arrays"""
+"""Checks on the extracted capacitor arrays and sections"""
 
 import dataclasses
 import re
@@ -22,11 +22,21 @@ PLATES = {"C1": ("t1", "vi"), "C2": ("t2", "vo"), "CR1": ("b", "a"), "CR2": ("c"
 # top plates of C1 and C2, switched together to vcm in the preset and to x in normal operation
 SUMMING = ("t1", "t2")
 
+# A section adds the summing node x, its supplies and controls, and the op-amp's own nodes.
+# Those couple to x through the loop and the clock edges, not as part of CR1 or CR2.
+SECTION_X_SIDE = ("x",) + X_SIDE
+SECTION_QUIET = ("vss", "vdd", "vcm", "ibias", "pd", "p1", "p1b", "p2", "p2b", "p1e", "p1eb",
+                 "join", "joinb", "preb", "hold", "holdb", "az", "aze")
+SECTION_QUIET_PREFIX = "xamp_"
+
 # Wiring between a capacitor's own plates is part of it, and so is every capacitance from its
 # driven plate to the x side: it is charged in p1 and emptied in p2 like the capacitor itself.
 # t1 and t2 always stand at one potential, so vi to t2 belongs to C1 as much as vi to t1 does.
 OWN_PLATES = {frozenset(plates) for plates in PLATES.values()}
 OWN_PLATES |= {frozenset((PLATES[name][1], top)) for name in ("C1", "C2") for top in SUMMING}
+
+# In a section x joins t1 and t2 in normal operation, so vi and vo to x belong to C1 and C2 too.
+SECTION_OWN_PLATES = OWN_PLATES | {frozenset((PLATES[name][1], "x")) for name in ("C1", "C2")}
 
 
 class ExtractionError(Exception):
@@ -92,7 +102,10 @@ def read(path):
                 netlist.mims.append((words[1], words[2], value(parameters["w"]), value(parameters["l"])))
                 netlist.nets.update(words[1:position])
             elif head.startswith("x"):
-                netlist.nets.update(word for word in words[1:] if "=" not in word)
+                terminals = [word for word in words[1:] if "=" not in word]
+                if len(terminals) < 2:
+                    raise ValueError("an instance needs terminals and a model")
+                netlist.nets.update(terminals[:-1])
             else:
                 raise ValueError("not a device this check reads")
         except (ValueError, KeyError) as error:
@@ -102,22 +115,32 @@ def read(path):
     return netlist
 
 
-def couplings(netlist, driven=DRIVEN, x_side=X_SIDE, quiet=QUIET):
+def is_section(netlist):
+    """A section carries the summing node x as a port; an array does not."""
+    return "x" in netlist.nets and "x" not in netlist.ports
+
+
+def couplings(netlist, driven=DRIVEN, x_side=None, quiet=None):
     """Every wiring capacitance in F between a driven-side and an x-side net, largest first."""
+    section = is_section(netlist)
+    x_side = x_side if x_side is not None else (SECTION_X_SIDE if section else X_SIDE)
+    quiet = quiet if quiet is not None else (SECTION_QUIET if section else QUIET)
+    own = SECTION_OWN_PLATES if section else OWN_PLATES
     known = set(driven) | set(x_side) | set(quiet)
-    if unknown := sorted(netlist.nets - known):
+    unknown = sorted(net for net in netlist.nets - known if not (section and net.startswith(SECTION_QUIET_PREFIX)))
+    if unknown:
         raise ExtractionError(f"{netlist.path}: can't classify the nets {', '.join(unknown)}")
     found = []
     for first in driven:
         for second in x_side:
             pair = frozenset((first, second))
-            if pair not in OWN_PLATES:
+            if pair not in own:
                 found.append((first, second, netlist.wiring.get(pair, 0.0)))
     return sorted(found, key=lambda item: -item[2])
 
 
 def check_coupling(path, bound_ff=COUPLING_BOUND_FF):
-    """(report lines, passed) for one extracted array."""
+    """(report lines, passed) for one extracted array or section."""
     netlist = read(path)
     found = couplings(netlist)
     lines = [f"{netlist.name}: driven-side to x-side wiring capacitance, bound {bound_ff:g} fF"]
@@ -130,6 +153,9 @@ def check_coupling(path, bound_ff=COUPLING_BOUND_FF):
         bottom, top = PLATES[name][1], PLATES[other][0]
         farads = netlist.wiring.get(frozenset((bottom, top)), 0.0)
         lines.append(f"  {bottom:>3} to {top:<3} {farads * 1e15:8.4f} fF  part of {name}")
+        if is_section(netlist):
+            farads = netlist.wiring.get(frozenset((bottom, "x")), 0.0)
+            lines.append(f"  {bottom:>3} to x   {farads * 1e15:8.4f} fF  part of {name}")
 
     largest = found[0]
     passed = largest[2] * 1e15 <= bound_ff

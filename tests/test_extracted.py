@@ -251,3 +251,51 @@ def test_drawn_array_against_the_hand_calculation(tmp_path):
     for name, units in (("C1", 50), ("C2", 50), ("CR1", 1), ("CR2", 2)):
         print(f"{name}: {found[name]['mim_ff']:.1f} fF drawn against {units * unit:.1f} fF by hand")
         assert found[name]["mim_ff"] == pytest.approx(units * unit, rel=0.01)
+
+
+# coupling of a section, which holds x, the op-amp and the switches as well as the array
+
+SECTION_HEADER = (".subckt scf_section1 vdd vss vcm vi vo ibias pd p1 p1b p2 p2b p1e p1eb join joinb preb hold holdb "
+                  "az aze\nX0 xamp_o1 x xamp_tail vss sky130_fd_pr__nfet_g5v0d10v5 ad=0.58 pd=4.58 w=2 l=2\n"
+                  "X1 b p1eb x vdd scf_unit_switch\n")
+
+
+def _section(path, wiring):
+    path.write_text(SECTION_HEADER + "".join(f"Cw{n} {line}\n" for n, line in enumerate(wiring)) + ".ends\n")
+    return path
+
+
+@pytest.mark.parametrize("farads, ok", [(0.49e-15, True), (0.51e-15, False)])
+def test_section_a_to_x_just_inside_and_just_past(tmp_path, farads, ok):
+    path = _section(tmp_path / "section.spice", [f"a x {farads:g}", "xamp_o1 x 2e-15", "p1 x 1e-15"])
+    lines, passed = extracted.check_coupling(path)
+    print("\n".join(lines))
+    assert passed == ok
+    assert lines[-1].startswith("  largest: a to x")
+
+
+def test_section_output_to_x_is_part_of_c2(tmp_path):
+    path = _section(tmp_path / "section.spice", ["vo x 0.6e-15", "vi x 0.7e-15", "d c 0.2e-15"])
+    lines, passed = extracted.check_coupling(path)
+    assert passed
+    assert any("vo to x" in line and "part of C2" in line for line in lines)
+
+
+def test_section_reads_instances_without_their_model_as_a_net(tmp_path):
+    netlist = extracted.read(_section(tmp_path / "section.spice", ["a b 0.1e-15"]))
+    assert "sky130_fd_pr__nfet_g5v0d10v5" not in netlist.nets
+    assert "scf_unit_switch" not in netlist.nets
+    assert {"xamp_o1", "xamp_tail", "p1eb"} <= netlist.nets
+
+
+def test_section_unknown_net_fails(tmp_path):
+    path = _section(tmp_path / "section.spice", ["a n_42 0.1e-15"])
+    with pytest.raises(extracted.ExtractionError, match="can't classify the nets n_42"):
+        extracted.check_coupling(path)
+
+
+def test_array_does_not_take_section_nets(tmp_path):
+    path = tmp_path / "array.spice"
+    path.write_text(HEADER.format(n=1) + "Cw0 a p1 0.1e-15\n.ends\n")
+    with pytest.raises(extracted.ExtractionError, match="can't classify the nets p1"):
+        extracted.check_coupling(path)
