@@ -46,12 +46,12 @@ This table follows each finding of the design review of the scf_bump plan to the
      - Wiring between the driven and the x-side plates of the CR units adds capacitance to CR, 0.115 dB per fF at 20 Hz.
      - Serious
      - Driven-side wiring leaves each array on one side and x-side wiring on the other.
-     - The arrays ``scf_caparray1`` and ``scf_caparray2`` take the driven-side nets out on metal 2 and metal 3 to the south and the x-side nets on metal 4 and metal 5 to the north (doc/scf_caparray.rst). ``aloe-sizer check coupling``, run by CI on signoff's extraction, holds every capacitance from a, d, vi or vo to b, c or x outside a capacitor's own plates within 0.5 fF (largest 0.266 fF, vi to b of section 2), and ``aloe-sizer check ratios`` counts the rest into the capacitors and holds the extracted cascade within 0.1 dB of the drawn units (+0.043 dB at 20 Hz); both figures are from ``make checks`` at the commit that added them. tests/test_extracted.py has the 0.49 fF and 0.51 fF cases and the drawn C1 against the hand calculation. The gain row is ``scf_bump:spec:gain_20hz``.
+     - The arrays ``scf_caparray1`` and ``scf_caparray2`` take the driven-side nets out to the south and the x-side nets (t1, t2, b and c) on metal4 and metal5 to the north (doc/scf_caparray.rst), and the sections keep the driven-side switches and buses south of the array and the x-side ones north (doc/scf_section.rst). ``aloe-sizer check coupling``, run by CI on signoff's extraction of both arrays and both sections, holds every capacitance from a, d, vi or vo to b, c, t1, t2 or x outside a capacitor's own plates within 0.5 fF (largest 0.257 fF, vo to c in section 1, and 0.249 fF, vi to b in section 2), and ``aloe-sizer check ratios`` counts the rest into the capacitors and holds the extracted cascade within 0.1 dB of the drawn units (+0.055 dB at 20 Hz); the figures are from ``make checks`` at the commit that drew the sections. tests/test_extracted.py has the 0.49 fF and 0.51 fF cases for an array and for a section and the drawn C1 against the hand calculation. The gain row is ``scf_bump:spec:gain_20hz``.
    * - M1
      - A frozen output reads a settle time of 0 us.
      - Minor
      - The bench prints 50 us when the end-of-phase step is more than 2 % from the ideal step.
-     - Not covered yet: ``scf_bump:spec:settle``.
+     - The sections' settle bench does so (benches/section_post.py, doc/scf_section.rst), and tests/test_sections.py feeds it a frozen output (50 us) and steps 1.9 % and 2.1 % from the ideal one. The block's settle row is ``scf_bump:spec:settle``.
    * - M2
      - A tone fit without the natural modes is 0.20 dB off at 20 Hz.
      - Minor

@@ -1,6 +1,7 @@
 """Bench figures from signoff sim"""
 
 import csv
+import importlib.util
 import math
 import os
 import re
@@ -117,3 +118,11 @@ showmod m.xm.m{PFET} : toxe cgso
             raise FigureError(f"ngspice printed no {key}:\n{text[-2000:]}")
         found[key] = float(match[1])
     return found
+
+
+def bench_script(name):
+    """A bench script of benches/ as a module."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -1,6 +1,5 @@
 """The auto-zero benches' own post-processing: nulling range, nulling loop and hold time"""
 
-import importlib.util
 import math
 import os
 import subprocess
@@ -9,22 +8,14 @@ import pytest
 
 from aloe_sizer import kit, sizes
 from conftest import ROOT
-from figures import LIBRARY, VDD_TT, FigureError, build_netlists, ngspice, printed, simulate
+from figures import LIBRARY, VDD_TT, FigureError, bench_script, build_netlists, ngspice, printed, simulate
 from test_autozero import subcircuit, transconductances
 
 SIZES = ROOT / "sizes" / "scf_opamp.toml"
 
 
-def load(name):
-    """A bench script of benches/ as a module."""
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-azrange = load("opamp_azrange")
-azloop = load("opamp_azloop")
+azrange = bench_script("opamp_azrange")
+azloop = bench_script("opamp_azloop")
 
 
 class Residuals:

@@ -1,0 +1,248 @@
+scf_section1 and scf_section2
+=============================
+
+Each section is an inverting first-order switched-capacitor stage with the response -(C1 (1 - 1/z) + CR1)/(C2 (1 - 1/z) + CR2). C1 and C2 are never switched, so the op-amp stays in feedback through C2 in both phases. CR1 is charged from vi in p2 and emptied into the summing node x in p1, and CR2 does the same between vo and x. ``scf_section1`` uses ``scf_caparray1`` (C1 = C2 = 50 units, CR1 = 1, CR2 = 2, DC gain -0.5) and ``scf_section2`` uses ``scf_caparray2`` (CR1 = 4, DC gain -2). Section 1 drives section 2, so the cascade has a DC gain of 1.
+
+Both sections are drawn from one schematic, xschem/scf_section.sch, from which the Makefile writes build/xschem/scf_section1.sch and scf_section2.sch, each with its own array. The netlist takes every cell from its sized copy in build/xschem: the op-amp ``scf_opamp`` (doc/scf_opamp.rst), the array (doc/scf_caparray.rst) and the switch cells (doc/scf_switches.rst).
+
+Switches
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Cell
+     - Joins
+     - Closed while
+   * - S1
+     - ``scf_tgate``
+     - vi to a (bottom plate of CR1)
+     - p1
+   * - S2
+     - ``scf_xswitch_s2``
+     - b (top plate of CR1) to x
+     - p1e
+   * - S3
+     - ``scf_tgate``
+     - a to vcm
+     - p2
+   * - S4
+     - ``scf_xswitch``
+     - b to vcm
+     - p2
+   * - S5
+     - ``scf_xswitch_s2``
+     - c (top plate of CR2) to x
+     - p1e
+   * - S6
+     - ``scf_tgate``
+     - d (bottom plate of CR2) to vo
+     - p1
+   * - S7
+     - ``scf_xswitch``
+     - c to vcm
+     - p2
+   * - S8
+     - ``scf_tgate``
+     - d to vcm
+     - p2
+   * - T1, T2
+     - ``scf_xswitch_top``
+     - t1 (top plates of C1) and t2 (top plates of C2) to x
+     - join
+   * - V1, V2
+     - ``scf_xswitch``
+     - t1 and t2 to vcm
+     - preb low
+   * - H
+     - ``scf_xswitch_hold``
+     - x to vcm
+     - hold
+
+S2 and S5 open on p1e, which falls 0.2 us before p1, so that the signal-dependent charge of S1 and S6 never reaches x. Every switch on x, b, c, t1 or t2 is a single pfet in the n-well at vdd.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 3.3 V nominal and ground
+   * - vcm
+     - input
+     - Mid-supply reference, the op-amp's non-inverting input
+   * - vi
+     - input
+     - Section input
+   * - vo
+     - output
+     - Op-amp output
+   * - ibias
+     - input
+     - Bias current of the op-amp, 0.25 uA in the benches
+   * - pd
+     - input
+     - High for power-down of the op-amp
+   * - p1, p1b, p2, p2b
+     - input
+     - Non-overlapping clock phases and their complements
+   * - p1e, p1eb
+     - input
+     - Early copy of p1, falling before it, and its complement
+   * - join, joinb
+     - input
+     - High to join the top plates t1 and t2 to x, which is their state in normal operation
+   * - preb
+     - input
+     - Low to take the top plates to vcm during the preset
+   * - hold, holdb
+     - input
+     - High to join x to vcm in the preset's p2
+   * - az, aze
+     - input
+     - Nulling phase of the op-amp and its early copy
+
+In power-down you hold every control low and every complement high, preb included, so that every switch is open, and pd high.
+
+Preset
+------
+
+The preset runs for one clock period after en rises and puts both sections at the DC steady state of the present input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - preb
+     - join
+     - hold
+     - az, aze
+   * - Normal operation
+     - high
+     - high
+     - low
+     - low
+   * - Preset's p2: top plates on vcm, x held at vcm, the op-amp nulls its offset
+     - low
+     - low
+     - high
+     - high
+   * - Preset's p1: the section works as an amplifier of gain -CR1/CR2 and settles to the steady state
+     - low
+     - low
+     - low
+     - low
+   * - Release, late in the preset's p1: preb rises, then join rises, both before p1e falls
+     - high
+     - high
+     - low
+     - low
+
+The top plates rejoin x before p1e opens, so that x never floats with the op-amp open loop. The sequencer and the clock generator that make these controls are not built yet (``aloe:cell:sequencer``, ``aloe:cell:clockgen``), and no bench runs the preset yet (``aloe:study:startup_offset``).
+
+Layout
+------
+
+layout/scf_section.tcl places the built cells as instances and routes between them: the array at the origin, the op-amp east of it past a gap of about 7 um, the x-side switches in a row north of the array and the transmission gates south of it. The driven-side wiring stays south of the array and the x-side wiring north, as inside the array.
+
+- North of the array lies a bus of metal2 lines for t1, t2, b, c, x and vcm, then the row of S2, S5, T1, T2, H, S4, S7, V1 and V2, then a bus of their controls and vdd. Each switch's signal pins leave its south edge and its controls its north edge, so the row keeps the clock lines away from the x-side nets. The array's x-side pins come up from metal5 through a via4 and a via3 and drop to their lines on metal3, and each switch is placed clear of those drops.
+- South of the array lies a bus for vi, a, d, vo and vcm, then the transmission gates upside down with a and b facing that bus, then a bus of their controls, vdd, vss, ibias, pd, az and aze.
+- The op-amp's own bus lines along its south edge (vdd, vss, vcm, az, aze and out) drop straight to the south buses. Its inner ports inn, inp, ibias and pd are taken up to metal4 at free points of their tracks and run west to six metal4 risers in the gap: x (from inn) up to the north bus, vcm (with inp), vdd and p2b between the two buses, and pd and ibias down to the south bus.
+- Every port is labelled on its bus line, and a port on both buses (vdd, vcm and p2b) on the south one.
+
+The generator refuses a layout whose metal3 drops of two nets would touch, or whose switch rows would reach into the gap. ``scf_section1`` covers 19,932 um2 and ``scf_section2`` 20,203 um2 (signoff's figures).
+
+In the extraction the x-side nets see at most 0.257 fF from a driven-side net outside a capacitor's own plates (vo to c in section 1) and 0.249 fF (vi to b in section 2), within the 0.5 fF of ``aloe-sizer check coupling``, which CI runs on both sections as on the arrays. x couples 0.42 fF to vo, which counts into C2.
+
+Figures
+-------
+
+The figures come from ``signoff run signoff/scf_bump.toml`` at the commit that drew the sections, on the extracted sections, at the five corners. The clock runs at 10 kHz with 45 % duty: p1 lasts 44 us, p1e falls 0.2 us before it, p2 lasts 54.5 us, and the gaps are 0.5 us. Each output carries 3 pF, about the next section's C1 and CR1.
+
+- benches/section_settle.sp steps vi of both sections by 1 V from rest at the start of a p1. benches/section_post.py finds the step and the fall of p1e in the record, takes the output 0.05 us before p1e falls as the end-of-phase value, and gives the time after the step from which the output stays within 1 mV of it. When the end-of-phase step lies more than 2 % from -(C1 + CR1)/(C2 + CR2) of the input step, it gives 50 us, so that a frozen output never reads as settled.
+- benches/section_supply.sp averages each section's supply current over two whole clock periods while switching, and measures a powered-down pair with every switch open and no bias current.
+- benches/section_offset.sp runs section 1 into section 2 for 200 periods from the ideal DC state at vdd/2 plus din, and compares each output at the end of the last p1 with its DC gain times its own input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bar
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Section 1 settle (us)
+     - at most 45
+     - 15.3
+     - 17.1
+     - 16.2
+     - 13.6
+     - 14.2
+   * - Section 2 settle (us)
+     - at most 45
+     - 15.9
+     - 18.0
+     - 16.8
+     - 14.1
+     - 14.7
+   * - Section 1 supply, switching (uA)
+     - none
+     - 2.198
+     - 2.177
+     - 2.130
+     - 2.233
+     - 2.256
+   * - Section 2 supply, switching (uA)
+     - none
+     - 2.212
+     - 2.191
+     - 2.146
+     - 2.246
+     - 2.269
+   * - Section 1 supply, power-down (nA)
+     - none
+     - 0.0007
+     - 0.180
+     - 0.0001
+     - 0.0001
+     - 0.341
+   * - Section 2 supply, power-down (nA)
+     - none
+     - 0.0007
+     - 0.180
+     - 0.0001
+     - 0.0001
+     - 0.341
+   * - Section 1 settled offset, din +0.8 V and -0.8 V (mV)
+     - none
+     - 0.66, 0.74
+     - -6.07, -6.12
+     - -0.04, 0.16
+     - 1.30, 1.54
+     - -6.28, -6.13
+   * - Section 2 settled offset, din +0.8 V and -0.8 V (mV)
+     - none
+     - 3.71, -1.68
+     - -3.46, -7.87
+     - 2.56, -2.06
+     - 4.99, -1.23
+     - -2.47, -8.47
+
+Every settle time lies inside the settle row's 45 us after extraction, and the schematic run (``signoff sim signoff/scf_bump.toml section_settle --schematic``) gave 12.3 us to 16.5 us, inside the plan's 35 us. The end-of-phase step lies 0.3 % to 1.2 % short of the ideal step (-977.4 mV against -980.8 mV in section 1 at tt, and -1030.7 mV against -1038.5 mV in section 2), mostly from the channel charge that the switches leave on x, CR1 and CR2 when the phase starts.
+
+At the hot corners the junction leakage into x moves each section by about -6 mV after extraction (section 1 reads 0.7 mV at tt and -6.1 mV at ss_hot). A current I into x balances as I/(CR2 fc), 0.93 mV per pA with CR2 = 2 units at 10 kHz, so about 7 pA reaches x at 125 C. Five dummied cells (S2, S5, T1, T2 and H) sit on x, each leaking about 1 pA at 125 C on the schematic (0.95 pA to 1.0 pA in the switch benches at ss_hot) and about 1.6 pA after extraction, because Magic gives a dummy the whole diffusion of x (``aloe:extraction:dummy_diffusion``). On the schematic the same bench gave -2.2 mV to -3.2 mV. The study behind the plan found the settled offset within 1.92 mV at out with single pfets on x, but the top-plate switches were ideal in every study (R5-7 of the design review). The cascade's output reads up to 10.1 mV off at ff_hot.
+
+Section 2's settled offset also depends on its input after extraction: 3.71 mV at din +0.8 V and -1.68 mV at -0.8 V at tt, a gain error of about 0.34 %, against 0.5 mV between the two on the schematic. The couplings from a and d to t1 and t2 that the coupling check lists (0.23 fF and 0.24 fF) account for about 0.12 %, and the rest is not explained yet. No row bounds the settled offset; the start-up band's share of it is ``aloe:study:startup_offset``.
+
+Tests
+-----
+
+tests/test_sections.py checks the settle post-processing on made-up records: an output that settles with a known time constant, an excursion of 0.99 mV and 1.01 mV after the settling, two excursions of unequal size in both orders (the later one counts), a frozen output (50 us, never 0), steps 1.9 % and 2.1 % from the ideal one, and a missing, garbled, too narrow or stepless record, each of which must fail. It checks the offset arithmetic against a hand calculation and refuses a missing, repeated or garbled value. At tt on the schematic it compares each section's end-of-phase step with -(C1 + CR1)/(C2 + CR2) from the unit counts within 2 %, while the same sections with CR1 and CR2 swapped lie 4 % away.

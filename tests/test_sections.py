@@ -1,0 +1,175 @@
+"""Section benches: settle and offset post-processing, and the first-phase step against the unit counts"""
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from figures import bench_script, build_netlists, simulate
+
+
+post = bench_script("section_post")
+
+COUNTS = {"1": {"C1": 50, "C2": 50, "CR1": 1, "CR2": 2}, "2": {"C1": 50, "C2": 50, "CR1": 4, "CR2": 2}}
+START, END = 10e-6, 50e-6
+
+
+def record(path, outputs, vdd=3.3):
+    """A settle record in wrdata's layout: the input steps by 1 V at 10 us and p1e falls at 50 us."""
+    time = np.linspace(0, 60e-6, 6001)
+    vi = np.where(time < START, vdd / 2, vdd / 2 + 1.0)
+    p1e = np.where(time < END + post.MARGIN_S, vdd, 0.0)
+    columns = [time, vi, time, p1e, time, outputs["1"](time), time, outputs["2"](time)]
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def settling(final, tau=2e-6):
+    """An output that steps from vcm to final at the step and settles with tau."""
+    return lambda t: np.where(t < START, 1.65, 1.65 + final * (1 - np.exp(-(t - START) / tau)))
+
+
+def ideal(section):
+    return post.ideal_step(COUNTS[section], 1.0)
+
+
+def with_bump(base, at, size):
+    """base with a short excursion of size volts at time at."""
+    return lambda t: base(t) + np.where(np.abs(t - at) < 0.05e-6, size, 0.0)
+
+
+def test_record_settles_with_its_time_constant(tmp_path):
+    path = record(tmp_path / "settle.txt", {"1": settling(ideal("1")), "2": settling(ideal("2"))})
+    found = post.figures(post.read_record(path), COUNTS)
+    for section in "12":
+        # 1 mV of a 1 V step is left after tau times ln(1000/|step| mV)
+        expected = 2e-6 * np.log(abs(ideal(section)) / 1e-3) * 1e6
+        assert found[f"settle{section}_us"] == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("size, settled_after_bump", [(0.99e-3, False), (1.01e-3, True)])
+def test_band_is_one_millivolt(tmp_path, size, settled_after_bump):
+    base = settling(ideal("1"))
+    path = record(tmp_path / "settle.txt", {"1": with_bump(base, 40e-6, size), "2": settling(ideal("2"))})
+    settle = post.figures(post.read_record(path), COUNTS)["settle1_us"]
+    if settled_after_bump:
+        assert 29.9 < settle < 30.2
+    else:
+        assert settle < 15
+
+
+@pytest.mark.parametrize("early, late", [(5e-3, 2e-3), (2e-3, 5e-3)])
+def test_the_last_excursion_counts(tmp_path, early, late):
+    base = settling(ideal("1"))
+    output = with_bump(with_bump(base, 25e-6, early), 35e-6, late)
+    path = record(tmp_path / "settle.txt", {"1": output, "2": settling(ideal("2"))})
+    assert 24.9 < post.figures(post.read_record(path), COUNTS)["settle1_us"] < 25.2
+
+
+def test_frozen_output_reads_fifty(tmp_path):
+    path = record(tmp_path / "settle.txt", {"1": lambda t: np.full_like(t, 1.65), "2": settling(ideal("2"))})
+    found = post.figures(post.read_record(path), COUNTS)
+    assert found["settle1_us"] == post.FROZEN_US
+    assert found["settle2_us"] < 20
+
+
+@pytest.mark.parametrize("error, frozen", [(0.019, False), (0.021, True)])
+def test_step_tolerance_is_two_percent(tmp_path, error, frozen):
+    path = record(tmp_path / "settle.txt", {"1": settling(ideal("1") * (1 + error)), "2": settling(ideal("2"))})
+    settle = post.figures(post.read_record(path), COUNTS)["settle1_us"]
+    assert (settle == post.FROZEN_US) == frozen
+
+
+def test_record_must_exist(tmp_path):
+    with pytest.raises(SystemExit, match="no record"):
+        post.read_record(tmp_path / "settle.txt")
+
+
+def test_record_must_be_numbers(tmp_path):
+    path = record(tmp_path / "settle.txt", {"1": settling(ideal("1")), "2": settling(ideal("2"))})
+    path.write_text(path.read_text() + "1e-3 nan? 0 0 0 0 0 0\n")
+    with pytest.raises(SystemExit, match="not a row of numbers"):
+        post.read_record(path)
+
+
+def test_record_needs_eight_columns(tmp_path):
+    path = tmp_path / "settle.txt"
+    path.write_text("0 1 0 2\n1 1 1 2\n2 1 2 2\n")
+    with pytest.raises(SystemExit, match="4 columns"):
+        post.read_record(path)
+
+
+def test_record_needs_a_step(tmp_path):
+    path = record(tmp_path / "settle.txt", {"1": settling(ideal("1")), "2": settling(ideal("2"))})
+    data = np.loadtxt(path)
+    data[:, 1] = 1.65
+    np.savetxt(path, data)
+    with pytest.raises(SystemExit, match="not by a step"):
+        post.figures(post.read_record(path), COUNTS)
+
+
+def sample_log(path, values):
+    path.write_text("".join(f"{name}_v               =  {value:e}\n" for name, value in values.items()))
+    return path
+
+
+def test_offsets_by_hand(tmp_path):
+    # vo1 2 mV above -0.5 din and vo2 3 mV above -2 (vo1 - vcm)
+    vcm, din = 1.65, 0.8
+    vo1 = vcm - 0.5 * din + 2e-3
+    vo2 = vcm - 2 * (vo1 - vcm) + 3e-3
+    path = sample_log(tmp_path / "run.log", {"vi": vcm + din, "vcm": vcm, "vo1": vo1, "vo2": vo2})
+    found = post.offsets(post.read_sample(path), COUNTS)
+    assert found["offset1_mv"] == pytest.approx(2.0, abs=1e-9)
+    assert found["offset2_mv"] == pytest.approx(3.0, abs=1e-9)
+    assert found["offset_out_mv"] == pytest.approx(3.0 - 2 * 2.0, abs=1e-9)
+
+
+def test_offset_needs_every_value(tmp_path):
+    path = sample_log(tmp_path / "run.log", {"vi": 2.45, "vcm": 1.65, "vo1": 1.25})
+    with pytest.raises(SystemExit, match="vo2_v not printed"):
+        post.read_sample(path)
+
+
+def test_offset_value_printed_twice_fails(tmp_path):
+    path = sample_log(tmp_path / "run.log", {"vi": 2.45, "vcm": 1.65, "vo1": 1.25, "vo2": 2.45})
+    path.write_text(path.read_text() + "vo1_v = 1.26\n")
+    with pytest.raises(SystemExit, match="printed twice"):
+        post.read_sample(path)
+
+
+def test_offset_garbled_value_fails(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("vi_v = 2.45\nvcm_v = 1.65\nvo1_v = 1.2x5\nvo2_v = 2.45\n")
+    with pytest.raises(SystemExit, match="not a number"):
+        post.read_sample(path)
+
+
+def test_unit_counts_come_from_the_sizes():
+    for section, path in post.SECTIONS.items():
+        assert post.unit_counts(ROOT / path) == COUNTS[section]
+
+
+def printed_figures(path):
+    """name = value lines of a post-processing log."""
+    found = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            found[name.strip()] = float(value)
+    return found
+
+
+def test_first_phase_step_matches_the_unit_counts(tmp_path):
+    # The bench's end-of-phase step at tt against -(C1 + CR1)/(C2 + CR2), close enough that a section
+    # with CR1 and CR2 swapped, 4 % away in both sections, would fail
+    build_netlists(["scf_section1", "scf_section2"])
+    simulate("section_settle", tmp_path)
+    found = printed_figures(tmp_path / "spec" / "section_settle" / "tt" / "post.log")
+    for section in "12":
+        counts = COUNTS[section]
+        hand = 1000 * post.ideal_step(counts, 1.0)
+        swapped = 1000 * post.ideal_step({**counts, "CR1": counts["CR2"], "CR2": counts["CR1"]}, 1.0)
+        step = found[f"step{section}_mv"]
+        print(f"section {section}: bench step {step:.1f} mV, hand {hand:.1f} mV, swapped {swapped:.1f} mV")
+        assert step == pytest.approx(hand, rel=post.STEP_TOLERANCE)
+        assert step != pytest.approx(swapped, rel=post.STEP_TOLERANCE)

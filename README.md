@@ -2,7 +2,7 @@
 
 aloe-sizer takes a target s-domain transfer function to a switched-capacitor block on SKY130 with 3.3 V devices. It derives the capacitor ratios from R = 1/(C fc), checks them against the exact sampled response, sizes the op-amps and switches with Optuna over batch ngspice, and writes the sizes into xschem schematics and Magic layout generators. The first block is `scf_bump`, a 4:1 mux and two first-order sections for (s+200)(s+800)/(s+400)^2 at 10 kHz, with power-down and fast start.
 
-This release holds the tool's derive and place steps, the two-stage Miller op-amp `scf_opamp`, the capacitor arrays of both sections and the switch cells, each through DRC, LVS and extraction, with hand-picked sizes. The size and verify steps of the tool and the other cells of `scf_bump` are not built yet. Each of them is an open item in signoff/pending.
+This release holds the tool's derive and place steps, the two-stage Miller op-amp `scf_opamp`, the capacitor arrays of both sections and the switch cells, each through DRC, LVS and extraction, with hand-picked sizes, and the two filter sections `scf_section1` and `scf_section2` built from them, also through DRC, LVS and extraction. The size and verify steps of the tool and the other cells of `scf_bump` are not built yet. Each of them is an open item in signoff/pending.
 
 ## Commands
 
@@ -72,11 +72,11 @@ The sizes files of the op-amp and the switches were picked by hand and will be r
 
 `place` exits with status 1 and its reason, and writes nothing, when a count is not a whole number of at least 1, when more than one capacitor has an odd count (only one odd unit can take the centre cell), when the map would need more than 19 by 19 positions with its dummy ring, or when the ratios file is missing or garbled. The sizes reader refuses a map whose counts differ from the device counts, whose outer ring is not all dummies, or that holds an unknown letter. The cells are described in doc/scf_caparray.rst.
 
-Two own checks read signoff's extraction of the arrays (`signoff extract signoff/scf_bump.toml scf_caparray1 scf_caparray2`, which writes build/extracted/). `make checks` runs both, and CI runs them after the sign-off. A failing check fails CI unless it is listed in signoff/pending as `aloe:check:coupling` or `aloe:check:ratios`, and a listed check that passes fails CI too.
+Two own checks read signoff's extraction of the arrays and the sections (`signoff extract signoff/scf_bump.toml scf_caparray1 scf_caparray2 scf_section1 scf_section2`, which writes build/extracted/). `make checks` runs both, and CI runs them after the sign-off. A failing check fails CI unless it is listed in signoff/pending as `aloe:check:coupling` or `aloe:check:ratios`, and a listed check that passes fails CI too.
 
 | Command | What it checks | Fails when |
 |---|---|---|
-| `aloe-sizer check coupling NETLIST...` | Wiring capacitance from a driven-side net (vi, vo, a, d) to an x-side net (t1, t2, b, c), leaving out each capacitor's own plates (vi to t1, vo to t2, a to b, d to c) and vi to t2 and vo to t1, which are parts of C1 and C2 because t1 and t2 are always switched together. Wiring among t1, t2, b and c is x side to x side | Any pair holds more than 0.5 fF, a net has a name it can't classify, or a line can't be read |
+| `aloe-sizer check coupling NETLIST...` | Wiring capacitance from a driven-side net (vi, vo, a, d) to an x-side net (t1, t2, b, c), leaving out each capacitor's own plates (vi to t1, vo to t2, a to b, d to c) and vi to t2 and vo to t1, which are parts of C1 and C2 because t1 and t2 are always switched together. Wiring among t1, t2, b and c is x side to x side. In a section x is on the x side too, vi and vo to x count into C1 and C2, and the supplies, controls and the op-amp's own nets (xamp_...) are left out | Any pair holds more than 0.5 fF, a net has a name it can't classify, or a line can't be read |
 | `aloe-sizer check ratios NETLIST1 NETLIST2` | CR1/C1, CR2/C2 and C1/C2 of each section against the unit counts of the ratios file, with every capacitance from a capacitor's driven plate to the x side counted into it, because it is charged in p1 and emptied in p2 like the capacitor | A unit count or plate orientation differs from the ratios file, or the extracted cascade lies more than 0.1 dB from the drawn units at a check frequency |
 
 ## Switches
@@ -97,6 +97,10 @@ The switch cells of the sections are described in doc/scf_switches.rst, with the
 | pd | input | High for power-down |
 | vcm | input | Mid-supply reference of the auto-zero |
 | az, aze | input | High during the nulling phase; aze is the early copy that falls 0.2 us before az |
+
+## Sections
+
+`scf_section1` and `scf_section2` are described in doc/scf_section.rst, with the switch table, the preset's control states, the layout and their settle, supply and settled-offset figures at every corner. Both are netlisted from xschem/scf_section.sch, and each takes its op-amp, array and switches from their sized copies in build/xschem. layout/scf_section.tcl places the built cells, so `make views` builds the cells before the sections, and `make checks` runs the coupling check on the extracted sections as well as on the arrays.
 
 ## Layout of the repository
 
