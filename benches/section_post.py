@@ -1,4 +1,4 @@
-"""Section figures from the records of the settle and offset benches"""
+"""Section figures from the records of the settle, offset and release benches"""
 
 import os
 import re
@@ -15,6 +15,10 @@ FROZEN_US = 50.0
 BEFORE_S = 0.1e-6
 MARGIN_S = 0.05e-6
 SECTIONS = {"1": "sizes/scf_caparray1.toml", "2": "sizes/scf_caparray2.toml"}
+FIT_SAMPLES = 30
+# the release bench's preset ends in its second period
+RELEASE_AFTER_S = 100e-6
+SETTLED_SAMPLES = 150
 
 
 def fail(text):
@@ -143,15 +147,104 @@ def offsets(sample, counts_by_section):
     }
 
 
+def read_release(path):
+    """Time, p1e and both outputs from wrdata's pairs of columns of the release bench."""
+    path = Path(path)
+    if not path.is_file():
+        fail(f"{path}: no record")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            fail(f"{path}:{number}: not a row of numbers: {line.strip()!r}")
+        if len(values) != 6:
+            fail(f"{path}:{number}: {len(values)} columns, not the 6 of time and p1e, vo1 and vo2")
+        rows.append(values)
+    if len(rows) < 3:
+        fail(f"{path}: {len(rows)} rows, too short a record")
+    data = np.array(rows)
+    return {"time": data[:, 0], "p1e": data[:, 1], "vo1": data[:, 3], "vo2": data[:, 5]}
+
+
+def end_of_p1(record):
+    """The times 0.05 us before each fall of p1e, the end-of-p1 samples."""
+    time, p1e = record["time"], record["p1e"]
+    level = max(p1e) / 2
+    falls = [time[index - 1] + (level - p1e[index - 1]) / (p1e[index] - p1e[index - 1]) * (time[index] - time[index - 1])
+             for index in range(1, len(time)) if p1e[index - 1] > level >= p1e[index]]
+    return np.array(falls) - MARGIN_S
+
+
+def pole(counts):
+    """The pole of a section's H(z), C2/(C2 + CR2)."""
+    return counts["C2"] / (counts["C2"] + counts["CR2"])
+
+
+def mode_fit(samples, p, repeated):
+    """C, A and B of (A + B n) p^n + C fitted to the samples by least squares (B only when repeated)."""
+    n = np.arange(len(samples))
+    columns = [np.ones(len(samples)), p ** n] + ([n * p ** n] if repeated else [])
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    return solution[0], solution[1], solution[2] if repeated else 0.0
+
+
+def largest(errors):
+    """The error of largest magnitude, with its sign, and its index."""
+    index = int(np.argmax(np.abs(errors)))
+    return errors[index], index
+
+
+def release_errors(samples, p, repeated):
+    """Largest error of the end-of-p1 samples from release on, against the settled value of the same run
+    (the last sample), and the same figure from the mode fit to the first samples."""
+    if len(samples) < SETTLED_SAMPLES:
+        fail(f"{len(samples)} end-of-p1 samples after release, fewer than the {SETTLED_SAMPLES} that settle the run")
+    if len(samples) < FIT_SAMPLES:
+        fail(f"{len(samples)} samples, too few for the fit of {FIT_SAMPLES}")
+    settled = samples[-1]
+    error, index = largest(samples - settled)
+    constant, first, second = mode_fit(samples[:FIT_SAMPLES], p, repeated)
+    n = np.arange(len(samples))
+    fitted, fitted_index = largest((first + second * n) * p ** n)
+    return {"error": error, "index": index, "settled": settled, "fit_error": fitted, "fit_index": fitted_index,
+            "fit_settled": constant}
+
+
+def release(record, counts_by_section, release_time):
+    """Release figures of section 1 at vo1 and of the cascade at vo2, in mV."""
+    times = end_of_p1(record)
+    times = times[times > release_time]
+    if len(times) == 0:
+        fail("no end of p1 after the release")
+    p1, p2 = pole(counts_by_section["1"]), pole(counts_by_section["2"])
+    if abs(p1 - p2) > 1e-9:
+        fail(f"the sections' poles differ ({p1:g} and {p2:g}); the cascade's fit takes one repeated pole")
+    found = {}
+    for name, output, repeated in (("1", "vo1", False), ("out", "vo2", True)):
+        samples = np.interp(times, record["time"], record[output])
+        figures_of = release_errors(samples, p1, repeated)
+        found[f"release{name}_mv"] = 1000 * figures_of["error"]
+        found[f"release{name}_period"] = figures_of["index"]
+        found[f"release{name}_fit_mv"] = 1000 * figures_of["fit_error"]
+        found[f"settled{name}_fit_mv"] = 1000 * (figures_of["fit_settled"] - figures_of["settled"])
+    return found
+
+
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in ("settle", "offset"):
-        fail("usage: section_post.py settle|offset")
+    if len(arguments) != 1 or arguments[0] not in ("settle", "offset", "release"):
+        fail("usage: section_post.py settle|offset|release")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     counts = {section: unit_counts(path) for section, path in SECTIONS.items()}
     if arguments[0] == "settle":
         found = figures(read_record(folder / "settle.txt"), counts)
-    else:
+    elif arguments[0] == "offset":
         found = offsets(read_sample(folder / "run.log"), counts)
+    else:
+        found = release(read_release(folder / "release.txt"), counts, RELEASE_AFTER_S)
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
     return 0

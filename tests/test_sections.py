@@ -173,3 +173,82 @@ def test_first_phase_step_matches_the_unit_counts(tmp_path):
         print(f"section {section}: bench step {step:.1f} mV, hand {hand:.1f} mV, swapped {swapped:.1f} mV")
         assert step == pytest.approx(hand, rel=post.STEP_TOLERANCE)
         assert step != pytest.approx(swapped, rel=post.STEP_TOLERANCE)
+
+
+# release
+
+POLE = 50 / 52
+
+
+def release_record(path, vo1, vo2, periods=201, period=100e-6, points=8):
+    """A release record in wrdata's layout: p1e falls 44.3 us into each period, and the outputs hold
+    the given end-of-p1 values, one for each period from the second on."""
+    rows = []
+    for k in range(periods + 1):
+        for step in range(points):
+            t = k * period + step * period / points
+            high = 0.5e-6 < t - k * period < 44.3e-6
+            n = k - 1
+            one = vo1[n] if 0 <= n < len(vo1) else 1.65
+            two = vo2[n] if 0 <= n < len(vo2) else 1.65
+            rows.append([t, 3.3 if high else 0.0, t, one, t, two])
+    np.savetxt(path, np.array(rows))
+    return path
+
+
+def modes(constant, first, second, count=201, p=POLE):
+    n = np.arange(count)
+    return constant + (first + second * n) * p ** n
+
+
+@pytest.mark.parametrize("errors", [[1.0e-3, -1.5e-3], [-1.5e-3, 1.0e-3]])
+def test_largest_error_in_either_order(errors):
+    assert post.largest(np.array(errors))[0] == -1.5e-3
+
+
+def test_error_that_peaks_late_is_read_at_its_peak():
+    # B n p^n peaks where n = 1/ln(1/p), about 25 periods after release
+    samples = modes(1.2, 0.0, 1e-4)
+    found = post.release_errors(samples, POLE, True)
+    assert found["index"] == 25
+    assert found["error"] == pytest.approx(samples[25] - samples[-1], abs=1e-9)
+    assert found["error"] > samples[1] - samples[-1]
+
+
+def test_fit_recovers_the_modes():
+    constant, first, second = 1.3, -2e-3, 1.5e-4
+    fitted = post.mode_fit(modes(constant, first, second)[:post.FIT_SAMPLES], POLE, True)
+    assert fitted[0] == pytest.approx(constant, abs=1e-5)
+    assert fitted[1] == pytest.approx(first, abs=1e-5)
+    assert fitted[2] == pytest.approx(second, abs=1e-5)
+
+
+def test_release_too_short_fails():
+    with pytest.raises(SystemExit, match="fewer than the"):
+        post.release_errors(modes(1.2, 1e-3, 0.0, count=post.SETTLED_SAMPLES - 1), POLE, False)
+
+
+def test_release_record_gives_both_outputs(tmp_path):
+    one = modes(1.25, -1e-3, 0.0)
+    two = modes(2.05, 0.5e-3, 1e-4)
+    path = release_record(tmp_path / "release.txt", one, two)
+    found = post.release(post.read_release(path), COUNTS, post.RELEASE_AFTER_S)
+    assert found["release1_mv"] == pytest.approx(-1.0, abs=1e-3)
+    assert found["release1_fit_mv"] == pytest.approx(-1.0, abs=1e-3)
+    # (A + B n) p^n peaks where n = 1/ln(1/p) - A/B, about 20 periods after release
+    errors = 1000 * (two - two[-1])
+    assert found["releaseout_period"] == int(np.argmax(np.abs(errors))) == 20
+    assert found["releaseout_mv"] == pytest.approx(errors[20], abs=1e-3)
+    assert found["releaseout_fit_mv"] == pytest.approx(found["releaseout_mv"], abs=0.01)
+
+
+def test_release_record_must_exist(tmp_path):
+    with pytest.raises(SystemExit, match="no record"):
+        post.read_release(tmp_path / "release.txt")
+
+
+def test_release_record_must_be_numbers(tmp_path):
+    path = tmp_path / "release.txt"
+    path.write_text("0 0 0 1.65 0 1.65\n1e-6 3.3 1e-6 1.65 1e-6 x\n2e-6 0 2e-6 1.65 2e-6 1.65\n")
+    with pytest.raises(SystemExit, match="not a row of numbers"):
+        post.read_release(path)
