@@ -242,7 +242,58 @@ At the hot corners the junction leakage into x moves each section by about -6 mV
 
 Section 2's settled offset also depends on its input after extraction: 3.71 mV at din +0.8 V and -1.68 mV at -0.8 V at tt, a gain error of about 0.34 %, against 0.5 mV between the two on the schematic. The couplings from a and d to t1 and t2 that the coupling check lists (0.23 fF and 0.24 fF) account for about 0.12 %, and the rest is not explained yet. No row bounds the settled offset; the start-up band's share of it is ``aloe:study:startup_offset``.
 
+Gain at 64 Hz
+-------------
+
+benches/section_gain.sp drives both sections from the same input, a tone of 0.5 V peak at 64 Hz around vcm, in normal operation with the clock and loads of the other benches. The tone starts at vcm with every node at vcm, so the sections start from rest. The run lasts 4 ms and then two tone periods of 15.625 ms, and writes the input, p1e and both outputs to a record.
+
+benches/tone_fit.py takes each output 0.05 us before every fall of p1e, as the settle bench does, and the input at the same instants. Over the last whole tone periods of the record it fits by least squares a cosine and a sine at the tone's frequency, a constant for the settled offset and the natural mode A p^n, where p = C2/(C2 + CR2) = 50/52 is the pole of H(z) from the ratios. The input is fitted the same way without the mode. The gain is the ratio of the two complex amplitudes. Each section's ``error1_db`` or ``error2_db`` is its magnitude in dB less that of the sampled target H(e^jwT) of the unquantised ratios (-2.045 dB for section 1 and 3.949 dB for section 2), and ``phase1_deg`` or ``phase2_deg`` is the angle between the two. For a cascade the fit also takes the modes A p^n and B n p^n of the double pole. Leave the modes out and the fit is wrong by the start's transient, for example 0.19 dB at 20 Hz over one tone period for the cascade started from rest on a cosine.
+
+The script fails with its reason, and prints no figure, when the record is missing, holds a line that is not a row of numbers or is shorter than one tone period, when p1e falls more than 1 % away from the 100 us of the target's clock, or when the input holds less than 1 mV of the tone or leaves more than 0.1 % of it unexplained by the fit.
+
+You run the bench at every corner on the extracted sections with ``signoff sim signoff/scf_bump.toml section_gain --out FOLDER``. The figures below come from that command at the commit that added the gain bench. The stretch rows ``section1_gain_64hz`` and ``section2_gain_64hz`` hold each error to the block's gain bound of 0.3 dB either way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Section 1 gain error (dB)
+     - 0.0654
+     - 0.0563
+     - 0.0572
+     - 0.0752
+     - 0.0742
+   * - Section 2 gain error (dB)
+     - -0.0460
+     - -0.0411
+     - -0.0402
+     - -0.0534
+     - -0.0542
+   * - Section 1 phase error (degrees)
+     - -0.18
+     - -0.17
+     - -0.16
+     - -0.20
+     - -0.21
+   * - Section 2 phase error (degrees)
+     - -0.24
+     - -0.22
+     - -0.21
+     - -0.27
+     - -0.28
+
+On the schematic at tt (``signoff sim signoff/scf_bump.toml section_gain --corner tt --schematic``) the errors are -0.0003 dB and -0.0008 dB, and the phase errors -0.01 and -0.02 degrees. Most of the extracted error comes from the ratios. ``aloe-sizer check ratios`` on the extracted sections of the same run finds CR1/C1 and CR2/C2 2.1 % to 2.4 % below the unit counts, and those ratios give +0.062 dB and -0.042 dB at 64 Hz. The extracted pole (0.9624 against 50/52) also leaves 0.2 mV to 0.3 mV rms of section 2's start in the fit, which moves its error by about 0.0005 dB at tt.
+
+Each run takes about 55 s on one core, and the five corners took 2 min 52 s on two cores including the extraction.
+
 Tests
 -----
 
 tests/test_sections.py checks the settle post-processing on made-up records: an output that settles with a known time constant, an excursion of 0.99 mV and 1.01 mV after the settling, two excursions of unequal size in both orders (the later one counts), a frozen output (50 us, never 0), steps 1.9 % and 2.1 % from the ideal one, and a missing, garbled, too narrow or stepless record, each of which must fail. It checks the offset arithmetic against a hand calculation and refuses a missing, repeated or garbled value. At tt on the schematic it compares each section's end-of-phase step with -(C1 + CR1)/(C2 + CR2) from the unit counts within 2 %, while the same sections with CR1 and CR2 swapped lie 4 % away.
+
+tests/test_tone_fit.py feeds the fit made-up records. A tone with a 20 mV constant and known modes comes back within 1e-4 dB and 0.01 degree, the cascade started from rest on a cosine at 20 Hz is 0.19 dB off without its modes, and records just inside and just past each limit of the script pass and fail, as do a missing record and a garbled line. It compares the script's target at 64 Hz with the closed form of H(z) from the unit counts (a swap of CR1 and CR2 moves it by 4 dB), and at tt on the schematic each section's fitted gain with that closed form within 0.05 dB and its phase error within 0.1 degree.

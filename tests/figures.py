@@ -120,6 +120,16 @@ showmod m.xm.m{PFET} : toxe cgso
     return found
 
 
+def printed_figures(path):
+    """name = value lines of a post-processing log."""
+    found = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            found[name.strip()] = float(value)
+    return found
+
+
 def bench_script(name):
     """A bench script of benches/ as a module."""
     spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")

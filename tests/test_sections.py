@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from figures import bench_script, build_netlists, simulate
+from figures import bench_script, build_netlists, printed_figures, simulate
 
 
 post = bench_script("section_post")
@@ -147,16 +147,6 @@ def test_offset_garbled_value_fails(tmp_path):
 def test_unit_counts_come_from_the_sizes():
     for section, path in post.SECTIONS.items():
         assert post.unit_counts(ROOT / path) == COUNTS[section]
-
-
-def printed_figures(path):
-    """name = value lines of a post-processing log."""
-    found = {}
-    for line in path.read_text().splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            found[name.strip()] = float(value)
-    return found
 
 
 def test_first_phase_step_matches_the_unit_counts(tmp_path):
