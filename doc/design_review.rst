@@ -56,7 +56,7 @@ This table follows each finding of the design review of the scf_bump plan to the
      - A tone fit without the natural modes is 0.20 dB off at 20 Hz.
      - Minor
      - The fit includes both natural modes.
-     - Not covered yet: ``scf_bump:spec:gain_20hz``.
+     - benches/tone_fit.py fits the tone with a constant and the modes A p^n (and B n p^n for a cascade), and the sections' stretch rows ``section1_gain_64hz`` and ``section2_gain_64hz`` use it (doc/scf_section.rst, Gain at 64 Hz). tests/test_tone_fit.py recovers a made-up tone with modes within 1e-4 dB and shows the fit without them 0.19 dB off at 20 Hz over one period. The block's gain rows are ``scf_bump:spec:gain_20hz`` and the others.
    * - M3
      - A switched transient gives neither phase margin nor open-loop gain.
      - Minor
@@ -141,7 +141,7 @@ This table follows each finding of the design review of the scf_bump plan to the
      - The preset error bound applied before the release, while finite-gain, offset and vcm errors arrive at the release.
      - Minor
      - Measure the deterministic bound one clock period after release against the filter's own settled value.
-     - Not covered yet: ``aloe:cell:sections``, ``aloe:study:opamp_settle``.
+     - benches/section_release.sp runs the preset and 200 periods after it, and benches/section_post.py takes the largest error of every end-of-p1 sample from the release on against the same run's value 200 periods later (doc/scf_section.rst, Release of the preset), as the stretch rows ``section1_release`` and ``out_release`` at both inputs and duties. Both miss their bounds, a listed item (``aloe:section:release``).
    * - R3-5
      - A low pulse on en narrower than the flops' minimum clear width could power the bias down without clearing the flops.
      - Minor

@@ -242,6 +242,110 @@ At the hot corners the junction leakage into x moves each section by about -6 mV
 
 Section 2's settled offset also depends on its input after extraction: 3.71 mV at din +0.8 V and -1.68 mV at -0.8 V at tt, a gain error of about 0.34 %, against 0.5 mV between the two on the schematic. The couplings from a and d to t1 and t2 that the coupling check lists (0.23 fF and 0.24 fF) account for about 0.12 %, and the rest is not explained yet. No row bounds the settled offset; the start-up band's share of it is ``aloe:study:startup_offset``.
 
+Release of the preset
+---------------------
+
+benches/section_release.sp runs section 1 into section 2 from rest at a DC input of vdd/2 plus din. The preset holds the top plates on vcm from the start, nulls both op-amps in the first p2 with x held at vcm (aze falls 0.2 us before az and the hold 0.3 us after it), lets both sections settle as amplifiers in the second period's p1, and releases 1.2 us before p1e falls there: preb rises, and join rises 0.4 us later. The run then continues for 200 periods, and writes p1e and both outputs to a record. The duty parameter sets p1 to its share of the period less two 0.5 us gaps, so 45 % gives a p1 of 44 us and 55 % a p2 of 44.5 us.
+
+benches/section_post.py takes the end-of-p1 samples from the release on (the preset's own p1 is the first) and reports the largest error against the last of them, 200 periods later, as ``release1_mv`` at vo1 and ``releaseout_mv`` at the cascade's output, with the period where it lies. An error that steps both sections alike peaks about 20 to 25 periods after the release at out, so every sample counts, not just the first. The same script fits (A + B n) p^n + C to the first 30 samples, with p = 50/52 from the ratios (B only at out, where the pole is double), and reports the largest |(A + B n) p^n| as ``release1_fit_mv`` and ``releaseout_fit_mv``. The sizing step is to use that fit in place of the 200 periods, so both are printed at every corner.
+
+The plan's bound for the deterministic release error is 2 mV at out, about 0.7 mV of it from section 1. The figures below are from ``signoff sim signoff/scf_bump.toml section_release --samples 0`` on the extracted sections at the commit that added the release bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (mV), din and duty
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Section 1, +0.8 V, 45 %
+     - -2.83
+     - 1.88
+     - -1.93
+     - -2.76
+     - 2.29
+   * - Section 1, +0.8 V, 55 %
+     - -2.88
+     - 1.39
+     - -1.94
+     - -2.64
+     - 1.63
+   * - Section 1, -0.8 V, 45 %
+     - -8.61
+     - -3.24
+     - -7.13
+     - -9.76
+     - -4.59
+   * - Section 1, -0.8 V, 55 %
+     - -8.67
+     - -3.77
+     - -7.17
+     - -9.79
+     - -5.33
+   * - Out, +0.8 V, 45 %
+     - -4.36
+     - -8.10
+     - -4.01
+     - -5.19
+     - -11.04
+   * - Out, +0.8 V, 55 %
+     - -4.39
+     - -7.58
+     - -4.01
+     - -5.20
+     - -10.36
+   * - Out, -0.8 V, 45 %
+     - 15.22
+     - 8.79
+     - 13.24
+     - 17.20
+     - 11.41
+   * - Out, -0.8 V, 55 %
+     - 15.19
+     - 9.31
+     - 13.27
+     - 17.15
+     - 12.06
+
+Every case misses the bound, by up to 9.8 mV in section 1 and 17.2 mV at out (ff_cold, din -0.8 V), and the duty moves the figures by less than 0.8 mV. The fit's figure lies within 0.11 mV of the 200-period one in section 1 and within 0.8 mV at out (for example -2.79 mV against -2.83 mV and -4.76 mV against -4.36 mV at tt, +0.8 V, 45 %).
+
+On the schematic at tt the error is much smaller and nearly the same at both inputs: -1.95 mV in section 1 and +1.81 mV at out at +0.8 V, -1.91 mV and +1.84 mV at -0.8 V (45 %). Making groups of switches ideal in that schematic run (a sw element with 5 kOhm closed, no channel charge) finds the term:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ideal in the run
+     - Section 1 (mV)
+     - Out (mV)
+   * - None
+     - -1.95
+     - 1.81
+   * - Every x-side cell (S2, S5, S4, S7, T1, T2, V1, V2, H)
+     - -0.10
+     - -0.11
+   * - Transmission gates only
+     - -3.57
+     - 1.86
+   * - Both
+     - 0.18
+     - -0.14
+   * - The x hold H only
+     - 0.27
+     - -0.14
+   * - The top-plate switches T1 and T2 only
+     - -1.87
+     - 0.85
+   * - S2 and S5 only
+     - -1.84
+     - 1.87
+   * - S4, S7, V1 and V2 only
+     - -1.32
+     - 2.08
+
+The x hold's channel charge is the term on the schematic: its dummy (W 0.42 um) leaves part of the hold's charge on x when the hold opens in the preset, where x sees only CR1 and CR2, the miss that the switch cells list as ``aloe:test:hold_dummy``. With the dummy 0.6 um wide the same run gives +1.24 mV and -1.40 mV, and with 0.75 um +3.60 mV and -3.84 mV, so about 0.53 um would cancel it at tt on the schematic. After extraction a further error appears that depends on the input's sign (section 1 moves from -2.8 mV at +0.8 V to -8.6 mV at -0.8 V at tt) and is not explained yet. Both are open items (``aloe:section:release``), and the dummy widths and the sequence are left to the sizing step.
+
 Gain at 64 Hz
 -------------
 
