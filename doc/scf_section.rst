@@ -309,7 +309,9 @@ The plan's bound for the deterministic release error is 2 mV at out, about 0.7 m
      - 17.15
      - 12.06
 
-Every case misses the bound, by up to 9.8 mV in section 1 and 17.2 mV at out (ff_cold, din -0.8 V), and the duty moves the figures by less than 0.8 mV. The fit's figure lies within 0.11 mV of the 200-period one in section 1 and within 0.8 mV at out (for example -2.79 mV against -2.83 mV and -4.76 mV against -4.36 mV at tt, +0.8 V, 45 %).
+Every case misses the bound, by up to 9.8 mV in section 1 and 17.2 mV at out (ff_cold, din -0.8 V), and the duty moves the figures by less than 0.8 mV.
+
+With mismatch, 16 samples at tt and 45 % duty, each against its own settled value (stretch row ``out_release_random``, ``signoff sim signoff/scf_bump.toml section_release --corner tt --at duty=0.45 --samples 16`` at the same commit), the error at out has a sigma of 0.51 mV at both inputs (section 1 0.32 mV), so three sigma is 1.5 mV against the plan's random share of 0.7 mV. The samples span -5.67 mV to -3.63 mV at +0.8 V and 13.90 mV to 15.88 mV at -0.8 V. The fit's figure lies within 0.11 mV of the 200-period one in section 1 and within 0.8 mV at out (for example -2.79 mV against -2.83 mV and -4.76 mV against -4.36 mV at tt, +0.8 V, 45 %).
 
 On the schematic at tt the error is much smaller and nearly the same at both inputs: -1.95 mV in section 1 and +1.81 mV at out at +0.8 V, -1.91 mV and +1.84 mV at -0.8 V (45 %). Making groups of switches ideal in that schematic run (a sw element with 5 kOhm closed, no channel charge) finds the term:
 
