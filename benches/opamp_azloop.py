@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from aloe_sizer import spice
+
 CELL = "scf_opamp"
 STORE = "store_out"
 GATE = "store_out_gate"
@@ -15,41 +17,17 @@ def log(text):
     print(f"opamp_azloop: {text}", file=sys.stderr, flush=True)
 
 
-def joined_lines(text):
-    """The netlist's lines with continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def split_gate(text):
     """The netlist with the gates on the vo-side store moved to a port of their own.
 
     The store net and the new gate net are appended to the subcircuit's ports, so that the
     bench can place its source between them."""
-    lines, inside, header, moved = [], False, False, 0
-    for line in joined_lines(text):
-        words = line.split()
-        if words[:2] and words[0].lower() == ".subckt" and words[1] == CELL:
-            line = f"{line} {STORE} {GATE}"
-            inside = header = True
-        elif words and words[0].lower() == ".ends":
-            inside = False
-        elif inside and words and words[0][0] in "Xx" and any("fet" in word for word in words):
-            # a MOS instance reads name drain gate source bulk model
-            if words[2] == STORE:
-                words[2] = GATE
-                line = " ".join(words)
-                moved += 1
-        lines.append(line)
-    if not header or not moved:
-        raise SystemExit(f"opamp_azloop: no gate on {STORE} in {CELL}")
+    try:
+        text, moved = spice.split_gates(text, CELL, STORE, GATE)
+    except spice.NetlistError as error:
+        raise SystemExit(f"opamp_azloop: {error}") from None
     log(f"moved {moved} gate(s) off {STORE}")
-    return "\n".join(lines) + "\n"
+    return text
 
 
 def deck(header, netlist, offset):

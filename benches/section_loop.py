@@ -1,0 +1,152 @@
+"""Loop gain of the op-amp inside each section, with the switches frozen"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from aloe_sizer import spice
+
+CELLS = {"1": "scf_section1", "2": "scf_section2"}
+MAIN, MAIN_GATE = "x", "x_gate"
+STORE, STORE_GATE = "xamp_store_out", "xamp_store_out_gate"
+CONTROLS = "p1 p1b p2 p2b p1e p1eb join joinb preb hold holdb az aze".split()
+
+# control levels of each frozen state, 1 for vdd
+STATES = {
+    "p1": dict(p1=1, p1b=0, p2=0, p2b=1, p1e=1, p1eb=0, join=1, joinb=0, preb=1, hold=0, holdb=1, az=0, aze=0),
+    "preset": dict(p1=1, p1b=0, p2=0, p2b=1, p1e=1, p1eb=0, join=0, joinb=1, preb=0, hold=0, holdb=1, az=0, aze=0),
+    "nulling": dict(p1=0, p1b=1, p2=1, p2b=0, p1e=0, p1eb=1, join=0, joinb=1, preb=0, hold=1, holdb=0, az=1, aze=1),
+}
+FIGURES = [f"{kind}{section}_{state}_{unit}" for section in CELLS for state in STATES
+           for kind, unit in (("loop", "db"), ("pm", "deg"), ("ugf", "khz"))]
+
+# DC loop gain frequency in Hz
+DC_HZ = 1
+
+
+def log(text):
+    print(f"section_loop: {text}", file=sys.stderr, flush=True)
+
+
+def split(text):
+    """The netlist with each section flat and the gates on x and on the out-side store on ports of their own."""
+    try:
+        for cell in CELLS.values():
+            text = spice.flatten(text, cell)
+            for net, gate in ((MAIN, MAIN_GATE), (STORE, STORE_GATE)):
+                text, moved = spice.split_gates(text, cell, net, gate)
+                log(f"{cell}: moved {moved} gate(s) off {net}")
+    except spice.NetlistError as error:
+        raise SystemExit(f"section_loop: {error}") from None
+    return text
+
+
+def instance(section, state):
+    tag = f"{section}{state}"
+    levels = " ".join("vdd" if STATES[state][name] else "0" for name in CONTROLS)
+    lines = [f"* section {section}, {state}",
+             f"ib{tag} vdd bias{tag} {{ibias}}",
+             f"xsec{tag} vdd 0 cm cm vo{tag} bias{tag} 0 {levels} sum{tag} gate{tag} store{tag} sgate{tag} {CELLS[section]}",
+             f"cl{tag} vo{tag} 0 {{cload}}"]
+    if state == "nulling":
+        lines += [f"vclose{tag} gate{tag} sum{tag} 0",
+                  f"vbreak{tag} sgate{tag} store{tag} dc 0 ac 1"]
+    else:
+        # x has only capacitors in p1, so an inductor closes the loop at DC; it moves the loop
+        # gain by less than 0.01 dB at 1 Hz. The 1 TOhm resistor of the op-amp's AC bench would
+        # not do, because the junctions leak several pA into x at 125 C and would pull vo away.
+        lines += [f"vbreak{tag} gate{tag} sum{tag} dc 0 ac 1",
+                  f"lx{tag} vo{tag} sum{tag} 1e15",
+                  # hold the stores at vcm, as in the op-amp's AC bench, because they float with az low
+                  f"vstore{tag} store{tag} cm 0",
+                  f"vsgate{tag} sgate{tag} cm 0",
+                  f"vcmstore{tag} xsec{tag}.xamp_store_cm cm 0"]
+    return lines
+
+
+def measures(section, state):
+    tag = f"{section}{state}"
+    near, far = (f"store{tag}", f"sgate{tag}") if state == "nulling" else (f"sum{tag}", f"gate{tag}")
+    name = f"{section}_{state}"
+    return [f"let loop{tag} = -v({near})/v({far})",
+            f"let db{tag} = db(loop{tag})",
+            f"let deg{tag} = 180/pi*cph(loop{tag})",
+            f"meas ac loop{name}_db find db{tag} at={DC_HZ}",
+            f"meas ac hz{tag} when db{tag}=0 fall=1",
+            f"meas ac phase{tag} find deg{tag} at=hz{tag}",
+            f"let pm{name}_deg = 180 + phase{tag}",
+            f"let ugf{name}_khz = hz{tag}/1000",
+            f"print loop{name}_db pm{name}_deg ugf{name}_khz"]
+
+
+def deck(header, netlist):
+    circuit, control = [], []
+    for section in CELLS:
+        for state in STATES:
+            circuit += instance(section, state) + [""]
+            control += measures(section, state)
+    body = "\n".join(circuit)
+    steps = "\n".join(control)
+    return f"""* scf_section1 and scf_section2: loop gain of the op-amp, switches frozen in p1, the preset's p1 and the nulling phase
+.include {header}
+.include {netlist}
+.param ibias=0.25u cload=3p
+
+* supplies
+vdd vdd 0 {{vdd}}
+vcm cm 0 {{vdd/2}}
+
+{body}
+.options gmin=1e-15
+.control
+ac dec 40 0.1 100meg
+{steps}
+.endc
+.end
+"""
+
+
+def figures(text):
+    """Every figure that ngspice printed, or SystemExit naming the first one missing."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^(\w+)\s*=\s*(\S+)\s*$", line)
+        if match and match[1] in FIGURES:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise SystemExit(f"section_loop: {match[1]} is {match[2]!r}, not a number") from None
+    if missing := [name for name in FIGURES if name not in found]:
+        raise SystemExit(f"section_loop: ngspice printed no {', '.join(missing)}")
+    return found
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    log(os.environ.get("SIGNOFF_CORNER", ""))
+
+    # split the netlist
+    netlist = folder / "split.spice"
+    netlist.write_text(split(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+
+    # run the frozen loops
+    path = folder / "loop.sp"
+    path.write_text(deck(header, netlist))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, env=environment)
+    (folder / "loop.log").write_text(run.stdout + run.stderr)
+    if run.returncode:
+        log(f"ngspice failed with {run.returncode}, see {folder / 'loop.log'}")
+        return 1
+
+    # pass the figures on
+    for name, value in figures(run.stdout).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
