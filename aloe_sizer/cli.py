@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import apply, derive, extracted, kit, place, sizes
+from . import apply, derive, extracted, kit, place, release, sizes
 
 NOT_BUILT = {
     "size": "runs the Optuna study over batch ngspice and writes the sizes file",
@@ -54,6 +54,12 @@ def _check(arguments):
     return 1 if failed else 0
 
 
+def _noise(arguments):
+    print(f"aloe-sizer noise: reading {' and '.join(arguments.netlists)}")
+    print("\n".join(release.report(arguments.netlists)))
+    return 0
+
+
 def _place(arguments):
     print(f"aloe-sizer place: reading {arguments.ratios or place.DEFAULT_RATIOS}")
     for written in place.place_all(arguments.ratios, arguments.output):
@@ -77,6 +83,8 @@ def main(argv=None):
                           "ratios: capacitor ratios against the unit counts")
     checking.add_argument("netlists", nargs="+", help="extracted array netlists, section 1 first")
     checking.add_argument("--ratios", default="sizes/scf_bump_ratios.toml", help="ratios file (default %(default)s)")
+    noise = commands.add_parser("noise", help="thermal noise that the preset leaves on the sections' outputs at the release")
+    noise.add_argument("netlists", nargs=2, help="extracted section netlists, section 1 first")
     placing = commands.add_parser("place", help="write the common-centroid placement map of each section's capacitor array")
     placing.add_argument("ratios", nargs="?", help=f"ratios file (default {place.DEFAULT_RATIOS})")
     placing.add_argument("--output", default="sizes", help="folder of the sizes files to write (default sizes)")
@@ -94,6 +102,8 @@ def main(argv=None):
             return _check(arguments)
         if arguments.command == "place":
             return _place(arguments)
+        if arguments.command == "noise":
+            return _noise(arguments)
         return _apply(arguments)
     except (sizes.SizesError, apply.ApplyError, derive.TargetError, extracted.ExtractionError, kit.KitError,
             place.PlaceError, OSError) as error:

@@ -242,7 +242,272 @@ At the hot corners the junction leakage into x moves each section by about -6 mV
 
 Section 2's settled offset also depends on its input after extraction: 3.71 mV at din +0.8 V and -1.68 mV at -0.8 V at tt, a gain error of about 0.34 %, against 0.5 mV between the two on the schematic. The couplings from a and d to t1 and t2 that the coupling check lists (0.23 fF and 0.24 fF) account for about 0.12 %, and the rest is not explained yet. No row bounds the settled offset; the start-up band's share of it is ``aloe:study:startup_offset``.
 
+Loop gain
+---------
+
+A switched transient shows neither the phase margin nor the loop gain of the op-amp, so benches/section_loop.py measures them in an AC analysis of each section with every switch frozen by DC levels on its controls (the complements held opposite). It runs three states:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - High
+     - Low
+     - Loop
+   * - p1
+     - p1, p1e, join, preb
+     - p2, hold, az, aze
+     - vo through C2 and CR2 to x, with C1 and CR1 from vi to x, broken at the gates of the input pair on x
+   * - Preset's p1
+     - p1, p1e
+     - p2, join, preb, hold, az, aze
+     - vo through CR2 to x, with CR1 from vi to x and the top plates of C1 and C2 on vcm, broken at the gates on x
+   * - Nulling phase
+     - p2, hold, az, aze
+     - p1, p1e, join, preb
+     - The nulling loop from out through the far gate and the storage pfet to store_out and the nulling pair, with x held at vcm, broken at the gates on store_out
+
+The script expands the cells of each section in place, so that the schematic's inner nets take the names that Magic gives them (xamp_store_out), and moves the gates on x and on xamp_store_out to nets of their own, which become ports of the section. An AC source between each gate and its net breaks the loop, as in the op-amp's own nulling-loop bench. All six loops (two sections in three states) run in one AC analysis, which takes about 3 s a corner on one core. vi sits on vcm and each output carries 3 pF. Outside the nulling phase the stores are held at vcm, as in the op-amp's AC bench.
+
+x has no DC path in p1, so an inductor of 1e15 H from vo to x closes the loop at DC. It moves the loop gain by less than 0.01 dB at 1 Hz. A 1 TOhm resistor, as in the op-amp's AC bench, would not do, because the junctions leak 9 pA into x and the plates joined to it at ff_hot after extraction, which would pull vo several volts away. The loop gain is read at 1 Hz, below the dominant pole near 30 Hz.
+
+The figures come from ``signoff sim signoff/scf_bump.toml section_loop`` on the extracted sections at the five corners, at the commit that added the loop bench. Each is a stretch row of signoff/scf_bump.toml (``section1_pm_p1``, ``section1_loop_db_p1``, ``section1_ugf_p1`` and so on), so it is printed and gates nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bar
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Section 1, p1, loop gain at 1 Hz (dB)
+     - none
+     - 79.9
+     - 76.1
+     - 81.6
+     - 82.4
+     - 76.9
+   * - Section 1, preset's p1, loop gain at 1 Hz (dB)
+     - none
+     - 78.3
+     - 74.9
+     - 80.4
+     - 80.4
+     - 74.8
+   * - Section 1, nulling phase, loop gain at 1 Hz (dB)
+     - none
+     - 76.3
+     - 72.3
+     - 76.6
+     - 79.2
+     - 74.6
+   * - Section 1, p1, phase margin (deg)
+     - at least 55
+     - 54.4 (missed)
+     - 57.7
+     - 56.3
+     - 50.7 (missed)
+     - 54.5 (missed)
+   * - Section 1, preset's p1, phase margin (deg)
+     - at least 55
+     - 59.5
+     - 61.1
+     - 63.3
+     - 57.4
+     - 60.3
+   * - Section 1, nulling phase, phase margin (deg)
+     - at least 55
+     - 57.3
+     - 60.5
+     - 59.4
+     - 53.6 (missed)
+     - 54.9 (missed)
+   * - Section 1, p1, unity-gain frequency (kHz)
+     - none
+     - 244
+     - 168
+     - 267
+     - 343
+     - 213
+   * - Section 1, preset's p1, unity-gain frequency (kHz)
+     - none
+     - 196
+     - 140
+     - 228
+     - 265
+     - 164
+   * - Section 1, nulling phase, unity-gain frequency (kHz)
+     - none
+     - 163
+     - 109
+     - 154
+     - 239
+     - 161
+   * - Section 2, p1, loop gain at 1 Hz (dB)
+     - none
+     - 79.6
+     - 75.8
+     - 81.3
+     - 82.1
+     - 76.6
+   * - Section 2, preset's p1, loop gain at 1 Hz (dB)
+     - none
+     - 74.0
+     - 70.5
+     - 76.0
+     - 76.3
+     - 70.8
+   * - Section 2, nulling phase, loop gain at 1 Hz (dB)
+     - none
+     - 76.3
+     - 72.3
+     - 76.6
+     - 79.2
+     - 74.6
+   * - Section 2, p1, phase margin (deg)
+     - at least 55
+     - 54.8 (missed)
+     - 58.0
+     - 56.1
+     - 51.2 (missed)
+     - 54.99 (missed)
+   * - Section 2, preset's p1, phase margin (deg)
+     - at least 55
+     - 68.7
+     - 70.3
+     - 71.3
+     - 66.7
+     - 69.3
+   * - Section 2, nulling phase, phase margin (deg)
+     - at least 55
+     - 57.3
+     - 60.5
+     - 59.3
+     - 53.6 (missed)
+     - 54.9 (missed)
+   * - Section 2, p1, unity-gain frequency (kHz)
+     - none
+     - 237
+     - 164
+     - 260
+     - 334
+     - 207
+   * - Section 2, preset's p1, unity-gain frequency (kHz)
+     - none
+     - 130
+     - 91
+     - 149
+     - 181
+     - 111
+   * - Section 2, nulling phase, unity-gain frequency (kHz)
+     - none
+     - 163
+     - 109
+     - 154
+     - 239
+     - 161
+
+The phase margin in p1 misses the 55 degrees at tt, ff_cold and ff_hot in both sections, down to 50.7 degrees at ff_cold. It lies 5.4 to 7.6 degrees below the op-amp's AC bench at the same corners ("Characterisation" in "scf_opamp"), at about the same unity-gain frequency (244 kHz against 247 kHz at tt). That bench breaks its loop at out with a series source, so out drives only its 3 pF load there. Inside the section out also drives C2 and CR2 in series with the rest of x, about 1.4 pF more.
+
+The nulling loop misses the 55 degrees at ff_cold (53.6 degrees) and ff_hot (54.9 degrees). It lies 1.1 to 2.9 degrees below the op-amp's nulling-loop bench without offset. Its output carries the 3 pF and C2 to the top plate held at vcm, about 5.7 pF against that bench's 5 pF. Both misses are left to the sizing step (``aloe:tool:size``), like the nulling loop's miss at ss_cold with 37 mV injected ("Figures of the auto-zero" in "scf_opamp").
+
+The preset's p1 holds at least 57.4 degrees after extraction. On the schematic, section 1 reads only 50.8 degrees there at tt (``signoff sim signoff/scf_bump.toml section_loop --corner tt --schematic``), because without wiring the feedback factor is CR2/(CR1 + CR2) = 2/3 and the loop crosses at 284 kHz. After extraction the wiring of x, b and c (about 100 fF) brings the loop gain down by 4.2 dB and the crossover to 196 kHz. A smaller parasitic on x would therefore lower this margin.
+
+Noise at release
+----------------
+
+The preset leaves thermal noise on each output, which normal operation afterwards only reduces by C2/(C2 + CR2) per period. Four samplings of the preset count:
+
+- The hold opens at the end of the nulling phase and leaves sqrt(kT Cx) on x, where Cx is the capacitance from x to every net but b and c.
+- The p2 switches open at the end of the nulling phase and leave sqrt(kT C) on b and c, where C is CR1 or CR2 with the wiring of b or c.
+- preb rises at the release and leaves sqrt(kT C) on the top plates t1 and t2, where C is C1 and C2 with their wiring.
+- p1e falls at the end of the preset's p1 and leaves sqrt(kT C) on CR1 and CR2, whose complement stays on x.
+
+In the preset's p1, x, b and c form one node, and CR2 alone feeds back, so the first two charges move vo by q/CR2. C2 holds that output from the rise of preb on, so the error stays in normal operation. The same charge sampled in normal operation moves vo by q/(C2 + CR2), 26 times less. The top plates' charge reaches vo through C2 and CR2, and the complement of the charge that CR1 and CR2 take away when p1e falls stays on C2.
+
+``aloe-sizer noise build/extracted/scf_section1.spice build/extracted/scf_section2.spice`` computes these figures after ``signoff extract signoff/scf_bump.toml scf_section1 scf_section2``. Each capacitance is the MIM units at the kit's nominal coefficients plus every extracted wiring capacitance of the sampled nets. The extraction holds no device capacitance, so the devices on x (24.2 fF) come from the noise run below, on the schematic at tt and 27 C, where x has no wiring. The junctions of the switches on b, c, t1 and t2 are not counted.
+
+The command gave these figures on signoff's extraction at the commit that added the loop bench, in uV rms at vo.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sampling
+     - Section 1, 27 C
+     - Section 1, 125 C
+     - Section 2, 27 C
+     - Section 2, 125 C
+   * - x at the hold's opening (49.8 fF and 53.0 fF through 112.9 fF)
+     - 127.2
+     - 146.5
+     - 131.3
+     - 151.2
+   * - CR1 and CR2 at the end of the nulling phase (236.9 fF and 409.9 fF through 112.9 fF)
+     - 277.5
+     - 319.7
+     - 365.1
+     - 420.6
+   * - C1 and C2 at the release (5963 fF and 5981 fF through 2990 fF)
+     - 52.6
+     - 60.6
+     - 52.7
+     - 60.6
+   * - CR1 and CR2 at the end of the preset's p1 (257.5 fF and 433.0 fF through 2877 fF)
+     - 11.4
+     - 13.1
+     - 14.7
+     - 17.0
+   * - All four
+     - 310.0
+     - 357.1
+     - 391.9
+     - 451.3
+
+Section 1's noise passes through section 2 at its DC gain of 2 to out. This is exact for the charges of the nulling phase, which reach section 2 before its top plates rejoin x, and an upper bound for the two small later ones. At out the noise is 733.5 uV rms at 27 C and 844.8 uV rms at 125 C, so three sigma is 2.20 mV and 2.53 mV.
+
+The plan's release budget at out allows 2 mV deterministic, 0.7 mV random, 2 mV of noise and 0.3 mV of margin. The noise share is taken here as three sigma of the thermal noise at out at the first sample after the release. The preset exceeds it by 10 % at 27 C and by 27 % at 125 C. The kT/C on CR1 and CR2 at the end of the nulling phase is the largest term. The hold's kT/C on x and the kT/C that the preset's last p1 leaves on CR1 and CR2 alone give 0.86 mV at three sigma at 27 C. The op-amp's own noise sampled at the release and the kT/C of the nulling stores are not counted.
+
+tests/test_section_noise.py runs both schematic sections frozen in the nulling phase at tt, with S3 and S8 as resistors of 13.9 kOhm in place of the transmission gates, because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise. It integrates the noise from 1 Hz to 10 GHz, about 30 times the corner of the hold with x. Above 10 GHz the noise on x stays at a floor of about 0.3 nV per root Hz, which does not fall with frequency and which the integral would otherwise pick up without limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Hand, 27 C (uV rms)
+     - Noise run, 27 C (uV rms)
+     - Hand, 125 C (uV rms)
+     - Noise run, 125 C (uV rms)
+   * - x, against 24.2 fF
+     - 413.8
+     - 412.9
+     - 476.6
+     - 474.7
+   * - Across CR1 of section 1, 1 unit
+     - 278.9
+     - 260.4
+     - 321.2
+     - 300.7
+   * - Across CR1 of section 2, 4 units
+     - 139.4
+     - 131.0
+     - 160.6
+     - 151.3
+   * - Across CR2, 2 units
+     - 197.2
+     - 184.9
+     - 227.1
+     - 213.5
+
+The noise across CR1 and CR2 lies 6 % to 7 % below sqrt(kT/C) of the units, because the parasitics of a and b (or c and d) add to the capacitance that the two switches see. The nulling-phase network of signoff's extraction of section 1 at tt, with its transmission gates as drawn (a run outside CI), gives 65.8 fF on x against 58.0 fF from the sum of the devices and the wiring, so the x figure may read about 7 % low. This adds about 1 % to section 1's total.
+
 Tests
 -----
 
 tests/test_sections.py checks the settle post-processing on made-up records: an output that settles with a known time constant, an excursion of 0.99 mV and 1.01 mV after the settling, two excursions of unequal size in both orders (the later one counts), a frozen output (50 us, never 0), steps 1.9 % and 2.1 % from the ideal one, and a missing, garbled, too narrow or stepless record, each of which must fail. It checks the offset arithmetic against a hand calculation and refuses a missing, repeated or garbled value. At tt on the schematic it compares each section's end-of-phase step with -(C1 + CR1)/(C2 + CR2) from the unit counts within 2 %, while the same sections with CR1 and CR2 swapped lie 4 % away.
+
+tests/test_section_loop.py checks the loop bench's netlist edits: the gates on x and on the store move in a flat section and in a nested one, two differing copies of a cell and a wrong node count are refused, and a netlist without a gate on x or on the store, or without section 2, must fail. The script must fail when ngspice fails or a figure is missing or garbled. At tt on the schematic it compares each section's crossover in p1 with gm of the input pair times the feedback factor over 2 pi times the Miller capacitor (309 kHz and 300 kHz by hand against 268 kHz and 261 kHz), the nulling crossover with gm of M14 over 2 pi times the Miller capacitor (190 kHz against 168 kHz), both within 30 %, and the loop gain in p1 and in the preset's p1 with the op-amp's open-loop gain times the feedback factor from the unit counts within 2 dB (for example 77.8 dB against 76.8 dB in section 2's preset).
+
+tests/test_section_noise.py holds the noise calculation to the noise run of the table above (CR1 and CR2 within 15 % of sqrt(kT/C) of the units, the device capacitance on x within 10 %, at 27 C and 125 C). In an ideal preset (switches of 1 kOhm, an op-amp of gain 1e6, units of 1 pF) it puts 1 fC on x in the preset's p1, on t1 between the rise of preb and join, and on x after p1e has fallen, and compares the move of vo with 1 fC over the feedback capacitance of the calculation (CR2, C2 + CR2 and C2) within 1 %. It also checks the arithmetic on a made-up capacitance table, and a missing feedback capacitor, missing top plates and a missing or garbled netlist, each of which must fail.

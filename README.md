@@ -102,6 +102,8 @@ The switch cells of the sections are described in doc/scf_switches.rst, with the
 
 `scf_section1` and `scf_section2` are described in doc/scf_section.rst, with the switch table, the preset's control states, the layout and their settle, supply and settled-offset figures at every corner. Both are netlisted from xschem/scf_section.sch, and each takes its op-amp, array and switches from their sized copies in build/xschem. layout/scf_section.tcl places the built cells, so `make views` builds the cells before the sections, and `make checks` runs the coupling check on the extracted sections as well as on the arrays.
 
+benches/section_loop.py measures the op-amp's loop gain inside each section with the switches frozen in p1, in the preset's p1 and in the nulling phase. `aloe-sizer noise SECTION1 SECTION2` reads the two extracted sections that `signoff extract signoff/scf_bump.toml scf_section1 scf_section2` writes to build/extracted and prints the thermal noise that the preset leaves on each output and at out, at 27 C and 125 C. It exits with status 1 and its reason when a netlist is missing or garbled or lacks the capacitors it needs. Both are described in "Loop gain" and "Noise at release" of "scf_section1 and scf_section2".
+
 ## Layout of the repository
 
 | Folder | Contents |
