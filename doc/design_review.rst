@@ -26,7 +26,7 @@ This table follows each finding of the design review of the scf_bump plan to the
      - The preset leaves 2.4 to 5.6 mV per section at release from finite gain, wiring at x and the reset switch's charge.
      - Serious
      - The op-amp is sized for 80 dB of gain and 0.3 mV of systematic offset, the reset switch is dummy-compensated, and the sizing bench bounds the preset error.
-     - Gain and systematic offset are the stretch rows ``opamp_gain`` and ``opamp_offset`` of signoff/scf_bump.toml, on the extracted op-amp at every corner. The preset bound is ``aloe:study:opamp_settle`` and ``aloe:tool:size``.
+     - Gain and systematic offset are the stretch rows ``opamp_gain`` and ``opamp_offset`` of signoff/scf_bump.toml, on the extracted op-amp at every corner. The preset's release error is the stretch rows ``section1_release`` and ``out_release`` on the extracted sections (doc/scf_section.rst, Release of the preset), which miss their bounds (``aloe:section:release``); the sizing bench is ``aloe:tool:size``.
    * - S4
      - Extracted wiring, the 45 % duty cycle and the ss corner's resistors and capacitors take a design sized to 45 us to about 49 us.
      - Serious
@@ -61,7 +61,7 @@ This table follows each finding of the design review of the scf_bump plan to the
      - A switched transient gives neither phase margin nor open-loop gain.
      - Minor
      - An AC loop-gain run of each op-amp inside its section, frozen in p1 and in p2.
-     - The op-amp alone is measured in benches/opamp_ac.sp with a feedback factor of 0.5 and a 3 pF load. The run inside a section is ``aloe:study:opamp_settle``.
+     - benches/section_loop.py breaks each extracted section's loop at the input pair's gates (p1 and the preset's p1) or at the nulling pair's gate on the store (nulling phase) and prints loop gain, phase margin and unity-gain frequency at every corner (doc/scf_section.rst, Loop gain). The margin misses 55 degrees in p1 at tt, ff_cold and ff_hot and in the nulling phase at ff_cold and ff_hot, a listed item (``aloe:section:loop_margin``). tests/test_section_loop.py holds the crossovers and loop gains to hand figures on the schematic.
    * - M4
      - A TPE study with parallel workers depends on the order in which runs finish.
      - Minor
@@ -71,7 +71,7 @@ This table follows each finding of the design review of the scf_bump plan to the
      - A step of more than 1.25 V overloads section 1.
      - Minor
      - The datasheet says so.
-     - Not covered yet: ``aloe:cell:sections``.
+     - doc/scf_section.rst states it with the first-phase step of each section; the block's datasheet is ``aloe:layout:scf_bump``.
    * - M6
      - During the preset, C1 and C2 hang on vcm, and a 1 uA divider settles with 14 us.
      - Minor
@@ -136,7 +136,7 @@ This table follows each finding of the design review of the scf_bump plan to the
      - A large input pair drops section 2's preset feedback factor and the mirror's pole near the crossover.
      - Minor
      - Moot with the small pair; the sizing bench checks phase margin in the normal loop, the preset's p1 and the nulling loop.
-     - The normal loop's margin is the stretch row ``opamp_pm`` and the nulling loop's ``opamp_azloop_pm``, at every corner on the extracted op-amp. The preset's p1 is ``aloe:study:opamp_settle`` and ``aloe:tool:size``.
+     - The op-amp alone has the stretch rows ``opamp_pm`` and ``opamp_azloop_pm``, and inside the extracted sections the loop bench gives the margin in p1, the preset's p1 and the nulling phase at every corner (doc/scf_section.rst, Loop gain; section 2's preset's p1 has at least 66.7 degrees). The misses are ``aloe:section:loop_margin``; the sizing bench is ``aloe:tool:size``.
    * - R3-4
      - The preset error bound applied before the release, while finite-gain, offset and vcm errors arrive at the release.
      - Minor
@@ -151,12 +151,12 @@ This table follows each finding of the design review of the scf_bump plan to the
      - The preset's first p1 lacks the half share of channel charge that a normal opening of S2 and S5 leaves on x, so the preset landed 9 mV to 19 mV off.
      - Serious
      - Single pfets on x with a dummy of their own sized width for S2, S5, the x hold and the top-plate switches, and the release error measured against the filter's own settled value.
-     - The dummied cells ``scf_xswitch_s2``, ``scf_xswitch_hold`` and ``scf_xswitch_top`` (doc/scf_switches.rst), whose charge into x with and without the dummy is a stretch row at every corner on the extracted cells. tests/test_switches.py shows the S2 dummy cancelling its switch with the far end on a capacitor. The x hold's dummy does not cancel in the cell bench, a listed miss (``aloe:test:hold_dummy``). The release error is ``aloe:cell:sections`` and ``aloe:study:opamp_settle``.
+     - The dummied cells ``scf_xswitch_s2``, ``scf_xswitch_hold`` and ``scf_xswitch_top`` (doc/scf_switches.rst), whose charge into x with and without the dummy is a stretch row at every corner on the extracted cells. tests/test_switches.py shows the S2 dummy cancelling its switch with the far end on a capacitor. The x hold's dummy does not cancel in the cell bench, a listed miss (``aloe:test:hold_dummy``). The release error is the stretch rows ``section1_release`` and ``out_release``; on the schematic the x hold's residual charge is its main term (doc/scf_section.rst, Release of the preset), and the misses are ``aloe:section:release``.
    * - R4-4
      - Junction leakage on x sets a DC offset of about -21 mV at 125 C with transmission gates on x.
      - Serious
      - Every switch on x, b or c is a single pfet in the n-well at vdd.
-     - The leakage of every switch cell open at vcm is a stretch row at every corner on the extracted cells: 12.6 pA for the transmission gate and 0.594 pA for the single pfet at ff_hot (signoff run at commit 2f93f72, as doc/scf_switches.rst gives them). tests/test_switches.py checks that every x-side pfet sits in a well at vdd. The extracted dummied cells read high (``aloe:extraction:dummy_diffusion``). The settled offset of a section is ``aloe:cell:sections``.
+     - The leakage of every switch cell open at vcm is a stretch row at every corner on the extracted cells: 12.6 pA for the transmission gate and 0.594 pA for the single pfet at ff_hot (signoff run at commit 2f93f72, as doc/scf_switches.rst gives them). tests/test_switches.py checks that every x-side pfet sits in a well at vdd. The extracted dummied cells read high (``aloe:extraction:dummy_diffusion``). The settled offset of each extracted section is the stretch rows ``section1_offset`` and ``section2_offset`` (doc/scf_section.rst): leakage into x moves each section by about -6 mV at the hot corners, through five dummied cells on x.
    * - R3-6
      - The stored correction leaks away at 125 C through the nfet junctions of transmission-gate nulling switches.
      - Serious

@@ -3,6 +3,8 @@ scf_section1 and scf_section2
 
 Each section is an inverting first-order switched-capacitor stage with the response -(C1 (1 - 1/z) + CR1)/(C2 (1 - 1/z) + CR2). C1 and C2 are never switched, so the op-amp stays in feedback through C2 in both phases. CR1 is charged from vi in p2 and emptied into the summing node x in p1, and CR2 does the same between vo and x. ``scf_section1`` uses ``scf_caparray1`` (C1 = C2 = 50 units, CR1 = 1, CR2 = 2, DC gain -0.5) and ``scf_section2`` uses ``scf_caparray2`` (CR1 = 4, DC gain -2). Section 1 drives section 2, so the cascade has a DC gain of 1.
 
+A step at vi moves vo by about -(C1 + CR1)/(C2 + CR2) of the step in the first p1, -0.98 in section 1 and -1.04 in section 2, so a step of more than 1.25 V takes section 1 past the op-amp's swing of vdd/2 plus or minus 1.25 V at 3.0 V. The section then recovers with its pole's time constant of about 2.5 ms.
+
 Both sections are drawn from one schematic, xschem/scf_section.sch, from which the Makefile writes build/xschem/scf_section1.sch and scf_section2.sch, each with its own array. The netlist takes every cell from its sized copy in build/xschem: the op-amp ``scf_opamp`` (doc/scf_opamp.rst), the array (doc/scf_caparray.rst) and the switch cells (doc/scf_switches.rst).
 
 Switches
