@@ -660,6 +660,37 @@ tests/test_section_noise.py runs both schematic sections frozen in the nulling p
 
 The noise across CR1 and CR2 lies 6 % to 7 % below sqrt(kT/C) of the units, because the parasitics of a and b (or c and d) add to the capacitance that the two switches see. The nulling-phase network of signoff's extraction of section 1 at tt, with its transmission gates as drawn (a run outside CI), gives 65.8 fF on x against 58.0 fF from the sum of the devices and the wiring, so the x figure may read about 7 % low. This adds about 1 % to section 1's total.
 
+Release budget
+--------------
+
+The plan splits the 5 mV start-up band at out into shares. Each share below is the worst figure at out from the runs above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - Plan at out (mV)
+     - Measured at out (mV)
+     - From
+   * - Deterministic release error
+     - 2
+     - 17.2 (ff_cold, din -0.8 V)
+     - Release of the preset, extracted, 200-period figure
+   * - Random, three sigma
+     - 0.7
+     - 1.5
+     - Release of the preset, 16 samples at tt
+   * - Noise, three sigma
+     - 2
+     - 2.53 (125 C), 2.20 (27 C)
+     - Noise at release
+   * - Margin
+     - 0.3
+     - none left
+     - 
+
+Every share is over, so the preset does not yet hold the band at out (``aloe:section:release`` and ``aloe:section:release_noise``).
+
 Tests
 -----
 
