@@ -25,8 +25,8 @@ def fail(text):
     raise SystemExit(f"section_post: {text}")
 
 
-def read_record(path):
-    """Time, input, p1e and both outputs from wrdata's pairs of columns."""
+def read_columns(path, names):
+    """The time and the named vectors from wrdata's pairs of columns."""
     path = Path(path)
     if not path.is_file():
         fail(f"{path}: no record")
@@ -39,13 +39,18 @@ def read_record(path):
             values = [float(word) for word in words]
         except ValueError:
             fail(f"{path}:{number}: not a row of numbers: {line.strip()!r}")
-        if len(values) != 8:
-            fail(f"{path}:{number}: {len(values)} columns, not the 8 of time and vi, p1e, vo1 and vo2")
+        if len(values) != 2 * len(names):
+            fail(f"{path}:{number}: {len(values)} columns, not the {2 * len(names)} of time and {', '.join(names)}")
         rows.append(values)
     if len(rows) < 3:
         fail(f"{path}: {len(rows)} rows, too short a record")
     data = np.array(rows)
-    return {"time": data[:, 0], "vi": data[:, 1], "p1e": data[:, 3], "vo1": data[:, 5], "vo2": data[:, 7]}
+    return {"time": data[:, 0], **{name: data[:, 2 * index + 1] for index, name in enumerate(names)}}
+
+
+def read_record(path):
+    """Time, input, p1e and both outputs of the settle bench."""
+    return read_columns(path, ("vi", "p1e", "vo1", "vo2"))
 
 
 def crossing(time, values, level, start, rising):
@@ -148,26 +153,8 @@ def offsets(sample, counts_by_section):
 
 
 def read_release(path):
-    """Time, p1e and both outputs from wrdata's pairs of columns of the release bench."""
-    path = Path(path)
-    if not path.is_file():
-        fail(f"{path}: no record")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            fail(f"{path}:{number}: not a row of numbers: {line.strip()!r}")
-        if len(values) != 6:
-            fail(f"{path}:{number}: {len(values)} columns, not the 6 of time and p1e, vo1 and vo2")
-        rows.append(values)
-    if len(rows) < 3:
-        fail(f"{path}: {len(rows)} rows, too short a record")
-    data = np.array(rows)
-    return {"time": data[:, 0], "p1e": data[:, 1], "vo1": data[:, 3], "vo2": data[:, 5]}
+    """Time, p1e and both outputs of the release bench."""
+    return read_columns(path, ("p1e", "vo1", "vo2"))
 
 
 def end_of_p1(record):

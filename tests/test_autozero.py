@@ -6,11 +6,12 @@ import pytest
 
 from aloe_sizer import kit, sizes
 from conftest import ROOT
-from figures import EPSILON_OX, LIBRARY, VDD_TT, FigureError, build_netlists, closed_pfet, ngspice, printed
+from figures import EPSILON_OX, LIBRARY, VDD_TT, FigureError, bench_script, build_netlists, closed_pfet, ngspice, printed
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 BENCH = ROOT / "benches" / "opamp_az.sp"
 SIZES = ROOT / "sizes" / "scf_opamp.toml"
+RANGE = bench_script("opamp_azrange")
 
 
 def subcircuit(text):
@@ -39,24 +40,12 @@ def circuit():
 
 
 def residual_mv(netlist, folder, name):
-    """Residual offset at tt after the nulling bench's 44 us phase, from ngspice on one netlist."""
+    """Residual offset at tt after the nulling bench's 44 us phase, from the range script's deck on one netlist."""
     (folder / f"{name}.spice").write_text(netlist)
+    header = folder / f"{name}_header.spice"
+    header.write_text(f".lib {LIBRARY} tt\n.temp 27\n.param vdd={VDD_TT}\n")
     deck = folder / f"{name}.sp"
-    deck.write_text(f"""* scf_opamp residual offset, {name}
-.lib {LIBRARY} tt
-.temp 27
-.param vdd={VDD_TT}
-.include {name}.spice
-{circuit()}
-.control
-tran 20n 150u
-let error = v(out) - v(cm)
-meas tran res find error at=149u
-let res_mv = 1000*res
-print res_mv
-.endc
-.end
-""")
+    deck.write_text(RANGE.deck(header, f"{name}.spice", circuit(), 0.0))
     return printed(ngspice(deck, folder), "res_mv")
 
 
