@@ -14,7 +14,7 @@ Run every test:
 
     make test
 
-`.ci/run` on a clean clone with an empty HOME, held to two cores of this machine with `taskset -c 0,1`, took 663 s, of which 185 s went to the tests and about 450 s to the benches of the sign-off (run at the commit that drew the sections).
+`.ci/run` on a clean clone with an empty HOME, held to two cores of this machine with `taskset`, took 1738 s, of which about 215 s went to the tests and about 1470 s to the benches of the sign-off, most of them the release bench with its 16 mismatch samples (run at the commit that gave the section benches one record reader).
 
 `make views` builds the schematic netlists (xschem, into build/xschem) and the layouts (Magic, into build/layout) from the sizes files under sizes/. `.ci/run` runs `make test`, builds the views and runs the sign-off.
 
