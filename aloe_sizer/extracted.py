@@ -4,7 +4,7 @@ import dataclasses
 import re
 from pathlib import Path
 
-from . import derive, kit, tomlfile
+from . import derive, kit, spice, tomlfile
 
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -102,13 +102,10 @@ def read(path):
                 netlist.mims.append((words[1], words[2], value(parameters["w"]), value(parameters["l"])))
                 netlist.nets.update(words[1:position])
             elif head.startswith("x"):
-                terminals = [word for word in words[1:] if "=" not in word]
-                if len(terminals) < 2:
-                    raise ValueError("an instance needs terminals and a model")
-                netlist.nets.update(terminals[:-1])
+                netlist.nets.update(spice.element(line)[1])
             else:
                 raise ValueError("not a device this check reads")
-        except (ValueError, KeyError) as error:
+        except (ValueError, KeyError, spice.NetlistError) as error:
             raise ExtractionError(f"{where}: unparsed line ({error}): {line.strip()}") from None
     if netlist is None:
         raise ExtractionError(f"{path}: no .subckt line")

@@ -64,14 +64,26 @@ def crossing(time, values, level, start, rising):
     fail(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {start:g} s")
 
 
+def end_of_p1(record):
+    """The times 0.05 us before each fall of p1e, the end-of-p1 samples."""
+    time, p1e = record["time"], record["p1e"]
+    level = max(p1e) / 2
+    falls = [time[index - 1] + (level - p1e[index - 1]) / (p1e[index] - p1e[index - 1]) * (time[index] - time[index - 1])
+             for index in range(1, len(time)) if p1e[index - 1] > level >= p1e[index]]
+    return np.array(falls) - MARGIN_S
+
+
 def window(record):
     """Start of the step and the end of the step's p1e, less a margin."""
     time, vi, p1e = record["time"], record["vi"], record["p1e"]
     if abs(vi[-1] - vi[0]) < 0.1:
         fail(f"the input moves by {vi[-1] - vi[0]:g} V, not by a step")
     start = crossing(time, vi, (vi[0] + vi[-1]) / 2, time[0], vi[-1] > vi[0])
-    end = crossing(time, p1e, max(p1e) / 2, start, False) - MARGIN_S
-    return start, end, vi[-1] - vi[0]
+    ends = end_of_p1(record)
+    ends = ends[ends > start]
+    if len(ends) == 0:
+        fail(f"no falling crossing of p1e after {start:g} s")
+    return start, ends[0], vi[-1] - vi[0]
 
 
 def settle_time(time, output, start, end, band=BAND_V):
@@ -155,15 +167,6 @@ def offsets(sample, counts_by_section):
 def read_release(path):
     """Time, p1e and both outputs of the release bench."""
     return read_columns(path, ("p1e", "vo1", "vo2"))
-
-
-def end_of_p1(record):
-    """The times 0.05 us before each fall of p1e, the end-of-p1 samples."""
-    time, p1e = record["time"], record["p1e"]
-    level = max(p1e) / 2
-    falls = [time[index - 1] + (level - p1e[index - 1]) / (p1e[index] - p1e[index - 1]) * (time[index] - time[index - 1])
-             for index in range(1, len(time)) if p1e[index - 1] > level >= p1e[index]]
-    return np.array(falls) - MARGIN_S
 
 
 def pole(counts):

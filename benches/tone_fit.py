@@ -33,17 +33,6 @@ class Tone:
     residual: float
 
 
-def sample_times(time, p1e):
-    """End of every p1, MARGIN_S before each fall of p1e through half its high level."""
-    level = np.max(p1e) / 2
-    high = p1e > level
-    falls = np.nonzero(high[:-1] & ~high[1:])[0]
-    if len(falls) == 0:
-        fail("p1e never falls in the record")
-    fraction = (p1e[falls] - level) / (p1e[falls] - p1e[falls + 1])
-    return time[falls] + fraction * (time[falls + 1] - time[falls]) - section_post.MARGIN_S
-
-
 def check_clock(samples, fc):
     """Refuse a p1e whose falls are not one clock period of the target apart."""
     if len(samples) < 2:
@@ -101,7 +90,9 @@ def target(section, frequency, fc):
 def figures(record, frequency, fc, sections):
     """Gain, target, their difference in dB and the phase error in degrees of each section."""
     time = record["time"]
-    samples = sample_times(time, record["p1e"])
+    samples = section_post.end_of_p1(record)
+    if len(samples) == 0:
+        fail("p1e never falls in the record")
     check_clock(samples, fc)
     inside = window(time, samples, frequency)
 
