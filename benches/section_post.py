@@ -7,13 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from aloe_sizer import sizes
+from aloe_sizer import sampling, sizes
+from aloe_sizer.sampling import MARGIN_S, dc_gain, ideal_step, largest, mode_fit, pole
 
 BAND_V = 1e-3
 STEP_TOLERANCE = 0.02
 FROZEN_US = 50.0
-BEFORE_S = 0.1e-6
-MARGIN_S = 0.05e-6
 SECTIONS = {"1": "sizes/scf_caparray1.toml", "2": "sizes/scf_caparray2.toml"}
 FIT_SAMPLES = 30
 # the release bench's preset ends in its second period
@@ -53,74 +52,25 @@ def read_record(path):
     return read_columns(path, ("vi", "p1e", "vo1", "vo2"))
 
 
-def crossing(time, values, level, start, rising):
-    """First time after start at which values cross level in the given sense."""
-    for index in range(1, len(time)):
-        if time[index] <= start:
-            continue
-        low, high = values[index - 1], values[index]
-        if (rising and low < level <= high) or (not rising and low > level >= high):
-            return time[index - 1] + (level - low) / (high - low) * (time[index] - time[index - 1])
-    fail(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {start:g} s")
-
-
 def end_of_p1(record):
     """The times 0.05 us before each fall of p1e, the end-of-p1 samples."""
-    time, p1e = record["time"], record["p1e"]
-    level = max(p1e) / 2
-    falls = [time[index - 1] + (level - p1e[index - 1]) / (p1e[index] - p1e[index - 1]) * (time[index] - time[index - 1])
-             for index in range(1, len(time)) if p1e[index - 1] > level >= p1e[index]]
-    return np.array(falls) - MARGIN_S
+    return sampling.end_of_p1(record["time"], record["p1e"])
 
 
 def window(record):
     """Start of the step and the end of the step's p1e, less a margin."""
-    time, vi, p1e = record["time"], record["vi"], record["p1e"]
-    if abs(vi[-1] - vi[0]) < 0.1:
-        fail(f"the input moves by {vi[-1] - vi[0]:g} V, not by a step")
-    start = crossing(time, vi, (vi[0] + vi[-1]) / 2, time[0], vi[-1] > vi[0])
-    ends = end_of_p1(record)
-    ends = ends[ends > start]
-    if len(ends) == 0:
-        fail(f"no falling crossing of p1e after {start:g} s")
-    return start, ends[0], vi[-1] - vi[0]
-
-
-def settle_time(time, output, start, end, band=BAND_V):
-    """Time after start from which the output stays within band of its value at end."""
-    final = np.interp(end, time, output)
-    inside = (time >= start) & (time <= end)
-    times, error = time[inside], np.abs(output[inside] - final)
-    outside = np.nonzero(error > band)[0]
-    if len(outside) == 0:
-        return 0.0
-    last = outside[-1]
-    if last + 1 >= len(times):
-        return end - start
-    low, high = error[last], error[last + 1]
-    return times[last] + (low - band) / (low - high) * (times[last + 1] - times[last]) - start
-
-
-def ideal_step(counts, input_step):
-    """First-phase step of an inverting section from rest: -(C1 + CR1)/(C2 + CR2) of the input step."""
-    return -(counts["C1"] + counts["CR1"]) / (counts["C2"] + counts["CR2"]) * input_step
+    try:
+        return sampling.window(record["time"], record["vi"], record["p1e"])
+    except sampling.SamplingError as error:
+        fail(str(error))
 
 
 def figures(record, counts_by_section):
     """Settle time in us of each section, 50 when its step is more than 2 % from the ideal one."""
-    start, end, input_step = window(record)
-    found = {}
-    for section, counts in counts_by_section.items():
-        output = record[f"vo{section}"]
-        step = np.interp(end, record["time"], output) - np.interp(start - BEFORE_S, record["time"], output)
-        ideal = ideal_step(counts, input_step)
-        found[f"step{section}_mv"] = 1000 * step
-        found[f"ideal{section}_mv"] = 1000 * ideal
-        if abs(step - ideal) > STEP_TOLERANCE * abs(ideal):
-            found[f"settle{section}_us"] = FROZEN_US
-        else:
-            found[f"settle{section}_us"] = 1e6 * settle_time(record["time"], output, start, end)
-    return found
+    try:
+        return sampling.settle_figures(record, counts_by_section, BAND_V, STEP_TOLERANCE, FROZEN_US)
+    except sampling.SamplingError as error:
+        fail(str(error))
 
 
 def unit_counts(path):
@@ -149,10 +99,6 @@ def read_sample(path):
     return sample
 
 
-def dc_gain(counts):
-    return -counts["CR1"] / counts["CR2"]
-
-
 def offsets(sample, counts_by_section):
     """Each section's output less its DC gain times its own input, and the cascade's, in mV."""
     vcm = sample["vcm"]
@@ -167,25 +113,6 @@ def offsets(sample, counts_by_section):
 def read_release(path):
     """Time, p1e and both outputs of the release bench."""
     return read_columns(path, ("p1e", "vo1", "vo2"))
-
-
-def pole(counts):
-    """The pole of a section's H(z), C2/(C2 + CR2)."""
-    return counts["C2"] / (counts["C2"] + counts["CR2"])
-
-
-def mode_fit(samples, p, repeated):
-    """C, A and B of (A + B n) p^n + C fitted to the samples by least squares (B only when repeated)."""
-    n = np.arange(len(samples))
-    columns = [np.ones(len(samples)), p ** n] + ([n * p ** n] if repeated else [])
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
-    return solution[0], solution[1], solution[2] if repeated else 0.0
-
-
-def largest(errors):
-    """The error of largest magnitude, with its sign, and its index."""
-    index = int(np.argmax(np.abs(errors)))
-    return errors[index], index
 
 
 def release_errors(samples, p, repeated):
