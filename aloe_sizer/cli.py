@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import apply, derive, extracted, kit, place, release, sizes
+from . import apply, derive, evaluate, extracted, kit, models, place, release, runner, sizes
 
 NOT_BUILT = {
     "size": "runs the Optuna study over batch ngspice and writes the sizes file",
@@ -54,6 +54,30 @@ def _check(arguments):
     return 1 if failed else 0
 
 
+def _positive(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive whole number")
+    return value
+
+
+def _evaluate(arguments):
+    print(f"aloe-sizer evaluate: reading {arguments.sizes} and the switch sizes beside it")
+    corners = [name for entry in arguments.corners for name in entry.split(",") if name] if arguments.corners else []
+    try:
+        report = evaluate.evaluate(arguments.sizes, arguments.ratios, corners, arguments.jobs, arguments.folder)
+    except (evaluate.EvaluationError, runner.RunError, models.ModelError, sizes.SizesError, place.PlaceError,
+            kit.KitError, OSError) as error:
+        print(f"aloe-sizer evaluate: failed: {error}", file=sys.stderr)
+        if arguments.json:
+            evaluate.write_json({"sizes": arguments.sizes, "feasible": False, "failed": str(error)}, arguments.json)
+        return 1
+    print(evaluate.table(report))
+    written = evaluate.write_json(report, arguments.json or Path(report["folder"], "evaluation.json"))
+    print(f"aloe-sizer evaluate: wrote {written}")
+    return 0
+
+
 def _noise(arguments):
     print(f"aloe-sizer noise: reading {' and '.join(arguments.netlists)}")
     print("\n".join(release.report(arguments.netlists)))
@@ -83,6 +107,13 @@ def main(argv=None):
                           "ratios: capacitor ratios against the unit counts")
     checking.add_argument("netlists", nargs="+", help="extracted array netlists, section 1 first")
     checking.add_argument("--ratios", default="sizes/scf_bump_ratios.toml", help="ratios file (default %(default)s)")
+    evaluating = commands.add_parser("evaluate", help="simulate the two sections at every corner and judge the sizing constraints")
+    evaluating.add_argument("sizes", help="op-amp sizes file, such as sizes/scf_opamp.toml; the switch sizes are read beside it")
+    evaluating.add_argument("--ratios", help=f"ratios file (default {place.DEFAULT_RATIOS})")
+    evaluating.add_argument("--corners", action="append", help="corners to run, comma-separated (default: every corner)")
+    evaluating.add_argument("--jobs", type=_positive, help="ngspice runs at once (default: the number of cores)")
+    evaluating.add_argument("--folder", help="run folder (default: a new folder under build/evaluate)")
+    evaluating.add_argument("--json", help="figures file to write (default: evaluation.json in the run folder)")
     noise = commands.add_parser("noise", help="thermal noise that the preset leaves on the sections' outputs at the release")
     noise.add_argument("netlists", nargs=2, help="extracted section netlists, section 1 first")
     placing = commands.add_parser("place", help="write the common-centroid placement map of each section's capacitor array")
@@ -104,6 +135,8 @@ def main(argv=None):
             return _place(arguments)
         if arguments.command == "noise":
             return _noise(arguments)
+        if arguments.command == "evaluate":
+            return _evaluate(arguments)
         return _apply(arguments)
     except (sizes.SizesError, apply.ApplyError, derive.TargetError, extracted.ExtractionError, kit.KitError,
             place.PlaceError, OSError) as error:

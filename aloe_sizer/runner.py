@@ -78,11 +78,12 @@ def control(analyses, vectors, raw_name="run", steps=0):
 
 
 def _usage(text):
+    """ngspice's own account of the run; rusage prints the elapsed time twice, so the last value counts."""
     found = {}
     for key, label in RUSAGE.items():
         values = re.findall(rf"^{re.escape(label)}\s*=\s*(\S+)", text, re.M)
         if values:
-            found[key] = sum(float(value) for value in values)
+            found[key] = float(values[-1])
     return found
 
 
