@@ -89,5 +89,6 @@ def cards(corner, mismatch=False, kit_name="sky130"):
 def header(corner, seed=None, options=""):
     """Models, temperature and vdd of a corner; a seed draws one mismatch sample."""
     lines = cards(corner, mismatch=seed is not None)
-    lines += [f".option seed={seed or 1} {options}".rstrip(), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    seed = 1 if seed is None else seed
+    lines += [f".option seed={seed} {options}".rstrip(), f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return "\n".join(lines) + "\n"
