@@ -65,7 +65,8 @@ def _evaluate(arguments):
     print(f"aloe-sizer evaluate: reading {arguments.sizes} and the switch sizes beside it")
     corners = [name for entry in arguments.corners for name in entry.split(",") if name] if arguments.corners else []
     try:
-        report = evaluate.evaluate(arguments.sizes, arguments.ratios, corners, arguments.jobs, arguments.folder)
+        report = evaluate.evaluate(arguments.sizes, arguments.ratios, corners, arguments.jobs, arguments.folder,
+                                   netlists=arguments.netlists)
     except (evaluate.EvaluationError, runner.RunError, models.ModelError, sizes.SizesError, place.PlaceError,
             kit.KitError, OSError) as error:
         print(f"aloe-sizer evaluate: failed: {error}", file=sys.stderr)
@@ -113,6 +114,8 @@ def main(argv=None):
     evaluating.add_argument("--corners", action="append", help="corners to run, comma-separated (default: every corner)")
     evaluating.add_argument("--jobs", type=_positive, help="ngspice runs at once (default: the number of cores)")
     evaluating.add_argument("--folder", help="run folder (default: a new folder under build/evaluate)")
+    evaluating.add_argument("--netlists", default=str(evaluate.NETLISTS),
+                            help="folder of the section netlists that xschem wrote (default %(default)s)")
     evaluating.add_argument("--json", help="figures file to write (default: evaluation.json in the run folder)")
     noise = commands.add_parser("noise", help="thermal noise that the preset leaves on the sections' outputs at the release")
     noise.add_argument("netlists", nargs=2, help="extracted section netlists, section 1 first")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, loops, models, place, runner, sampling, sizes, spice
+from . import cells, loops, models, pelgrom, place, runner, sampling, sizes, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -36,6 +36,7 @@ SWING_POINTS = np.round(np.arange(-1.45, 1.4501, 0.05), 3)
 # 0.5 lies about 2.5 mV from its ideal value.
 SWING_FLOOR_DB = 60.0
 NULLING_SIGMAS = 4.0
+MISMATCH_CORNER = "tt"
 
 # time points allowed per run, as a multiple of the points that the maximum step alone gives
 STEP_FACTOR = 20
@@ -242,14 +243,16 @@ def _case(din, duty):
     return f"{'p' if din > 0 else 'n'}{abs(din) * 10:02.0f}_{duty * 100:02.0f}"
 
 
-def release_run(corner, header, cells_text, din, duty):
-    stop, maximum = RELEASE_AFTER_S + (FIT_SAMPLES + 0.6) * PERIOD_S, 0.5e-6
+def release_run(corner, header, cells_text, din, duty, samples=FIT_SAMPLES):
+    """The preset, its release and enough periods for the given number of end-of-p1 samples."""
+    stop, maximum = RELEASE_AFTER_S + (samples + 0.6) * PERIOD_S, 0.5e-6
     steps = _steps(stop, maximum)
     body = _replaced(_circuit("section_release.sp"), "din=0.8 duty=0.45", f"din={din:g} duty={duty:g}")
     deck = (f"* release at din {din:g} V, duty {duty:g}, at {corner.name}\n{header}{cells_text}{body}"
             ".options reltol=1e-5\n"
             + runner.control([f"tran 10n {stop:g} 0 {maximum:g}"], [["v(p1e)", "v(vo1)", "v(vo2)"]], steps=steps))
-    return runner.Run(f"{corner.name}/release_{_case(din, duty)}", deck, steps)
+    tag = "" if samples == FIT_SAMPLES else f"_{samples}"
+    return runner.Run(f"{corner.name}/release_{_case(din, duty)}{tag}", deck, steps)
 
 
 def loop_run(corner, header, cells_text):
@@ -295,7 +298,8 @@ eloop inns cms outs set 1
 
 def dc_run(corner, header, cells_text):
     analyses = ["op"] + [f"alter vset dc={SWING_VDD / 2 + point:g}\nac lin 1 1 1" for point in SWING_POINTS]
-    vectors = [["v(out)", "v(cm)"]] + [["v(outs)", "v(inns)", "v(cms)", "v(set)"]] * len(SWING_POINTS)
+    vectors = [["v(out)", "v(cm)", *pelgrom.gm_vectors("xamp").values()]]
+    vectors += [["v(outs)", "v(inns)", "v(cms)", "v(set)"]] * len(SWING_POINTS)
     deck = f"* op-amp offset and swing at {corner.name}\n{header}{cells_text}{DC_CIRCUIT}" + runner.control(analyses, vectors)
     return runner.Run(f"{corner.name}/dc", deck)
 
@@ -530,22 +534,32 @@ def evaluate(opamp_path, ratios_path=None, corner_names=(), jobs=None, folder=No
     design = read_design(opamp_path)
     text = netlist(design, netlists)
     counts = section_counts(ratios_path or place.DEFAULT_RATIOS, text)
-    chosen = models.chosen(models.corners(limits), corner_names)
+    every = models.corners(limits)
+    chosen = models.chosen(every, corner_names)
+    typical = models.chosen(every, [MISMATCH_CORNER])[0]
+    table_of = pelgrom.load()
     folder = Path(folder) if folder else _new_folder()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(text)
-    headers = {corner.name: models.header(corner) for corner in chosen}
+    operating = [typical] + [corner for corner in chosen if corner != typical]
+    headers = {corner.name: models.header(corner) for corner in operating}
 
-    # op-amp alone first, because its offset sigma sets the nulling runs
+    # op-amp alone first, because its offset sigma at tt sets the nulling runs at every corner
     done = []
 
     def report(name):
         done.append(name)
         progress(f"evaluate: {name} done ({len(done)} runs)")
 
-    first = runner.simulate([dc_run(corner, headers[corner.name], text) for corner in chosen], folder, jobs, report)
-    from . import pelgrom
-    sigma_mv = pelgrom.sigma_from_result(design["scf_opamp"], first[f"{chosen[0].name}/dc"], "xamp")
+    first = runner.simulate([dc_run(corner, headers[corner.name], text) for corner in operating], folder, jobs,
+                            report)
+    try:
+        gm_pair, gm_mirror = pelgrom.read_gm(first[f"{typical.name}/dc"], "xamp")
+        sigma_mv = pelgrom.offset_sigma_mv(design["scf_opamp"], gm_pair, gm_mirror, table_of)
+    except pelgrom.PelgromError as error:
+        raise EvaluationError(str(error)) from None
+    progress(f"evaluate: offset sigma {sigma_mv:.3f} mV at {typical.name} from the Pelgrom table, "
+             f"{NULLING_SIGMAS:g} sigma injected in the nulling runs")
 
     # sections and nulling
     runs = []

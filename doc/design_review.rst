@@ -31,7 +31,7 @@ This table follows each finding of the design review of the scf_bump plan to the
      - Extracted wiring, the 45 % duty cycle and the ss corner's resistors and capacitors take a design sized to 45 us to about 49 us.
      - Serious
      - The tool sizes to 35 us at schematic level with every corner's models loaded as signoff loads them.
-     - Not covered yet: ``aloe:tool:size``, ``scf_bump:spec:settle``.
+     - aloe_sizer/models.py loads every corner as signoff does, and tests/test_models.py shows one MIM unit (61.35 fF) and one xhigh_po resistor (42.15 kOhm) at ss_cold equal to ``signoff sim --schematic`` and about 15 % above tt. ``aloe-sizer evaluate`` holds the settle time to 35 us at schematic level at every corner (doc/sizing.rst); the hand-picked design's worst is 16.5 us at ss_hot. The study that sizes to it is ``aloe:tool:size``, and the block's settle row is ``scf_bump:spec:settle``.
    * - S5
      - An nfet of L = 0.5 um holding off the supply leaks 1.2 nA/um at ff_hot, so the planned device width leaks 310 to 590 nA.
      - Serious
@@ -61,7 +61,7 @@ This table follows each finding of the design review of the scf_bump plan to the
      - A switched transient gives neither phase margin nor open-loop gain.
      - Minor
      - An AC loop-gain run of each op-amp inside its section, frozen in p1 and in p2.
-     - benches/section_loop.py breaks each extracted section's loop at the input pair's gates (p1 and the preset's p1) or at the nulling pair's gate on the store (nulling phase) and prints loop gain, phase margin and unity-gain frequency at every corner (doc/scf_section.rst, Loop gain). The margin misses 55 degrees in p1 at tt, ff_cold and ff_hot and in the nulling phase at ff_cold and ff_hot, a listed item (``aloe:section:loop_margin``). tests/test_section_loop.py holds the crossovers and loop gains to hand figures on the schematic.
+     - ``aloe-sizer evaluate`` runs the same six frozen loops at schematic level at every corner and takes the phase margin and open-loop gain from them (doc/sizing.rst), equal to the bench's figures at tt in tests/test_evaluate_runs.py. benches/section_loop.py breaks each extracted section's loop at the input pair's gates (p1 and the preset's p1) or at the nulling pair's gate on the store (nulling phase) and prints loop gain, phase margin and unity-gain frequency at every corner (doc/scf_section.rst, Loop gain). The margin misses 55 degrees in p1 at tt, ff_cold and ff_hot and in the nulling phase at ff_cold and ff_hot, a listed item (``aloe:section:loop_margin``). tests/test_section_loop.py holds the crossovers and loop gains to hand figures on the schematic.
    * - M4
      - A TPE study with parallel workers depends on the order in which runs finish.
      - Minor
@@ -101,7 +101,7 @@ This table follows each finding of the design review of the scf_bump plan to the
      - Model loading dominates a sizing trial.
      - Minor
      - The tool may load a subset of the library, tested against the full library at one point.
-     - Not covered yet: ``aloe:tool:size``.
+     - Measured, and no subset was needed: in a whole evaluation of 45 runs ngspice spent 27 s of 385 s of CPU reading, expanding and parsing the netlist and the whole library section (doc/sizing.rst), so the tool loads the kit's section as signoff does.
    * - R2-1
      - Random op-amp offset can step the output out of the 5 mV start-up band at release, by 2(Vos2 - Vos1).
      - Serious
@@ -172,6 +172,11 @@ This table follows each finding of the design review of the scf_bump plan to the
      - Serious
      - The storage switch is sized with the nulling range's largest offset injected.
      - The storage pfets are 1.26/0.5. The stretch row ``opamp_azloop_pm`` gives the nulling loop's margin at every corner with 0 and 37 mV (four sigma) of either sign injected: at least 55.2 degrees except 50.1 degrees at ss_cold and -37 mV, a listed miss (``aloe:cell:opamp_autozero``). ``opamp_az_cancels_37mv`` leaves at most 0.022 mV there (bar 0.05 mV), ``opamp_az_settle`` shows the nulling settled within 0.0001 mV in 44 us, and ``opamp_az_range`` cancels at least 52.7 mV (ss_cold, bar 37 mV), all on the extracted netlist.
+   * - R5-5
+     - A 200-period reference for every corner, input and duty costs about 300 s of analysis per trial.
+     - Serious
+     - The settled value and the largest release error come from a fit of (A + B n) p^n + C to a few ms after release, checked once against a 200-period run.
+     - ``aloe-sizer evaluate`` fits 30 end-of-p1 samples after release (doc/sizing.rst). tests/test_evaluate_runs.py compares the fit with a 200-period run at the same tolerance at tt (din -0.8 V, 45 % duty): -2.209 mV against -2.074 mV for section 1 and 2.015 mV against 1.939 mV at out, within the test's 0.2 mV.
    * - R5-10
      - The kit's junction leakage does not vary with reverse bias and has no mismatch, so a simulated hold shows only common-mode droop.
      - Minor

@@ -58,14 +58,17 @@ def build_netlists(cells):
     subprocess.run(["make", "-s", *targets], cwd=ROOT, check=True, timeout=600)
 
 
-def simulate(bench, folder, corner="tt", at=None):
+def simulate(bench, folder, corner="tt", at=None, samples=None):
     """Run one bench on the schematics with signoff sim at one corner, and at one setting of a
-    parameter when at is given as NAME=VALUE, and return its values."""
+    parameter when at is given as NAME=VALUE, and return its values. samples=0 leaves out the
+    mismatch rows."""
     if shutil.which("signoff") is None:
         raise FigureError("signoff is not on PATH")
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--schematic", "-j", "1", "--out", str(folder)]
     if at is not None:
         command += ["--at", at]
+    if samples is not None:
+        command += ["--samples", str(samples)]
     print("running " + " ".join(command))
     run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
     print(run.stdout[-3000:])

@@ -1,0 +1,173 @@
+"""Whole evaluations at one corner, against the section benches and a long release run"""
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import figures
+from aloe_sizer import evaluate, models, runner, sampling
+from conftest import CASES, ROOT
+
+SECTIONS = ["scf_section1", "scf_section2"]
+SIZES = "sizes/scf_opamp.toml"
+
+
+def evaluate_command(*arguments, environment=None):
+    command = [sys.executable, "-m", "aloe_sizer", "evaluate", SIZES, *arguments]
+    print("running " + " ".join(command), flush=True)
+    return subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                            env=environment)
+
+
+def finished(process):
+    out, err = process.communicate(timeout=3600)
+    print(out[-5000:])
+    print(err[-2000:])
+    return process.returncode, out, err
+
+
+@pytest.fixture(scope="module")
+def netlists():
+    figures.build_netlists(SECTIONS)
+
+
+@pytest.fixture(scope="module")
+def lone(netlists, tmp_path_factory):
+    """One evaluation at tt, alone."""
+    folder = tmp_path_factory.mktemp("lone")
+    status, out, _ = finished(evaluate_command("--corners", "tt", "--jobs", "2", "--folder", str(folder / "run"),
+                                               "--json", str(folder / "lone.json")))
+    assert status == 0
+    return json.loads((folder / "lone.json").read_text()), out
+
+
+@pytest.fixture(scope="module")
+def benches(netlists, tmp_path_factory):
+    """The section benches at tt on the schematics, without mismatch samples."""
+    values = {}
+    for bench in ("section_settle", "section_loop", "section_release"):
+        values.update(figures.simulate(bench, tmp_path_factory.mktemp(bench), "tt", samples=0))
+    return values
+
+
+def test_one_corner_prints_every_constraint(lone):
+    report, out = lone
+    assert report["corners"] == ["tt"]
+    for constraint in evaluate.CONSTRAINTS:
+        value = report["figures"]["tt"][constraint.name]
+        print(f"{constraint.name} = {value:.5g} {constraint.unit}")
+        assert np.isfinite(value)
+        assert any(line.startswith(constraint.name + " ") for line in out.splitlines())
+    assert np.isfinite(report["figures"]["tt"]["idd_ua"])
+    assert report["runs"] == 9 and "feasible:" in out
+
+
+def test_two_evaluations_at_once_match_one_alone(lone, tmp_path):
+    report, _ = lone
+    first = evaluate_command("--corners", "tt", "--jobs", "1", "--json", str(tmp_path / "first.json"))
+    second = evaluate_command("--corners", "tt", "--jobs", "1", "--json", str(tmp_path / "second.json"))
+    assert finished(first)[0] == 0 and finished(second)[0] == 0
+    reports = [json.loads((tmp_path / name).read_text()) for name in ("first.json", "second.json")]
+    assert len({report["folder"], *(entry["folder"] for entry in reports)}) == 3
+    for entry in reports:
+        for name, value in report["figures"]["tt"].items():
+            assert entry["figures"]["tt"][name] == pytest.approx(value, rel=1e-9, abs=1e-12), name
+
+
+# second simulation: the section benches at the bench's own tolerance
+
+def test_settling_matches_the_settle_bench(lone, benches):
+    report, _ = lone
+    for section in ("1", "2"):
+        ours, theirs = report["figures"]["tt"][f"settle{section}_us"], figures.figure(benches, f"section{section}_settle", "tt")
+        print(f"section {section}: settle {ours:.4f} us here, {theirs:.4f} us from the bench")
+        assert ours == pytest.approx(theirs, rel=0.02)
+
+
+def test_phase_margins_match_the_loop_bench(lone, benches):
+    report, _ = lone
+    for section in ("1", "2"):
+        for state in ("p1", "preset", "nulling"):
+            ours = report["figures"]["tt"][f"pm{section}_{state}_deg"]
+            theirs = figures.figure(benches, f"section{section}_pm_{state}", "tt")
+            print(f"section {section}, {state}: {ours:.3f} deg here, {theirs:.3f} deg from the bench")
+            assert ours == pytest.approx(theirs, abs=0.5)
+
+
+def test_release_errors_match_the_release_bench(lone, benches):
+    """The bench runs 200 periods at ngspice's default tolerance, so only a factor or a sign is caught here;
+    the fit itself is compared with a long run at the same tolerance below."""
+    report, _ = lone
+    for din in evaluate.DINS:
+        for duty in evaluate.DUTIES:
+            case = evaluate._case(din, duty)
+            where = f"tt din={din:g} duty={duty:g}"
+            for ours_name, row in ((f"release1_mv_{case}", "section1_release"), (f"releaseout_mv_{case}", "out_release")):
+                ours, theirs = report["figures"]["tt"][ours_name], figures.figure(benches, row, where)
+                print(f"{row} at {where}: {ours:.3f} mV here, {theirs:.3f} mV from the bench")
+                assert ours == pytest.approx(theirs, rel=0.25)
+
+
+def test_fitted_release_matches_a_200_period_run(lone, netlists, tmp_path):
+    report, _ = lone
+    corner = models.chosen(models.corners(), ["tt"])[0]
+    text = evaluate.netlist(evaluate.read_design(ROOT / SIZES))
+    counts = evaluate.section_counts(None, text)
+    din, duty = -0.8, 0.45
+    long_run = evaluate.release_run(corner, models.header(corner), text, din, duty, samples=200)
+    result = runner.simulate([long_run], tmp_path, jobs=1)[long_run.name]
+
+    time = result.vector("time").real
+    at = sampling.end_of_p1(time, result.vector("v(p1e)").real)
+    at = at[at > evaluate.RELEASE_AFTER_S][:200]
+    assert len(at) == 200
+    case = evaluate._case(din, duty)
+    for name, vector in (("release1", "v(vo1)"), ("releaseout", "v(vo2)")):
+        samples = np.interp(at, time, result.vector(vector).real)
+        long_error, period = sampling.largest(samples - samples[-1])
+        fitted = report["figures"]["tt"][f"{name}_mv_{case}"]
+        print(f"{name}: fitted {fitted:.4f} mV, 200 periods {1000 * long_error:.4f} mV at period {period}")
+        assert fitted == pytest.approx(1000 * long_error, abs=0.2)
+
+
+# broken evaluations
+
+def failed(arguments, tmp_path, environment=None, message=""):
+    status, out, err = finished(evaluate_command(*arguments, "--json", str(tmp_path / "failed.json"),
+                                                 environment=environment))
+    assert status == 1 and message in err
+    report = json.loads((tmp_path / "failed.json").read_text())
+    assert report["feasible"] is False and message in report["failed"]
+    assert "constraint" not in out
+
+
+def test_missing_ngspice_fails(netlists, tmp_path):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    for tool in ("python3",):
+        os.symlink(shutil.which(tool), folder / tool)
+    environment = {**os.environ, "PATH": str(folder)}
+    failed(["--corners", "tt", "--folder", str(tmp_path / "run")], tmp_path, environment, "ngspice is not on PATH")
+
+
+def test_crashed_run_fails(netlists, tmp_path):
+    broken = tmp_path / "netlists"
+    broken.mkdir()
+    for section in SECTIONS:
+        text = (ROOT / "build" / "xschem" / f"{section}.spice").read_text()
+        (broken / f"{section}.spice").write_text(text.replace("sky130_fd_pr__nfet_g5v0d10v5 L=2 W=4", "sky130_fd_pr__nokit L=2 W=4"))
+    failed(["--corners", "tt", "--netlists", str(broken), "--folder", str(tmp_path / "run")], tmp_path,
+           message="ngspice reported")
+
+
+def test_garbled_sizes_fail(tmp_path):
+    status, _, err = finished(subprocess.Popen([sys.executable, "-m", "aloe_sizer", "evaluate",
+                                                str(CASES / "sizes_garbled.toml"), "--json", str(tmp_path / "failed.json")],
+                                               cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True))
+    assert status == 1 and "sizes_garbled.toml" in err
+    assert json.loads((tmp_path / "failed.json").read_text())["feasible"] is False

@@ -2,7 +2,7 @@
 
 aloe-sizer takes a target s-domain transfer function to a switched-capacitor block on SKY130 with 3.3 V devices. It derives the capacitor ratios from R = 1/(C fc), checks them against the exact sampled response, sizes the op-amps and switches with Optuna over batch ngspice, and writes the sizes into xschem schematics and Magic layout generators. The first block is `scf_bump`, a 4:1 mux and two first-order sections for (s+200)(s+800)/(s+400)^2 at 10 kHz, with power-down and fast start.
 
-This release holds the tool's derive and place steps, the two-stage Miller op-amp `scf_opamp`, the capacitor arrays of both sections and the switch cells, each through DRC, LVS and extraction, with hand-picked sizes, and the two filter sections `scf_section1` and `scf_section2` built from them, also through DRC, LVS and extraction. The size and verify steps of the tool and the other cells of `scf_bump` are not built yet. Each of them is an open item in signoff/pending.
+This release holds the tool's derive and place steps, the two-stage Miller op-amp `scf_opamp`, the capacitor arrays of both sections and the switch cells, each through DRC, LVS and extraction, with hand-picked sizes, and the two filter sections `scf_section1` and `scf_section2` built from them, also through DRC, LVS and extraction. `aloe-sizer evaluate` simulates the two sections at schematic level at every corner and judges the sizing constraints. The Optuna study of the size step, the verify step and the other cells of `scf_bump` are not built yet. Each of them is an open item in signoff/pending.
 
 ## Commands
 
@@ -20,7 +20,7 @@ Run every test:
 
 ## Python environment
 
-Both commands need nothing beyond the EDA tools, the kit and `python3` (3.11 or newer, with its venv module). The first target that runs Python creates the project's environment in .venv with `python3 -m venv`, upgrades pip and installs the package in editable form with its test extra (`pip install -e ".[test]"`), which brings numpy, matplotlib and pytest from PyPI. The environment is installed again whenever pyproject.toml is newer than it, and `make env` makes it alone. Every target that runs Python uses .venv/bin/python, never the `python3` on PATH.
+Both commands need nothing beyond the EDA tools, the kit and `python3` (3.11 or newer, with its venv module). The first target that runs Python creates the project's environment in .venv with `python3 -m venv`, upgrades pip and installs the package in editable form with its test extra (`pip install -e ".[test]"`), which brings numpy, matplotlib, spicelib and pytest from PyPI. The environment is installed again whenever pyproject.toml is newer than it, and `make env` makes it alone. Every target that runs Python uses .venv/bin/python, never the `python3` on PATH.
 
 On this machine (8 cores), in a clean clone with an empty HOME, the first `make test` took 34 s, of which about 23 s went to creating the environment (pip, numpy, matplotlib and pytest) and 11 s to the tests, and the first `make signoff` took 37 s including the environment (runs at the commit that added the derive step).
 
@@ -30,7 +30,7 @@ The project needs these tools on PATH: `signoff`, xschem, Magic, Netgen, ngspice
 
 `signoff` is the project's sign-off. `signoff run signoff/scf_bump.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and Netgen), extraction, and the benches on the extracted netlists at every corner of the specification. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is on the open list in signoff/pending, which CI prints, and the block is not signed off.
 
-The Python package needs Python 3.11, numpy and matplotlib, which pip installs from PyPI into .venv. pytest runs the tests. scipy, optuna and spicelib will be added with the steps that import them.
+The Python package needs Python 3.11, numpy, matplotlib and spicelib (1.6.4, the version named in the plan, which PyPI serves), which pip installs from PyPI into .venv. pytest runs the tests. optuna will be added with the step that imports it.
 
 ## Ratios
 
@@ -103,6 +103,12 @@ The switch cells of the sections are described in doc/scf_switches.rst, with the
 `scf_section1` and `scf_section2` are described in doc/scf_section.rst, with the switch table, the preset's control states, the layout and their settle, supply and settled-offset figures at every corner. Both are netlisted from xschem/scf_section.sch, and each takes its op-amp, array and switches from their sized copies in build/xschem. layout/scf_section.tcl places the built cells, so `make views` builds the cells before the sections, and `make checks` runs the coupling check on the extracted sections as well as on the arrays.
 
 benches/section_loop.py measures the op-amp's loop gain inside each section with the switches frozen in p1, in the preset's p1 and in the nulling phase. `aloe-sizer noise SECTION1 SECTION2` reads the two extracted sections that `signoff extract signoff/scf_bump.toml scf_section1 scf_section2` writes to build/extracted and prints the thermal noise that the preset leaves on each output and at out, at 27 C and 125 C. It exits with status 1 and its reason when a netlist is missing or garbled or lacks the capacitors it needs. Both are described in "Loop gain" and "Noise at release" of "scf_section1 and scf_section2".
+
+## Sizing bench
+
+`aloe-sizer evaluate sizes/scf_opamp.toml` writes the op-amp's sizes and the switch sizes beside it into the section netlists of build/xschem (`make netlists` makes them), simulates the sections and the op-amp at every corner of the specification through spicelib's batch runner, and prints each sizing constraint by corner with its worst corner and margin. It writes every figure as JSON for the size and verify steps. `--corners tt,ss_cold` and `--jobs N` narrow a run while designing. A run that crashes, stops at its limit of time points or lacks a vector fails the evaluation with its reason (status 1), and never gives a figure. The bench, its constraints and the hand-picked design's table are described in doc/sizing.rst. On this machine a whole evaluation is 45 ngspice runs and took 102 s held to four cores.
+
+`aloe-sizer pelgrom` fits the Pelgrom coefficients of the two 3.3 V transistors to the kit's mismatch models by a fixed-seed Monte Carlo of single devices and writes aloe_sizer/pelgrom_sky130.toml, a generated file that is committed. The evaluate step takes the op-amp's offset sigma from it.
 
 ## Layout of the repository
 
