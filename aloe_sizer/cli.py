@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import apply, derive, extracted, kit, place, release, sizes
+from . import apply, derive, extracted, kit, models, pelgrom, place, release, runner, sizes
 
 NOT_BUILT = {
     "size": "runs the Optuna study over batch ngspice and writes the sizes file",
@@ -60,6 +60,17 @@ def _noise(arguments):
     return 0
 
 
+def _pelgrom(arguments):
+    output = Path(arguments.output or pelgrom.TABLE)
+    print(f"aloe-sizer pelgrom: {pelgrom.SAMPLES} devices of each geometry at {pelgrom.CORNER}, runs in {pelgrom.RUNS}")
+    table = pelgrom.generate()
+    print("\n".join(pelgrom.summary(table)))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(pelgrom.table_text(table))
+    print(f"aloe-sizer pelgrom: wrote {output}")
+    return 0
+
+
 def _place(arguments):
     print(f"aloe-sizer place: reading {arguments.ratios or place.DEFAULT_RATIOS}")
     for written in place.place_all(arguments.ratios, arguments.output):
@@ -88,6 +99,8 @@ def main(argv=None):
     placing = commands.add_parser("place", help="write the common-centroid placement map of each section's capacitor array")
     placing.add_argument("ratios", nargs="?", help=f"ratios file (default {place.DEFAULT_RATIOS})")
     placing.add_argument("--output", default="sizes", help="folder of the sizes files to write (default sizes)")
+    fitting = commands.add_parser("pelgrom", help="fit the Pelgrom table of the kit's 3.3 V devices to its mismatch models")
+    fitting.add_argument("--output", help=f"table to write (default {pelgrom.TABLE.relative_to(pelgrom.TABLE.parent.parent)})")
     for name, words in NOT_BUILT.items():
         commands.add_parser(name, help=f"{words} (not built yet)")
     arguments = parser.parse_args(argv)
@@ -104,9 +117,11 @@ def main(argv=None):
             return _place(arguments)
         if arguments.command == "noise":
             return _noise(arguments)
+        if arguments.command == "pelgrom":
+            return _pelgrom(arguments)
         return _apply(arguments)
     except (sizes.SizesError, apply.ApplyError, derive.TargetError, extracted.ExtractionError, kit.KitError,
-            place.PlaceError, OSError) as error:
+            place.PlaceError, pelgrom.PelgromError, models.ModelError, runner.RunError, OSError) as error:
         print(f"aloe-sizer {arguments.command}: {error}", file=sys.stderr)
         return 1
 
