@@ -154,6 +154,28 @@ Four sigma of the input offset
 
 Without the auto-zero the input offset with mismatch is 9.22 mV sigma at tt on the extracted netlist, from 1000 samples (``signoff sim signoff/scf_bump.toml opamp_dc --corner tt --samples 1000``, at the commit that moved the dummies to az). Earlier 200-sample draws gave 8.2 mV to 10.7 mV, and the first 16-sample row gave 4.6 mV, which was low by chance. Four sigma is therefore 37 mV, and the rows below inject 37 mV of either sign. CI's row ``opamp_offset_random`` uses 200 samples (three sigma 28.4 mV and 26.7 mV about the mean in the run below).
 
+Offset from the Pelgrom table
+-----------------------------
+
+aloe_sizer/pelgrom_sky130.toml holds A_VT of ``nfet_g5v0d10v5`` and ``pfet_g5v0d10v5`` in mV um, fitted once to the kit's mismatch models by ``aloe-sizer pelgrom``, which wrote it and must be run again rather than the file edited (tests/test_pelgrom.py checks that a rerun gives the committed file). For each device and each of the geometries W/L 1/1, 2/2, 4/2, 4/4 and 8/4 one run at tt (section tt_mm) holds 1000 diode-connected devices, source and body on their rail, each carrying 0.125 uA for each square of W/L, the input pair's density (0.25 uA in 4/2). The table gives sigma of Vgs over the 1000 devices, the current, the count and each run's seed (1 to 10, one for each run), and A_VT fitted to sigma = A_VT / sqrt(W L) by least squares.
+
+The kit's only random term for these devices is delvto inside its subcircuit, 8.2 mV um (nfet) and 12 mV um (pfet) times AGAUSS over sqrt(W L), and ngspice draws it once for each device instance, so one run of many devices is many samples. Two decks of the same seed take the same sequence of draws, so every deck takes its own seed. The docstring of aloe_sizer/pelgrom.py gives the figures of these checks, and tests/test_pelgrom.py repeats them. The fit gives about the card's slope for the nfet and 2 % more for the pfet, whose Vgs moves a little more than its delvto.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Fitted A_VT (mV um)
+     - sigma of Vgs at 1/1, 2/2, 4/2, 4/4, 8/4 (mV)
+   * - nfet_g5v0d10v5
+     - 8.142
+     - 8.191, 4.073, 2.755, 2.006, 1.443
+   * - pfet_g5v0d10v5
+     - 12.290
+     - 12.340, 6.106, 4.308, 3.009, 2.194
+
+The op-amp's input-referred offset from its pair and mirror is sigma^2 = 2 A_n^2/(W1 L1) + 2 A_p^2/(W3 L3) (gm3/gm1)^2 (``pelgrom.offset_sigma_mv``), with gm of M1 and M3 from an operating point at tt. The nulling pair, the tail and the second stage are left out. On the schematic, with gm1 = 4.872 uS and gm3 = 6.401 uS (M3 also carries the nulling current), it predicts 9.04 mV, so four sigma is 36.2 mV. A fixed-seed Monte Carlo of 64 op-amps on the schematic at tt, without the auto-zero and with the stores held at vcm as in benches/opamp_dc.sp (two decks of 32 op-amps, seeds 1 and 2), gives 8.36 mV, so the prediction lies 8 % above it; the test's bar is 25 %. The extracted netlist's 9.22 mV over 1000 samples (above) lies 2 % from the prediction. The figures come from ``aloe-sizer pelgrom`` and ``pytest tests/test_pelgrom.py -s`` at commit 24cb4d6.
+
 Figures of the auto-zero
 ------------------------
 
@@ -357,3 +379,5 @@ Tests
 -----
 
 tests/test_autozero.py widens one storage pfet to twice its width, in both orders, and compares the residual's change on the schematic at tt with a hand calculation of the extra channel and overlap charge on the store, scaled by the ratio of transconductances (hand -0.694 mV and +0.694 mV against -0.709 mV and +0.709 mV at the commit that moved the dummies to az). tests/test_azbenches.py checks the range script's bisection (just past the bar, the smaller sign in both orders, the cap, nothing cancelling), its deck against signoff's run of the nulling bench at 20 mV, the loop script's gate split and its crossover against the hand figure above, and the hold-time deck with a stand-in op-amp: a drift of 0.99 mV and 1.01 mV in the second, a faster drift, an excursion during the nulling that must not count, and a missing op-amp, which must fail.
+
+tests/test_pelgrom.py checks the Pelgrom fit on synthetic samples of a known coefficient, refuses a missing or garbled table, reruns ``aloe-sizer pelgrom`` against the committed table, checks that each device instance takes its own draw, and compares the table's offset sigma with the 64-sample Monte Carlo of the schematic op-amp within 25 % (section "Offset from the Pelgrom table").
