@@ -16,7 +16,7 @@ from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 ERRORS = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                     r"no such command|^undefined parameter|unable to open input file|unknown subckt|"
                     r"^too (few|many) parameters for subcircuit|could not find include file|no such vector|"
-                    r"is not a valid .* line", re.I | re.M)
+                    r"is not a valid .* line|too many args", re.I | re.M)
 STOPPED = re.compile(r"condition met: stop\s+after", re.I)
 RUSAGE = {
     "elapsed": "Total elapsed time (seconds)",
