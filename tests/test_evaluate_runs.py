@@ -50,7 +50,8 @@ def lone(netlists, tmp_path_factory):
 def benches(netlists, tmp_path_factory):
     """The section benches at tt on the schematics, without mismatch samples."""
     values = {}
-    for bench in ("section_settle", "section_loop", "section_release"):
+    for bench in ("section_settle", "section_loop", "section_release", "section_supply", "section_offset",
+                  "opamp_dc", "opamp_ac", "opamp_az"):
         values.update(figures.simulate(bench, tmp_path_factory.mktemp(bench), "tt", samples=0))
     return values
 
@@ -111,6 +112,60 @@ def test_release_errors_match_the_release_bench(lone, benches):
                 ours, theirs = report["figures"]["tt"][ours_name], figures.figure(benches, row, where)
                 print(f"{row} at {where}: {ours:.3f} mV here, {theirs:.3f} mV from the bench")
                 assert ours == pytest.approx(theirs, rel=0.25)
+
+
+def test_supply_matches_the_supply_bench(lone, benches):
+    report, _ = lone
+    ours = report["figures"]["tt"]["idd_ua"]
+    theirs = figures.figure(benches, "section1_idd", "tt") + figures.figure(benches, "section2_idd", "tt")
+    print(f"supply of both sections {ours:.4f} uA here, {theirs:.4f} uA from the bench")
+    assert ours == pytest.approx(theirs, rel=0.02)
+
+
+def test_settled_offset_matches_the_offset_bench(lone, benches):
+    """The bench samples after 200 periods at ngspice's default tolerance; the offsets are a fraction of a
+    millivolt at tt, so the bar is 0.25 mV."""
+    report, _ = lone
+    for din in evaluate.DINS:
+        ours = report["figures"]["tt"][f"settled_offset_mv_{evaluate._case(din, 0.45)}"]
+        where = f"tt din={din:g}"
+        theirs = _cascade_offset(benches, where)
+        print(f"settled offset at din {din:+g} V: {ours:.4f} mV here, {theirs:.4f} mV from the bench")
+        assert ours == pytest.approx(theirs, abs=0.25)
+
+
+def _cascade_offset(values, where):
+    """out less the input at DC from the two sections' own offsets: section 2 passes section 1's offset at
+    its DC gain of -2."""
+    return -2 * figures.figure(values, "section1_offset", where) + figures.figure(values, "section2_offset", where)
+
+
+def test_op_amp_figures_match_the_op_amp_benches(lone, benches):
+    report, _ = lone
+    found = report["figures"]["tt"]
+    offset = figures.figure(benches, "opamp_offset", "tt")
+    print(f"systematic offset {found['offset_mv']:.5f} mV here, {offset:.5f} mV from opamp_dc")
+    assert found["offset_mv"] == pytest.approx(offset, rel=0.02, abs=1e-4)
+
+    # open-loop gain: in the section at 3.3 V, and at vdd/2 on the swing op-amp's 3.0 V
+    gain = figures.figure(benches, "opamp_gain", "tt")
+    print(f"open-loop gain {found['gain1_db']:.3f} dB in section 1, {found['swing_gain_db']:.3f} dB at 3.0 V, "
+          f"{gain:.3f} dB from opamp_ac")
+    assert found["gain1_db"] == pytest.approx(gain, abs=0.5)
+    assert found["swing_gain_db"] == pytest.approx(gain, abs=1.5)
+
+
+def test_nulling_matches_the_nulling_bench(lone, benches):
+    """The bench injects 37 mV, the evaluate step four sigma of the table (36.2 mV)."""
+    report, _ = lone
+    found = report["figures"]["tt"]
+    for sign, voff in (("p", 0.037), ("n", -0.037)):
+        ours = found[f"nulling_residual_mv_{sign}"]
+        theirs = figures.figure(benches, "opamp_az_cancels_37mv", f"tt voff={voff:g}")
+        print(f"residual at {voff * 1000:+g} mV: {ours:.5f} mV here, {theirs:.5f} mV from opamp_az")
+        assert ours == pytest.approx(theirs, rel=0.25)
+        settle = figures.figure(benches, "opamp_az_settle", f"tt voff={voff:g}")
+        assert abs(found[f"nulling_settle_mv_{sign}"] - settle) < 1e-3
 
 
 def test_fitted_release_matches_a_200_period_run(lone, netlists, tmp_path):
