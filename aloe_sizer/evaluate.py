@@ -292,7 +292,9 @@ vsas xswing.store_out cms 0
 vsbs xswing.store_cm cms 0
 vset set 0 dc {SWING_VDD / 2:g} ac 1
 eloop inns cms outs set 1
-.options gmin=1e-15
+
+* Tighten the tolerances, because the default ones leave the systematic offset about 3 uV off.
+.options gmin=1e-15 reltol=1e-6 vntol=1e-9
 """
 
 

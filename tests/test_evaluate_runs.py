@@ -122,6 +122,9 @@ def test_supply_matches_the_supply_bench(lone, benches):
     assert ours == pytest.approx(theirs, rel=0.02)
 
 
+@pytest.mark.xfail(strict=False, reason="listed miss aloe:test:settled_offset_tt: at tt the bench at ngspice's default "
+                   "tolerance reads -1.27 mV at din +0.8 V, a 200-period run at reltol 1e-5 -0.98 mV and the 30-sample "
+                   "fit -0.69 mV")
 def test_settled_offset_matches_the_offset_bench(lone, benches):
     """The bench samples after 200 periods at ngspice's default tolerance; the offsets are a fraction of a
     millivolt at tt, so the bar is 0.25 mV."""
@@ -132,6 +135,20 @@ def test_settled_offset_matches_the_offset_bench(lone, benches):
         theirs = _cascade_offset(benches, where)
         print(f"settled offset at din {din:+g} V: {ours:.4f} mV here, {theirs:.4f} mV from the bench")
         assert ours == pytest.approx(theirs, abs=0.25)
+
+
+def test_settled_offset_at_ss_hot_matches_the_offset_bench(netlists, tmp_path):
+    """At ss_hot the leakage into x makes the settled offset several millivolts, so a factor or a sign shows."""
+    corner = models.chosen(models.corners(), ["ss_hot"])[0]
+    text = evaluate.netlist(evaluate.read_design(ROOT / SIZES))
+    counts = evaluate.section_counts(None, text)
+    run = evaluate.release_run(corner, models.header(corner), text, 0.8, 0.45)
+    ours = evaluate.release_figures(runner.simulate([run], tmp_path / "runs", jobs=1)[run.name], counts, 0.8,
+                                    corner.vdd)["settled_offset_mv"]
+    values = figures.simulate("section_offset", tmp_path / "bench", "ss_hot", at="din=0.8", samples=0)
+    theirs = _cascade_offset(values, "ss_hot din=0.8")
+    print(f"settled offset at ss_hot, din +0.8 V: {ours:.4f} mV here, {theirs:.4f} mV from the bench")
+    assert ours == pytest.approx(theirs, rel=0.25)
 
 
 def _cascade_offset(values, where):

@@ -106,7 +106,7 @@ benches/section_loop.py measures the op-amp's loop gain inside each section with
 
 ## Sizing bench
 
-`aloe-sizer evaluate sizes/scf_opamp.toml` writes the op-amp's sizes and the switch sizes beside it into the section netlists of build/xschem (`make netlists` makes them), simulates the sections and the op-amp at every corner of the specification through spicelib's batch runner, and prints each sizing constraint by corner with its worst corner and margin. It writes every figure as JSON for the size and verify steps. `--corners tt,ss_cold` and `--jobs N` narrow a run while designing. A run that crashes, stops at its limit of time points or lacks a vector fails the evaluation with its reason (status 1), and never gives a figure. The bench, its constraints and the hand-picked design's table are described in doc/sizing.rst. On this machine a whole evaluation is 45 ngspice runs and took 102 s held to four cores.
+`aloe-sizer evaluate sizes/scf_opamp.toml` writes the op-amp's sizes and the switch sizes beside it into the section netlists of build/xschem (`make netlists` makes them), simulates the sections and the op-amp at every corner of the specification through spicelib's batch runner, and prints each sizing constraint by corner with its worst corner and margin. It writes every figure as JSON for the size and verify steps. `--corners tt,ss_cold` and `--jobs N` narrow a run while designing. A run that crashes, stops at its limit of time points or lacks a vector fails the evaluation with its reason (status 1), and never gives a figure. The bench, its constraints and the hand-picked design's table are described in doc/sizing.rst. On this machine a whole evaluation is 45 ngspice runs and took 97 s held to four cores.
 
 `aloe-sizer pelgrom` fits the Pelgrom coefficients of the two 3.3 V transistors to the kit's mismatch models by a fixed-seed Monte Carlo of single devices and writes aloe_sizer/pelgrom_sky130.toml, a generated file that is committed. The evaluate step takes the op-amp's offset sigma from it.
 
