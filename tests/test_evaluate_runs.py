@@ -157,18 +157,41 @@ def _cascade_offset(values, where):
     return -2 * figures.figure(values, "section1_offset", where) + figures.figure(values, "section2_offset", where)
 
 
-def test_op_amp_figures_match_the_op_amp_benches(lone, benches):
+def test_offset_matches_the_op_amp_bench(lone, benches):
     report, _ = lone
-    found = report["figures"]["tt"]
-    offset = figures.figure(benches, "opamp_offset", "tt")
-    print(f"systematic offset {found['offset_mv']:.5f} mV here, {offset:.5f} mV from opamp_dc")
-    assert found["offset_mv"] == pytest.approx(offset, rel=0.02, abs=1e-4)
+    ours, theirs = report["figures"]["tt"]["offset_mv"], figures.figure(benches, "opamp_offset", "tt")
+    print(f"systematic offset {ours:.5f} mV here, {theirs:.5f} mV from opamp_dc")
+    assert ours == pytest.approx(theirs, rel=0.02, abs=1e-4)
 
-    # open-loop gain: in the section at 3.3 V, and at vdd/2 on the swing op-amp's 3.0 V
-    gain = figures.figure(benches, "opamp_gain", "tt")
-    print(f"open-loop gain {found['gain1_db']:.3f} dB in section 1, {found['swing_gain_db']:.3f} dB at 3.0 V, "
-          f"{gain:.3f} dB from opamp_ac")
+
+@pytest.mark.xfail(strict=False, reason="listed miss aloe:test:opamp_gain_common_mode: benches/opamp_ac.sp moves the input "
+                   "common mode with half the output, so its gain_db (87.34 dB at tt) holds the common-mode gain as well; "
+                   "with inn held at AC ground the op-amp gives 86.65 dB, as in the sections")
+def test_gain_matches_the_op_amp_ac_bench(lone, benches):
+    report, _ = lone
+    found, gain = report["figures"]["tt"], figures.figure(benches, "opamp_gain", "tt")
+    print(f"open-loop gain {found['gain1_db']:.3f} dB in section 1, {gain:.3f} dB from opamp_ac")
     assert found["gain1_db"] == pytest.approx(gain, abs=0.5)
+
+
+def test_gain_matches_a_differential_drive(lone, netlists, tmp_path):
+    """The op-amp alone with the input pair driven differentially: inn sits on 1 F to vcm and its DC loop
+    closes through 1 TOhm, so only inp moves at 1 Hz."""
+    report, _ = lone
+    corner = models.chosen(models.corners(), ["tt"])[0]
+    text = evaluate.netlist(evaluate.read_design(ROOT / SIZES))
+    body = evaluate._circuit("opamp_ac.sp").replace(".param vdd=3.3 ", ".param ")
+    body = body.replace("cfa outa inna {cfb}\n", "").replace("cia inna cm {cfb}", "cia inna cm 1")
+    deck = (f"* differential gain\n{models.header(corner)}{text}{body}"
+            + runner.control(["ac dec 20 0.1 100meg"], [["v(outa)", "v(inpa)", "v(inna)"]]))
+    result = runner.simulate([runner.Run("gain", deck)], tmp_path, jobs=1)["gain"]
+    frequency = result.vector("frequency").real
+    at = int(np.argmin(np.abs(frequency - 1.0)))
+    gain = 20 * np.log10(abs(result.vector("v(outa)")[at] / (result.vector("v(inpa)")[at] - result.vector("v(inna)")[at])))
+    found = report["figures"]["tt"]
+    print(f"open-loop gain {found['gain1_db']:.3f} dB in section 1, {found['swing_gain_db']:.3f} dB at 3.0 V, "
+          f"{gain:.3f} dB driven differentially at 3.3 V")
+    assert found["gain1_db"] == pytest.approx(gain, abs=0.1)
     assert found["swing_gain_db"] == pytest.approx(gain, abs=1.5)
 
 
