@@ -90,22 +90,14 @@ OBJECTIVE = "idd_ua"
 # sized netlists
 
 def _subcircuits(text):
-    """{name: lines} of every subcircuit in an xschem netlist, the top one un-commented, continuations joined."""
-    found, current = {}, None
-    for line in spice.joined_lines(text):
-        line = re.sub(r"^\*\*(\.subckt|\.ends)", r"\1", line)
-        words = line.split()
-        if words[:1] == [".subckt"] and len(words) > 1:
-            current = words[1]
-            found.setdefault(current, [])
-            if found[current]:
-                current = None  # a cell that an earlier netlist already holds
-                continue
-        if current:
-            found[current].append(line)
-        if words[:1] == [".ends"]:
-            current = None
-    return found
+    """{name: lines} of every subcircuit in an xschem netlist, the top one un-commented, continuations joined.
+    A cell that two netlists both hold must be alike in both."""
+    text = re.sub(r"(?m)^\*\*(\.subckt|\.ends)", r"\1", text)
+    try:
+        found = spice.definitions(spice.joined_lines(text))
+    except spice.NetlistError as error:
+        raise EvaluationError(str(error)) from None
+    return {name: [" ".join([".subckt", name, *ports]), *body, ".ends"] for name, (ports, body) in found.items()}
 
 
 def _set(line, key, value):
@@ -161,13 +153,13 @@ def read_design(opamp_path):
 
 def netlist(design, folder=NETLISTS):
     """Every subcircuit of the two sections, with the design's sizes written into its cells."""
-    found = {}
+    texts = []
     for section in SECTIONS:
         path = Path(folder, f"{section}.spice")
         if not path.is_file():
             raise EvaluationError(f"{path}: no section netlist; run 'make netlists' first")
-        for name, lines in _subcircuits(path.read_text()).items():
-            found.setdefault(name, lines)
+        texts.append(path.read_text())
+    found = _subcircuits("\n".join(texts))
     for section in SECTIONS:
         if section not in found:
             raise EvaluationError(f"{folder}/{section}.spice holds no subcircuit {section}")

@@ -239,10 +239,15 @@ def test_a_device_missing_from_the_netlist_fails(tmp_path):
 
 
 def test_the_top_cell_is_uncommented_and_a_repeated_cell_kept_once():
-    text = "**.subckt top a\nxone a scf_tgate\n**.ends\n" + TGATE + TGATE.replace("W=1 nf", "W=9 nf")
+    text = "**.subckt top a\nxone a scf_tgate\n**.ends\n" + TGATE + TGATE
     found = evaluate._subcircuits(text)
     assert found["top"][0] == ".subckt top a" and found["top"][-1] == ".ends"
     assert "W=1 nf" in found["scf_tgate"][1] and len(found["scf_tgate"]) == 4
+
+
+def test_a_cell_held_twice_differently_fails():
+    with pytest.raises(evaluate.EvaluationError, match="defined twice, differently"):
+        evaluate._subcircuits(TGATE + TGATE.replace("W=1 nf", "W=9 nf"))
 
 
 def test_garbled_and_missing_sizes_fail(tmp_path):
