@@ -96,7 +96,7 @@ This table follows each finding of the design review of the scf_bump plan to the
      - The CI budget left out the fault copies and the start-up runs.
      - Minor
      - CI time is measured on two cores.
-     - The CI time on two cores is given in the README for each submission (1738 s at the commit that gave the section benches one record reader). The whole flow is not built yet.
+     - The CI time on two cores is given in the README for each submission (2589 s at the commit that compared the evaluate step's open-loop gain with a differential drive). The whole flow is not built yet.
    * - M11
      - Model loading dominates a sizing trial.
      - Minor

@@ -14,7 +14,7 @@ Run every test:
 
     make test
 
-`.ci/run` on a clean clone with an empty HOME, held to two cores of this machine with `taskset`, took 1738 s, of which about 215 s went to the tests and about 1470 s to the benches of the sign-off, most of them the release bench with its 16 mismatch samples (run at the commit that gave the section benches one record reader).
+`.ci/run` on a clean clone with an empty HOME, held to two cores of this machine with `taskset`, took 2589 s, of which 818 s went to the tests (most of them the evaluate step's runs and the section benches it is compared with) and most of the rest to the benches of the sign-off, chiefly the release bench with its 16 mismatch samples (run at the commit that compared the open-loop gain with a differential drive).
 
 `make views` builds the schematic netlists (xschem, into build/xschem) and the layouts (Magic, into build/layout) from the sizes files under sizes/. `.ci/run` runs `make test`, builds the views and runs the sign-off.
 
