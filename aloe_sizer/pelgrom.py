@@ -2,7 +2,6 @@
 
 import dataclasses
 import math
-import os
 from pathlib import Path
 
 import numpy as np
@@ -117,13 +116,6 @@ def plan(seed=SEED, samples=SAMPLES):
     return found
 
 
-def _jobs():
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
-
-
 def generate(folder=RUNS, seed=SEED, samples=SAMPLES, limits=models.LIMITS, jobs=None):
     """Run the single-device Monte Carlo at tt and fit each device; returns the Table (path None)."""
     corner = models.chosen(models.corners(limits), [CORNER])[0]
@@ -132,7 +124,7 @@ def generate(folder=RUNS, seed=SEED, samples=SAMPLES, limits=models.LIMITS, jobs
         name = f"{device}_w{w:g}_l{l:g}"
         runs.append(runner.Run(name, deck(model, w, l, current, samples, run_seed, corner)))
         keys[name] = (device, model, w, l, current, run_seed)
-    results = runner.simulate(runs, folder, jobs or _jobs())
+    results = runner.simulate(runs, folder, jobs)
 
     measured = {}
     for name, (device, model, w, l, current, run_seed) in keys.items():

@@ -138,6 +138,14 @@ def check(name, folder, retcode, log_text, raws):
     return plots
 
 
+def cores():
+    """The cores this process may run on, as nproc counts them."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def simulate(runs, folder, jobs=None, progress=None):
     """Run the decks, each in its own folder under folder, jobs at a time (nproc by default).
     Returns {name: Result}, or RunError for the first run that failed, naming all that did."""
@@ -158,7 +166,7 @@ def simulate(runs, folder, jobs=None, progress=None):
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     os.environ["OMP_NUM_THREADS"] = "1"
     try:
-        runner = SimRunner(simulator=KitNgspice, parallel_sims=jobs or os.cpu_count() or 1, timeout=STUCK_SECONDS)
+        runner = SimRunner(simulator=KitNgspice, parallel_sims=jobs or cores(), timeout=STUCK_SECONDS)
         tasks = {}
         for run in runs:
             place = folder / run.name
