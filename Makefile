@@ -24,7 +24,7 @@ TEMPLATE_scf_caparray1 := scf_caparray
 TEMPLATE_scf_caparray2 := scf_caparray
 template = $(or $(TEMPLATE_$(1)),$(1))
 
-.PHONY: all env derive place views netlists layouts test signoff checks check-coupling check-ratios clean
+.PHONY: all env derive place views netlists layouts test signoff checks check-coupling check-ratios check-preset clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -105,12 +105,12 @@ test: $(ENVIRONMENT)
 signoff: views
 	signoff run signoff/scf_bump.toml
 
-# own checks of the extracted capacitor arrays, on signoff's extraction
+# own checks of the extracted capacitor arrays and sections, on signoff's extraction
 ARRAYS := scf_caparray1 scf_caparray2
 EXTRACTED := $(ARRAYS:%=build/extracted/%.spice)
 EXTRACTED_SECTIONS := $(SECTIONS:%=build/extracted/%.spice)
 
-checks: check-coupling check-ratios
+checks: check-coupling check-ratios check-preset
 
 $(EXTRACTED) $(EXTRACTED_SECTIONS) &: $(ARRAYS:%=build/layout/%.mag) $(ARRAYS:%=build/xschem/%.spice) \
 		$(SECTIONS:%=build/layout/%.mag) $(SECTIONS:%=build/xschem/%.spice)
@@ -121,6 +121,10 @@ check-coupling: $(EXTRACTED) $(EXTRACTED_SECTIONS) | $(ENVIRONMENT)
 
 check-ratios: $(EXTRACTED) | $(ENVIRONMENT)
 	$(PYTHON) -m aloe_sizer check ratios $(EXTRACTED)
+
+# the preset's error at out from the couplings to its summing node
+check-preset: $(EXTRACTED_SECTIONS) | $(ENVIRONMENT)
+	$(PYTHON) -m aloe_sizer check coupling --preset $(EXTRACTED_SECTIONS)
 
 clean:
 	rm -rf build

@@ -43,7 +43,9 @@ def _derive(arguments):
 
 
 def _check(arguments):
-    if arguments.check == "coupling":
+    if arguments.check == "coupling" and arguments.preset:
+        results = [extracted.check_preset(arguments.netlists)]
+    elif arguments.check == "coupling":
         results = [extracted.check_coupling(path) for path in arguments.netlists]
     else:
         results = [extracted.check_ratios(arguments.ratios, arguments.netlists)]
@@ -119,6 +121,8 @@ def main(argv=None):
                           "ratios: capacitor ratios against the unit counts")
     checking.add_argument("netlists", nargs="+", help="extracted array netlists, section 1 first")
     checking.add_argument("--ratios", default="sizes/scf_bump_ratios.toml", help="ratios file (default %(default)s)")
+    checking.add_argument("--preset", action="store_true", help="with coupling and the two extracted sections: "
+                          "predict the preset's error at out from the couplings to its summing node")
     evaluating = commands.add_parser("evaluate", help="simulate the two sections at every corner and judge the sizing constraints")
     evaluating.add_argument("sizes", help="op-amp sizes file, such as sizes/scf_opamp.toml; the switch sizes are read beside it")
     evaluating.add_argument("--ratios", help=f"ratios file (default {place.DEFAULT_RATIOS})")

@@ -229,3 +229,146 @@ def check_ratios(ratios_path, paths, coefficients=None, bound_db=derive.BOUND_DB
                  f"bound {bound_db:g} dB, " + ("within" if passed else "over"))
     return lines, passed
 
+
+
+# The preset's summing node
+
+# In the preset's last p1 the top plates sit on vcm, so x, b and c sum CR1 and CR2 alone, and charge
+# from any net that moves between the hold's opening and the join lands on CR2.
+PRESET_SUMMING = ("x", "b", "c")
+
+# control lines in that interval, +1 rising and -1 falling; az and aze fall while the hold still ties
+# x to vcm, so their charge goes to vcm and they are not counted
+CONTROL_EDGES = {"hold": -1, "holdb": 1, "p2": -1, "p2b": 1, "p1": 1, "p1b": -1, "p1e": 1, "p1eb": -1,
+                 "preb": 1, "join": 1, "joinb": -1}
+
+# t1 and t2 sit on vcm until preb rises and reach x only through C1 and C2 after the join, so they
+# count as still; the op-amp's own nodes move by millivolts
+PRESET_STILL = ("vss", "vdd", "vcm", "ibias", "pd", "az", "aze", "t1", "t2")
+
+# nets that follow the section's input (a in p1) and output (d in p1) from vcm
+INPUT_NETS = ("vi", "a")
+OUTPUT_NETS = ("vo", "d")
+
+# input of the release rows, both signs
+PRESET_DIN_V = 0.8
+PRESET_BOUND_MV = 0.6
+
+
+@dataclasses.dataclass
+class PresetSection:
+    name: str
+    cr1_f: float
+    cr2_f: float
+    wiring: dict  # moving net to F towards x, b and c
+
+    @property
+    def gain(self):
+        return -self.cr1_f / self.cr2_f
+
+
+def passive_coefficients(passives, name="sky130"):
+    """MIM coefficients of the kit's typical, low or high passives corner."""
+    folder = kit.kit_folder(name)
+    corner = f"res_{passives}__cap_{passives}"
+    return {key: kit.parameter(folder, relative.replace("res_typical__cap_typical", corner), key)
+            for key, relative in kit.MIM_FILES.items()}
+
+
+def preset_conditions(limits=None):
+    """Highest vdd of the specification's corners, and its lowest capacitance corner's passives."""
+    from . import models
+
+    corners = models.corners(limits or models.LIMITS)
+    caps = {corner.cap for corner in corners}
+    passives = "low" if "low" in caps else "typical"
+    return max(corner.vdd for corner in corners), passives
+
+
+def preset_section(path, coefficients):
+    """CR1, CR2 and the wiring of every moving net to x, b and c of one extracted section."""
+    netlist = read(path)
+    if not is_section(netlist):
+        raise ExtractionError(f"{path}: no inner net x, so not an extracted section")
+    moving = INPUT_NETS + OUTPUT_NETS + tuple(CONTROL_EDGES)
+    known = set(PRESET_SUMMING) | set(PRESET_STILL) | set(moving)
+    unknown = sorted(net for net in netlist.nets - known if not net.startswith(SECTION_QUIET_PREFIX))
+    if unknown:
+        raise ExtractionError(f"{path}: can't classify the nets {', '.join(unknown)}")
+
+    plates = {}
+    for name in ("CR1", "CR2"):
+        top, bottom = PLATES[name]
+        units = [mim for mim in netlist.mims if mim[:2] == (top, bottom)]
+        if not units:
+            raise ExtractionError(f"{path}: no MIM unit with its top plate on {top} and its bottom on {bottom}")
+        plates[name] = sum(mim_ff(w, l, coefficients) for _, _, w, l in units) * 1e-15
+
+    # leave out each CR capacitor's own plates
+    own = {frozenset(PLATES["CR1"]), frozenset(PLATES["CR2"])}
+    wiring = {}
+    for net in moving:
+        pairs = [frozenset((net, side)) for side in PRESET_SUMMING]
+        wiring[net] = sum(netlist.wiring.get(pair, 0.0) for pair in pairs if pair not in own)
+    return PresetSection(netlist.name, plates["CR1"], plates["CR2"], wiring)
+
+
+def swings(input_v, input_moves, gain, vdd):
+    """Move of each counted net from the nulling phase to the release, in V."""
+    found = {net: sense * vdd for net, sense in CONTROL_EDGES.items()}
+    found.update({"a": input_v, "vi": input_v if input_moves else 0.0, "vo": gain * input_v, "d": gain * input_v})
+    return found
+
+
+def section_error(section, input_v, input_moves, vdd):
+    """The section's preset error at vo in V, and each net's share of it."""
+    moved = swings(input_v, input_moves, section.gain, vdd)
+    shares = {net: -farads * moved[net] / section.cr2_f for net, farads in section.wiring.items()}
+    return sum(shares.values()), shares
+
+
+def preset_errors(sections, din, vdd):
+    """Errors in V of each section and at out for one input: out = e2 + g2 e1 for two sections."""
+    errors, level, out = [], din, 0.0
+    for index, section in enumerate(sections):
+        error, shares = section_error(section, level, index > 0, vdd)
+        errors.append((error, shares))
+        out = section.gain * out + error
+        level = section.gain * level
+    return errors, out
+
+
+def check_preset(paths, vdd=None, passives=None, din=PRESET_DIN_V, bound_mv=PRESET_BOUND_MV, limits=None):
+    """(report lines, passed): the preset's error at out that the couplings to the summing node predict."""
+    if len(paths) != 2:
+        raise ExtractionError(f"the preset's prediction takes the two sections, section 1 first, not {len(paths)} netlists")
+    if vdd is None or passives is None:
+        vdd_limit, passives_limit = preset_conditions(limits)
+        vdd = vdd_limit if vdd is None else vdd
+        passives = passives_limit if passives is None else passives
+    coefficients = passive_coefficients(passives)
+    sections = [preset_section(path, coefficients) for path in paths]
+
+    lines = [f"preset's summing node: errors predicted at {vdd:g} V with the {passives} capacitance corner, "
+             f"din +{din:g} V and -{din:g} V, bound {bound_mv:g} mV at out"]
+    outcomes = []
+    for sign in (1, -1):
+        errors, out = preset_errors(sections, sign * din, vdd)
+        outcomes.append((sign * din, errors, out))
+    for index, section in enumerate(sections):
+        lines.append(f"{section.name}: CR2 {section.cr2_f * 1e15:.2f} fF, DC gain {section.gain:+.3f}")
+        lines.append("    net      to x, b, c   error at vo, din +/-")
+        for net, farads in sorted(section.wiring.items(), key=lambda item: -item[1]):
+            if farads == 0.0:
+                continue
+            shares = [errors[index][1][net] * 1e3 for _, errors, _ in outcomes]
+            lines.append(f"    {net:<7} {farads * 1e15:8.4f} fF   {shares[0]:+8.3f} / {shares[1]:+8.3f} mV")
+        totals = [errors[index][0] * 1e3 for _, errors, _ in outcomes]
+        lines.append(f"    section error                {totals[0]:+8.3f} / {totals[1]:+8.3f} mV")
+    worst = max(outcomes, key=lambda outcome: abs(outcome[2]))
+    for level, _, out in outcomes:
+        lines.append(f"out at din {level:+g} V: {out * 1e3:+.3f} mV")
+    passed = abs(worst[2]) * 1e3 <= bound_mv
+    lines.append(f"worst: din {worst[0]:+g} V, {worst[2] * 1e3:+.3f} mV at out, "
+                 + ("within the bound" if passed else "over the bound"))
+    return lines, passed
