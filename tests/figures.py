@@ -7,6 +7,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 
 from conftest import ROOT
 
@@ -134,7 +135,9 @@ def printed_figures(path):
 
 
 def bench_script(name):
-    """A bench script of benches/ as a module."""
+    """A bench script of benches/ as a module, with benches/ on the path as when the script runs."""
+    if str(ROOT / "benches") not in sys.path:
+        sys.path.insert(0, str(ROOT / "benches"))
     spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)

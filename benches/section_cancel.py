@@ -1,0 +1,180 @@
+"""Release of the sections with their couplings to the summing node cancelled"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from aloe_sizer import extracted, sampling, spice
+from section_post import SECTIONS, read_release, unit_counts
+
+CELLS = {"1": "scf_section1", "2": "scf_section2"}
+DECK = Path("benches/section_release.sp")
+SIGNALS = extracted.INPUT_NETS + extracted.OUTPUT_NETS
+CONTROLS = tuple(extracted.CONTROL_EDGES)
+
+# nets whose capacitance to x, b and c is cancelled in each variant
+VARIANTS = {"extracted": (), "signals": SIGNALS, "controls": SIGNALS + CONTROLS}
+DIN_V = (0.8, -0.8)
+
+# the release bench's period, its preset ending in the second one, and the periods run after it
+PERIOD_S = 100e-6
+RELEASE_AFTER_S = 100e-6
+PERIODS = 36
+
+
+def log(text):
+    print(f"section_cancel: {text}", file=sys.stderr, flush=True)
+
+
+def fail(text):
+    raise SystemExit(f"section_cancel: {text}")
+
+
+def cells(text, folder):
+    """Each section's subcircuit, written alone and read by the extraction reader."""
+    found = spice.definitions(spice.joined_lines(text))
+    netlists = {}
+    for number, cell in CELLS.items():
+        if cell not in found:
+            fail(f"the netlist holds no subcircuit {cell}")
+        ports, body = found[cell]
+        path = folder / f"{cell}.spice"
+        path.write_text("\n".join([f".subckt {cell} {' '.join(ports)}", *body, ".ends"]) + "\n")
+        try:
+            netlists[number] = extracted.read(path)
+        except extracted.ExtractionError as error:
+            fail(str(error))
+    return netlists
+
+
+def negative_capacitors(netlist, nets):
+    """Lines that cancel the wiring from the nets to x, b and c, leaving out CR1's and CR2's own plates."""
+    own = {frozenset(extracted.PLATES["CR1"]), frozenset(extracted.PLATES["CR2"])}
+    lines = []
+    for net in nets:
+        for side in extracted.PRESET_SUMMING:
+            pair = frozenset((net, side))
+            farads = netlist.wiring.get(pair, 0.0)
+            if farads and pair not in own:
+                lines.append(f"ccancel_{net}_{side} {net} {side} {-farads:.6e}")
+    return lines
+
+
+def variant(text, netlists, nets):
+    """The netlist with the cancelling capacitors placed inside each section."""
+    out, inside = [], None
+    additions = {CELLS[number]: negative_capacitors(netlist, nets) for number, netlist in netlists.items()}
+    for line in spice.joined_lines(text):
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt":
+            inside = words[1] if len(words) > 1 else None
+        elif words[:1] and words[0].lower() == ".ends" and inside in additions:
+            out += additions[inside]
+            inside = None
+        out.append(line)
+    return "\n".join(out) + "\n", sum(len(lines) for lines in additions.values())
+
+
+def deck(header, netlist, din):
+    """The release bench's deck at one input and 45 % duty, run for PERIODS periods after the release."""
+    lines = DECK.read_text().splitlines()
+    body = "\n".join(lines[1:])
+    body, count = re.subn(r"(?m)^(\.param .*\bdin=)[-+0-9.e]+", rf"\g<1>{din:g}", body)
+    if count != 1:
+        fail(f"{DECK} sets din {count} times, not once on a .param line")
+    body, count = re.subn(r"(?m)^tran .*$", f"tran 10n {(2 + PERIODS) * PERIOD_S:.6g} 0 1u", body)
+    if count != 1:
+        fail(f"{DECK} has {count} tran lines, not one")
+
+    # name inner nets of the op-amp as the flat extraction does (xone.xamp.store_out is xone.xamp_store_out)
+    body = re.sub(r"\b(x\w+)\.(x\w+)\.(\w+)", r"\1.\2_\3", body)
+    return f"{lines[0]}, couplings to the summing node cancelled\n.include {header}\n.include {netlist}\n{body}\n"
+
+
+def release_errors(record, p):
+    """The first release error of section 1 and at out in V, against each run's fitted settled value."""
+    times = sampling.end_of_p1(record["time"], record["p1e"])
+    times = times[times > RELEASE_AFTER_S]
+    if len(times) < PERIODS - 2:
+        fail(f"{len(times)} end-of-p1 samples after the release, fewer than {PERIODS - 2}")
+    found = {}
+    for name, output, repeated in (("1", "vo1", False), ("out", "vo2", True)):
+        samples = np.interp(times, record["time"], record[output])
+        constant, first, _ = sampling.mode_fit(samples, p, repeated)
+        found[name] = samples[0] - constant
+    return found
+
+
+def run(folder, header, netlist, din, p):
+    path = folder / "release.sp"
+    path.write_text(deck(header, netlist, din))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, env=environment)
+    (folder / "release.log").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        fail(f"ngspice failed with {result.returncode}, see {folder / 'release.log'}")
+    return release_errors(read_release(folder / "release.txt"), p)
+
+
+def hand(netlists, vdd, din):
+    """Section 1's preset error from its signal couplings, and the prediction at out, at this corner's vdd."""
+    coefficients = extracted.passive_coefficients("typical")
+    sections = [extracted.preset_section(netlists[number].path, coefficients) for number in CELLS]
+    signals = extracted.PresetSection(sections[0].name, sections[0].cr1_f, sections[0].cr2_f,
+                                      {net: farads for net, farads in sections[0].wiring.items() if net in SIGNALS})
+    one, _ = extracted.section_error(signals, din, False, vdd)
+    _, out = extracted.preset_errors(sections, din, vdd)
+    return one, out
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    log(os.environ.get("SIGNOFF_CORNER", ""))
+    netlists = cells(text, folder)
+    p = sampling.pole(unit_counts(SECTIONS["1"]))
+
+    # run each variant at both inputs
+    errors = {}
+    for name, nets in VARIANTS.items():
+        edited, count = variant(text, netlists, nets)
+        log(f"{name}: {count} cancelling capacitors")
+        netlist = folder / f"{name}.spice"
+        netlist.write_text(edited)
+        for din in DIN_V:
+            run_folder = folder / f"{name}_{din:+g}"
+            run_folder.mkdir(exist_ok=True)
+            errors[name, din] = run(run_folder, header, netlist, din, p)
+            log(f"{name}, din {din:+g} V: section 1 {errors[name, din]['1'] * 1e3:+.3f} mV, "
+                f"out {errors[name, din]['out'] * 1e3:+.3f} mV")
+
+    # input-sign term of section 1, and its hand figure
+    plus, minus = DIN_V
+    sign = {name: (errors[name, plus]["1"] - errors[name, minus]["1"]) / 2 for name in VARIANTS}
+    hand_one, _ = hand(netlists, vdd, plus)
+    removed = sign["extracted"] - sign["signals"]
+    figures = {f"sign1_{name}_mv": value * 1e3 for name, value in sign.items()}
+    figures["sign1_hand_mv"] = hand_one * 1e3
+    figures["sign1_hand_ratio"] = hand_one / removed if removed else float("nan")
+
+    # the prediction at out against what the cancelled couplings did
+    for din in DIN_V:
+        tag = "plus" if din > 0 else "minus"
+        _, predicted = hand(netlists, vdd, din)
+        simulated = errors["extracted", din]["out"] - errors["controls", din]["out"]
+        figures[f"out_predicted_{tag}_mv"] = predicted * 1e3
+        figures[f"out_cancelled_{tag}_mv"] = simulated * 1e3
+        figures[f"out_prediction_ratio_{tag}"] = predicted / simulated if simulated else float("nan")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
