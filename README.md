@@ -72,11 +72,12 @@ The sizes files of the op-amp and the switches were picked by hand and will be r
 
 `place` exits with status 1 and its reason, and writes nothing, when a count is not a whole number of at least 1, when more than one capacitor has an odd count (only one odd unit can take the centre cell), when the map would need more than 19 by 19 positions with its dummy ring, or when the ratios file is missing or garbled. The sizes reader refuses a map whose counts differ from the device counts, whose outer ring is not all dummies, or that holds an unknown letter. The cells are described in doc/scf_caparray.rst.
 
-Two own checks read signoff's extraction of the arrays and the sections (`signoff extract signoff/scf_bump.toml scf_caparray1 scf_caparray2 scf_section1 scf_section2`, which writes build/extracted/). `make checks` runs both, and CI runs them after the sign-off. A failing check fails CI unless it is listed in signoff/pending as `aloe:check:coupling` or `aloe:check:ratios`, and a listed check that passes fails CI too.
+Three own checks read signoff's extraction of the arrays and the sections (`signoff extract signoff/scf_bump.toml scf_caparray1 scf_caparray2 scf_section1 scf_section2`, which writes build/extracted/). `make checks` runs all three, and CI runs them after the sign-off. A failing check fails CI unless it is listed in signoff/pending as `aloe:check:coupling`, `aloe:check:ratios` or `aloe:check:preset`, and a listed check that passes fails CI too.
 
 | Command | What it checks | Fails when |
 |---|---|---|
 | `aloe-sizer check coupling NETLIST...` | Wiring capacitance from a driven-side net (vi, vo, a, d) to an x-side net (t1, t2, b, c), leaving out each capacitor's own plates (vi to t1, vo to t2, a to b, d to c) and vi to t2 and vo to t1, which are parts of C1 and C2 because t1 and t2 are always switched together. Wiring among t1, t2, b and c is x side to x side. In a section x is on the x side too, vi and vo to x count into C1 and C2, and the supplies, controls and the op-amp's own nets (xamp_...) are left out | Any pair holds more than 0.5 fF, a net has a name it can't classify, or a line can't be read |
+| `aloe-sizer check coupling --preset SECTION1 SECTION2` (`make check-preset`) | The error at out that the couplings to the preset's summing node leave. In the preset's last p1 x, b and c sum CR1 and CR2 alone, so every net that moves between the hold's opening and the join puts its swing times its capacitance to x, b and c onto CR2. It counts vo and d (the section's output), a (its input), vi in section 2 (section 1's output), and the control lines p1, p1e, p2, hold, join, preb and their complements at the full supply, rising or falling as they do in that interval. Each section's error is that charge over CR2, and out takes e2 + g2 e1 with section 2's DC gain g2 (-2), at din +0.8 V and -0.8 V, at the highest vdd of the specification's corners (3.6 V) and with CR2 at its low capacitance corner. t1 and t2 (on vcm until preb rises), az and aze (they fall while the hold still ties x to vcm), the supplies and the op-amp's own nodes are left out | The larger of the two figures at out is over the extraction line of 0.6 mV, a net has a name it can't classify, a netlist lacks CR1 or CR2, is not a section or can't be read |
 | `aloe-sizer check ratios NETLIST1 NETLIST2` | CR1/C1, CR2/C2 and C1/C2 of each section against the unit counts of the ratios file, with every capacitance from a capacitor's driven plate to the x side counted into it, because it is charged in p1 and emptied in p2 like the capacitor | A unit count or plate orientation differs from the ratios file, or the extracted cascade lies more than 0.1 dB from the drawn units at a check frequency |
 
 ## Switches
@@ -103,6 +104,8 @@ The switch cells of the sections are described in doc/scf_switches.rst, with the
 `scf_section1` and `scf_section2` are described in doc/scf_section.rst, with the switch table, the preset's control states, the layout and their settle, supply and settled-offset figures at every corner. Both are netlisted from xschem/scf_section.sch, and each takes its op-amp, array and switches from their sized copies in build/xschem. layout/scf_section.tcl places the built cells, so `make views` builds the cells before the sections, and `make checks` runs the coupling check on the extracted sections as well as on the arrays.
 
 benches/section_loop.py measures the op-amp's loop gain inside each section with the switches frozen in p1, in the preset's p1 and in the nulling phase. `aloe-sizer noise SECTION1 SECTION2` reads the two extracted sections that `signoff extract signoff/scf_bump.toml scf_section1 scf_section2` writes to build/extracted and prints the thermal noise that the preset leaves on each output and at out, at 27 C and 125 C. It exits with status 1 and its reason when a netlist is missing or garbled or lacks the capacitors it needs. Both are described in "Loop gain" and "Noise at release" of "scf_section1 and scf_section2".
+
+benches/section_cancel.py runs the release bench at tt three times at each input: on the extracted sections as they are, with negative capacitors that cancel the wiring from vi, vo, a and d to x, b and c, and with those of the control lines cancelled as well. It prints section 1's input-sign term (half the difference of the errors at din +0.8 V and -0.8 V), the hand figure of that term from the couplings, and the prediction of `aloe-sizer check coupling --preset` at tt against what the cancellation removed at out. Its rows (`preset_cancelled_sign1`, `preset_sign1_hand`, `preset_prediction` and `preset_prediction_minus`) are binding at tt. It is described in "The preset's summing node" of "scf_section1 and scf_section2".
 
 ## Sizing bench
 
