@@ -71,7 +71,7 @@ The x-side cells have no substrate tap of their own, so the block's taps must ho
 Sizes
 -----
 
-The sizes are hand-picked from the study "Switch charge in the preset" and kept in sizes/CELL.toml until ``aloe-sizer size`` writes them. Widths and lengths are in um, and every length is 0.5 um.
+The sizes are hand-picked from the study "Switch charge in the preset", except the width of the x hold's dummy (Width of the x hold's dummy), and kept in sizes/CELL.toml until ``aloe-sizer size`` writes them. Widths and lengths are in um, and every length is 0.5 um.
 
 .. list-table::
    :header-rows: 1
@@ -280,7 +280,119 @@ With equal capacitors on both ends, half the channel charge and the whole overla
 
 The dummy of ``scf_xswitch_s2`` leaves -0.09 fC of the 1.04 fC of the switch alone at tt after extraction (-0.02 fC of 0.92 fC on the schematic), whether y is on a capacitor or on vcm.
 
-The dummy of ``scf_xswitch_hold`` does not cancel its switch in this bench. With 1 ns edges and 100 fF on x, about half the hold's charge reaches x even when y is on vcm, and the W 0.42 dummy leaves 0.18 fC to 0.32 fC at x after extraction (0.24 fC at tt). The study saw only 36 % to 38 % of the hold's charge reach x in the section, and matched the W 1.2 hold with the W 0.42 dummy there. The test of the hold's cancellation in tests/test_switches.py is therefore marked as an expected failure. The dummy's width must be settled in the section's release bench, not in this one.
+The dummy of ``scf_xswitch_hold`` does not cancel its switch in this bench. With 1 ns edges and 100 fF on x, about half the hold's charge reaches x even when y is on vcm, and the W 0.42 dummy leaves 0.18 fC to 0.32 fC at x after extraction (0.24 fC at tt). The study saw only 36 % to 38 % of the hold's charge reach x in the section, and matched the W 1.2 hold with the W 0.42 dummy there. The test of the hold's cancellation in tests/test_switches.py is therefore marked as an expected failure. Its width is set in the sections' release runs instead (Width of the x hold's dummy).
+
+Width of the x hold's dummy
+---------------------------
+
+The hold opens at the end of the preset, when x sees only CR1 and CR2, so the charge that its dummy leaves on x is most of the schematic release error at tt. The share of the hold's channel charge that reaches x changes with the corner, and no width cancels it at every corner. The dummy's width is therefore the one with the smallest largest release error at out over the five corners, both inputs (din +0.8 V and -0.8 V) and both duties (45 % and 55 %).
+
+The sweep ran the four release runs of ``aloe-sizer evaluate`` at every corner on copies of sizes/ that differed only in MD's width, and took the fitted error at out and in section 1 from each run as the evaluate step does (20 runs per width, two at a time, at commit 2152812). The table gives the largest error at out of each corner, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MD W (um)
+     - Worst at out
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - 0.42
+     - -4.103
+     - +2.015
+     - -0.885
+     - +2.059
+     - +2.235
+     - -4.103
+   * - 0.425
+     - -4.149
+     - +1.888
+     - -0.946
+     - +1.996
+     - +2.049
+     - -4.149
+   * - 0.43
+     - -4.426
+     - +1.788
+     - -1.044
+     - +1.924
+     - +1.857
+     - -4.426
+   * - 0.44
+     - -4.843
+     - +1.535
+     - -1.181
+     - +1.809
+     - +1.602
+     - -4.843
+   * - 0.46
+     - -5.026
+     - +1.598
+     - -1.455
+     - +1.628
+     - +1.253
+     - -5.026
+   * - 0.50
+     - -6.262
+     - +0.589
+     - -1.996
+     - +1.121
+     - +0.559
+     - -6.262
+   * - 0.54
+     - -7.313
+     - -0.424
+     - -2.575
+     - +0.674
+     - -1.258
+     - -7.313
+   * - 0.58
+     - -8.316
+     - -0.958
+     - -3.106
+     - +0.224
+     - -2.282
+     - -8.316
+
+The worst case is ff_hot at din +0.8 V and 45 % duty at every width. Every wider dummy moves out negative at every corner, by 1.8 mV (ss_cold) to 4.6 mV (ff_hot) from 0.42 um to 0.58 um, and ff_hot is already the most negative corner at 0.42 um, because of the leakage into x that the preset's p1 misses (-4.10 mV at 45 % duty against -3.53 mV at 55 %). The widening that brings tt toward zero therefore makes ff_hot worse, and the dummy stays at the kit's least width for ``pfet_g5v0d10v5``, 0.42 um. Note that neighbouring widths scatter by up to 0.4 mV in a single case (ff_hot at 55 % duty from 0.42 um to 0.425 um), so the 0.05 mV between the two narrowest rows is not resolved, and the choice rests on the trend over the grid, about -26 mV per um at ff_hot.
+
+At 0.42 um the largest error at out is -4.10 mV (ff_hot, din +0.8 V, 45 % duty), outside the 2 mV of the sizing bench's release_mv constraint and the 1.4 mV of the schematic line in the plan, section "Random offset and noise at release". The errors at out and in section 1 (mV) are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - +0.8 V, 45 %
+     - +0.8 V, 55 %
+     - -0.8 V, 45 %
+     - -0.8 V, 55 %
+   * - tt
+     - +1.822 / -2.260
+     - +1.814 / -2.246
+     - +2.015 / -2.209
+     - +2.011 / -2.213
+   * - ss_hot
+     - -0.885 / +0.347
+     - -0.595 / +0.054
+     - -0.395 / +0.437
+     - +0.047 / +0.065
+   * - ss_cold
+     - +1.668 / -1.927
+     - +1.675 / -1.932
+     - +2.055 / -2.001
+     - +2.059 / -2.015
+   * - ff_cold
+     - +1.299 / -2.010
+     - +1.395 / -2.041
+     - +2.060 / -2.528
+     - +2.235 / -2.651
+   * - ff_hot
+     - -4.103 / +2.807
+     - -3.525 / +2.378
+     - -3.417 / +2.426
+     - -3.015 / +2.042
 
 Leakage of the dummied cells
 ----------------------------

@@ -84,8 +84,9 @@ def test_x_switch_charge_matches_hand_calculation(tmp_path):
 @pytest.mark.parametrize("cell, far_end", [
     ("s2", "cap"),
     pytest.param("hold", "vcm", marks=pytest.mark.xfail(strict=True, reason=(
-        "with an ideal vcm and 100 fF on x, half of the hold's charge reaches x, not the 36 % to 38 % of the "
-        "study in the section, so the W 0.42 dummy leaves 0.30 fC of 1.09 fC at tt"))),
+        "listed miss aloe:test:hold_dummy: with an ideal vcm and 100 fF on x, half of the hold's charge reaches x, "
+        "not the 36 % to 38 % of the study in the section, so the W 0.42 dummy leaves 0.30 fC of 1.09 fC at tt; "
+        "the release sweep keeps 0.42 um, because every wider dummy moves ff_hot further from zero"))),
 ])
 def test_dummy_cancels_the_charge_on_x(dummied_tt, cell, far_end):
     suffix = "" if far_end == "cap" else "_vcm"
