@@ -287,7 +287,7 @@ Width of the x hold's dummy
 
 The hold opens at the end of the preset, when x sees only CR1 and CR2, so the charge that its dummy leaves on x is most of the schematic release error at tt. The share of the hold's channel charge that reaches x changes with the corner, and no width cancels it at every corner. The dummy's width is therefore the one with the smallest largest release error at out over the five corners, both inputs (din +0.8 V and -0.8 V) and both duties (45 % and 55 %).
 
-The sweep ran the four release runs of ``aloe-sizer evaluate`` at every corner on copies of sizes/ that differed only in MD's width, and took the fitted error at out and in section 1 from each run as the evaluate step does (20 runs per width, two at a time, at commit 2152812). The table gives the largest error at out of each corner, in mV.
+The sweep ran the four release runs of ``aloe-sizer evaluate`` at every corner on copies of sizes/ that differed only in MD's width, and took the fitted error at out and in section 1 from each run as the evaluate step does (20 runs per width, two at a time, at commit 2152812). A whole ``aloe-sizer evaluate sizes/scf_opamp.toml --jobs 2`` at commit d3ef470, with the dummy at 0.42 um, gives the same release errors in every case, exactly as written to its JSON. The table gives the largest error at out of each corner, in mV.
 
 .. list-table::
    :header-rows: 1
