@@ -14,10 +14,13 @@ BAND_V = 1e-3
 STEP_TOLERANCE = 0.02
 FROZEN_US = 50.0
 SECTIONS = {"1": "sizes/scf_caparray1.toml", "2": "sizes/scf_caparray2.toml"}
-FIT_SAMPLES = 30
-# the release bench's preset ends in its second period
+# release bench: the preset ends in its second period
 RELEASE_AFTER_S = 100e-6
+FIT_SAMPLES = 61
+DECAY_PERIODS = 200
 SETTLED_SAMPLES = 150
+OUTPUTS = {"1": "vo1", "out": "vo2"}
+REPEATED = {"1": False, "out": True}
 
 
 def fail(text):
@@ -115,24 +118,8 @@ def read_release(path):
     return read_columns(path, ("p1e", "vo1", "vo2"))
 
 
-def release_errors(samples, p, repeated):
-    """Largest error of the end-of-p1 samples from release on, against the settled value of the same run
-    (the last sample), and the same figure from the mode fit to the first samples."""
-    if len(samples) < SETTLED_SAMPLES:
-        fail(f"{len(samples)} end-of-p1 samples after release, fewer than the {SETTLED_SAMPLES} that settle the run")
-    if len(samples) < FIT_SAMPLES:
-        fail(f"{len(samples)} samples, too few for the fit of {FIT_SAMPLES}")
-    settled = samples[-1]
-    error, index = largest(samples - settled)
-    constant, first, second = mode_fit(samples[:FIT_SAMPLES], p, repeated)
-    n = np.arange(len(samples))
-    fitted, fitted_index = largest((first + second * n) * p ** n)
-    return {"error": error, "index": index, "settled": settled, "fit_error": fitted, "fit_index": fitted_index,
-            "fit_settled": constant}
-
-
-def release(record, counts_by_section, release_time):
-    """Release figures of section 1 at vo1 and of the cascade at vo2, in mV."""
+def release_samples(record, counts_by_section, release_time):
+    """The sections' common pole and the end-of-p1 samples of vo1 and vo2 from the release on."""
     times = end_of_p1(record)
     times = times[times > release_time]
     if len(times) == 0:
@@ -140,28 +127,67 @@ def release(record, counts_by_section, release_time):
     p1, p2 = pole(counts_by_section["1"]), pole(counts_by_section["2"])
     if abs(p1 - p2) > 1e-9:
         fail(f"the sections' poles differ ({p1:g} and {p2:g}); the cascade's fit takes one repeated pole")
+    return p1, {name: np.interp(times, record["time"], record[output]) for name, output in OUTPUTS.items()}
+
+
+def fitted(samples, p, repeated):
+    """Settled value, largest error and its period from the mode fit to the first FIT_SAMPLES samples."""
+    if len(samples) < FIT_SAMPLES:
+        fail(f"{len(samples)} end-of-p1 samples after release, fewer than the {FIT_SAMPLES} of the fit")
+    try:
+        return sampling.fitted_release(samples[:FIT_SAMPLES], p, repeated, DECAY_PERIODS)
+    except sampling.SamplingError as error:
+        fail(str(error))
+
+
+def direct(samples):
+    """Settled value (the last sample), largest error against it and its period."""
+    if len(samples) < SETTLED_SAMPLES:
+        fail(f"{len(samples)} end-of-p1 samples after release, fewer than the {SETTLED_SAMPLES} that settle the run")
+    error, index = largest(samples - samples[-1])
+    return samples[-1], error, index
+
+
+def release(record, counts_by_section, release_time):
+    """Fitted release figures of section 1 at vo1 and of the cascade at vo2, in mV."""
+    p, samples = release_samples(record, counts_by_section, release_time)
     found = {}
-    for name, output, repeated in (("1", "vo1", False), ("out", "vo2", True)):
-        samples = np.interp(times, record["time"], record[output])
-        figures_of = release_errors(samples, p1, repeated)
-        found[f"release{name}_mv"] = 1000 * figures_of["error"]
-        found[f"release{name}_period"] = figures_of["index"]
-        found[f"release{name}_fit_mv"] = 1000 * figures_of["fit_error"]
-        found[f"settled{name}_fit_mv"] = 1000 * (figures_of["fit_settled"] - figures_of["settled"])
+    for name, repeated in REPEATED.items():
+        _, error, index = fitted(samples[name], p, repeated)
+        found[f"release{name}_mv"] = 1000 * error
+        found[f"release{name}_period"] = index
+    return found
+
+
+def release_long(record, counts_by_section, release_time):
+    """The long run's direct figures, the fit of its first samples and their differences, in mV."""
+    p, samples = release_samples(record, counts_by_section, release_time)
+    found = {}
+    for name, repeated in REPEATED.items():
+        last, error, index = direct(samples[name])
+        settled, fit_error, fit_index = fitted(samples[name], p, repeated)
+        found[f"release{name}_direct_mv"] = 1000 * error
+        found[f"release{name}_direct_period"] = index
+        found[f"release{name}_fit_mv"] = 1000 * fit_error
+        found[f"release{name}_fit_period"] = fit_index
+        found[f"release{name}_fit_error_mv"] = 1000 * (fit_error - error)
+        found[f"settled{name}_fit_error_mv"] = 1000 * (settled - last)
     return found
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in ("settle", "offset", "release"):
-        fail("usage: section_post.py settle|offset|release")
+    if len(arguments) != 1 or arguments[0] not in ("settle", "offset", "release", "release_long"):
+        fail("usage: section_post.py settle|offset|release|release_long")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     counts = {section: unit_counts(path) for section, path in SECTIONS.items()}
     if arguments[0] == "settle":
         found = figures(read_record(folder / "settle.txt"), counts)
     elif arguments[0] == "offset":
         found = offsets(read_sample(folder / "run.log"), counts)
-    else:
+    elif arguments[0] == "release":
         found = release(read_release(folder / "release.txt"), counts, RELEASE_AFTER_S)
+    else:
+        found = release_long(read_release(folder / "release.txt"), counts, RELEASE_AFTER_S)
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
     return 0

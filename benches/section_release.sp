@@ -1,10 +1,14 @@
-* scf_section1 driving scf_section2: preset, release and 200 periods at a DC input
+* scf_section1 driving scf_section2: preset, release and the decay at a DC input
 
 .param ibias=0.25u cload=3p edge=10n din=0.8 duty=0.45
 .param period=100u gap=0.5u early=0.2u
 .param p1_width={duty*period - 2*gap}
 .param p2_start={gap + p1_width + gap}
 .param p2_width={period - p1_width - 3*gap}
+
+* periods after the release, whose ends of p1 are the samples
+.param periods=60
+.csparam stop={(periods + 2)*period}
 
 * supplies and bias, one bias source for each section
 vdd vdd 0 {vdd}
@@ -48,8 +52,8 @@ cl2 vo2 0 {cload}
 .options gmin=1e-15
 
 .control
-* the preset, its release in the second period and 200 periods after it
-tran 10n 20.2m 0 1u
+* preset, release and decay
+tran 10n $&stop 0 1u
 wrdata release.txt v(p1e) v(vo1) v(vo2)
 .endc
 .end

@@ -1,4 +1,6 @@
-"""Section benches: settle and offset post-processing, and the first-phase step against the unit counts"""
+"""Section benches: settle, offset and release post-processing, and the first-phase step against the unit counts"""
+
+import re
 
 import numpy as np
 import pytest
@@ -170,9 +172,10 @@ def test_first_phase_step_matches_the_unit_counts(tmp_path):
 POLE = 50 / 52
 
 
-def release_record(path, vo1, vo2, periods=201, period=100e-6, points=8):
+def release_record(path, vo1, vo2, period=100e-6, points=8):
     """A release record in wrdata's layout: p1e falls 44.3 us into each period, and the outputs hold
     the given end-of-p1 values, one for each period from the second on."""
+    periods = max(len(vo1), len(vo2))
     rows = []
     for k in range(periods + 1):
         for step in range(points):
@@ -191,6 +194,13 @@ def modes(constant, first, second, count=201, p=POLE):
     return constant + (first + second * n) * p ** n
 
 
+def envelope(first, second, periods=200, p=POLE):
+    """The largest of (A + B n) p^n over the periods, with its period, worked out term by term."""
+    values = [(first + second * n) * p ** n for n in range(periods)]
+    index = max(range(periods), key=lambda n: abs(values[n]))
+    return values[index], index
+
+
 @pytest.mark.parametrize("errors", [[1.0e-3, -1.5e-3], [-1.5e-3, 1.0e-3]])
 def test_largest_error_in_either_order(errors):
     assert post.largest(np.array(errors))[0] == -1.5e-3
@@ -199,10 +209,10 @@ def test_largest_error_in_either_order(errors):
 def test_error_that_peaks_late_is_read_at_its_peak():
     # B n p^n peaks where n = 1/ln(1/p), about 25 periods after release
     samples = modes(1.2, 0.0, 1e-4)
-    found = post.release_errors(samples, POLE, True)
-    assert found["index"] == 25
-    assert found["error"] == pytest.approx(samples[25] - samples[-1], abs=1e-9)
-    assert found["error"] > samples[1] - samples[-1]
+    last, error, index = post.direct(samples)
+    assert index == 25 and last == samples[-1]
+    assert error == pytest.approx(samples[25] - samples[-1], abs=1e-9)
+    assert error > samples[1] - samples[-1]
 
 
 def test_fit_recovers_the_modes():
@@ -215,21 +225,21 @@ def test_fit_recovers_the_modes():
 
 def test_release_too_short_fails():
     with pytest.raises(SystemExit, match="fewer than the"):
-        post.release_errors(modes(1.2, 1e-3, 0.0, count=post.SETTLED_SAMPLES - 1), POLE, False)
+        post.direct(modes(1.2, 1e-3, 0.0, count=post.SETTLED_SAMPLES - 1))
 
 
 def test_release_record_gives_both_outputs(tmp_path):
     one = modes(1.25, -1e-3, 0.0)
     two = modes(2.05, 0.5e-3, 1e-4)
     path = release_record(tmp_path / "release.txt", one, two)
-    found = post.release(post.read_release(path), COUNTS, post.RELEASE_AFTER_S)
-    assert found["release1_mv"] == pytest.approx(-1.0, abs=1e-3)
+    found = post.release_long(post.read_release(path), COUNTS, post.RELEASE_AFTER_S)
+    assert found["release1_direct_mv"] == pytest.approx(-1.0, abs=1e-3)
     assert found["release1_fit_mv"] == pytest.approx(-1.0, abs=1e-3)
     # (A + B n) p^n peaks where n = 1/ln(1/p) - A/B, about 20 periods after release
     errors = 1000 * (two - two[-1])
-    assert found["releaseout_period"] == int(np.argmax(np.abs(errors))) == 20
-    assert found["releaseout_mv"] == pytest.approx(errors[20], abs=1e-3)
-    assert found["releaseout_fit_mv"] == pytest.approx(found["releaseout_mv"], abs=0.01)
+    assert found["releaseout_direct_period"] == int(np.argmax(np.abs(errors))) == 20
+    assert found["releaseout_direct_mv"] == pytest.approx(errors[20], abs=1e-3)
+    assert found["releaseout_fit_mv"] == pytest.approx(found["releaseout_direct_mv"], abs=0.01)
 
 
 def test_release_record_must_exist(tmp_path):
@@ -242,3 +252,131 @@ def test_release_record_must_be_numbers(tmp_path):
     path.write_text("0 0 0 1.65 0 1.65\n1e-6 3.3 1e-6 1.65 1e-6 x\n2e-6 0 2e-6 1.65 2e-6 1.65\n")
     with pytest.raises(SystemExit, match="not a row of numbers"):
         post.read_release(path)
+
+
+# short release run
+
+def short_run(tmp_path, one, two):
+    """The release figures of a record that holds FIT_SAMPLES samples of the given modes at each output."""
+    vo1 = modes(1.25, *one, count=post.FIT_SAMPLES)
+    vo2 = modes(2.05, *two, count=post.FIT_SAMPLES)
+    path = release_record(tmp_path / "release.txt", vo1, vo2)
+    return post.release(post.read_release(path), COUNTS, post.RELEASE_AFTER_S)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_short_run_recovers_the_modes(tmp_path, sign):
+    one, two = (sign * 0.8e-3, 0.0), (sign * -0.25e-3, sign * 0.1e-3)
+    found = short_run(tmp_path, one, two)
+    print(f"sign {sign:+d}: {found}")
+    assert found["release1_mv"] == pytest.approx(sign * 0.8, abs=1e-6)
+    assert found["release1_period"] == 0
+    peak, period = envelope(*two)
+    assert np.sign(peak) == sign and period == 28
+    assert found["releaseout_mv"] == pytest.approx(1000 * peak, abs=1e-6)
+    assert found["releaseout_period"] == period
+
+
+@pytest.mark.parametrize("first, late", [(-0.62e-3, True), (-0.9e-3, False)])
+def test_short_run_finds_a_peak_past_its_samples(tmp_path, monkeypatch, first, late):
+    # The fit is cut to 31 samples, because past 61 no extremum of (A + B n) p^n exceeds |A|. With
+    # B = 0.1 mV the late extremum, at n = 1/ln(1/p) - A/B, lies past the last sample and is 0.74 mV
+    # or 0.66 mV, larger than A = -0.62 mV and smaller than A = -0.9 mV.
+    monkeypatch.setattr(post, "FIT_SAMPLES", 31)
+    found = short_run(tmp_path, (0.1e-3, 0.0), (first, 1e-4))
+    peak, period = envelope(first, 1e-4)
+    print(f"A {1000 * first:.2f} mV: {found['releaseout_mv']:.4f} mV at period {found['releaseout_period']}")
+    assert found["releaseout_mv"] == pytest.approx(1000 * peak, abs=1e-6)
+    assert found["releaseout_period"] == period
+    if late:
+        assert period >= post.FIT_SAMPLES and peak > abs(first)
+    else:
+        assert period == 0 and peak == first
+
+
+def test_short_run_needs_every_sample_of_the_fit(tmp_path):
+    vo1 = modes(1.25, 1e-3, 0.0, count=post.FIT_SAMPLES - 1)
+    vo2 = modes(2.05, 1e-3, 1e-4, count=post.FIT_SAMPLES - 1)
+    path = release_record(tmp_path / "release.txt", vo1, vo2)
+    with pytest.raises(SystemExit, match=f"{post.FIT_SAMPLES - 1} end-of-p1 samples after release, fewer than the {post.FIT_SAMPLES} "):
+        post.release(post.read_release(path), COUNTS, post.RELEASE_AFTER_S)
+
+
+def test_short_run_from_the_bench_folder(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    vo1 = modes(1.25, 0.4e-3, 0.0, count=post.FIT_SAMPLES)
+    vo2 = modes(2.05, -1.2e-3, 0.0, count=post.FIT_SAMPLES)
+    release_record(tmp_path / "release.txt", vo1, vo2)
+    assert post.main(["release"]) == 0
+    printed = capsys.readouterr().out
+    assert "release1_mv = 0.4000" in printed and "releaseout_mv = -1.2000" in printed
+
+
+@pytest.mark.parametrize("kind", ["release", "release_long"])
+def test_missing_record_fails(tmp_path, monkeypatch, kind):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="release.txt: no record"):
+        post.main([kind])
+
+
+@pytest.mark.parametrize("kind", ["release", "release_long"])
+def test_garbled_record_fails(tmp_path, monkeypatch, kind):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    path = release_record(tmp_path / "release.txt", modes(1.25, 1e-3, 0.0), modes(2.05, 1e-3, 1e-4))
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "E+", 1) + " 1.65"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit, match="release.txt:101"):
+        post.main([kind])
+
+
+def test_unknown_kind_fails():
+    with pytest.raises(SystemExit, match="usage"):
+        post.main(["release_short"])
+
+
+# long release run
+
+def test_long_run_checks_the_fit_by_hand(tmp_path):
+    # The last sample, the direct run's settled value, lies 0.05 mV above the modes' constant, so the
+    # direct figures fall by 0.05 mV and the fit, which ends long before, lies 0.05 mV above them. The
+    # modes themselves leave A p^200 (0.0004 mV) in section 1 and (A + 200 B) p^200 (0.008 mV) at out.
+    one, two = modes(1.25, -1e-3, 0.0), modes(2.05, 0.45e-3, 1e-4)
+    one[-1] += 0.05e-3
+    two[-1] += 0.05e-3
+    path = release_record(tmp_path / "release.txt", one, two)
+    found = post.release_long(post.read_release(path), COUNTS, post.RELEASE_AFTER_S)
+    print(found)
+    assert found["release1_direct_mv"] == pytest.approx(-1.05, abs=1e-3)
+    assert found["release1_fit_mv"] == pytest.approx(-1.0, abs=1e-6)
+    assert found["release1_fit_error_mv"] == pytest.approx(0.05, abs=1e-3)
+    assert found["settled1_fit_error_mv"] == pytest.approx(-0.05, abs=1e-3)
+    peak, period = envelope(0.45e-3, 1e-4)
+    tail = (0.45e-3 + 200 * 1e-4) * POLE ** 200
+    assert found["releaseout_fit_period"] == found["releaseout_direct_period"] == period
+    assert found["releaseout_fit_mv"] == pytest.approx(1000 * peak, abs=1e-6)
+    assert found["releaseout_direct_mv"] == pytest.approx(1000 * (peak - 0.05e-3 - tail), abs=1e-6)
+    assert found["releaseout_fit_error_mv"] == pytest.approx(1000 * (0.05e-3 + tail), abs=1e-6)
+
+
+@pytest.mark.parametrize("count, fails", [(post.SETTLED_SAMPLES - 1, True), (post.SETTLED_SAMPLES, False)])
+def test_long_run_needs_its_settled_samples(tmp_path, count, fails):
+    path = release_record(tmp_path / "release.txt", modes(1.25, 1e-3, 0.0, count=count),
+                          modes(2.05, 1e-3, 1e-4, count=count))
+    record = post.read_release(path)
+    if fails:
+        with pytest.raises(SystemExit, match=f"fewer than the {post.SETTLED_SAMPLES} that settle the run"):
+            post.release_long(record, COUNTS, post.RELEASE_AFTER_S)
+    else:
+        assert post.release_long(record, COUNTS, post.RELEASE_AFTER_S)["release1_direct_mv"] > 0.99
+
+
+def test_short_run_holds_the_samples_of_the_fit():
+    # The last end of p1 falls about half a period before the stop, so a run of N periods holds N + 1 samples.
+    deck = (ROOT / "benches" / "section_release.sp").read_text()
+    periods = [int(value) for value in re.findall(r"^\.param periods=(\d+)\s*$", deck, re.M)]
+    assert periods == [post.FIT_SAMPLES - 1]
+    assert ".csparam stop={(periods + 2)*period}" in deck
