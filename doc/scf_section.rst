@@ -247,11 +247,42 @@ Section 2's settled offset also depends on its input after extraction: 3.71 mV a
 Release of the preset
 ---------------------
 
-benches/section_release.sp runs section 1 into section 2 from rest at a DC input of vdd/2 plus din. The preset holds the top plates on vcm from the start, nulls both op-amps in the first p2 with x held at vcm (aze falls 0.2 us before az and the hold 0.3 us after it), lets both sections settle as amplifiers in the second period's p1, and releases 1.2 us before p1e falls there: preb rises, and join rises 0.4 us later. The run then continues for 200 periods, and writes p1e and both outputs to a record. The duty parameter sets p1 to its share of the period less two 0.5 us gaps, so 45 % gives a p1 of 44 us and 55 % a p2 of 44.5 us.
+benches/section_release.sp runs section 1 into section 2 from rest at a DC input of vdd/2 plus din. The preset holds the top plates on vcm from the start, nulls both op-amps in the first p2 with x held at vcm (aze falls 0.2 us before az and the hold 0.3 us after it), lets both sections settle as amplifiers in the second period's p1, and releases 1.2 us before p1e falls there: preb rises, and join rises 0.4 us later. The run then continues for the number of periods that the parameter periods sets (60 by default), and writes p1e and both outputs to a record. The duty parameter sets p1 to its share of the period less two 0.5 us gaps, so 45 % gives a p1 of 44 us and 55 % a p2 of 44.5 us.
 
-benches/section_post.py takes the end-of-p1 samples from the release on (the preset's own p1 is the first) and reports the largest error against the last of them, 200 periods later, as ``release1_mv`` at vo1 and ``releaseout_mv`` at the cascade's output, with the period where it lies. An error that steps both sections alike peaks about 20 to 25 periods after the release at out, so every sample counts, not just the first. The same script fits (A + B n) p^n + C to the first 30 samples, with p = 50/52 from the ratios (B only at out, where the pole is double), and reports the largest |(A + B n) p^n| as ``release1_fit_mv`` and ``releaseout_fit_mv``. The sizing step is to use that fit in place of the 200 periods, so both are printed at every corner.
+benches/section_post.py takes the end-of-p1 samples from the release on, numbered n from 0 (the preset's own p1). It fits (A + B n) p^n + C to the first 61 of them by least squares, with p = 50/52 from the ratios (B only at out, where the pole is double), and reports the largest |(A + B n) p^n| over 200 periods as ``release1_mv`` at vo1 and ``releaseout_mv`` at the cascade's output, with the period where it lies. C is the run's own settled value. The envelope is taken over 200 periods and not only over the 60 simulated, because an error that steps both sections alike peaks about 25 periods after the release at out, at n = 1/ln(1/p) - A/B. The script fails with its reason, and prints no figure, when the record is missing, holds a line that is not a row of numbers, or holds fewer than 61 samples after the release.
 
-The plan's bound for the deterministic release error is 2 mV at out, about 0.7 mV of it from section 1. The figures below are from ``signoff sim signoff/scf_bump.toml section_release --samples 0`` on the extracted sections at the commit that added the release bench.
+The run length was chosen against 200-period runs of the same deck at every corner, both inputs and 45 % duty (``signoff sim signoff/scf_bump.toml section_release_long --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0``, with and without ``--at din=0.8``, on the deck of commit 1bc5471), refitted to their first 31 and 61 samples. Fitted to the first 31 samples (30 periods), the figure lay within 0.11 mV of the 200-period figure in section 1 but 0.74 mV from it at out (ff_cold, din -0.8 V, where the fit reads 16.46 mV against 17.20 mV). Fitted to 61 samples, it lay within 0.06 mV and 0.37 mV. Most of the difference comes from the first sample, which is taken 0.75 us after join rises and lies up to 0.45 mV off the decay that the later samples follow (at out, ff_cold, din +0.8 V). A longer fit dilutes that sample. Note also that at out the samples decay about 3 % more slowly than p from the ratios predicts (a fit with p free gives 0.9628 against 0.9615 at tt, din +0.8 V).
+
+The bench section_release_long runs the same deck for 200 periods at tt, din -0.8 V and 45 % duty (``periods = 200`` in its rows). Its script prints the direct figures ``release1_direct_mv`` and ``releaseout_direct_mv`` (the largest error of the samples against the last one, 200 periods after the release), the fitted figures of the first 61 samples as the release rows make them, and the fitted figure less the direct one as ``release1_fit_error_mv`` and ``releaseout_fit_error_mv``. The stretch rows ``section1_release_fit_error`` and ``out_release_fit_error`` hold that difference within 0.1 mV and 0.3 mV. A correct fit lies well inside both bars, and every broken fit that was tried on the long run's record lies outside them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit of the tt record (din -0.8 V, 45 %)
+     - Section 1, fit less direct (mV)
+     - Out, fit less direct (mV)
+   * - As the script makes it
+     - 0.009
+     - -0.114
+   * - B left out at out
+     - 
+     - -1.668
+   * - p from C2/(C2 + CR1) = 50/51
+     - -2.187
+     - 3.861
+   * - p = 50/54
+     - 0.331
+     - -4.251
+   * - Fit starting one period late
+     - 0.324
+     - -0.367
+   * - Figure with its sign swapped
+     - 17.204
+     - -30.330
+
+The direct figure has an error of its own of a few tens of uV, because its reference is a single sample at ngspice's default tolerance (section 1's last samples scatter by about 0.04 mV at tt), so the bar of section 1 cannot be much tighter.
+
+The plan's bound for the deterministic release error is 2 mV at out, about 0.7 mV of it from section 1. The figures below are the fitted ones from ``signoff sim signoff/scf_bump.toml section_release -j 2 --samples 0`` on the extracted sections at commit 1bc5471, with the 200-period figures of the earlier form of the bench (at the commit that added the release bench) in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -263,59 +294,61 @@ The plan's bound for the deterministic release error is 2 mV at out, about 0.7 m
      - ff_cold
      - ff_hot
    * - Section 1, +0.8 V, 45 %
-     - -2.83
-     - 1.88
-     - -1.93
-     - -2.76
-     - 2.29
+     - -2.77 (-2.83)
+     - 1.89 (1.88)
+     - -1.92 (-1.93)
+     - -2.79 (-2.76)
+     - 2.24 (2.29)
    * - Section 1, +0.8 V, 55 %
-     - -2.88
-     - 1.39
-     - -1.94
-     - -2.64
-     - 1.63
+     - -2.84 (-2.88)
+     - 1.39 (1.39)
+     - -1.93 (-1.94)
+     - -2.66 (-2.64)
+     - 1.56 (1.63)
    * - Section 1, -0.8 V, 45 %
-     - -8.61
-     - -3.24
-     - -7.13
-     - -9.76
-     - -4.59
+     - -8.60 (-8.61)
+     - -3.19 (-3.24)
+     - -7.14 (-7.13)
+     - -9.81 (-9.76)
+     - -4.65 (-4.59)
    * - Section 1, -0.8 V, 55 %
-     - -8.67
-     - -3.77
-     - -7.17
-     - -9.79
-     - -5.33
+     - -8.67 (-8.67)
+     - -3.69 (-3.77)
+     - -7.18 (-7.17)
+     - -9.84 (-9.79)
+     - -5.40 (-5.33)
    * - Out, +0.8 V, 45 %
-     - -4.36
-     - -8.10
-     - -4.01
-     - -5.19
-     - -11.04
+     - -4.55 (-4.36)
+     - -8.31 (-8.10)
+     - -4.20 (-4.01)
+     - -5.56 (-5.19)
+     - -11.24 (-11.04)
    * - Out, +0.8 V, 55 %
-     - -4.39
-     - -7.58
-     - -4.01
-     - -5.20
-     - -10.36
+     - -4.57 (-4.39)
+     - -7.80 (-7.58)
+     - -4.20 (-4.01)
+     - -5.56 (-5.20)
+     - -10.58 (-10.36)
    * - Out, -0.8 V, 45 %
-     - 15.22
-     - 8.79
-     - 13.24
-     - 17.20
-     - 11.41
+     - 15.11 (15.22)
+     - 8.83 (8.79)
+     - 13.12 (13.24)
+     - 16.84 (17.20)
+     - 11.42 (11.41)
    * - Out, -0.8 V, 55 %
-     - 15.19
-     - 9.31
-     - 13.27
-     - 17.15
-     - 12.06
+     - 15.09 (15.19)
+     - 9.33 (9.31)
+     - 13.15 (13.27)
+     - 16.80 (17.15)
+     - 12.06 (12.06)
 
-Every case misses the bound, by up to 9.8 mV in section 1 and 17.2 mV at out (ff_cold, din -0.8 V), and the duty moves the figures by less than 0.8 mV.
+Every case misses the bound, by up to 9.84 mV in section 1 (ff_cold, din -0.8 V, 55 %) and 16.84 mV at out (ff_cold, din -0.8 V, 45 %), and the duty moves the figures by less than 0.8 mV. The long run at tt (``signoff sim signoff/scf_bump.toml section_release_long -j 2`` at the same commit) gives -8.607 mV and 15.222 mV directly against -8.598 mV and 15.108 mV fitted, a difference of 0.009 mV and -0.114 mV, inside both bars.
 
-With mismatch, 16 samples at tt and 45 % duty, each against its own settled value (stretch row ``out_release_random``, ``signoff sim signoff/scf_bump.toml section_release --corner tt --at duty=0.45 --samples 16`` at the same commit), the error at out has a sigma of 0.51 mV at both inputs (section 1 0.32 mV), so three sigma is 1.5 mV against the plan's random share of 0.7 mV. The samples span -5.67 mV to -3.63 mV at +0.8 V and 13.90 mV to 15.88 mV at -0.8 V. The fit's figure lies within 0.11 mV of the 200-period one in section 1 and within 0.8 mV at out (for example -2.79 mV against -2.83 mV and -4.76 mV against -4.36 mV at tt, +0.8 V, 45 %).
+On this machine, held to two cores (``taskset -c 4,5``, ``-j 2``), the bench at every corner took 97 s, of which each of its 20 runs spent 8.6 s to 10.1 s in ngspice. One 200-period run spent 30 s to 44 s in ngspice, and the former bench took 50.1 s for one condition at tt (``--at din=0.8 --at duty=0.45 -j 1``) where the short form took 14.0 s. The long bench took 35 s.
 
-On the schematic at tt the error is much smaller and nearly the same at both inputs: -1.95 mV in section 1 and +1.81 mV at out at +0.8 V, -1.91 mV and +1.84 mV at -0.8 V (45 %). Making groups of switches ideal in that schematic run (a sw element with 5 kOhm closed, no channel charge) finds the term:
+With mismatch, 16 samples at tt and 45 % duty, each against its own fitted settled value (stretch row ``out_release_random``, ``signoff sim signoff/scf_bump.toml section_release --corner tt --at duty=0.45 --samples 16 -j 2`` at commit 1bc5471, 184 s), the error at out has a sigma of 0.53 mV at both inputs (section 1 0.33 mV), so three sigma is 1.6 mV against the plan's random share of 0.7 mV. The samples span -5.99 mV to -3.84 mV at +0.8 V and 13.67 mV to 15.80 mV at -0.8 V. The 200-period form of the bench gave a sigma of 0.51 mV (section 1 0.32 mV).
+
+On the schematic at tt, in the 200-period form of the bench, the error is much smaller and nearly the same at both inputs: -1.95 mV in section 1 and +1.81 mV at out at +0.8 V, -1.91 mV and +1.84 mV at -0.8 V (45 %). Making groups of switches ideal in that schematic run (a sw element with 5 kOhm closed, no channel charge) finds the term:
 
 .. list-table::
    :header-rows: 1
@@ -674,11 +707,11 @@ The plan splits the 5 mV start-up band at out into shares. Each share below is t
      - From
    * - Deterministic release error
      - 2
-     - 17.2 (ff_cold, din -0.8 V)
-     - Release of the preset, extracted, 200-period figure
+     - 16.8 (ff_cold, din -0.8 V)
+     - Release of the preset, extracted, fitted figure (17.2 in the 200-period form)
    * - Random, three sigma
      - 0.7
-     - 1.5
+     - 1.6
      - Release of the preset, 16 samples at tt
    * - Noise, three sigma
      - 2
@@ -695,6 +728,8 @@ Tests
 -----
 
 tests/test_sections.py checks the settle post-processing on made-up records: an output that settles with a known time constant, an excursion of 0.99 mV and 1.01 mV after the settling, two excursions of unequal size in both orders (the later one counts), a frozen output (50 us, never 0), steps 1.9 % and 2.1 % from the ideal one, and a missing, garbled, too narrow or stepless record, each of which must fail. It checks the offset arithmetic against a hand calculation and refuses a missing, repeated or garbled value. At tt on the schematic it compares each section's end-of-phase step with -(C1 + CR1)/(C2 + CR2) from the unit counts within 2 %, while the same sections with CR1 and CR2 swapped lie 4 % away.
+
+For the release bench it reads made-up records of known A, B and C. A record of 61 samples gives back A in section 1 and the extremum of (A + B n) p^n at out, with either sign. With the fit cut to 31 samples, a late extremum past the last sample (0.74 mV at period 32 against A = -0.62 mV) is taken, and A = -0.9 mV wins against its late extremum of 0.66 mV. A record one sample short of the fit or of the long run's 150 samples, a missing record, a garbled line and an unknown kind of run must fail. In a 200-period record whose last sample lies 0.05 mV above the modes' constant, the fitted figure less the direct one is 0.05 mV, as worked out by hand. A further test holds the deck's default number of periods to one fewer than the samples of the fit.
 
 tests/test_tone_fit.py feeds the fit made-up records. A tone with a 20 mV constant and known modes comes back within 1e-4 dB and 0.01 degree, the cascade started from rest on a cosine at 20 Hz is 0.19 dB off without its modes, and records just inside and just past each limit of the script pass and fail, as do a missing record and a garbled line. It compares the script's target at 64 Hz with the closed form of H(z) from the unit counts (a swap of CR1 and CR2 moves it by 4 dB), and at tt on the schematic each section's fitted gain with that closed form within 0.05 dB and its phase error within 0.1 degree.
 
