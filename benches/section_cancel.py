@@ -20,8 +20,7 @@ CONTROLS = tuple(extracted.CONTROL_EDGES)
 VARIANTS = {"extracted": (), "signals": SIGNALS, "controls": SIGNALS + CONTROLS}
 DIN_V = (0.8, -0.8)
 
-# the release bench's period, its preset ending in the second one, and the periods run after it
-PERIOD_S = 100e-6
+# the release bench's preset ends in its second period; the periods run after it
 RELEASE_AFTER_S = 100e-6
 PERIODS = 36
 
@@ -86,9 +85,9 @@ def deck(header, netlist, din):
     body, count = re.subn(r"(?m)^(\.param .*\bdin=)[-+0-9.e]+", rf"\g<1>{din:g}", body)
     if count != 1:
         fail(f"{DECK} sets din {count} times, not once on a .param line")
-    body, count = re.subn(r"(?m)^tran .*$", f"tran 10n {(2 + PERIODS) * PERIOD_S:.6g} 0 1u", body)
+    body, count = re.subn(r"(?m)^\.param periods=\d+$", f".param periods={PERIODS}", body)
     if count != 1:
-        fail(f"{DECK} has {count} tran lines, not one")
+        fail(f"{DECK} sets periods {count} times, not once on a .param line of its own")
 
     # name inner nets of the op-amp as the flat extraction does (xone.xamp.store_out is xone.xamp_store_out)
     body = re.sub(r"\b(x\w+)\.(x\w+)\.(\w+)", r"\1.\2_\3", body)

@@ -58,13 +58,13 @@ def test_garbled_section_fails(tmp_path):
 def test_deck_sets_the_input_and_the_run_length():
     text = cancel.deck("header.spice", "cells.spice", -0.8)
     assert "din=-0.8 " in text and "din=0.8 " not in text
-    assert f"tran 10n {(2 + cancel.PERIODS) * cancel.PERIOD_S:.6g} 0 1u" in text
+    assert f".param periods={cancel.PERIODS}\n" in text and ".param periods=60" not in text
     assert "v(xone.xamp_store_out)" in text and "xamp.store" not in text
     assert text.splitlines()[1:3] == [".include header.spice", ".include cells.spice"]
 
 
 @pytest.mark.parametrize("change, message", [(("din=0.8 ", "dinput=0.8 "), "sets din 0 times"),
-                                             (("tran 10n", "tran 10n 1m\ntran 10n"), "2 tran lines")])
+                                             ((".param periods=60", ".param periods=60\n.param periods=60"), "sets periods 2 times")])
 def test_deck_refuses_a_changed_release_bench(tmp_path, monkeypatch, change, message):
     deck = tmp_path / "section_release.sp"
     deck.write_text(cancel.DECK.read_text().replace(*change, 1))
@@ -77,7 +77,7 @@ def test_release_errors_are_the_first_samples_against_the_fit(tmp_path):
     count = cancel.PERIODS
     one = modes(1.25, -1.5e-3, 0.0, count=count)
     two = modes(2.05, 0.7e-3, 1e-4, count=count)
-    found = cancel.release_errors(cancel.read_release(release_record(tmp_path / "release.txt", one, two, periods=count)), POLE)
+    found = cancel.release_errors(cancel.read_release(release_record(tmp_path / "release.txt", one, two)), POLE)
     assert found["1"] == pytest.approx(-1.5e-3, abs=1e-6)
     assert found["out"] == pytest.approx(0.7e-3, abs=1e-6)
 
@@ -85,7 +85,7 @@ def test_release_errors_are_the_first_samples_against_the_fit(tmp_path):
 def test_release_errors_of_a_short_run_fail(tmp_path):
     count = cancel.PERIODS - 4
     one = modes(1.25, -1.5e-3, 0.0, count=count)
-    record = cancel.read_release(release_record(tmp_path / "release.txt", one, one, periods=count))
+    record = cancel.read_release(release_record(tmp_path / "release.txt", one, one))
     with pytest.raises(SystemExit, match="fewer than"):
         cancel.release_errors(record, POLE)
 
