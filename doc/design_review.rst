@@ -141,7 +141,7 @@ This table follows each finding of the design review of the scf_bump plan to the
      - The preset error bound applied before the release, while finite-gain, offset and vcm errors arrive at the release.
      - Minor
      - Measure the deterministic bound one clock period after release against the filter's own settled value.
-     - benches/section_release.sp runs the preset and 200 periods after it, and benches/section_post.py takes the largest error of every end-of-p1 sample from the release on against the same run's value 200 periods later (doc/scf_section.rst, Release of the preset), as the stretch rows ``section1_release`` and ``out_release`` at both inputs and duties. Both miss their bounds, a listed item (``aloe:section:release``).
+     - benches/section_release.sp runs the preset and 60 periods after it, and benches/section_post.py fits (A + B n) p^n + C to the end-of-p1 samples from the release on and takes the largest error of the fitted decay over 200 periods against the fitted settled value (doc/scf_section.rst, Release of the preset), as the stretch rows ``section1_release`` and ``out_release`` at both inputs and duties. A 200-period run at tt checks the fit (``section1_release_fit_error`` and ``out_release_fit_error``). Both miss their bounds, a listed item (``aloe:section:release``).
    * - R3-5
      - A low pulse on en narrower than the flops' minimum clear width could power the bias down without clearing the flops.
      - Minor
