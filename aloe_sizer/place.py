@@ -103,9 +103,21 @@ def _grids(units, band_width):
     fitting = []
     for rows in range(5, MAX_SIDE - 1, 2):
         for columns in range(band_width + 2, MAX_SIDE - 1, 2):
-            if rows * columns - band_width >= units:
+            if rows * columns - len(_reserved(rows, columns, band_width)) >= units:
                 fitting.append((rows * columns, abs(rows - columns), -rows, rows, columns))
     return [choice[3:] for choice in sorted(fitting)]
+
+
+def _reserved(rows, columns, band_width):
+    """Positions that only the switched units and dummies take: the centre row, the middle
+    column, which carries the wires of b and c north, and the rows beside the centre row
+    over the switched units, where their top plates are joined."""
+    middle_row, middle_column = rows // 2, columns // 2
+    reach = band_width // 2 - 1
+    taken = {(middle_row, column) for column in range(columns)}
+    taken |= {(row, middle_column) for row in range(rows)}
+    taken |= {(middle_row + side, middle_column + step) for side in (-1, 1) for step in range(-reach, reach + 1)}
+    return taken
 
 
 def place(counts):
@@ -118,8 +130,8 @@ def place(counts):
             return _fill(rows, columns, band, remaining)
         except _Crowded:
             continue
-    raise PlaceError(f"{sum(remaining.values())} units of C1 and C2 and a centre row of {len(band)} positions "
-                     f"need more than {MAX_SIDE} by {MAX_SIDE} positions with the dummy ring")
+    raise PlaceError(f"{sum(remaining.values())} units of C1 and C2, a centre row of {len(band)} positions and the dummies "
+                     f"of the middle column need more than {MAX_SIDE} by {MAX_SIDE} positions with the dummy ring")
 
 
 class _Crowded(Exception):
@@ -130,8 +142,10 @@ def _fill(rows, columns, band, remaining):
     """The map of one grid, or _Crowded when its spare positions don't fit where they may go."""
     middle_row, middle_column = rows // 2, columns // 2
 
-    # centre row
+    # centre row, middle column and their dummies
     grid = [[None] * columns for _ in range(rows)]
+    for row, column in _reserved(rows, columns, len(band)):
+        grid[row][column] = CODE[DUMMY]
     first = middle_column - len(band) // 2
     for offset, mark in enumerate(band):
         grid[middle_row][first + offset] = mark

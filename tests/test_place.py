@@ -15,15 +15,32 @@ def _sections(name):
 
 
 def _check_map(rows, counts):
-    """Assert exact counts, a full dummy ring and every centroid within half a pitch of the centre."""
+    """Assert exact counts, a full dummy ring, dummies where the wires of b and c pass, and every
+    centroid within half a pitch of the centre."""
     assert len({len(row) for row in rows}) == 1
     ring = rows[0] + rows[-1] + "".join(row[0] + row[-1] for row in rows)
     assert set(ring) == {"D"}
+    _check_dummies(rows)
     for name, count in counts.items():
         assert sum(row.count(LETTERS[name]) for row in rows) == count, name
         east, north = place.centroid(rows, LETTERS[name])
         print(f"  {name}: {count} units, centroid {east:+.3f} east and {north:+.3f} north of the centre, in pitches")
         assert abs(east) <= 0.5 and abs(north) <= 0.5, name
+
+
+def _check_dummies(rows):
+    """The centre row holds only switched units and dummies, the middle column only dummies off
+    the centre row, and the rows beside the centre row only dummies over the switched units."""
+    middle_row, middle_column = len(rows) // 2, len(rows[0]) // 2
+    centre = rows[middle_row]
+    assert set(centre) <= {"R", "S", "D"}
+    for number, row in enumerate(rows):
+        if number != middle_row:
+            assert row[middle_column] == "D", f"row {number} of the middle column holds {row[middle_column]}"
+    switched = [column for column, mark in enumerate(centre) if mark in "RS"]
+    for side in (-1, 1):
+        beside = rows[middle_row + side][min(switched):max(switched) + 1]
+        assert set(beside) == {"D"}, f"the row beside the centre row holds {beside} over the switched units"
 
 
 # maps
@@ -172,11 +189,11 @@ def _edited(tmp_path, old, new, count=1):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ('"DADSDRDSDAD"', '"DADSDRDSDBD"', "holds 49 of C1"),
-    ('"DADSDRDSDAD"', '"AADSDRDSDDD"', "outer ring must be dummies"),
-    ('"DADSDRDSDAD"', '"DADSDXDSDAD"', "unknown letters X"),
-    ('"DADSDRDSDAD"', '"DADSDRDSDA"', "differ in length"),
-    ("count = 62", "count = 61", "holds 62 of CD"),
+    ('"DABDDDDDBAD"', '"DBBDDDDDBAD"', "holds 49 of C1"),
+    ('"DABDDDDDBAD"', '"AABDDDDDBDD"', "outer ring must be dummies"),
+    ('"DABDDDDDBAD"', '"DABDDXDDBAD"', "unknown letters X"),
+    ('"DABDDDDDBAD"', '"DABDDDDDBA"', "differ in length"),
+    ("count = 84", "count = 83", "holds 84 of CD"),
     ("[placement]\nrows", "[placement]\ncolumns", "must be a \\[placement\\] table"),
 ])
 def test_bad_map_refused(tmp_path, old, new, words):

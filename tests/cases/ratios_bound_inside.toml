@@ -2,7 +2,7 @@
 unit_um = 5.0
 
 [[section]]
-c1_units = 140
-c2_units = 140
+c1_units = 124
+c2_units = 124
 cr1_units = 1
 cr2_units = 2

@@ -2,7 +2,7 @@
 unit_um = 5.0
 
 [[section]]
-c1_units = 142
-c2_units = 142
+c1_units = 126
+c2_units = 126
 cr1_units = 1
 cr2_units = 2
