@@ -43,16 +43,80 @@ foreach name $capacitors {
     }
 }
 set band [expr {$rows / 2}]
+set middle [expr {$columns / 2}]
 
 # Plates of each capacitor, top plate first
 array set plates {C1 {t1 vi} C2 {t2 vo} CR1 {b a} CR2 {c d} CD {vss vss}}
 
-# Metal2 tracks under each row, as offsets from the unit's centre. The centre row
-# carries a and d too, next to its middle and so furthest from the straps of t1
-# and t2 beside the row; no other row has them.
+# Group the switched units of the centre row into runs of one net, each joined
+# at its column nearest the middle
+set runs {}
+set previous ""
+for {set column 1} {$column < $columns - 1} {incr column} {
+    set net [lindex $plates($device($band,$column)) 0]
+    if {$net ni {b c}} {
+        set previous ""
+        continue
+    }
+    if {$net eq $previous} {
+        lset runs end 1 [concat [lindex $runs end 1] $column]
+    } else {
+        lappend runs [list $net [list $column]]
+    }
+    set previous $net
+}
+foreach run $runs {
+    lassign $run net members
+    set nearest {}
+    foreach column $members {
+        lappend nearest [list [expr {abs($column - $middle)}] $column]
+    }
+    set joint($members) [lindex [lsort -integer -index 0 $nearest] 0 1]
+}
+
+# Take b and c north over the middle column, which must hold only dummies off
+# the centre row. A run on the middle column reaches its wire directly; the
+# other runs of a net join on a metal4 lane north of the centre row, the lane
+# of b nearest the row.
+for {set row 0} {$row < $rows} {incr row} {
+    if {$row != $band && $device($row,$middle) ne "CD"} {
+        fail "row $row of the middle column holds $device($row,$middle), but the wires of b and c need dummies under them"
+    }
+}
+set lanes {}
+foreach net {b c} {
+    set lane_runs($net) {}
+    set direct($net) 0
+    foreach run $runs {
+        lassign $run name members
+        if {$name ne $net} {
+            continue
+        }
+        if {$middle in $members} {
+            set direct($net) 1
+        } else {
+            lappend lane_runs($net) $run
+        }
+    }
+    if {!$direct($net) && [llength $lane_runs($net)] == 0} {
+        fail "no unit of the centre row has its top plate on $net"
+    }
+    if {[llength $lane_runs($net)] > 0} {
+        lappend lanes $net
+    }
+}
+
+# Metal2 tracks under each row, as pairs of a net and its offset from the unit's
+# centre. A plate drops to the first track of its net. vi and vo keep within
+# 0.5 um of the centre line, between two tracks of vss: in the extraction a track
+# 1 um off the centre line couples about 2 aF a row to the wires of b and c above
+# the middle column, and one at 0.5 um does not. The centre row carries a and d
+# between two tracks of vss, which hide them from the straps of t1 and t2 and from
+# the lanes of b and c; no other row has them.
 set track_pitch [iu 1.0]
-array set track_offset [list vss $track_pitch vi [expr {-$track_pitch}] vo 0]
-array set band_offset [list vi [expr {-2 * $track_pitch}] a [expr {-$track_pitch}] vo 0 d $track_pitch vss [expr {2 * $track_pitch}]]
+set south_tracks [list vss $track_pitch vi [expr {$track_pitch / 2}] vo [expr {-$track_pitch / 2}] vss [expr {-$track_pitch}]]
+set north_tracks [list vss [expr {-$track_pitch}] vi [expr {-$track_pitch / 2}] vo [expr {$track_pitch / 2}] vss $track_pitch]
+set band_tracks [list vss [expr {-2 * $track_pitch}] a [expr {-$track_pitch}] d $track_pitch vss [expr {2 * $track_pitch}]]
 
 # Set route dimensions in internal units
 set capm_to_metal3 [iu 1.34]
@@ -65,10 +129,10 @@ set trunk_width [iu 0.5]
 set trunk_pitch [iu 1.0]
 set metal5_width 320
 set metal5_space 320
-set strap_pitch [iu 2.0]
 set bridge_half [iu 0.5]
 set edge_margin [iu 2.0]
-set band_space [iu 2.4]
+set least_band_space [iu 2.4]
+set lane_gap [iu 2.0]
 
 if {[catch {
     units internal
@@ -95,6 +159,17 @@ if {[catch {
     set pitch_y [expr {int(ceil(($m3_y2 - $cap_y1 + $capm_to_metal3 + 10) / 20.0)) * 20}]
     puts [format "%s: %d by %d positions at %.2f um by %.2f um" $cell $columns $rows \
         [expr {$pitch_x / 200.0}] [expr {$pitch_y / 200.0}]]
+
+    # Leave room north of the centre row for the tabs of the switched units, the
+    # lanes and the strap, whose via4 overhangs it
+    set tab_via [expr {$top_y2 + 20 + $via4_side / 2}]
+    set tab_top [expr {$tab_via + $via4_side / 2}]
+    set lane_pitch [expr {$via4_side + $metal4_space}]
+    set lanes_top [expr {$tab_top + ([llength $lanes] > 0 ? $lane_gap : 0) + [llength $lanes] * $lane_pitch}]
+    set strap_width [expr {$pitch_y - $strip_y2 + $strip_y1 - 2 * $metal4_space}]
+    set overhang [expr {max(0, ($via4_side - $strap_width) / 2)}]
+    set needed [expr {$lanes_top + 2 * $metal4_space + $overhang + $strap_width + 20 - $m3_y1 - $pitch_y}]
+    set band_space [expr {max($least_band_space, int(ceil($needed / 20.0)) * 20)}]
 
     # Move the rows beside the centre row out by the same distance on both sides,
     # which keeps every centroid in place
@@ -126,6 +201,31 @@ if {[catch {
         }
     }
 
+    # Cover the dummies of the centre row and each row's dummies around the
+    # middle column, with the column gaps beside them, in metal4 on vss. This
+    # hides the metal2 tracks there from the wires, lanes and plates of b and c.
+    for {set row 1} {$row < $rows - 1} {incr row} {
+        set shielded {}
+        if {$row == $band} {
+            for {set column 1} {$column < $columns - 1} {incr column} {
+                if {$device($row,$column) eq "CD"} {
+                    lappend shielded $column
+                }
+            }
+        } else {
+            for {set column $middle} {$column > 0 && $device($row,$column) eq "CD"} {incr column -1} {
+                lappend shielded $column
+            }
+            for {set column [expr {$middle + 1}]} {$column < $columns - 1 && $device($row,$column) eq "CD"} {incr column} {
+                lappend shielded $column
+            }
+        }
+        foreach column $shielded {
+            rect metal4 [expr {$column * $pitch_x - $pitch_x + $strip_x2 + $metal4_space}] [expr {$row_y($row) + $strip_y1}] \
+                [expr {($column + 1) * $pitch_x + $top_x1 - $metal4_space}] [expr {$row_y($row) + $strip_y2}]
+        }
+    }
+
     # Join the ring's bottom plates into one metal3 ring
     set last_row [expr {$rows - 1}]
     set last_column [expr {$columns - 1}]
@@ -153,23 +253,29 @@ if {[catch {
     for {set row 1} {$row < $last_row} {incr row} {
         set y $row_y($row)
         if {$row == $band} {
-            set offsets [array get band_offset]
+            set tracks $band_tracks
+        } elseif {$row > $band} {
+            set tracks $north_tracks
         } else {
-            set offsets [array get track_offset]
+            set tracks $south_tracks
         }
-        foreach {net offset} $offsets {
+        array unset first_offset
+        foreach {net offset} $tracks {
             set east($net) {}
+            if {![info exists first_offset($net)]} {
+                set first_offset($net) $offset
+            }
         }
         for {set column 0} {$column < $last_column} {incr column} {
             set net [lindex $plates($device($row,$column)) 1]
-            if {![dict exists $offsets $net]} {
+            if {![info exists first_offset($net)]} {
                 fail "$device($row,$column) in row $row has no track for $net"
             }
             set x [expr {$column * $pitch_x + $via2_x}]
-            lappend vias [list via2 $x [expr {$y + [dict get $offsets $net]}] $via2_side]
+            lappend vias [list via2 $x [expr {$y + $first_offset($net)}] $via2_side]
             set east($net) $x
         }
-        foreach {net offset} $offsets {
+        foreach {net offset} $tracks {
             if {$east($net) eq ""} {
                 continue
             }
@@ -214,7 +320,6 @@ if {[catch {
     # outer row, clear of its covers and away from the switched units.
     set strap_x1 [expr {$pitch_x + $top_x1}]
     set strap_x2 [expr {($last_column - 1) * $pitch_x + $top_x2}]
-    set strap_width [expr {$pitch_y - $strip_y2 + $strip_y1 - 2 * $metal4_space}]
     for {set gap 0} {$gap < $last_row} {incr gap} {
         set above [expr {$gap + 1}]
         if {$gap == $band - 1} {
@@ -240,7 +345,6 @@ if {[catch {
     # clear of the via4 that a tab across the gap may carry. Under the wires of t1
     # and t2 the covers are left out, so that the straps there can take a via4 in
     # the middle of the gap.
-    set tab_via [expr {$top_y2 + 20 + $via4_side / 2}]
     set pad_reach [expr {$tab_via + $via4_side / 2}]
     for {set row 1} {$row < $last_row} {incr row} {
         for {set column 1} {$column < $last_column} {incr column} {
@@ -270,63 +374,33 @@ if {[catch {
         }
     }
 
-    # Group the switched units of the centre row into runs of one net. Each run
-    # takes its top plate north on one metal5 wire, from its column nearest the
-    # centre.
-    set middle [expr {$columns / 2}]
-    set columns_of(b) {}
-    set columns_of(c) {}
-    set runs {}
-    set previous ""
-    for {set column 1} {$column < $last_column} {incr column} {
-        set net [lindex $plates($device($band,$column)) 0]
-        if {$net ni {b c}} {
-            set previous ""
-            continue
-        }
-        if {$net eq $previous} {
-            lset runs end 1 [concat [lindex $runs end 1] $column]
-        } else {
-            lappend runs [list $net [list $column]]
-        }
-        set previous $net
-    }
-    foreach run $runs {
-        lassign $run net members
-        set nearest {}
-        foreach column $members {
-            lappend nearest [list [expr {abs($column - $middle)}] $column]
-        }
-        lappend columns_of($net) [lindex [lsort -integer -index 0 $nearest] 0 1]
-    }
-    foreach net {b c} {
-        if {[llength $columns_of($net)] == 0} {
-            fail "no column of the array can take $net out to the north"
-        }
-    }
-
-    # Keep the wires of b and c off the columns of t1 and t2 and their neighbours.
-    # A plane piece between two wires would have no via to its net.
+    # Keep the wires of t1 and t2 off the centre row's switched units and two
+    # columns from the middle. A plane piece between two wires would have no via
+    # to its net.
     foreach net {t1 t2} {
         set column $columns_of($net)
         if {[lindex $plates($device($band,$column)) 0] in {b c}} {
             fail "column $column of the centre row holds a switched unit, and $net can't cross it"
         }
-        foreach other [concat $columns_of(b) $columns_of(c)] {
-            if {abs($other - $column) < 2} {
-                fail "column $other takes a wire of b or c beside the wire of $net in column $column"
-            }
+        if {abs($middle - $column) < 2} {
+            fail "the wires of b and c in column $middle would run beside the wire of $net in column $column"
         }
     }
 
+    # Place the wires of b and c a metal5 pitch apart over the middle column
+    set middle_x [expr {$middle * $pitch_x}]
+    set riser_offset [expr {($metal5_width + $metal5_space) / 2}]
+    set riser_x(b) [expr {$middle_x + $riser_offset}]
+    set riser_x(c) [expr {$middle_x - $riser_offset}]
+
     # A via4 can't stand on the MIM contact under a top plate. A switched unit's
-    # plate reaches its via4 through a metal4 tab just north of it, joined across
+    # plate reaches metal5 through a metal4 tab just north of it, joined across
     # its run above the bottom plates' via3 columns. The via4 of t1 and t2 stand
     # on the straps, in the middle of the gaps.
-    if {$row_y($band) + $tab_via + $via4_side / 2 > $strap_y1($band) - $metal4_space} {
-        fail "no room for a via4 between a top plate of the centre row and the strap above"
+    if {$row_y($band) + $lanes_top + $metal4_space + $overhang > $strap_y1($band)} {
+        fail "no room for the tabs and lanes of b and c between the centre row and the strap above"
     }
-    if {$tab_via + $via4_side / 2 - $strip_y2 - $metal4_space < [iu 0.3]} {
+    if {$tab_top - $strip_y2 - $metal4_space < [iu 0.3]} {
         fail "no room for metal4 across a run between the via3 columns and the row above"
     }
     if {$pitch_y + $top_y1 - $top_y2 < $via4_side + 2 * $metal4_space} {
@@ -335,27 +409,56 @@ if {[catch {
     foreach run $runs {
         lassign $run net members
         set y1 [expr {$row_y($band) + $top_y2 - 10}]
-        set y2 [expr {$row_y($band) + $tab_via + $via4_side / 2}]
+        set y2 [expr {$row_y($band) + $tab_top}]
+        set xs {}
         foreach column $members {
-            set x [expr {$column * $pitch_x + $top_x}]
+            set x [expr {$column == $middle ? $riser_x($net) : $column * $pitch_x + $top_x}]
+            lappend xs $x
             rect metal4 [expr {$x - $via4_side / 2}] $y1 [expr {$x + $via4_side / 2}] $y2
-            if {$column in $columns_of($net)} {
-                set start($column) [expr {$row_y($band) + $tab_via}]
-                lappend vias [list via4 $x $start($column) $via4_side]
+            if {$column == $middle} {
+                set riser_start($net) [expr {$row_y($band) + $tab_via}]
+                lappend vias [list via4 $x $riser_start($net) $via4_side]
             }
         }
-        rect metal4 [expr {[lindex $members 0] * $pitch_x + $top_x - $via4_side / 2}] \
-            [expr {$row_y($band) + $strip_y2 + $metal4_space}] \
-            [expr {[lindex $members end] * $pitch_x + $top_x + $via4_side / 2}] $y2
+        rect metal4 [expr {[lindex $members 0] * $pitch_x + $top_x1}] [expr {$row_y($band) + $strip_y2 + $metal4_space}] \
+            [expr {[lindex $members end] * $pitch_x + $strip_x2}] $y2
+    }
+
+    # Join the runs off the middle column on their lanes, 2 um north of the tabs.
+    # Nearer, a lane couples to the bottom plates of the other capacitor below it
+    # (a to c). A tab that rises to its lane must not cross a lane below it.
+    for {set index 0} {$index < [llength $lanes]} {incr index} {
+        set net [lindex $lanes $index]
+        set y1 [expr {$row_y($band) + $tab_top + $lane_gap + $metal4_space + $index * $lane_pitch}]
+        set y2 [expr {$y1 + $via4_side}]
+        set xs [list $riser_x($net)]
+        foreach run $lane_runs($net) {
+            set x [expr {$joint([lindex $run 1]) * $pitch_x + $top_x}]
+            foreach lower [lrange $lanes 0 [expr {$index - 1}]] {
+                if {$x + $via4_side / 2 + $metal4_space > $lane_x1($lower) && $x - $via4_side / 2 - $metal4_space < $lane_x2($lower)} {
+                    fail "a tab of $net in column $joint([lindex $run 1]) would cross the lane of $lower"
+                }
+            }
+            lappend xs $x
+            rect metal4 [expr {$x - $via4_side / 2}] [expr {$row_y($band) + $tab_top - 10}] [expr {$x + $via4_side / 2}] $y2
+        }
+        set lane_x1($net) [expr {[tcl::mathfunc::min {*}$xs] - $via4_side / 2}]
+        set lane_x2($net) [expr {[tcl::mathfunc::max {*}$xs] + $via4_side / 2}]
+        rect metal4 $lane_x1($net) $y1 $lane_x2($net) $y2
+        set y [expr {($y1 + $y2) / 2}]
+        lappend vias [list via4 $riser_x($net) $y $via4_side]
+        if {![info exists riser_start($net)]} {
+            set riser_start($net) $y
+        }
     }
 
     # Cover the south half with metal5 on t1 and the north half with metal5 on t2,
     # each up to the wire of the other net, so that t1 and t2 see alike wiring.
-    # The north plane is slotted for b and c, so that the edges of their wires see
-    # t2 beside them and not the bottom plates below. It stops over the middle of
-    # the row above the centre row: nearer, it adds more to a and d on t2, which
-    # act as CR, than it takes from b and c on vi and vo. The south plane mirrors it.
+    # The north plane has one slot for both wires of b and c. It stops over the
+    # middle of the row above the centre row: nearer, it adds more to a and d on
+    # t2, which act as CR, than it takes from b and c on vi and vo.
     set slot [expr {$metal5_width + 2 * $metal5_space}]
+    set riser_slot [expr {2 * ($riser_offset + $metal5_width / 2 + $metal5_space)}]
     set west_edge [expr {$pitch_x + $m3_x1}]
     set east_edge [expr {($last_column - 1) * $pitch_x + $m3_x2}]
     set t1_x [expr {$columns_of(t1) * $pitch_x + $top_x}]
@@ -363,12 +466,9 @@ if {[catch {
     set plane(t1) [list $west_edge [expr {$row_y(0) + $m3_y1}] [expr {$t2_x - $slot / 2}] $row_y([expr {$band - 1}])]
     set plane(t2) [list [expr {$t1_x + $slot / 2}] $row_y([expr {$band + 1}]) $east_edge [expr {$row_y($last_row) + $m3_y2}]]
     set slots(t1) {}
-    set slots(t2) {}
-    foreach column [concat $columns_of(b) $columns_of(c)] {
-        lappend slots(t2) [expr {$column * $pitch_x + $top_x}]
-    }
+    set slots(t2) [list $middle_x]
     foreach net {t1 t2} {
-        slotted_plane metal5 {*}$plane($net) $slots($net) $slot
+        slotted_plane metal5 {*}$plane($net) $slots($net) $riser_slot
     }
 
     # Stand a via4 on each strap wherever metal5 of its net lies above: on the
@@ -397,7 +497,7 @@ if {[catch {
             }
             set on_plane [expr {$y > $y1 && $y < $y2 && $x - $slot / 2 >= $x1 && $x + $slot / 2 <= $x2}]
             foreach slot_x $slots($net) {
-                if {abs($x - $slot_x) < $slot} {
+                if {abs($x - $slot_x) < ($riser_slot + $slot) / 2} {
                     set on_plane 0
                 }
             }
@@ -407,30 +507,19 @@ if {[catch {
         }
     }
 
-    # Take b, c, t1 and t2 up on metal5 beyond the ring, join the columns of b and
-    # of c on metal4 there, and carry one column of each on to the north edge.
-    # The wires of t1 and t2 start at their lowest via.
-    set join_y [expr {$tap_y2 + $edge_margin}]
-    set join(b) $join_y
-    set join(c) [expr {$join_y + $strap_pitch}]
-    set north [expr {$join(c) + $strap_pitch + $edge_margin}]
+    # Take b, c, t1 and t2 up on metal5 to the north edge, each from its lowest via
+    set north [expr {$tap_y2 + $edge_margin}]
+    foreach net {t1 t2} {
+        set column $columns_of($net)
+        set port_x($net) [expr {$column * $pitch_x + $top_x}]
+        set riser_start($net) $start($column)
+    }
+    foreach net {b c} {
+        set port_x($net) $riser_x($net)
+    }
     foreach net {b c t1 t2} {
-        set port_column($net) [lindex [lsort -integer $columns_of($net)] 0]
-        set xs {}
-        foreach column $columns_of($net) {
-            set x [expr {$column * $pitch_x + $top_x}]
-            lappend xs $x
-            set end [expr {$column == $port_column($net) ? $north : $join($net) + $metal5_width / 2}]
-            rect metal5 [expr {$x - $metal5_width / 2}] [expr {$start($column) - $metal5_width / 2}] \
-                [expr {$x + $metal5_width / 2}] $end
-        }
-        if {[llength $xs] > 1} {
-            foreach x $xs {
-                lappend vias [list via4 $x $join($net) $via4_side]
-            }
-            rect metal4 [expr {[tcl::mathfunc::min {*}$xs] - $via4_side / 2}] [expr {$join($net) - $via4_side / 2}] \
-                [expr {[tcl::mathfunc::max {*}$xs] + $via4_side / 2}] [expr {$join($net) + $via4_side / 2}]
-        }
+        rect metal5 [expr {$port_x($net) - $metal5_width / 2}] [expr {$riser_start($net) - $metal5_width / 2}] \
+            [expr {$port_x($net) + $metal5_width / 2}] $north
     }
 
     # Paint the vias last, so that no wire paints over them
@@ -447,7 +536,7 @@ if {[catch {
             label_port $net metal3 $index [expr {$trunk_x($net) - $trunk_width / 2}] $south \
                 [expr {$trunk_x($net) + $trunk_width / 2}] [expr {$south + $trunk_width}]
         } elseif {$net in {t1 t2 b c}} {
-            set x [expr {$port_column($net) * $pitch_x + $top_x}]
+            set x $port_x($net)
             label_port $net metal5 $index [expr {$x - $metal5_width / 2}] [expr {$north - $metal5_width}] \
                 [expr {$x + $metal5_width / 2}] $north
         } else {

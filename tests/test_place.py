@@ -255,3 +255,14 @@ def test_layout_without_a_map_refused(tmp_path):
     run = magic(ROOT / "layout" / "scf_caparray.tcl", folder, "scf_caparray1")
     assert run.returncode != 0 and "no placement map" in run.stdout + run.stderr
     assert not (folder / "scf_caparray1.mag").exists()
+
+
+def test_layout_with_a_unit_under_the_wires_refused(tmp_path):
+    path = _edited(tmp_path, '"DBABADABABD"', '"DBABDAABABD"')
+    read = sizes.read(path)
+    apply.apply(read, ROOT / "xschem", tmp_path / "build")
+    folder = tmp_path / "build" / "layout"
+    print("drawing scf_caparray1 with a unit of C1 in the middle column, expecting a refusal")
+    run = magic(ROOT / "layout" / "scf_caparray.tcl", folder, "scf_caparray1")
+    assert run.returncode != 0 and "middle column holds C1" in run.stdout + run.stderr
+    assert not (folder / "scf_caparray1.mag").exists()
