@@ -5,7 +5,7 @@ Each first-order section keeps its four capacitors in one array of equal ``cap_m
 
 In normal operation the section's switches join t1 and t2 to its summing node x, so that C1 and C2 act as one capacitor each between their driven net and x. During the fast-start preset the same top plates are switched to vcm, apart from x, while C1 tracks vi and C2 tracks vo. t1 and t2 therefore always stand at one potential, at x or at vcm.
 
-The units are placed in common centroid. The switched units CR1 and CR2 sit in the centre row, in point-symmetric pairs about the centre cell, and a capacitor with an odd count puts its odd unit on the centre cell. C1 and C2 fill the rest of the array as a checkerboard, also in point-symmetric pairs, so that the centroid of every capacitor falls on the centre of the array. Positions left over are grounded dummies, and a full ring of grounded dummies surrounds the array.
+The units are placed in common centroid. The switched units CR1 and CR2 sit in the centre row, in point-symmetric pairs about the centre cell, and a capacitor with an odd count puts its odd unit on the centre cell. C1 and C2 fill the rest of the array as a checkerboard, also in point-symmetric pairs, so that the centroid of every capacitor falls on the centre of the array. The wires of b and c leave the centre row northwards over the middle column, so the middle column, the rest of the centre row and the positions beside the switched units in the rows next to the centre row hold grounded dummies. Positions left over are grounded dummies too, and a full ring of grounded dummies surrounds the array.
 
 Ports
 -----
@@ -54,24 +54,26 @@ You write both maps with ``aloe-sizer place`` (or ``make place``) from the unit 
 .. code-block:: text
 
    DDDDDDDDDDD
-   DDDABABDDDD
-   DBABABABABD
-   DABABABABAD
-   DBABABABABD
-   DABABABABAD
-   DBABABABABD
-   DADSDRDSDAD
-   DBABABABABD
-   DABABABABAD
-   DBABABABABD
-   DABABABABAD
-   DBABABABABD
-   DDDDBABADDD
+   DABABDBADDD
+   DBABADABABD
+   DABABDBABAD
+   DBABADABABD
+   DABABDBABAD
+   DBABADABABD
+   DABDDDDDBAD
+   DDDSDRDSDDD
+   DABDDDDDBAD
+   DBABADABABD
+   DABABDBABAD
+   DBABADABABD
+   DABABDBABAD
+   DBABADABABD
+   DDDABDBABAD
    DDDDDDDDDDD
 
-In the centre row, every run of switched units of one capacitor has a dummy on its west and on its east side, so that no other net faces its plates across a column gap. The centre row of section 2 is DADSDRRDRRDSDAD, in an array of 15 by 11 positions with the ring. The grid is the smallest one of odd rows and columns that holds the units with at least one column of C1 and C2 on either side of the centre row. Spare positions are taken from the outermost pairs and never from the centre row, nor from the rows beside it outside the switched units' columns.
+In the centre row, every run of switched units of one capacitor has a dummy on its west and on its east side, so that no other net faces its plates across a column gap, and every other position is a dummy. The middle column holds dummies in every row but the centre row, and the rows beside the centre row hold dummies from the first to the last switched unit. The centre row of section 2 is DDDSDRRDRRDSDDD, in an array of 15 by 13 positions with the ring. The grid is the smallest one of odd rows and columns that holds C1 and C2 besides these dummies, with at least one column on either side of the switched units for the wires of t1 and t2. Spare positions are taken from the outermost pairs and never from the rows beside the centre row outside the switched units' columns.
 
-``place`` refuses a count that is not a whole number of at least 1, more than one capacitor with an odd count, and an array that needs more than 19 by 19 positions with its ring. The sizes reader refuses a map whose letter counts differ from the device counts, whose outer ring is not all dummies, or that holds an unknown letter.
+``place`` refuses a count that is not a whole number of at least 1, more than one capacitor with an odd count, and an array that needs more than 19 by 19 positions with its ring. The sizes reader refuses a map whose letter counts differ from the device counts, whose outer ring is not all dummies, or that holds an unknown letter. The generator refuses a map with a unit other than a dummy in the middle column off the centre row.
 
 Plates and wiring
 -----------------
@@ -80,18 +82,22 @@ Terminal c0 of the kit's ``cap_mim_m3_1`` is the top plate (capm, joined to meta
 
 The driven-side nets leave the array on the west side and reach their ports at the south edge, and the x-side nets leave on the north side. The two never run side by side:
 
-- Each bottom plate drops through a via2, between its MIM and the kit's via3 column, onto a metal 2 track under its row. The tracks run west under the dummy ring to metal 3 trunks for vi, vo, a and d outside the ring, which run south to the ports. Only the centre row carries the a and d tracks, next to its middle, so these never pass under another row and keep furthest from the top-plate straps beside the centre row. The vss tracks end on a substrate tap ring around the array.
+- Each bottom plate drops through a via2, between its MIM and the kit's via3 column, onto a metal 2 track under its row. The tracks run west under the dummy ring to metal 3 trunks for vi, vo, a and d outside the ring, which run south to the ports. Every row other than the centre row has four tracks: vi and vo 0.5 um either side of the row's centre line, and a track of vss 1 um either side. In the extraction a track 1 um off the centre line couples to the wires of b and c where it passes under the middle column, and one 0.5 um off does not. The centre row carries a and d 1 um either side of its centre line, with a track of vss 2 um either side, so a and d never pass under another row. The vss tracks end on a substrate tap ring around the array.
 - Each gap between two rows holds one metal 4 strap, on t1 and t2 in turn outwards from the centre row, with t1 just south of it and t2 just north. Every row therefore has a strap of each net beside it, and C1 and C2 stay two separate networks in the checkerboard. Each top plate of C1 and C2 reaches the strap of its own net across one gap and covers the edge of its bottom plate on the other gap with its own metal 4.
 - A metal 5 plane on t1 covers the south half of the array and one on t2 the north half. t1 goes north on a metal 5 wire in the first column inside the ring and t2 in the last, and every strap takes a via4 to the plane or the wire of its net. The wiring of t1 is the mirror image of that of t2 about the centre of the array, so that both nets see about the same wiring capacitance.
-- Each run of switched units joins its top plates on metal 4 north of the plates and takes them north on one metal 5 wire through a slot of the t2 plane, so that the wires' edges see t2 and not the bottom plates below. Beyond the ring the wires of b and of c are joined on metal 4, and one wire of each goes on to the north edge with the wires of t1 and t2.
-- Every dummy ties its top plate to its bottom plate with metal 4, and the ring's bottom plates form one metal 3 ring on vss.
+- Each run of switched units joins its top plates on metal 4 just north of the plates, across the whole width of the run. b and c go north on two metal 5 wires over the middle column, c 1.6 um west and b 1.6 um east of its centre, through one slot of the t2 plane. A run on the middle column takes its via4 to its wire directly. The other runs of a net join on a metal 4 lane north of the centre row, the lane of b nearest the row, and the lane takes a via4 to the wire of its net. The lanes keep 2 um from the runs, because nearer the lane of c couples to the bottom plates of CR1 below it.
+- Every dummy ties its top plate to its bottom plate with metal 4, and the ring's bottom plates form one metal 3 ring on vss. The dummies of the centre row, and in every other row the dummies around the middle column, are covered in metal 4 on vss that reaches over the column gaps on both sides, so that the wires and lanes of b and c do not see the metal 2 tracks in the gaps.
 
-The rows beside the centre row are moved out by 2.4 um on both sides, which keeps the centroids in place and keeps the straps of t1 and t2 in those gaps further from the switched units' bottom plates. The pitch is 8.10 um by 6.60 um, set by the 1.34 um that the kit requires from a MIM to foreign metal 3.
+The rows beside the centre row are moved out by the same distance on both sides, which keeps the centroids in place and leaves room north of the centre row for the runs, the lanes and the strap of t2: 5.1 um in ``scf_caparray1``, with one lane, and 6.6 um in ``scf_caparray2``, with two (at least 2.4 um). The pitch is 8.10 um by 6.60 um, set by the 1.34 um that the kit requires from a MIM to foreign metal 3.
+
+The metal 4 on vss sits between b or c and the bottom plates only, inside the array, which has no vcm port. b and c already faced several fF of vss in the array before it was added (2.95 fF and 9.74 fF in ``scf_caparray1``, 6.94 fF and 10.67 fF in ``scf_caparray2``, from ``signoff extract signoff/scf_bump.toml scf_caparray1 scf_caparray2`` at commit 2152812), and vss does not move during the preset.
+
+The placement and the shields are there for the preset. During the preset's last p1 the top plates of C1 and C2 sit on vcm, so b and c are summed with CR1 and CR2 alone, while vo (and in section 2 also vi) moves. Any capacitance from vi or vo to b or c then moves the preset by its share of CR2, as the plan explains in section "The preset's summing node". In the layout at commit 2152812 the wires of b and c rose over the C1 and C2 units above each run, and vi and vo to b and c lay between 0.11 fF and 0.26 fF in both arrays.
 
 Layout figures
 --------------
 
-These figures come from ``signoff run signoff/scf_bump.toml --only drc,lvs,pex``, ``signoff extract signoff/scf_bump.toml scf_caparray1 scf_caparray2`` and ``make checks`` at commit 827a7de. Both cells passed drc in both decks, lvs with sizes (165 devices and 9 ports, in the configured port order) and pex. The rest of the sign-off, whose benches do not read the arrays, was not run for them. The wiring capacitance of t1 and of t2 is the sum of every extracted wiring capacitance on that net, t1 to t2 included.
+These figures come from ``signoff run signoff/scf_bump.toml --only drc,lvs,pex -j 1`` and ``make views checks`` (which runs ``signoff extract signoff/scf_bump.toml`` on both arrays and both sections) at commit ec5e0e2. Both cells passed drc in both decks, lvs with sizes (187 and 195 devices and 9 ports, in the configured port order) and pex, and so did both sections. The rest of the sign-off, whose benches do not read the arrays, was not run for them. The outline is the bounding box that Magic reports for the cell and the area is signoff's figure. The wiring capacitance of t1 and of t2 is the sum of every extracted wiring capacitance on that net, t1 to t2 included.
 
 .. list-table::
    :header-rows: 1
@@ -100,25 +106,31 @@ These figures come from ``signoff run signoff/scf_bump.toml --only drc,lvs,pex``
      - scf_caparray1
      - scf_caparray2
    * - Outline (um)
-     - 93.39 by 113.20
-     - 125.79 by 86.80
+     - 93.39 by 125.80
+     - 125.79 by 102.40
    * - Area (um2)
-     - 10,579
-     - 10,924
+     - 11,756
+     - 12,887
    * - Wiring capacitance (fF)
-     - 1,215.0
-     - 1,259.7
+     - 1,487.8
+     - 1,578.2
    * - Wiring capacitance of t1 (fF)
-     - 476.7
-     - 483.6
+     - 534.9
+     - 565.3
    * - Wiring capacitance of t2 (fF)
-     - 489.8
-     - 493.5
+     - 526.3
+     - 560.7
    * - t1 to t2 (fF)
-     - 173.2
-     - 171.0
+     - 196.7
+     - 203.2
+   * - b to vss (fF)
+     - 11.81
+     - 11.75
+   * - c to vss (fF)
+     - 14.28
+     - 12.84
 
-The extracted netlist, build/extracted/CELL.spice, keeps the port names as net names and has no other nets. Each unit is an instance of ``sky130_fd_pr__cap_mim_m3_1`` with its top plate first, the dummies included with both plates on vss, and the wiring capacitances stand as lines ``Cw<n> NET1 NET2 FARADS`` between ports. The capacitances between a driven-side and an x-side net outside C1 and C2, as the extraction gave them (fF), are:
+The extracted netlist, build/extracted/CELL.spice, keeps the port names as net names and has no other nets. Each unit is an instance of ``sky130_fd_pr__cap_mim_m3_1`` with its top plate first, the dummies included with both plates on vss, and the wiring capacitances stand as lines ``Cw<n> NET1 NET2 FARADS`` between ports. The capacitances between a driven-side and an x-side net outside C1 and C2, as the extraction gave them (fF), are below, with those that ``signoff extract`` gave at commit 2152812 in brackets. A pair that the extraction leaves out is given as 0.
 
 .. list-table::
    :header-rows: 1
@@ -127,45 +139,45 @@ The extracted netlist, build/extracted/CELL.spice, keeps the port names as net n
      - scf_caparray1
      - scf_caparray2
    * - a to b
-     - 2.757
-     - 11.863
+     - 3.077 (2.757)
+     - 12.256 (11.863)
    * - d to c
-     - 5.514
-     - 5.514
-   * - a to c
-     - 0.0035
-     - 0.0035
-   * - d to b
-     - 0.0035
-     - 0.0191
+     - 5.916 (5.514)
+     - 5.914 (5.514)
    * - vi to b
-     - 0.1097
-     - 0.2485
+     - 0 (0.1097)
+     - 0 (0.2485)
    * - vi to c
-     - 0.1922
-     - 0.1695
+     - 0 (0.1922)
+     - 0 (0.1695)
    * - vo to b
-     - 0.1259
-     - 0.1480
+     - 0 (0.1259)
+     - 0 (0.1480)
    * - vo to c
-     - 0.2572
-     - 0.2004
+     - 0 (0.2572)
+     - 0 (0.2004)
+   * - a to c
+     - 0.0177 (0.0035)
+     - 0.0185 (0.0035)
+   * - d to b
+     - 0 (0.0035)
+     - 0.0123 (0.0191)
    * - a to t1
-     - 0.0595
-     - 0.2157
+     - 0.0148 (0.0595)
+     - 0.0377 (0.2157)
    * - a to t2
-     - 0.0485
-     - 0.1251
+     - 0.0019 (0.0485)
+     - 0.0046 (0.1251)
    * - d to t1
-     - 0.1054
-     - 0.1076
+     - 0.0288 (0.1054)
+     - 0.0191 (0.1076)
    * - d to t2
-     - 0.1003
-     - 0.1035
+     - 0.0044 (0.1003)
+     - 0.0026 (0.1035)
 
-Note that a to b and d to c lie across the switched capacitors' own plates, in parallel with CR1 and CR2. Most of them is each unit's top-plate metal 4 over its own bottom plate, which every C1 and C2 unit carries too (vi to t1 is 170.8 fF over the 50 units of C1 in scf_caparray1). Every other pair of a driven-side and an x-side net stays below the 0.5 fF that finding S7 of the Design review of the scf_bump plan sets, the largest being vo to c at 0.26 fF in scf_caparray1 and vi to b at 0.25 fF in scf_caparray2. The couplings of a and d to t1 and t2 act as further CR1 and CR2 and stay below 0.22 fF.
+Note that a to b and d to c lie across the switched capacitors' own plates, in parallel with CR1 and CR2. Most of them is each unit's top-plate metal 4 over its own bottom plate, which every C1 and C2 unit carries too (vi to t1 is 168.8 fF over the 50 units of C1 in ``scf_caparray1``), and the metal 4 that joins each run across the north edge of its plates adds 0.3 fF to 0.4 fF to each of these four figures. a to c and d to b are charged in p1 and emptied in p2 like CR1 and CR2, in normal operation and in the preset alike, so they move the ratios and not the preset. The couplings of a and d to t1 and t2 act as further CR1 and CR2 in normal operation only, because t1 and t2 sit on vcm during the preset, so they are kept small as well. Every pair stays below the 0.5 fF that finding S7 of the Design review of the scf_bump plan sets, the largest being a to t1 at 0.038 fF in ``scf_caparray2``.
 
-In the checkerboard each bottom plate of C1 also faces top plates of C2, and each bottom plate of C2 those of C1. vi to t2 is 41.8 fF in scf_caparray1 and 41.6 fF in scf_caparray2, and vo to t1 is 41.3 fF and 41.4 fF. Because t1 and t2 always stand at one potential, this wiring is charged and emptied like C1 and C2 themselves. ``aloe-sizer check coupling`` therefore prints it as part of C1 and C2 and does not hold it to the 0.5 fF, and ``aloe-sizer check ratios`` counts it into C1 and C2 with every other capacitance from their driven plates to the x side. The ratios check gave these deviations from the unit counts (%):
+In the checkerboard each bottom plate of C1 also faces top plates of C2, and each bottom plate of C2 those of C1. vi to t2 is 41.2 fF in ``scf_caparray1`` and 42.3 fF in ``scf_caparray2``, and vo to t1 is 39.2 fF and 41.0 fF. Because t1 and t2 always stand at one potential, this wiring is charged and emptied like C1 and C2 themselves. ``aloe-sizer check coupling`` therefore prints it as part of C1 and C2 and does not hold it to the 0.5 fF, and ``aloe-sizer check ratios`` counts it into C1 and C2 with every other capacitance from their driven plates to the x side. The ratios check gave these deviations from the unit counts (%):
 
 .. list-table::
    :header-rows: 1
@@ -174,18 +186,18 @@ In the checkerboard each bottom plate of C1 also faces top plates of C2, and eac
      - Section 1
      - Section 2
    * - CR1/C1
-     - -2.413
-     - -2.115
+     - -1.895
+     - -2.041
    * - CR2/C2
-     - -2.416
-     - -2.407
+     - -2.137
+     - -2.244
    * - C1/C2
-     - +0.009
-     - +0.021
+     - -0.006
+     - -0.020
 
-The extracted cascade lies +0.0553 dB from the drawn units at 20 Hz, its worst check frequency, within the 0.1 dB bound.
+The extracted cascade lies +0.0539 dB from the drawn units at 20 Hz, its worst check frequency, within the 0.1 dB bound.
 
 Building
 --------
 
-``make views`` writes the sized schematic copies and the layout parameters with ``aloe-sizer apply``, netlists both schematics and runs the generator once for each cell, with the cell's name in CELL. The generator stops with an error when the units differ in size, when the map is missing or disagrees with the counts, when the unit leaves no room for a via, when a top plate has no strap of its net beside it, or when a wire of b or c would fall on or next to the column of t1 or t2, and never draws a default array.
+``make views`` writes the sized schematic copies and the layout parameters with ``aloe-sizer apply``, netlists both schematics and runs the generator once for each cell, with the cell's name in CELL. The generator stops with an error when the units differ in size, when the map is missing or disagrees with the counts, when the unit leaves no room for a via, when a top plate has no strap of its net beside it, when the middle column holds a unit other than a dummy off the centre row, when the middle column lies within two columns of the wire of t1 or t2, when the runs and lanes of b and c leave no room for the strap north of the centre row, or when a run would have to cross the lane of the other net, and never draws a default array.

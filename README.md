@@ -68,7 +68,7 @@ The sizes files of the op-amp and the switches were picked by hand and will be r
 
 ## Capacitor arrays
 
-`aloe-sizer place` (or `make place`) reads the ratios file (default sizes/scf_bump_ratios.toml) and writes the sizes file of each section's capacitor array, sizes/scf_caparray1.toml and sizes/scf_caparray2.toml. Each holds the unit side, the unit counts of C1, C2, CR1, CR2 and the dummies CD, and a common-centroid placement map, one string of letters for each row from north to south (A for C1, B for C2, R for CR1, S for CR2, D for a grounded dummy). The files are generated, and the committed copies must match the command's output (a test checks this).
+`aloe-sizer place` (or `make place`) reads the ratios file (default sizes/scf_bump_ratios.toml) and writes the sizes file of each section's capacitor array, sizes/scf_caparray1.toml and sizes/scf_caparray2.toml. Each holds the unit side, the unit counts of C1, C2, CR1, CR2 and the dummies CD, and a common-centroid placement map, one string of letters for each row from north to south (A for C1, B for C2, R for CR1, S for CR2, D for a grounded dummy). The centre row holds only the switched units and dummies, and the middle column and the positions beside the switched units in the rows next to the centre row hold dummies, so that the wires of b and c run north over grounded units only. The files are generated, and the committed copies must match the command's output (a test checks this).
 
 `place` exits with status 1 and its reason, and writes nothing, when a count is not a whole number of at least 1, when more than one capacitor has an odd count (only one odd unit can take the centre cell), when the map would need more than 19 by 19 positions with its dummy ring, or when the ratios file is missing or garbled. The sizes reader refuses a map whose counts differ from the device counts, whose outer ring is not all dummies, or that holds an unknown letter. The cells are described in doc/scf_caparray.rst.
 
