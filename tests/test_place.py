@@ -266,3 +266,23 @@ def test_layout_with_a_unit_under_the_wires_refused(tmp_path):
     run = magic(ROOT / "layout" / "scf_caparray.tcl", folder, "scf_caparray1")
     assert run.returncode != 0 and "middle column holds C1" in run.stdout + run.stderr
     assert not (folder / "scf_caparray1.mag").exists()
+
+
+def test_layout_with_crossing_runs_refused(tmp_path):
+    """A centre row with CR1 outside CR2, the reverse of what place writes, whose runs of c
+    would have to cross the lane of b."""
+    rows = ["DDDDDDDDDDD", "DABABDBABAD", "DBDDDDDDDAD", "DDRDSDSDRDD", "DBDDDDDDDAD", "DABABDBABAD", "DDDDDDDDDDD"]
+    counts = {name: sum(row.count(mark) for row in rows) for name, mark in LETTERS.items()}
+    text = 'kit = "sky130"\ncell = "scf_caparray1"\n'
+    for name, count in counts.items():
+        text += f"\n[device.{name}]\nw = 5.0\nl = 5.0\ncount = {count}\n"
+    text += "\n[placement]\nrows = [\n" + "".join(f'    "{row}",\n' for row in rows) + "]\n"
+    path = tmp_path / "scf_caparray1.toml"
+    path.write_text(text)
+    read = sizes.read(path)
+    apply.apply(read, ROOT / "xschem", tmp_path / "build")
+    folder = tmp_path / "build" / "layout"
+    print("drawing scf_caparray1 with CR1 outside CR2 in the centre row, expecting a refusal")
+    run = magic(ROOT / "layout" / "scf_caparray.tcl", folder, "scf_caparray1")
+    assert run.returncode != 0 and "would cross the lane of b" in run.stdout + run.stderr
+    assert not (folder / "scf_caparray1.mag").exists()
