@@ -15,15 +15,32 @@ def _sections(name):
 
 
 def _check_map(rows, counts):
-    """Assert exact counts, a full dummy ring and every centroid within half a pitch of the centre."""
+    """Assert exact counts, a full dummy ring, dummies where the wires of b and c pass, and every
+    centroid within half a pitch of the centre."""
     assert len({len(row) for row in rows}) == 1
     ring = rows[0] + rows[-1] + "".join(row[0] + row[-1] for row in rows)
     assert set(ring) == {"D"}
+    _check_dummies(rows)
     for name, count in counts.items():
         assert sum(row.count(LETTERS[name]) for row in rows) == count, name
         east, north = place.centroid(rows, LETTERS[name])
         print(f"  {name}: {count} units, centroid {east:+.3f} east and {north:+.3f} north of the centre, in pitches")
         assert abs(east) <= 0.5 and abs(north) <= 0.5, name
+
+
+def _check_dummies(rows):
+    """The centre row holds only switched units and dummies, the middle column only dummies off
+    the centre row, and the rows beside the centre row only dummies over the switched units."""
+    middle_row, middle_column = len(rows) // 2, len(rows[0]) // 2
+    centre = rows[middle_row]
+    assert set(centre) <= {"R", "S", "D"}
+    for number, row in enumerate(rows):
+        if number != middle_row:
+            assert row[middle_column] == "D", f"row {number} of the middle column holds {row[middle_column]}"
+    switched = [column for column, mark in enumerate(centre) if mark in "RS"]
+    for side in (-1, 1):
+        beside = rows[middle_row + side][min(switched):max(switched) + 1]
+        assert set(beside) == {"D"}, f"the row beside the centre row holds {beside} over the switched units"
 
 
 # maps
@@ -172,11 +189,11 @@ def _edited(tmp_path, old, new, count=1):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ('"DADSDRDSDAD"', '"DADSDRDSDBD"', "holds 49 of C1"),
-    ('"DADSDRDSDAD"', '"AADSDRDSDDD"', "outer ring must be dummies"),
-    ('"DADSDRDSDAD"', '"DADSDXDSDAD"', "unknown letters X"),
-    ('"DADSDRDSDAD"', '"DADSDRDSDA"', "differ in length"),
-    ("count = 62", "count = 61", "holds 62 of CD"),
+    ('"DABDDDDDBAD"', '"DBBDDDDDBAD"', "holds 49 of C1"),
+    ('"DABDDDDDBAD"', '"AABDDDDDBDD"', "outer ring must be dummies"),
+    ('"DABDDDDDBAD"', '"DABDDXDDBAD"', "unknown letters X"),
+    ('"DABDDDDDBAD"', '"DABDDDDDBA"', "differ in length"),
+    ("count = 84", "count = 83", "holds 84 of CD"),
     ("[placement]\nrows", "[placement]\ncolumns", "must be a \\[placement\\] table"),
 ])
 def test_bad_map_refused(tmp_path, old, new, words):
@@ -237,4 +254,35 @@ def test_layout_without_a_map_refused(tmp_path):
     parameters.write_text(text[:text.index("array set device_of")])
     run = magic(ROOT / "layout" / "scf_caparray.tcl", folder, "scf_caparray1")
     assert run.returncode != 0 and "no placement map" in run.stdout + run.stderr
+    assert not (folder / "scf_caparray1.mag").exists()
+
+
+def test_layout_with_a_unit_under_the_wires_refused(tmp_path):
+    path = _edited(tmp_path, '"DBABADABABD"', '"DBABDAABABD"')
+    read = sizes.read(path)
+    apply.apply(read, ROOT / "xschem", tmp_path / "build")
+    folder = tmp_path / "build" / "layout"
+    print("drawing scf_caparray1 with a unit of C1 in the middle column, expecting a refusal")
+    run = magic(ROOT / "layout" / "scf_caparray.tcl", folder, "scf_caparray1")
+    assert run.returncode != 0 and "middle column holds C1" in run.stdout + run.stderr
+    assert not (folder / "scf_caparray1.mag").exists()
+
+
+def test_layout_with_crossing_runs_refused(tmp_path):
+    """A centre row with CR1 outside CR2, the reverse of what place writes, whose runs of c
+    would have to cross the lane of b."""
+    rows = ["DDDDDDDDDDD", "DABABDBABAD", "DBDDDDDDDAD", "DDRDSDSDRDD", "DBDDDDDDDAD", "DABABDBABAD", "DDDDDDDDDDD"]
+    counts = {name: sum(row.count(mark) for row in rows) for name, mark in LETTERS.items()}
+    text = 'kit = "sky130"\ncell = "scf_caparray1"\n'
+    for name, count in counts.items():
+        text += f"\n[device.{name}]\nw = 5.0\nl = 5.0\ncount = {count}\n"
+    text += "\n[placement]\nrows = [\n" + "".join(f'    "{row}",\n' for row in rows) + "]\n"
+    path = tmp_path / "scf_caparray1.toml"
+    path.write_text(text)
+    read = sizes.read(path)
+    apply.apply(read, ROOT / "xschem", tmp_path / "build")
+    folder = tmp_path / "build" / "layout"
+    print("drawing scf_caparray1 with CR1 outside CR2 in the centre row, expecting a refusal")
+    run = magic(ROOT / "layout" / "scf_caparray.tcl", folder, "scf_caparray1")
+    assert run.returncode != 0 and "would cross the lane of b" in run.stdout + run.stderr
     assert not (folder / "scf_caparray1.mag").exists()
