@@ -853,3 +853,37 @@ proc metal2_path {points} {
         }
     }
 }
+
+# Via stacks and shield planes
+
+# Stack the vias from one metal up to another at a point, with a pad on every
+# metal above the first.  The first metal is the caller's, so a via may land on
+# a minimum-width track.  Pads of metal3 and metal4 are upright, 0.4 um by 0.62 um,
+# to hold the minimum area on a narrow footprint.
+proc via_stack {x y from to} {
+    global vias
+    set metals {metal1 metal2 metal3 metal4 metal5}
+    set cuts {via1 via2 via3 via4}
+    set cut_halves {26 28 32 118}
+    set pad_halves {{34 34} {40 40} {40 62} {40 62} {160 160}}
+    set low [lsearch $metals $from]
+    set high [lsearch $metals $to]
+    if {$low < 0 || $high <= $low} {
+        fail "no via stack from $from to $to"
+    }
+    for {set level $low} {$level < $high} {incr level} {
+        lassign [lindex $pad_halves [expr {$level + 1}]] half_x half_y
+        rect [lindex $metals [expr {$level + 1}]] [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+        lappend vias [list [lindex $cuts $level] $x $y [lindex $cut_halves $level]]
+    }
+}
+
+# Paint a plane of one layer over a box and cut rectangular holes {x1 y1 x2 y2}
+# in it.  Paint what goes into a hole after the plane.
+proc holed_plane {layer x1 y1 x2 y2 holes} {
+    rect $layer $x1 $y1 $x2 $y2
+    foreach hole $holes {
+        set_box {*}$hole
+        erase $layer
+    }
+}

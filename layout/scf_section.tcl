@@ -17,22 +17,18 @@ set south_switches {
     S8 scf_tgate d vcm p2 p2b
 }
 
-# Switches of the x side, north of the array, as {name cell x y onb on}
-set north_switches {
-    S2 scf_xswitch_s2 x b p1eb p1e
-    S5 scf_xswitch_s2 x c p1eb p1e
-    T1 scf_xswitch_top x t1 joinb join
-    T2 scf_xswitch_top x t2 joinb join
-    H scf_xswitch_hold x vcm holdb hold
-    S4 scf_xswitch b vcm p2b {}
-    S7 scf_xswitch c vcm p2b {}
-    V1 scf_xswitch t1 vcm preb {}
-    V2 scf_xswitch t2 vcm preb {}
+# Switches of the x side, two for each top plate of the array, as {plate dummied
+# onb on single onb}: the dummied switch joins the plate to x, the single one to vcm
+set plate_switches {
+    t1 {T1 scf_xswitch_top joinb join} {V1 preb}
+    c {S5 scf_xswitch_s2 p1eb p1e} {S7 p2b}
+    b {S2 scf_xswitch_s2 p1eb p1e} {S4 p2b}
+    t2 {T2 scf_xswitch_top joinb join} {V2 preb}
 }
+set hold_switch {H scf_xswitch_hold holdb hold}
 
-# Bus lines, from the line nearest the array outwards
-set north_signals {t1 t2 b c x vcm}
-set north_controls {p1e p1eb p2b join joinb preb hold holdb vdd}
+# Bus lines, from the line nearest the array outwards, each complement beside its phase
+set north_controls {p1e p1eb join joinb hold holdb p2b preb vdd}
 set south_signals {vi a d vo vcm}
 set south_controls {p1 p1b p2 p2b vdd vss ibias pd az aze}
 
@@ -47,6 +43,9 @@ set stub [iu 0.5]
 set minimum_metal3 [iu 0.62]
 set via4_side 236
 set metal5_half 160
+set exit_room [iu 1.6]
+set shield_pitch [iu 1.4]
+set shield_clear [iu 0.45]
 
 # Read the port rectangles of a drawn cell from its file, as net -> {layer x1 y1 x2 y2}
 proc cell_pins {made} {
@@ -59,6 +58,15 @@ proc cell_pins {made} {
     }
     close $handle
     return $pins
+}
+
+# Return the centre x of a pin in its cell
+proc pin_centre {pins net} {
+    if {![dict exists $pins $net]} {
+        fail "a switch cell has no pin $net"
+    }
+    lassign [dict get $pins $net] layer x1 y1 x2 y2
+    return [expr {($x1 + $x2) / 2}]
 }
 
 # Map a pin of a placed block to the section: its layer and its rectangle
@@ -177,22 +185,27 @@ if {[catch {
         set box($made) [cell_box $made]
     }
 
-    # Place the array at the origin and the op-amp east of it, past a gap for the metal4 risers
+    # Place the array at the origin and the op-amp east of it, past a gap for the
+    # metal4 risers and the column of x
     lassign $box($array) ax1 ay1 ax2 ay2
     set placed_array [place_block $array xarray 0 0]
-    set risers {p2b vdd vcm pd ibias x}
-    set gap_x0 [expr {$ax2 - $ax1 + [iu 1.5]}]
-    foreach net $risers {
-        set riser_x($net) [expr {$gap_x0 + [lsearch $risers $net] * $gap_pitch}]
-    }
-    set opamp_x [expr {$riser_x(x) + [iu 1.5]}]
-    set placed_opamp [place_block scf_opamp xamp $opamp_x 0]
     set array_top [expr {$ay2 - $ay1}]
+    set gap_x0 [expr {$ax2 - $ax1 + [iu 1.5]}]
+    set gap_risers {vcm pd ibias}
+    foreach net $gap_risers {
+        set riser_x($net) [expr {$gap_x0 + [lsearch $gap_risers $net] * $gap_pitch}]
+    }
+    set column_x [expr {$riser_x(ibias) + [iu 3.0]}]
+    set opamp_x [expr {$column_x + [iu 2.5]}]
+    set placed_opamp [place_block scf_opamp xamp $opamp_x 0]
 
-    # Bring the op-amp's inner ports to metal4 and west to their risers: inn above inp,
-    # both taken from a free point of their metal2 tracks
-    set taps [dict create inn {16.3 66.2 metal2} inp {19.0 65.0 metal2} ibias {15.01 51.5 metal3} pd {5.5 58.0 metal3}]
-    set riser_of [dict create inn x inp vcm ibias ibias pd pd]
+    # Run vdd and p2b up the west side of the array, so that they never pass x
+    set riser_x(vdd) [iu -2.0]
+    set riser_x(p2b) [iu -3.0]
+
+    # Bring the op-amp's inp, ibias and pd to metal4 at free points of their tracks
+    set taps [dict create inp {20.0 65.4 metal2} ibias {15.01 51.5 metal3} pd {5.5 58.0 metal3}]
+    set riser_of [dict create inp vcm ibias ibias pd pd]
     dict for {net tap} $taps {
         lassign $tap tap_x tap_y layer
         lassign [placed_pin $placed_opamp $pins(scf_opamp) $net] pin_layer px1 py1 px2 py2
@@ -215,51 +228,122 @@ if {[catch {
         set riser_y($riser) $y
     }
 
-    # Lay out the north buses and the x-side switches above the array
-    set north_start [expr {$array_top + $bus_gap}]
-    set north_lines [bus_lines $north_signals $north_start 1]
-    set row_y [expr {$north_start + [llength $north_signals] * $track_pitch + $row_gap}]
-    set drops {}
-    set control_drops {}
-
-    # Drop the array's x-side pins through metal5, metal4 and metal3 to their lines
-    set keep_out {}
-    foreach net {t1 t2 b c} {
-        lassign [placed_pin $placed_array $pins($array) $net] layer x1 y1 x2 y2
-        if {$layer ne "metal5"} {
-            fail "the array's $net is on $layer, not metal5"
-        }
-        set x [expr {($x1 + $x2) / 2}]
-        set y [expr {$y2 + [iu 1.2]}]
-        rect metal5 [expr {$x - $metal5_half}] $y1 [expr {$x + $metal5_half}] [expr {$y + $metal5_half}]
-        rect metal4 [expr {$x - $via4_side / 2}] [expr {$y - $via4_side / 2}] [expr {$x + $via4_side / 2}] [expr {$y + $via4_side / 2}]
-        lappend vias [list via4 $x $y [expr {$via4_side / 2}]]
-        set via_x [expr {$x + $via4_side / 2 - $metal4_half}]
-        set via_y [expr {$y + $via4_side / 2 + [iu 0.6]}]
-        rect metal4 [expr {$via_x - $metal4_half}] $y [expr {$via_x + $metal4_half}] [expr {$via_y + $metal4_half}]
-        via3_at $via_x $via_y
-        lappend drops [list $net $via_x $via_y]
-        lappend keep_out $via_x
+    # Find where x leaves the op-amp: a stack of vias on the track of inn
+    lassign [placed_pin $placed_opamp $pins(scf_opamp) inn] layer px1 py1 px2 py2
+    if {$layer ne "metal2"} {
+        fail "the op-amp's inn is on $layer, not metal2"
+    }
+    set tap_x [expr {$opamp_x + [iu 19.26]}]
+    set exit_y [expr {($py1 + $py2) / 2}]
+    if {$tap_x < $px1 || $tap_x > $px2} {
+        fail "the tap of inn lies off its pin"
     }
 
-    # Place the switches in a row, each clear of the array's drops, with its vdd exit to its west
-    set x [iu 2.0]
-    foreach {name made x_net y_net onb_net on_net} $north_switches {
-        lassign $box($made) bx1 by1 bx2 by2
-        set width [expr {[iu 1.6] + $bx2 - $bx1}]
-        foreach point [lsort -integer $keep_out] {
-            if {$point + $keep_clear > $x && $point - $keep_clear < $x + $width} {
-                set x [expr {$point + $keep_clear}]
-            }
+    # Wall the tap's metal3 off from the op-amp's out on vcm: the stub of inp to
+    # the east, carried down past the tap, and a line to the west tied to the plate
+    set inp_x [expr {$opamp_x + [iu [lindex [dict get $taps inp] 0]]}]
+    rect metal3 [expr {$inp_x - $trunk_half}] [expr {$exit_y - [iu 0.5]}] [expr {$inp_x + $trunk_half}] [expr {$exit_y + [iu 0.5]}]
+    set wall_x [expr {2 * $tap_x - $inp_x}]
+    rect metal3 [expr {$wall_x - $trunk_half}] [expr {$exit_y - [iu 1.55]}] [expr {$wall_x + $trunk_half}] [expr {$exit_y + [iu 0.55]}]
+    via3_at $wall_x [expr {$exit_y - [iu 1.3]}]
+
+    # Set the heights north of the array: the plate pins' vias, the jogs that join
+    # them to their switches, the shield lines on vcm around the trunk of x, and the row
+    set stack_y [expr {$array_top + [iu 1.2]}]
+    set jog_y [expr {$array_top + [iu 2.4]}]
+    set guard3_y [expr {$jog_y - $shield_pitch}]
+    set guard2_y [expr {$jog_y + $shield_pitch}]
+    set trunk_y [expr {$guard2_y + $shield_pitch}]
+    set guard1_y [expr {$trunk_y + $shield_pitch}]
+    set row_y [expr {$guard1_y + $stub}]
+
+    # Find each plate pin and the via that takes it down from metal5
+    set plates {}
+    foreach {plate dummied single} $plate_switches {
+        lassign [placed_pin $placed_array $pins($array) $plate] layer x1 y1 x2 y2
+        if {$layer ne "metal5"} {
+            fail "the array's $plate is on $layer, not metal5"
         }
-        set block [place_block $made x$name [expr {$x + [iu 1.6]}] $row_y]
-        set bottom [block_y $block $by1]
-        set top [block_y $block $by2]
+        set pin_x [expr {($x1 + $x2) / 2}]
+        set via_x($plate) [expr {$pin_x + $via4_side / 2 - $metal4_half}]
+        set pin_bottom($plate) $y1
+        lappend plates [list $plate $pin_x]
+        set switches_of($plate) [list $dummied $single]
+    }
+    set plates [lsort -integer -index 1 $plates]
+
+    # Place the two switches of each plate around its via, the single one to the west
+    lassign $box(scf_xswitch) sx1 sy1 sx2 sy2
+    set single_width [expr {$sx2 - $sx1}]
+    set single_pin [expr {[pin_centre $pins(scf_xswitch) x] - $sx1}]
+    set row_items {}
+    set previous_right {}
+    foreach entry $plates {
+        lassign $entry plate pin_x
+        lassign $switches_of($plate) dummied_switch single_switch
+        lassign $dummied_switch dummied_name made onb_net on_net
+        lassign $single_switch single_name single_onb
+        lassign $box($made) dx1 dy1 dx2 dy2
+        set dummied_offset [expr {$exit_room + $single_width + $switch_pitch_extra + $exit_room}]
+        set dummied_pin [expr {$dummied_offset + [pin_centre $pins($made) y] - $dx1}]
+        set left [expr {$via_x($plate) - ($exit_room + $single_pin + $dummied_pin) / 2}]
+        if {$previous_right ne ""} {
+            set left [expr {max($left, $previous_right + $switch_pitch_extra)}]
+        }
+        lappend row_items [list $single_name scf_xswitch $plate vcm $single_onb {} $left]
+        lappend row_items [list $dummied_name $made x $plate $onb_net $on_net [expr {$left + $dummied_offset - $exit_room}]]
+        set previous_right [expr {$left + $dummied_offset + $dx2 - $dx1}]
+    }
+
+    # Put the hold in the easternmost space of the row that takes it
+    lassign $hold_switch hold_name hold_made hold_onb hold_on
+    lassign $box($hold_made) hx1 hy1 hx2 hy2
+    set hold_width [expr {$exit_room + $hx2 - $hx1}]
+    set hold_left {}
+    for {set index [expr {[llength $row_items] - 1}]} {$index >= 1} {incr index -2} {
+        set end [expr {$index == [llength $row_items] - 1 ? $gap_x0 : [lindex $row_items [expr {$index + 1}] end] - $switch_pitch_extra}]
+        lassign [lindex $row_items $index] name made
+        lassign $box($made) bx1 by1 bx2 by2
+        set start [expr {[lindex $row_items $index end] + $exit_room + $bx2 - $bx1 + $switch_pitch_extra}]
+        if {$end - $start >= $hold_width} {
+            set hold_left [expr {$end - $hold_width}]
+            break
+        }
+    }
+    if {$hold_left eq ""} {
+        fail "the row of x-side switches has no space for the hold"
+    }
+    lappend row_items [list $hold_name $hold_made x vcm $hold_onb $hold_on $hold_left]
+
+    # Draw each switch: signal pins down to their lines, controls up to theirs and
+    # the vdd ring out to the west
+    set x_drops {}
+    set control_drops {}
+    foreach item $row_items {
+        lassign $item name made x_net y_net onb_net on_net left
+        set block [place_block $made x$name [expr {$left + $exit_room}] $row_y]
+        set top [block_y $block [lindex $box($made) 3]]
+        if {[block_x $block [lindex $box($made) 2]] > $gap_x0} {
+            fail "switch $name reaches past the array's [expr {$gap_x0 / 200.0}] um"
+        }
         foreach {pin net} [list x $x_net y $y_net] {
             set rectangle [placed_pin $block $pins($made) $pin]
             lassign $rectangle layer x1 y1 x2 y2
             set centre [expr {$pin eq "x" && $made ne "scf_xswitch" ? $x1 + [iu 0.2] : ($x1 + $x2) / 2}]
-            lappend drops [list $net {*}[metal2_exit $rectangle $centre $bottom]]
+            switch $net {
+                x {
+                    set target $trunk_y
+                    lappend x_drops $centre
+                }
+                vcm {
+                    set target $guard1_y
+                }
+                default {
+                    set target $jog_y
+                    lappend jog_ends($net) $centre
+                }
+            }
+            metal2_exit $rectangle $centre [expr {$target + $stub}]
         }
         foreach {pin net} [list onb $onb_net on $on_net] {
             if {$net eq ""} {
@@ -269,15 +353,124 @@ if {[catch {
             lassign $rectangle layer x1 y1 x2 y2
             lappend control_drops [list $net {*}[metal2_exit $rectangle [expr {($x1 + $x2) / 2}] $top]]
         }
-        lappend control_drops [list vdd {*}[ring_exit [placed_pin $block $pins($made) vdd] $x]]
-        set x [expr {[block_x $block $bx2] + $switch_pitch_extra}]
-    }
-    if {$x > $gap_x0} {
-        fail "the row of x-side switches reaches [expr {$x / 200.0}] um, past the array's [expr {$gap_x0 / 200.0}] um"
+        lappend control_drops [list vdd {*}[ring_exit [placed_pin $block $pins($made) vdd] $left]]
     }
     set north_top [expr {$row_y + [tcl::mathfunc::max {*}[lmap made {scf_xswitch scf_xswitch_s2 scf_xswitch_hold} {lindex $box($made) 3}]]}]
     set control_start [expr {$north_top + $stub + $row_gap}]
     set north_control_lines [bus_lines $north_controls $control_start 1]
+
+    # Screen the control lines from the row's x strips: a metal2 line on vcm between
+    # them and metal1 on vcm under the lines, joined to the shield east of the row
+    set screen_y [expr {$north_top + [iu 1.0]}]
+    set screen_west [expr {[lindex $row_items 0 end] - [iu 0.5]}]
+    set screen_top [expr {[dict get $north_control_lines vdd] + $track_width / 2}]
+    rect metal2 $screen_west [expr {$screen_y - $track_width / 2}] [expr {$column_x + $shield_pitch + $track_reach}] [expr {$screen_y + $track_width / 2}]
+    rect metal1 $screen_west [expr {$north_top + [iu 0.3]}] [expr {$column_x + $shield_pitch + $track_reach}] $screen_top
+    rect metal3 [expr {$column_x + $shield_pitch - $trunk_half}] $guard1_y [expr {$column_x + $shield_pitch + $trunk_half}] [expr {$screen_y + $trunk_half}]
+    lappend vias [list via2 [expr {$column_x + $shield_pitch}] $screen_y $via2_half]
+    for {set x [expr {$screen_west + [iu 1.0]}]} {$x < $column_x} {incr x [iu 8.0]} {
+        lappend vias [list via1 $x $screen_y $via1_half]
+    }
+
+    # Find each plate's jog and the hole that its vias need in the metal4 over the row
+    set holes {}
+    set jog_extent {}
+    foreach entry $plates {
+        lassign $entry plate pin_x
+        set x $via_x($plate)
+        lappend holes [list [expr {$pin_x - $via4_side / 2 - $shield_clear}] [expr {$stack_y - $via4_side / 2 - $shield_clear}] \
+            [expr {$pin_x + $via4_side / 2 + $shield_clear}] [expr {$jog_y + $metal4_half + $shield_clear}]]
+        set ends [concat $jog_ends($plate) $x]
+        set jog($plate) [list [expr {[tcl::mathfunc::min {*}$ends] - $track_reach}] [expr {[tcl::mathfunc::max {*}$ends] + $track_reach}]]
+        lappend jog_extent {*}$jog($plate)
+    }
+    set west_x [expr {min([tcl::mathfunc::min {*}$jog_extent], [tcl::mathfunc::min {*}$x_drops] - $track_reach) - [iu 0.8]}]
+    if {$west_x < $riser_x(vdd) + [iu 2.0]} {
+        fail "the shield of x reaches the risers west of the array"
+    }
+
+    # Cover x, b and c with metal4 on vcm: over the row's lines, down the column and
+    # under the metal5 run over the op-amp, with holes for the vias of x and the plates
+    set ceiling_west [expr {$west_x - [iu 0.5]}]
+    set column_half [iu 1.8]
+    set plate_west [expr {$riser_x(vcm) - $metal4_half}]
+    set plate_east [expr {$opamp_x + [iu 19.5]}]
+    set plate_half [expr {5 * $metal5_half}]
+    set hole_half [expr {$via4_side / 2 + $shield_clear}]
+    foreach point [list $column_x $tap_x] {
+        lappend holes [list [expr {$point - $hole_half}] [expr {$exit_y - $hole_half}] [expr {$point + $hole_half}] [expr {$exit_y + $hole_half}]]
+    }
+    rect metal4 $ceiling_west [expr {$array_top + [iu 0.5]}] [expr {$column_x + $column_half}] $row_y
+    rect metal4 [expr {$column_x - $column_half}] [expr {$exit_y - $plate_half}] [expr {$column_x + $column_half}] $row_y
+    holed_plane metal4 $plate_west [expr {$exit_y - $plate_half}] $plate_east [expr {$exit_y + $plate_half}] $holes
+
+    # Lay metal1 on vcm under the row's lines and the column
+    rect metal1 $ceiling_west [expr {$array_top + [iu 0.5]}] [expr {$column_x + $column_half}] [expr {$row_y - [iu 0.3]}]
+    rect metal1 [expr {$column_x - $column_half}] [expr {$exit_y - $shield_pitch - [iu 0.5]}] \
+        [expr {$column_x + $column_half}] [expr {$array_top + [iu 0.5]}]
+
+    # Draw the shield lines on vcm beside x, b and c: three under the row, one on
+    # each side of the column and one across its foot, closed by a wall to the west
+    set east_x [expr {$column_x + $shield_pitch}]
+    set inner_x [expr {$column_x - $shield_pitch}]
+    set foot_y [expr {$exit_y - $shield_pitch}]
+    foreach {y east} [list $guard1_y $east_x $guard2_y $inner_x $guard3_y $inner_x] {
+        rect metal3 [expr {$west_x - $trunk_half}] [expr {$y - $trunk_half}] [expr {$east + $trunk_half}] [expr {$y + $trunk_half}]
+    }
+    rect metal3 [expr {$west_x - $trunk_half}] [expr {$guard3_y - $trunk_half}] [expr {$west_x + $trunk_half}] [expr {$guard1_y + $trunk_half}]
+    foreach {x top} [list $inner_x $guard2_y $east_x $guard1_y] {
+        rect metal3 [expr {$x - $trunk_half}] [expr {$foot_y - $trunk_half}] [expr {$x + $trunk_half}] [expr {$top + $trunk_half}]
+    }
+    rect metal3 [expr {$inner_x - $trunk_half}] [expr {$foot_y - $trunk_half}] [expr {$east_x + $trunk_half}] [expr {$foot_y + $trunk_half}]
+
+    # Tie the shield's layers together
+    for {set x [expr {$west_x + [iu 2.0]}]} {$x < $inner_x - [iu 1.0]} {incr x [iu 8.0]} {
+        foreach y [list $guard1_y $guard2_y] {
+            via_stack $x $y metal3 metal4
+        }
+    }
+    foreach y [list $guard3_y $guard1_y] {
+        via_stack $west_x $y metal1 metal3
+        via_stack $west_x $y metal3 metal4
+    }
+    via_stack $inner_x $guard3_y metal1 metal3
+    for {set y [expr {$exit_y + $hole_half + [iu 0.5]}]} {$y < $guard2_y - [iu 0.5]} {incr y [iu 5.0]} {
+        foreach x [list $inner_x $east_x] {
+            via_stack $x $y metal1 metal3
+            via_stack $x $y metal3 metal4
+        }
+    }
+
+    # Run metal5 lines on vcm beside the metal5 of x
+    set side_offset [expr {4 * $metal5_half}]
+    foreach side {-1 1} {
+        set y [expr {$exit_y + $side * $side_offset}]
+        rect metal5 [expr {$column_x - $metal5_half}] [expr {$y - $metal5_half}] [expr {$tap_x + $metal5_half}] [expr {$y + $metal5_half}]
+        foreach x [list $column_x $tap_x] {
+            lappend vias [list via4 $x $y [expr {$via4_side / 2}]]
+        }
+    }
+
+    # Drop the plate pins through metal5, metal4 and metal3 to their jogs
+    foreach entry $plates {
+        lassign $entry plate pin_x
+        set x $via_x($plate)
+        rect metal5 [expr {$pin_x - $metal5_half}] $pin_bottom($plate) [expr {$pin_x + $metal5_half}] [expr {$stack_y + $metal5_half}]
+        rect metal4 [expr {$pin_x - $via4_side / 2}] [expr {$stack_y - $via4_side / 2}] [expr {$pin_x + $via4_side / 2}] [expr {$stack_y + $via4_side / 2}]
+        lappend vias [list via4 $pin_x $stack_y [expr {$via4_side / 2}]]
+        rect metal4 [expr {$x - $metal4_half}] $stack_y [expr {$x + $metal4_half}] [expr {$jog_y + $metal4_half}]
+        via3_at $x $jog_y
+        lassign $jog($plate) x1 x2
+        rect metal3 $x1 [expr {$jog_y - $trunk_half}] $x2 [expr {$jog_y + $trunk_half}]
+    }
+
+    # Draw the trunk of x under the row, down the column and over the op-amp to inn
+    rect metal3 [expr {[tcl::mathfunc::min {*}$x_drops] - $track_reach}] [expr {$trunk_y - $trunk_half}] \
+        [expr {$column_x + $trunk_half}] [expr {$trunk_y + $trunk_half}]
+    rect metal3 [expr {$column_x - $trunk_half}] [expr {$exit_y - $trunk_half}] [expr {$column_x + $trunk_half}] [expr {$trunk_y + $trunk_half}]
+    via_stack $column_x $exit_y metal3 metal5
+    rect metal5 [expr {$column_x - $metal5_half}] [expr {$exit_y - $metal5_half}] [expr {$tap_x + $metal5_half}] [expr {$exit_y + $metal5_half}]
+    via_stack $tap_x $exit_y metal2 metal5
 
     # Lay out the south buses and the driven-side switches below the array
     set south_start [expr {-$bus_gap}]
@@ -338,16 +531,15 @@ if {[catch {
         }
     }
 
-    # Run the metal4 risers between the buses, each to a via3 on its line
+    # Run the metal4 risers, each to a via3 on its line; vcm ends in the plate
     foreach {riser low_lines low_net high_lines high_net} {
-        x {} {} north_lines x
-        vcm south_lines vcm north_lines vcm
         vdd south_control_lines vdd north_control_lines vdd
         p2b south_control_lines p2b north_control_lines p2b
+        vcm south_lines vcm {} {}
         pd south_control_lines pd {} {}
         ibias south_control_lines ibias {} {}
     } {
-        set low [expr {$low_lines eq "" ? $riser_y($riser) : [dict get [set $low_lines] $low_net]}]
+        set low [dict get [set $low_lines] $low_net]
         set high [expr {$high_lines eq "" ? $riser_y($riser) : [dict get [set $high_lines] $high_net]}]
         rect metal4 [expr {$riser_x($riser) - $metal4_half}] [expr {$low - $metal4_half}] \
             [expr {$riser_x($riser) + $metal4_half}] [expr {$high + $metal4_half}]
@@ -358,7 +550,6 @@ if {[catch {
             via3_at $riser_x($riser) $y
             set drop [list $net $riser_x($riser) $y]
             switch $lines {
-                north_lines {lappend drops $drop}
                 north_control_lines {lappend control_drops $drop}
                 south_lines {lappend south_drops $drop}
                 south_control_lines {lappend south_control_drops $drop}
@@ -366,9 +557,9 @@ if {[catch {
         }
     }
 
-    # Draw the four buses
+    # Draw the three buses
     set extents [dict create]
-    foreach {lines line_drops} {north_lines drops north_control_lines control_drops south_lines south_drops
+    foreach {lines line_drops} {north_control_lines control_drops south_lines south_drops
             south_control_lines south_control_drops} {
         set extents [dict merge $extents [draw_lines [set $lines] [set $line_drops]]]
         foreach net [dict keys [set $lines]] {
