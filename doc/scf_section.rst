@@ -151,16 +151,121 @@ The top plates rejoin x before p1e opens, so that x never floats with the op-amp
 Layout
 ------
 
-layout/scf_section.tcl places the built cells as instances and routes between them: the array at the origin, the op-amp east of it past a gap of about 7 um, the x-side switches in a row north of the array and the transmission gates south of it. The driven-side wiring stays south of the array and the x-side wiring north, as inside the array.
+layout/scf_section.tcl places the built cells as instances and routes between them. The array sits at the origin and the op-amp east of it, past a gap of 9 um that holds three metal4 risers and the column of x. The x-side switches form a row north of the array and the transmission gates a row south of it, so the driven-side wiring stays south of the array and the x-side wiring north, as inside the array.
 
-- North of the array lies a bus of metal2 lines for t1, t2, b, c, x and vcm, then the row of S2, S5, T1, T2, H, S4, S7, V1 and V2, then a bus of their controls and vdd. Each switch's signal pins leave its south edge and its controls its north edge, so the row keeps the clock lines away from the x-side nets. The array's x-side pins come up from metal5 through a via4 and a via3 and drop to their lines on metal3, and each switch is placed clear of those drops.
-- South of the array lies a bus for vi, a, d, vo and vcm, then the transmission gates upside down with a and b facing that bus, then a bus of their controls, vdd, vss, ibias, pd, az and aze.
-- The op-amp's own bus lines along its south edge (vdd, vss, vcm, az, aze and out) drop straight to the south buses. Its inner ports inn, inp, ibias and pd are taken up to metal4 at free points of their tracks and run west to six metal4 risers in the gap: x (from inn) up to the north bus, vcm (with inp), vdd and p2b between the two buses, and pd and ibias down to the south bus.
+Outside the cells x, b and c run inside a shield on vcm, with metal on vcm beside, above and below them except at the holes for their vias, and vo, vi and every control line stay outside it. The shield is on vcm rather than vss because x follows vcm, so a move of vcm before the release puts no charge on x through the shield.
+
+- Each top plate (t1, c, b and t2) has its two switches in the row above its pin, the one to vcm (V1, S7, S4 and V2) on the west and the dummied one to x (T1, S5, S2 and T2) on the east. H takes the easternmost space of the row that fits it. Every switch's signal pins leave its south edge on metal2 and its gates leave its north edge.
+- Between the array and the row lie five metal3 lines 1.4 um apart: a shield line, the jogs of the plates, a shield line, the trunk of x and a shield line. Each plate pin comes up from metal5 through a via4 and a via3 to its jog, which joins the two switches of that plate. A metal1 plate on vcm lies under these lines and a metal4 plate on vcm over them, and a metal3 wall closes them to the west. The holes in the metal4 around the plates' vias keep 0.45 um, because metal4 wider than 3 um needs 0.4 um to other metal4.
+- At the east end the trunk of x turns south into a column down the gap, with a shield line on each side and one across its foot, metal1 under it and metal4 over it. At the height of the op-amp's inn track it climbs to metal5 and runs east over the op-amp to a stack of vias on that track. Metal5 is the top metal, so nothing lies above this run. Under it lies a metal4 plate on vcm, 8 um tall and fed by inp, and metal5 lines on vcm run 1.6 um from it on both sides. The stub of inp and a line on vcm wall the tap's metal3 off from the op-amp's out.
+- North of the row a metal2 line on vcm, with metal1 on vcm under the control bus, screens the control lines from the x strips of the switches. It is joined to the shield east of the row. The bus holds p1e and p1eb, join and joinb, hold and holdb side by side, then p2b, preb and vdd. Each dummied switch takes its switch gate (onb) and its dummy gate (on) from the two lines of one pair, through exits of the same shape.
+- p2b and vdd rise to the north bus on metal4 west of the array, away from x. The gap holds three risers: vcm, which ends in the plate, and pd and ibias.
+- South of the array lies a bus for vi, a, d, vo and vcm, then the transmission gates upside down with a and b facing that bus, then a bus of p1, p1b, p2, p2b, vdd, vss, ibias, pd, az and aze, each complement beside its phase. The op-amp's own bus lines along its south edge (vdd, vss, vcm, az, aze and out) drop straight to the south buses. Its ibias and pd are taken up to metal4 at free points of their tracks and run west to their risers.
 - Every port is labelled on its bus line, and a port on both buses (vdd, vcm and p2b) on the south one.
 
-The generator refuses a layout whose metal3 drops of two nets would touch, or whose switch rows would reach into the gap. ``scf_section1`` covers 19,932 um2 and ``scf_section2`` 20,203 um2 (signoff's figures).
+The generator refuses a layout whose metal3 drops of two nets would touch, whose switches would reach into the gap, whose row has no space for H, or whose shield would reach the risers west of the array. ``signoff run signoff/scf_bump.toml --only drc,lvs,pex -j 1`` passes DRC, LVS and extraction at commit 093d2d5. The areas below are signoff's figures from that run, and the sizes are the cells' bounding boxes.
 
-In the extraction the x-side nets see at most 0.257 fF from a driven-side net outside a capacitor's own plates (vo to c in section 1) and 0.249 fF (vi to b in section 2), within the 0.5 fF of ``aloe-sizer check coupling``, which CI runs on both sections as on the arrays. x couples 0.42 fF to vo, which counts into C2.
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Bounding box (um)
+     - Area (um2)
+     - Area before the shield (um2)
+   * - ``scf_section1``
+     - 140.71 by 148.39
+     - 20,880
+     - 19,932 (136.51 by 146.01)
+   * - ``scf_section2``
+     - 173.11 by 121.99
+     - 21,118
+     - 20,203 (168.91 by 119.61)
+
+Couplings to the summing node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the preset's last p1, x, b and c sum CR1 and CR2 alone, so every net that moves between the end of the nulling phase and the release puts charge on CR2 through its capacitance to them (the plan, section "The preset's summing node"). The table gives that wiring capacitance, summed over x, b and c, from ``signoff extract signoff/scf_bump.toml scf_section1 scf_section2`` at commit 2152812, before the shield, and at commit 093d2d5. p1, p1b, p2 and preb reach none of x, b and c in either.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net (fF)
+     - Edge in the interval
+     - Section 1, before
+     - Section 1, shielded
+     - Section 2, before
+     - Section 2, shielded
+   * - vo
+     - 0.4 V to 0.8 V
+     - 0.800
+     - 0.621
+     - 0.768
+     - 0.587
+   * - vi
+     - 0.4 V to 0.8 V (section 2)
+     - 
+     - 
+     - 0.418
+     - 0.418
+   * - p1e
+     - rises
+     - 0.208
+     - 0.124
+     - 0.208
+     - 0.124
+   * - p1eb
+     - falls
+     - 0.187
+     - 0.158
+     - 0.187
+     - 0.158
+   * - join
+     - rises
+     - 0.141
+     - 0.124
+     - 0.141
+     - 0.124
+   * - joinb
+     - falls
+     - 0.104
+     - 0.079
+     - 0.104
+     - 0.079
+   * - hold
+     - falls
+     - 0.063
+     - 0.063
+     - 0.063
+     - 0.063
+   * - holdb
+     - rises
+     - 0.048
+     - 0.047
+     - 0.048
+     - 0.047
+   * - p2b
+     - rises
+     - 0.107
+     - 0.079
+     - 0.108
+     - 0.079
+   * - Charge of the control edges at 3.6 V (fC)
+     - 
+     - +0.538
+     - +0.268
+     - +0.539
+     - +0.268
+
+The section's own wiring now adds 0.008 fF from vo to x, and less than 0.001 fF from any control line. What remains lies in the other cells:
+
+- vo to x is 0.238 fF, and 0.230 fF of it is inn to out inside ``scf_opamp``. vo to b and c (0.126 fF and 0.257 fF in section 1, 0.148 fF and 0.200 fF in section 2) and vi to b and c (0.110 fF and 0.192 fF, 0.249 fF and 0.170 fF) lie inside the arrays, where the arrays' own extraction gives the same figures.
+- Every control coupling left lies inside the switch cells. The dummy's gate of ``scf_xswitch_s2`` and ``scf_xswitch_top`` runs between two strips of x and couples 0.062 fF to x, while the switch's gate runs between x and y and couples 0.039 fF to each. In ``scf_xswitch_hold`` the figures are 0.063 fF and 0.047 fF, and the gate of ``scf_xswitch`` couples 0.039 fF to each of x and y. Per section this leaves -0.120 fC from p1e and p1eb on S2 and S5, +0.163 fC from join and joinb on T1 and T2, -0.059 fC from hold and holdb on H and +0.284 fC from p2b on S4 and S7, which has no partner.
+
+``aloe-sizer check coupling`` still passes on both sections with the same largest pairs (vo to c, 0.257 fF, in section 1 and vi to b, 0.249 fF, in section 2), because those lie inside the arrays.
+
+The shield adds capacitance to x. The wiring of x grows from 33.8 fF to 57.8 fF in section 1 and from 37.0 fF to 59.3 fF in section 2, while b and c each lose 8.3 fF to 9.4 fF with their long bus lines. ``aloe-sizer noise`` on the netlists of commit 093d2d5 finds 81.1 fF on x at the hold's opening (49.8 fF before), and 2.308 mV of noise at out at three sigma at 27 C and 2.658 mV at 125 C (2.200 mV and 2.534 mV before, in "Noise at release"). The shield lines sit 1.0 um from x to hold this down, because at 0.5 um x carried 63.0 fF and 2.321 mV.
+
+``signoff sim signoff/scf_bump.toml section_settle section_supply section_loop -j 1 --samples 0`` on the extracted sections of commit 093d2d5 repeats the settle and supply figures under "Figures" within 0.1 us and 0.001 uA. In the preset's p1 the larger capacitance on x lowers the loop gain by 0.5 dB to 1.1 dB and the unity-gain frequency by 5 % to 9 %, and raises the phase margin by 0.3 to 2.5 degrees (section 1 now holds 59.9 degrees at ff_cold). The phase margins in p1 and in the nulling phase move by less than 0.15 degrees, so their misses under "Loop gain" stand, except that section 2 now holds 55.1 degrees in p1 at ff_hot.
 
 Figures
 -------
