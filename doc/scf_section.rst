@@ -252,14 +252,14 @@ In the preset's last p1, x, b and c sum CR1 and CR2 alone, so every net that mov
    * - Charge of the control edges at 3.6 V (fC)
      - 
      - +0.538
-     - +0.268
+     - +0.267
      - +0.539
-     - +0.268
+     - +0.267
 
 The section's own wiring now adds 0.008 fF from vo to x, and less than 0.001 fF from any control line. What remains lies in the other cells:
 
 - vo to x is 0.238 fF, and 0.230 fF of it is inn to out inside ``scf_opamp``. vo to b and c (0.126 fF and 0.257 fF in section 1, 0.148 fF and 0.200 fF in section 2) and vi to b and c (0.110 fF and 0.192 fF, 0.249 fF and 0.170 fF) lie inside the arrays, where the arrays' own extraction gives the same figures.
-- Every control coupling left lies inside the switch cells. The dummy's gate of ``scf_xswitch_s2`` and ``scf_xswitch_top`` runs between two strips of x and couples 0.062 fF to x, while the switch's gate runs between x and y and couples 0.039 fF to each. In ``scf_xswitch_hold`` the figures are 0.063 fF and 0.047 fF, and the gate of ``scf_xswitch`` couples 0.039 fF to each of x and y. Per section this leaves -0.120 fC from p1e and p1eb on S2 and S5, +0.163 fC from join and joinb on T1 and T2, -0.059 fC from hold and holdb on H and +0.284 fC from p2b on S4 and S7, which has no partner.
+- Every control coupling left lies inside the switch cells. The dummy's gate of ``scf_xswitch_s2`` and ``scf_xswitch_top`` runs between two strips of x and couples 0.062 fF to x, while the switch's gate runs between x and y and couples 0.039 fF to each. In ``scf_xswitch_hold`` the figures are 0.063 fF and 0.047 fF, and the gate of ``scf_xswitch`` couples 0.039 fF to each of x and y. Per section this leaves -0.120 fC from p1e and p1eb on S2 and S5, +0.163 fC from join and joinb on T1 and T2, -0.059 fC from hold and holdb on H and +0.283 fC from p2b on S4 and S7, which has no partner.
 
 ``signoff sim signoff/scf_bump.toml section_release --corner tt --samples 0 --at duty=0.45`` on the sections of commit 093d2d5 gives -1.28 mV and -5.82 mV in section 1 and -3.96 mV and +10.66 mV at out for din = +0.8 V and -0.8 V, against -2.83 mV, -8.61 mV, -4.36 mV and +15.22 mV before ("Release of the preset"). In section 1 the half-difference between the two inputs falls from 2.89 mV to 2.27 mV, in proportion to vo's 0.800 fF and 0.621 fF, and the mean moves from -5.72 mV to -3.55 mV, against the 2.5 mV that 0.27 fC less on CR2 (107 fF) gives by hand. Both bounds are still missed. The other corners and the 55 % duty were not run on this layout.
 
