@@ -853,3 +853,30 @@ proc metal2_path {points} {
         }
     }
 }
+
+# Shield tracks
+
+# Give a shield net the first track of a channel part, from x to the net's trunk.  The
+# pin at x must lie left of every other pin and trunk of the part, because the
+# left-edge assignment gives the leftmost span the first track.  Add the pin after
+# collect_pins and before choose_trunks, and take it out with drop_shield_pins.
+proc add_shield_pin {net channel part x} {
+    global pins
+    lappend pins [list $net $channel $part $x shield]
+}
+
+# Check that every shield holds the first track of its part, and take the shield pins
+# out before draw_tracks, which then draws the shield as a plain track
+proc drop_shield_pins {} {
+    global pins track
+    set kept {}
+    foreach pin $pins {
+        lassign $pin net channel part x name
+        if {$name ne "shield"} {
+            lappend kept $pin
+        } elseif {$track($channel,$part,$net) != 0} {
+            fail "the shield $net in channel $channel took track $track($channel,$part,$net), not the first one"
+        }
+    }
+    set pins $kept
+}

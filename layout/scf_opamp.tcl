@@ -127,6 +127,7 @@ set rows [list \
     [concat M9 [lindex $groups(M7) 0] M8 [lrange $groups(M7) 1 end]] \
     [concat M13 [lindex $groups(M5) 0] $input_pair [lrange $groups(M5) 1 end]] \
     [concat M12 M10 $mirror M11 M6]]
+set input_row [expr {[llength $nulling_pair] + 2}]
 
 # Set the spaces of the nulling blocks in internal units
 set cap_clearance [expr {[iu 1.34] + 10}]
@@ -234,7 +235,12 @@ if {[catch {
     generate_rows $rows
     place_rows $rows
     collect_pins $rows
-    set trunk_nets [choose_trunks {o1 out store_out store_cm vdd vss}]
+
+    # Hold the first strip track over the input pair's gates for a vcm shield, which keeps
+    # the mirror row's tracks, out among them, away from inn
+    set shield_channel [expr {$input_row + 1}]
+    add_shield_pin vcm $shield_channel sd [expr {$row_left($shield_channel) - $track_reach}]
+    set trunk_nets [choose_trunks {o1 out store_out store_cm vdd vss vcm}]
 
     # Place the stores upside down below the rows, their plates level and their columns touching
     set store_box [cell_box ${cell}_store]
@@ -258,18 +264,34 @@ if {[catch {
     lassign [cellname list property $cap_cell FIXED_BBOX] cap_x1 cap_y1 cap_x2 cap_y2
     set cap_centre [expr {($cap_x1 + $cap_x2) / 2}]
 
-    # Fix out between the stores and under the Miller capacitor, store_out and store_cm over the
-    # middle of their plates, and the supplies outside
+    # Fix out between the stores, store_out and store_cm over the middle of their plates, the
+    # supplies outside and vcm inside vdd
     set margin [expr {$trunk_half + [iu 0.4]}]
     set out_x [expr {max($cap_x1 + $margin, min($cap_x2 - $margin, 0))}]
     set store_x [expr {-[block_x $za_store [expr {($mim_x1 + $mim_x2) / 2}]]}]
     set supply_x [expr {-[block_x $za_store $mim_x1] - [iu 0.5]}]
+    set vcm_x [expr {$supply_x - $trunk_pitch}]
     place_trunks $trunk_nets [list out $out_x store_out [expr {-$store_x}] store_cm $store_x \
-        vss [expr {-$supply_x}] vdd $supply_x] [expr {3 * $trunk_pitch}]
+        vss [expr {-$supply_x}] vdd $supply_x vcm $vcm_x] [expr {3 * $trunk_pitch}]
+
+    # Move out's trunk east of the input pair, under the capacitor's edge.  The mirror axis
+    # stays reserved for out's leg from the sinks down to the stores.
+    lassign [cell_layer_box $cap_cell metal3] plate_x1 plate_y1 plate_x2 plate_y2
+    set riser_x [expr {$plate_x2 - $margin}]
+    if {$riser_x - $trunk_half < $row_right($input_row)} {
+        fail "the Miller capacitor is too narrow to take out's trunk east of the input pair"
+    }
+    foreach net $trunk_nets {
+        if {$net ne "out" && abs($trunk_x($net) - $riser_x) < $trunk_pitch} {
+            fail "the trunk of $net lies in the way of out's trunk"
+        }
+    }
+    set trunk_x(out) $riser_x
 
     # Route the channels and place the devices
     assign_tracks
     set channels_top [stack_channels]
+    drop_shield_pins
     place_devices $rows
     tie_end_strips $rows
     draw_tracks
@@ -292,9 +314,9 @@ if {[catch {
     # Draw the metal3 trunks: out up to the bottom plate and o1 to the top plate's via,
     # vss down into the store plates, and the others down to the wire ends above them
     set top_plate_via [expr {$mim_bottom - $cap_clearance - $trunk_half}]
-    set reach [dict create out [list [expr {$cap_bottom + [iu 1.0]}] [expr {-$wire_end}]] o1 $top_plate_via \
+    set reach [dict create out [expr {$cap_bottom + [iu 1.0]}] o1 $top_plate_via \
         store_out [expr {-$wire_end}] store_cm [expr {-$wire_end}] vdd [expr {-$wire_end}] \
-        vss [expr {$plate_top - $plate_reach}]]
+        vcm [expr {-$wire_end}] vss [expr {$plate_top - $plate_reach}]]
     foreach net $trunk_nets {
         draw_trunk $net [expr {[dict exists $reach $net] ? [dict get $reach $net] : {}}]
     }
@@ -312,8 +334,23 @@ if {[catch {
         top_plate_strap $trunk_x($net) [expr {-$wire_end}] $plate_top
     }
 
-    # Take out down the mirror axis, on metal2 between the plates and on metal4 over
-    # the inverters, so that both stores see it alike
+    # Take out from the sinks' track down the mirror axis, on metal3 past the lower rows,
+    # on metal2 between the plates and on metal4 over the inverters, so that both stores
+    # see it alike
+    set sink_key {}
+    foreach key [array names track_y *,out] {
+        if {$sink_key eq "" || $track_y($key) < $track_y($sink_key)} {
+            set sink_key $key
+        }
+    }
+    lassign $span($sink_key) sink_x1 sink_x2
+    if {$out_x < $sink_x1 || $out_x > $sink_x2} {
+        fail "the sinks' out track does not cross the mirror axis"
+    }
+    set sink_y $track_y($sink_key)
+    rect metal3 [expr {$out_x - $trunk_half}] [expr {-$wire_end - $trunk_half}] \
+        [expr {$out_x + $trunk_half}] [expr {$sink_y + $trunk_half}]
+    lappend vias [list via2 $out_x $sink_y $via2_half]
     set switch_end [block_y $za_store [dict get $store end]]
     set out_turn [expr {$plate_bottom - [iu 0.2] - [iu 0.4] - $trunk_half}]
     metal2_path [list $out_x [expr {-$wire_end}] $out_x $out_turn]
@@ -322,9 +359,11 @@ if {[catch {
     lappend vias [list via2 $out_x [expr {-$wire_end}] $via2_half] [list via2 $out_x $out_turn $via2_half] \
         [list via3 $out_x $out_turn $via3_half]
 
-    # Take vdd under the store_cm plate to the level of the switch ends
-    metal2_path [list $supply_x [expr {-$wire_end}] $supply_x $switch_end]
-    lappend vias [list via2 $supply_x [expr {-$wire_end}] $via2_half] [list via2 $supply_x $switch_end $via2_half]
+    # Take vdd and vcm under the store_cm plate to the level of the switch ends
+    foreach x [list $supply_x $vcm_x] {
+        metal2_path [list $x [expr {-$wire_end}] $x $switch_end]
+        lappend vias [list via2 $x [expr {-$wire_end}] $via2_half] [list via2 $x $switch_end $via2_half]
+    }
 
     # Join the blocks on a bus below them
     set store_end [block_y $za_store [dict get $store top]]
@@ -343,7 +382,7 @@ if {[catch {
         lappend drops [list $net [block_x $clocks $x] [block_y $clocks [dict get $drivers end]]]
     }
     lappend drops [list vss [expr {-$supply_x}] [expr {$plate_bottom + $plate_reach}]] [list vdd $supply_x $switch_end] \
-        [list out $out_x {}]
+        [list vcm $vcm_x $switch_end] [list out $out_x {}]
     set bus [draw_bus {vss vdd vcm azeb azb az aze out} [expr {$store_bottom - $bus_space}] $drops]
     set out_line [lindex [dict get $bus out] 0]
     rect metal4 [expr {$out_x - $trunk_half}] [expr {$out_line - $trunk_half}] \
