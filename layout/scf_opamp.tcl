@@ -278,7 +278,11 @@ if {[catch {
     # stays reserved for out's leg from the sinks down to the stores.
     lassign [cell_layer_box $cap_cell metal3] plate_x1 plate_y1 plate_x2 plate_y2
     set riser_x [expr {$plate_x2 - $margin}]
-    if {$riser_x - $trunk_half < $row_right($input_row)} {
+    set pair_right [tcl::mathfunc::max {*}[lmap name $input_pair {
+        lassign [dict get $fet($name) outline] x1 y1 x2 y2
+        expr {[dict get $fet($name) left] + $x2 - $x1}
+    }]]
+    if {$riser_x - $trunk_half < $pair_right + [iu 1.0]} {
         fail "the Miller capacitor is too narrow to take out's trunk east of the input pair"
     }
     foreach net $trunk_nets {
