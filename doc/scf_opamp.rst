@@ -179,7 +179,7 @@ The op-amp's input-referred offset from its pair and mirror is sigma^2 = 2 A_n^2
 Figures of the auto-zero
 ------------------------
 
-Every figure below comes from ``signoff run signoff/scf_bump.toml`` at the commit that moved the dummies to az, on the netlist extracted from the layout, at the five corners of the specification. The bias current is 0.25 uA from an ideal source, and out carries 5 pF.
+Every figure below comes from ``signoff sim signoff/scf_bump.toml BENCH -j 1 --samples 0`` with the benches listed below, on the netlist extracted from the layout of commit 9411002 (out's trunk east of the input pair and the vcm shield), at the five corners of the specification. The hold time was run at commit 42020eb, which draws the same layout. The bias current is 0.25 uA from an ideal source, and out carries 5 pF.
 
 - benches/opamp_az.sp: a nulling phase of 44 us (the shortest phase at 45 % duty), then a unity-gain buffer at vcm; the residual is out - vcm 100 us after the switches open. The settling is the residual after 44 us minus that after a 300 us phase.
 - benches/opamp_azloop.py: the nulling loop, frozen in the nulling phase, broken at the gate of M14 by an AC source.
@@ -200,7 +200,7 @@ Every figure below comes from ``signoff run signoff/scf_bump.toml`` at the commi
    * - Residual, no offset (mV)
      - within 0.25
      - -0.0001
-     - -0.0003
+     - -0.0002
      - 0.0001
      - -0.0005
      - -0.0030
@@ -231,13 +231,13 @@ Every figure below comes from ``signoff run signoff/scf_bump.toml`` at the commi
      - 63.4
      - 60.5
      - 55.2
-     - 56.6
+     - 56.7
    * - Nulling loop's phase margin, +37 mV (deg)
      - at least 55
      - 61.2
      - 64.3
-     - 64.8
-     - 57.5
+     - 64.9
+     - 57.6
      - 57.4
    * - Nulling loop's phase margin, -37 mV (deg)
      - at least 55
@@ -252,23 +252,23 @@ Every figure below comes from ``signoff run signoff/scf_bump.toml`` at the commi
      - -0.026
      - not run
      - not run
-     - -0.050
+     - -0.049
    * - Hold time to 1 mV (ms, capped at 1000)
      - none
      - 1000
      - 1000
      - 1000
      - 1000
-     - 402
+     - 405
    * - Nulling range (mV, capped at 100)
      - at least 37
      - 100
      - 100
      - 52.7
-     - 89.1
-     - 96.5
+     - 89.5
+     - 96.9
 
-With mismatch, 16 samples at tt give a residual of -0.038 mV to +0.055 mV at three sigma about the mean (row ``opamp_az_residual_random``, bar 0.25 mV).
+With mismatch, 16 samples at tt give a residual of -0.038 mV to +0.055 mV at three sigma about the mean (row ``opamp_az_residual_random``, bar 0.25 mV, from ``signoff run signoff/scf_bump.toml`` at the commit that moved the dummies to az, not run again on the redrawn layout).
 
 The hold time is simulated up to 1 s, so 1000 ms means that the residual moved by less than 1 mV in the whole run; the figure is capped there. The hold rows run at the hot corners only, where the junctions leak most.
 
@@ -277,7 +277,7 @@ The nulling loop misses its margin at ss_cold with -37 mV injected: 50.1 degrees
 Hold of the stores
 ------------------
 
-The kit's junction leakage has no mismatch and does not vary with reverse bias, so the simulated hold shows only the common-mode droop of the stores, never their differential leakage. The differential leakage is not simulated. The common-mode droop still moves the residual, because the two stores' capacitances differ after extraction: store_cm has 42.75 fF of wiring capacitance and store_out 41.68 fF, 1.07 fF apart, mostly to vss (a Magic extraction of the drawn cell with signoff's settings, outside CI). With equal leakage, the smaller store moves faster. In an extracted hold run at ff_hot (dummies then on aze), setting both stores' wiring capacitance alike turned the 20 ms change from -0.055 mV to +0.012 mV, and giving the dummies their drawn junction area instead of the extracted one (``aloe:extraction:dummy_diffusion``) halved it to -0.029 mV. The same difference sets the hold time of 402 ms at ff_hot.
+The kit's junction leakage has no mismatch and does not vary with reverse bias, so the simulated hold shows only the common-mode droop of the stores, never their differential leakage. The differential leakage is not simulated. The common-mode droop still moves the residual, because the two stores' capacitances differ after extraction: store_cm has 42.75 fF of wiring capacitance and store_out 41.68 fF, 1.07 fF apart, mostly to vss (a Magic extraction of the drawn cell with signoff's settings, outside CI). With equal leakage, the smaller store moves faster. In an extracted hold run at ff_hot (dummies then on aze), setting both stores' wiring capacitance alike turned the 20 ms change from -0.055 mV to +0.012 mV, and giving the dummies their drawn junction area instead of the extracted one (``aloe:extraction:dummy_diffusion``) halved it to -0.029 mV. The same difference sets the hold time of 405 ms at ff_hot.
 
 Auto-zero in power-down
 -----------------------
@@ -306,17 +306,55 @@ The cell is drawn in five rows of transistors with the Miller capacitor above th
 
 Below the rows the two stores lie side by side, their plates level and their bottom-plate columns joined on the mirror axis. Each store's switches (M29 and M17 next to the capacitor, then M23 and M19, then M21) form one block, drawn once for the out side and placed as its mirror image for the vcm side, so that the twins are mirrored. The stores' wiring still differs by 1.07 fF (Hold of the stores). The inverters of az and aze sit between the blocks, and one bus below them carries vss, vdd, vcm, azeb, azb, az, aze and out to both blocks. out runs down the mirror axis between the plates, so that both stores see it alike.
 
-Each row sits inside the generators' guard rings, joined into one ring, with nfet rings tied to vss and the n-well taps to vdd. Short wires run in local interconnect and metal 1, channel tracks in metal 2, and longer trunks in metal 3. The out net reaches the capacitor's metal 3 bottom plate, and the first-stage output reaches its top plate through metal 4. Every port is labelled on metal in the top cell. The cell is 35.12 um by 98.15 um, 3447 um2.
+Each row sits inside the generators' guard rings, joined into one ring, with nfet rings tied to vss and the n-well taps to vdd. Short wires run in local interconnect and metal 1, channel tracks in metal 2, and longer trunks in metal 3. The out net reaches the capacitor's metal 3 bottom plate, and the first-stage output reaches its top plate through metal 4. Every port is labelled on metal in the top cell. The cell is 35.12 um by 98.57 um, 3462 um2.
 
 Where M1 and M2 (or M3 and M4) have unequal sizes, the generator draws each half as a separate device, still in ABBA order.
 
-In the extracted netlist, inn couples 1.09 fF to ibias and inp only 0.38 fF, because the inn track runs next to the ibias track in one channel. The systematic offset after extraction (below) stays within the stretch bar.
+In the extracted netlist, inn couples 1.18 fF to ibias and inp only 0.30 fF, because the inn track runs next to the ibias track in one channel. The systematic offset after extraction (below) stays within the stretch bar.
+
+Keeping out away from inn
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In a section inn is the summing node x. In the preset's last p1 out moves by up to 0.8 V while x sums only CR1 and CR2 (about 107 fF), so every 0.1 fF from out to inn moves the preset by about 0.75 mV (the plan, section "The preset's summing node"). The layout keeps out away from inn in two ways:
+
+- out's metal 3 trunk rises from the sinks' track to the Miller capacitor's bottom plate east of the input pair, under the capacitor's edge. Only its leg from the sinks' track down to the stores runs on the mirror axis, below the input pair's row. The generator stops with an error when the capacitor is too narrow to keep the trunk at least 1 um east of the input pair.
+- The first strip track of the channel above the input pair is a shield on vcm across the whole channel, between the gate tracks of the input pair's row (ibias, pd, inn, inp) and the mirror row's strip tracks (pdb, out, vdd, o1, d1). vcm reaches it on a metal 3 trunk inside vdd's and on a metal 2 path beside vdd's under the store_cm plate.
+
+The shield is on vcm and not on vss, because x follows vcm, so a move of vcm before the release puts no charge on x through the shield.
+
+The table gives inn's wiring capacitance to every net of the op-amp that moves in the preset's last p1, from ``signoff extract signoff/scf_bump.toml scf_opamp`` at commit 9411002. The moves come from the deck of the release bench at tt (din = +0.8 V, 45 % duty) on the sections extracted at commit 2152812, run with the op-amp's inner nodes written out, between the opening of the x hold and the end of the last p1. The other inner nets (store_out, store_cm, mid_out, mid_cm, null_tail and pdb) move by less than 0.2 mV. az, aze and their complements switch before the x hold opens, and inn has no extracted capacitance to them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Move in section 1 (mV)
+     - Move in section 2 (mV)
+     - Wiring capacitance to inn (fF)
+   * - out
+     - -402
+     - +797
+     - 0.008
+   * - o1
+     - +1.0
+     - -6.7
+     - 0.166
+   * - d1
+     - +1.3
+     - +1.3
+     - 0.449
+   * - tail
+     - -1.4
+     - -1.3
+     - 0.299
+
+Before this layout out's trunk ran up the mirror axis between inn's gates and across inn's track, and inn coupled 0.230 fF to out (the same command at commit 2152812). The new path of the trunk brings the coupling down, and the shield keeps the mirror row's strip tracks, out's among them, from running beside inn's gate tracks in any track order. The shield adds 0.25 fF from inn to vcm, and inn's coupling to vdd falls from 0.11 fF to 0.02 fF. In the sections extracted at commit 9411002, x couples 0.031 fF to vo in scf_section1 and 0.034 fF in scf_section2, against 0.417 fF and 0.420 fF at commit 2152812 (both from ``signoff extract signoff/scf_bump.toml scf_section1 scf_section2``).
 
 
 Characterisation
 ----------------
 
-Every figure below comes from the same run as the auto-zero figures, ``signoff run signoff/scf_bump.toml`` at the commit that moved the dummies to az, on the extracted netlist at the five corners. benches/opamp_ac.sp measures the open-loop gain at 1 Hz with the loop closed at DC through 1 TOhm and a feedback factor of 0.5 from two 2 pF capacitors, and the loop gain of the same network with a 3 pF load, broken by a series source at the output. benches/opamp_dc.sp measures the offset of a unity-gain buffer at vdd/2 with the stores held at vcm, and the supply currents of an enabled and a powered-down op-amp.
+Every figure below comes from the same runs as the auto-zero figures (benches ``opamp_ac`` and ``opamp_dc`` at commit 9411002), on the extracted netlist at the five corners. benches/opamp_ac.sp measures the open-loop gain at 1 Hz with the loop closed at DC through 1 TOhm and a feedback factor of 0.5 from two 2 pF capacitors, and the loop gain of the same network with a 3 pF load, broken by a series source at the output. benches/opamp_dc.sp measures the offset of a unity-gain buffer at vdd/2 with the stores held at vcm, and the supply currents of an enabled and a powered-down op-amp.
 
 .. list-table::
    :header-rows: 1
@@ -337,10 +375,10 @@ Every figure below comes from the same run as the auto-zero figures, ``signoff r
      - 83.6
    * - Phase margin (deg)
      - at least 55
-     - 62.0
-     - 65.2
-     - 61.7
-     - 58.3
+     - 62.1
+     - 65.3
+     - 61.8
+     - 58.4
      - 62.0
    * - Loop unity-gain frequency (kHz)
      - none
@@ -371,7 +409,7 @@ Every figure below comes from the same run as the auto-zero figures, ``signoff r
      - 0.081
      - 0.417
 
-The bars are the plan's op-amp bounds, entered as stretch rows of signoff/scf_bump.toml, so they are printed and do not gate the sign-off. The worst corner is ss_hot for gain (83.2 dB), ff_cold for phase margin (58.3 degrees) and ff_hot for offset (0.23 mV).
+The bars are the plan's op-amp bounds, entered as stretch rows of signoff/scf_bump.toml, so they are printed and do not gate the sign-off. The worst corner is ss_hot for gain (83.2 dB), ff_cold for phase margin (58.4 degrees) and ff_hot for offset (0.23 mV).
 
 As a hand check of the unity-gain frequency, each input device carries 0.25 uA in moderate inversion, which gives a transconductance of about 5 uS. With the Miller capacitor at about 1.27 pF (625 um2 at 2 fF/um2 plus the perimeter) and a feedback factor of 0.5, the loop crosses unity near 310 kHz. The simulated 247 kHz at tt is within 25 % of this, and the feedback factor falls a little below 0.5 with the input capacitance. The nulling loop's crossover is checked the same way in tests/test_azbenches.py: gm of M14 over 2 pi C1 gives 190 kHz at tt on the schematic against 173 kHz from benches/opamp_azloop.py.
 
