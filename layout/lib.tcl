@@ -886,6 +886,7 @@ proc holed_plane {layer x1 y1 x2 y2 holes} {
         set_box {*}$hole
         erase $layer
     }
+}
 
 # Shield tracks
 
