@@ -265,12 +265,24 @@ if {[catch {
             fail "the array's $plate is on $layer, not metal5"
         }
         set pin_x [expr {($x1 + $x2) / 2}]
-        set via_x($plate) [expr {$pin_x + $via4_side / 2 - $metal4_half}]
         set pin_bottom($plate) $y1
         lappend plates [list $plate $pin_x]
         set switches_of($plate) [list $dummied $single]
     }
     set plates [lsort -integer -index 1 $plates]
+
+    # Put each plate's via on the east side of its pin, or on the west side when the
+    # next plate is near, because the jog of a plate whose switches are pushed east
+    # would otherwise meet the via of the next one
+    set near_plates [iu 5.0]
+    foreach entry $plates next [lrange $plates 1 end] {
+        lassign $entry plate pin_x
+        set side 1
+        if {$next ne "" && [lindex $next 1] - $pin_x < $near_plates} {
+            set side -1
+        }
+        set via_x($plate) [expr {$pin_x + $side * ($via4_side / 2 - $metal4_half)}]
+    }
 
     # Place the two switches of each plate around its via, the single one to the west
     lassign $box(scf_xswitch) sx1 sy1 sx2 sy2
