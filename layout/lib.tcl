@@ -887,3 +887,12 @@ proc holed_plane {layer x1 y1 x2 y2 holes} {
         erase $layer
     }
 }
+
+# Pin boxes of a drawn cell
+
+# Return the box of a port's label in the cell being drawn
+proc label_box {net} {
+    set_box 0 0 0 0
+    findlabel $net
+    return [box values]
+}

@@ -28,7 +28,7 @@ set plate_switches {
 set hold_switch {H scf_xswitch_hold holdb hold}
 
 # Bus lines, from the line nearest the array outwards, each complement beside its phase
-set north_controls {p1e p1eb join joinb hold holdb p2b preb vdd}
+set north_controls {p1e p1eb join joinb hold holdb p2b p2 preb vdd}
 set south_signals {vi a d vo vcm}
 set south_controls {p1 p1b p2 p2b vdd vss ibias pd az aze}
 
@@ -46,6 +46,9 @@ set metal5_half 160
 set exit_room [iu 1.6]
 set shield_pitch [iu 1.4]
 set shield_clear [iu 0.45]
+
+# Foot of the p2 trim over S4 and S7, in um above the switch cell's bottom
+set p2_trim_foot 1.32
 
 # Read the port rectangles of a drawn cell from its file, as net -> {layer x1 y1 x2 y2}
 proc cell_pins {made} {
@@ -199,9 +202,10 @@ if {[catch {
     set opamp_x [expr {$column_x + [iu 2.5]}]
     set placed_opamp [place_block scf_opamp xamp $opamp_x 0]
 
-    # Run vdd and p2b up the west side of the array, so that they never pass x
+    # Run vdd, p2b and p2 up the west side of the array, so that they never pass x
     set riser_x(vdd) [iu -2.0]
     set riser_x(p2b) [iu -3.0]
+    set riser_x(p2) [iu -4.0]
 
     # Bring the op-amp's inp, ibias and pd to metal4 at free points of their tracks
     set taps [dict create inp {20.0 65.4 metal2} ibias {15.01 51.5 metal3} pd {5.5 58.0 metal3}]
@@ -366,6 +370,18 @@ if {[catch {
             lappend control_drops [list $net {*}[metal2_exit $rectangle [expr {($x1 + $x2) / 2}] $top]]
         }
         lappend control_drops [list vdd {*}[ring_exit [placed_pin $block $pins($made) vdd] $left]]
+
+        # Trim p2b with p2 over S4 and S7, which have no dummy: a metal3 drop of p2 west
+        # of the gate's and a plate over the x strip that matches the gate's wiring to b
+        # or c, so the two edges at the end of p2 leave no net charge on the plate
+        if {$made eq "scf_xswitch" && $onb_net eq "p2b"} {
+            lassign [placed_pin $block $pins($made) onb] layer gx1 gy1 gx2 gy2
+            set gate_x [expr {($gx1 + $gx2) / 2}]
+            set trim_x [expr {$gate_x - 2 * $trunk_half - [iu 0.3]}]
+            set trim_bottom [expr {[block_y $block [lindex $box($made) 1]] + [iu $p2_trim_foot]}]
+            lappend control_drops [list p2 $trim_x $trim_bottom]
+            rect metal3 [expr {$trim_x - $trunk_half}] [expr {$trim_bottom - $trunk_half}] $gx1 $top
+        }
     }
     set north_top [expr {$row_y + [tcl::mathfunc::max {*}[lmap made {scf_xswitch scf_xswitch_s2 scf_xswitch_hold} {lindex $box($made) 3}]]}]
     set control_start [expr {$north_top + $stub + $row_gap}]
@@ -547,6 +563,7 @@ if {[catch {
     foreach {riser low_lines low_net high_lines high_net} {
         vdd south_control_lines vdd north_control_lines vdd
         p2b south_control_lines p2b north_control_lines p2b
+        p2 south_control_lines p2 north_control_lines p2
         vcm south_lines vcm {} {}
         pd south_control_lines pd {} {}
         ibias south_control_lines ibias {} {}
