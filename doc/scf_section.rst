@@ -155,11 +155,11 @@ layout/scf_section.tcl places the built cells as instances and routes between th
 
 Outside the cells x, b and c run inside a shield on vcm, with metal on vcm beside, above and below them except at the holes for their vias, and vo, vi and every control line stay outside it. The shield is on vcm rather than vss because x follows vcm, so a move of vcm before the release puts no charge on x through the shield.
 
-- Each top plate (t1, c, b and t2) has its two switches in the row above its pin, the one to vcm (V1, S7, S4 and V2) on the west and the dummied one to x (T1, S5, S2 and T2) on the east. H takes the easternmost space of the row that fits it. Every switch's signal pins leave its south edge on metal2 and its gates leave its north edge.
+- Each top plate (t1, c, b and t2) comes down through a via on the east side of its pin, or on the west side when the next plate's pin lies within 5 um, because c and b lie 3.2 um apart and the jog of c would otherwise meet the via of b. Each plate has its two switches in the row above its pin, the one to vcm (V1, S7, S4 and V2) on the west and the dummied one to x (T1, S5, S2 and T2) on the east. H takes the easternmost space of the row that fits it. Every switch's signal pins leave its south edge on metal2 and its gates leave its north edge.
 - Between the array and the row lie five metal3 lines 1.4 um apart: a shield line, the jogs of the plates, a shield line, the trunk of x and a shield line. Each plate pin comes up from metal5 through a via4 and a via3 to its jog, which joins the two switches of that plate. A metal1 plate on vcm lies under these lines and a metal4 plate on vcm over them, and a metal3 wall closes them to the west. The holes in the metal4 around the plates' vias keep 0.45 um, because metal4 wider than 3 um needs 0.4 um to other metal4.
 - At the east end the trunk of x turns south into a column down the gap, with a shield line on each side and one across its foot, metal1 under it and metal4 over it. At the height of the op-amp's inn track it climbs to metal5 and runs east over the op-amp to a stack of vias on that track. Metal5 is the top metal, so nothing lies above this run. Under it lies a metal4 plate on vcm, 8 um tall and fed by inp, and metal5 lines on vcm run 1.6 um from it on both sides. The stub of inp and a line on vcm wall the tap's metal3 off from the op-amp's out.
-- North of the row a metal2 line on vcm, with metal1 on vcm under the control bus, screens the control lines from the x strips of the switches. It is joined to the shield east of the row. The bus holds p1e and p1eb, join and joinb, hold and holdb side by side, then p2b, preb and vdd. Each dummied switch takes its switch gate (onb) and its dummy gate (on) from the two lines of one pair, through exits of the same shape.
-- p2b and vdd rise to the north bus on metal4 west of the array, away from x. The gap holds three risers: vcm, which ends in the plate, and pd and ibias.
+- North of the row a metal2 line on vcm, with metal1 on vcm under the control bus, screens the control lines from the x strips of the switches. It is joined to the shield east of the row. The bus holds p1e and p1eb, join and joinb, hold and holdb, p2b and p2 side by side, then preb and vdd. Each dummied switch takes its switch gate (onb) and its dummy gate (on) from the two lines of one pair, through exits of the same shape.
+- p2b, p2 and vdd rise to the north bus on metal4 west of the array, away from x. p2 serves only the trims over S4 and S7 (Control pairs). The gap holds three risers: vcm, which ends in the plate, and pd and ibias.
 - South of the array lies a bus for vi, a, d, vo and vcm, then the transmission gates upside down with a and b facing that bus, then a bus of p1, p1b, p2, p2b, vdd, vss, ibias, pd, az and aze, each complement beside its phase. The op-amp's own bus lines along its south edge (vdd, vss, vcm, az, aze and out) drop straight to the south buses. Its ibias and pd are taken up to metal4 at free points of their tracks and run west to their risers.
 - Every port is labelled on its bus line, and a port on both buses (vdd, vcm and p2b) on the south one.
 
@@ -260,6 +260,45 @@ The section's own wiring now adds 0.008 fF from vo to x, and less than 0.001 fF 
 
 - vo to x is 0.238 fF, and 0.230 fF of it is inn to out inside ``scf_opamp``. vo to b and c (0.126 fF and 0.257 fF in section 1, 0.148 fF and 0.200 fF in section 2) and vi to b and c (0.110 fF and 0.192 fF, 0.249 fF and 0.170 fF) lie inside the arrays, where the arrays' own extraction gives the same figures.
 - Every control coupling left lies inside the switch cells. The dummy's gate of ``scf_xswitch_s2`` and ``scf_xswitch_top`` runs between two strips of x and couples 0.062 fF to x, while the switch's gate runs between x and y and couples 0.039 fF to each. In ``scf_xswitch_hold`` the figures are 0.063 fF and 0.047 fF, and the gate of ``scf_xswitch`` couples 0.039 fF to each of x and y. Per section this leaves -0.120 fC from p1e and p1eb on S2 and S5, +0.163 fC from join and joinb on T1 and T2, -0.059 fC from hold and holdb on H and +0.283 fC from p2b on S4 and S7, which has no partner.
+
+Control pairs
+~~~~~~~~~~~~~
+
+Each pair of control lines is balanced so that its two edges put no net charge on x, b and c. In the dummied switches a metal 2 finger on one gate makes the two gates' wiring to x, b and c equal (Gate trims in "Switch cells"). S4 and S7 have no dummy, so their gate p2b reaches b or c with 39.3 aF and no partner. p2, which falls as p2b rises, is brought up beside p2b, and a metal 3 drop of p2 west of each gate's drop ends in a plate over the switch's x strip. The plate's foot lies 1.32 um above the switch cell's bottom (``p2_trim_foot`` in layout/scf_section.tcl), set from a sweep of the section's extraction over 1.0 um to 2.2 um.
+
+The table gives each pair's charge on x, b and c per section at 3.6 V, rising lines counted positive and falling ones negative, from ``make views checks`` and ``aloe-sizer check coupling --preset`` on ``signoff extract signoff/scf_bump.toml scf_section1 scf_section2``. The first column is commit 342ce18, which redraws only the plates' vias, and the others commit 1108092. The capacitances behind the figures are p1e 159.3 aF and p1eb 159.1 aF, join 124.3 aF and joinb 123.7 aF, hold 63.1 aF and holdb 62.9 aF, and p2b 78.7 aF against p2 79.2 aF in section 1 and 78.1 aF in section 2. The report prints these to 0.1 aF, which is 0.4 aC at 3.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair (fC per section)
+     - Before the trims
+     - Section 1
+     - Section 2
+   * - p1e rises, p1eb falls
+     - -0.125
+     - +0.001
+     - +0.001
+   * - join rises, joinb falls
+     - +0.163
+     - +0.002
+     - +0.002
+   * - hold falls, holdb rises
+     - -0.059
+     - -0.001
+     - -0.001
+   * - p2b rises, p2 falls
+     - +0.283
+     - -0.002
+     - +0.002
+   * - All control edges
+     - +0.262
+     - +0.000
+     - +0.004
+
+The control lines' share of the predicted error falls from +2.9 mV to +0.001 mV in section 1 and -0.042 mV in section 2, and to -0.044 mV at out. The prediction at out is still -3.96 mV at din = +0.8 V and +3.87 mV at din = -0.8 V, over the extraction line of 0.6 mV. Almost all of it is vo, which reaches x with 0.238 fF (0.230 fF of it inn to out inside ``scf_opamp``) and is the op-amp's to remove. vo and vi no longer reach b or c, because the arrays now take b and c north over dummies ("scf_caparray1 and scf_caparray2").
+
+``signoff run signoff/scf_bump.toml --only drc,lvs,pex -j 2`` passes DRC, LVS and extraction at commit 1108092. The bounding boxes grow to 22,873 um2 (section 1) and 24,029 um2 (section 2) with the new arrays and the riser of p2.
 
 ``signoff sim signoff/scf_bump.toml section_release --corner tt --samples 0 --at duty=0.45`` on the sections of commit 093d2d5 gives -1.28 mV and -5.82 mV in section 1 and -3.96 mV and +10.66 mV at out for din = +0.8 V and -0.8 V, against -2.83 mV, -8.61 mV, -4.36 mV and +15.22 mV before ("Release of the preset"). In section 1 the half-difference between the two inputs falls from 2.89 mV to 2.27 mV, in proportion to vo's 0.800 fF and 0.621 fF, and the mean moves from -5.72 mV to -3.55 mV, against the 2.5 mV that 0.27 fC less on CR2 (107 fF) gives by hand. Both bounds are still missed. The other corners and the 55 % duty were not run on this layout.
 

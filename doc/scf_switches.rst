@@ -104,6 +104,41 @@ Each generator reads build/layout/CELL_sizes.tcl and draws with ``draw_device_ro
 
 The cells measure 3.08 um by 8.29 um (``scf_tgate``), 3.08 um by 4.06 um (``scf_xswitch``) and 5.26 um by 4.06 um (``scf_xswitch_s2``).
 
+Gate trims
+~~~~~~~~~~
+
+In the preset's last p1 x, b and c sum CR1 and CR2 alone, so a complementary pair whose two lines reach them unequally leaves its difference times the swing on CR2 (the plan, section "The preset's summing node"). In the dummied cells the dummy's gate lies between two x strips and the switch's gate between x and y, so their wiring sees the two nodes unequally. Each dummied cell therefore carries a metal 2 finger from one gate's track down over an x strip, and layout/scf_xswitchd.tcl sets the height of its foot for each cell. The finger is on the dummy's gate (``on``) in ``scf_xswitch_s2``, because y is b or c there and counts, and on the switch's gate (``onb``) in ``scf_xswitch_top`` and ``scf_xswitch_hold``, whose y sits on vcm during the preset. The generator refuses a foot that would reach the x pin. The feet were set from sweeps of ``signoff extract`` on the cells, and the table gives the wiring capacitance of the cells of commit 1108092 from ``signoff extract signoff/scf_bump.toml scf_xswitch scf_xswitch_s2 scf_xswitch_top scf_xswitch_hold``, with the figures before the trims (commit 342ce18).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Finger, foot (um)
+     - on to x (aF)
+     - onb to x (aF)
+     - onb to y (aF)
+     - Before: on to x, onb to x, onb to y (aF)
+   * - ``scf_xswitch_s2``
+     - on, 2.29
+     - 79.5
+     - 39.4
+     - 39.3
+     - 62.0, 39.4, 39.3
+   * - ``scf_xswitch_top``
+     - onb, 2.58
+     - 62.0
+     - 61.8
+     - 39.3
+     - 62.0, 39.4, 39.3
+   * - ``scf_xswitch_hold``
+     - onb, 2.98
+     - 63.0
+     - 62.8
+     - 46.5
+     - 63.0, 46.6, 46.5
+
+The foot of ``scf_xswitch_s2`` leaves 0.7 aF more on ``on`` than the 78.7 aF of ``onb`` to x and y, because the section's own wiring adds 1.6 aF to p1eb. The gate of ``scf_xswitch`` (S4, S7) still reaches x and y with 39.3 aF each, and the section balances it with p2 (Control pairs in "scf_section1 and scf_section2"). A finger moves the charge that its cell puts on x by its capacitance times the swing. ``signoff sim signoff/scf_bump.toml switch_x switch_xd -j 2`` at commit 1108092 gives the pair's charge at tt as -0.147 fC for ``scf_xswitch_s2`` (-0.091 fC at commit 342ce18), +0.301 fC for ``scf_xswitch_hold`` (+0.249 fC) and -0.020 fC for ``scf_xswitch_top`` (-0.091 fC), which is 17, 16 and 22 aF at 3.3 V, as the fingers give by hand. The rows of ``scf_xswitch`` and the on-resistance and leakage rows are unchanged, and every row is a stretch row without a limit. The table under Characterisation is from the earlier run and was not repeated at every figure.
+
 Characterisation
 ----------------
 
