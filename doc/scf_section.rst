@@ -298,6 +298,34 @@ The table gives each pair's charge on x, b and c per section at 3.6 V, rising li
 
 The control lines' share of the predicted error falls from +2.9 mV to +0.001 mV in section 1 and -0.042 mV in section 2, and to -0.044 mV at out. The prediction at out is still -3.96 mV at din = +0.8 V and +3.87 mV at din = -0.8 V, over the extraction line of 0.6 mV. Almost all of it is vo, which reaches x with 0.238 fF (0.230 fF of it inn to out inside ``scf_opamp``) and is the op-amp's to remove. vo and vi no longer reach b or c, because the arrays now take b and c north over dummies ("scf_caparray1 and scf_caparray2").
 
+The release bench does not agree with this prediction. ``signoff sim signoff/scf_bump.toml section_cancel --samples 0`` gives what cancelling every coupling to x, b, c, t1 and t2 removes at out at tt, against the prediction at tt, for din = +0.8 V and -0.8 V. The middle rows were built with only one of the two generators' trims in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Predicted at out (mV)
+     - Removed at out (mV)
+     - preset_prediction, preset_prediction_minus
+   * - Commit 342ce18, no trims
+     - -1.08 / +5.59
+     - -2.64 / +4.13
+     - 0.41 (missed), 1.35
+   * - Cell trims only
+     - -0.88 / +5.78
+     - -1.14 / +5.58
+     - 0.77, 1.04
+   * - p2 trim only
+     - -3.56 / +3.10
+     - -2.72 / +4.03
+     - 1.31, 0.77
+   * - Commit 1108092, both
+     - -3.37 / +3.30
+     - -1.25 / +5.47
+     - 2.68 (missed), 0.60 (missed)
+
+The input-sign half of each pair (vo) agrees within 2 % in every row. The common half does not. The cell trims move it by +1.47 mV in the simulation against +0.2 mV predicted, which fits a join pair that weighs nothing: join rises in the closed-loop p1 after the plates rejoin x, so its charge reaches vo over C2 + CR2 rather than CR2. The p2 trim moves it by -0.1 mV against -2.5 mV predicted, which is not explained yet.
+
 ``signoff run signoff/scf_bump.toml --only drc,lvs,pex -j 2`` passes DRC, LVS and extraction at commit 1108092. The bounding boxes grow to 22,873 um2 (section 1) and 24,029 um2 (section 2) with the new arrays and the riser of p2.
 
 ``signoff sim signoff/scf_bump.toml section_release --corner tt --samples 0 --at duty=0.45`` on the sections of commit 093d2d5 gives -1.28 mV and -5.82 mV in section 1 and -3.96 mV and +10.66 mV at out for din = +0.8 V and -0.8 V, against -2.83 mV, -8.61 mV, -4.36 mV and +15.22 mV before ("Release of the preset"). In section 1 the half-difference between the two inputs falls from 2.89 mV to 2.27 mV, in proportion to vo's 0.800 fF and 0.621 fF, and the mean moves from -5.72 mV to -3.55 mV, against the 2.5 mV that 0.27 fC less on CR2 (107 fF) gives by hand. Both bounds are still missed. The other corners and the 55 % duty were not run on this layout.
