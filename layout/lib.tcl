@@ -914,3 +914,12 @@ proc drop_shield_pins {} {
     }
     set pins $kept
 }
+
+# Pin boxes of a drawn cell
+
+# Return the box of a port's label in the cell being drawn
+proc label_box {net} {
+    set_box 0 0 0 0
+    findlabel $net
+    return [box values]
+}
