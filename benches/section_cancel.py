@@ -20,6 +20,11 @@ CONTROLS = tuple(extracted.CONTROL_EDGES)
 VARIANTS = {"extracted": (), "signals": SIGNALS, "controls": SIGNALS + CONTROLS}
 DIN_V = (0.8, -0.8)
 
+# probe capacitors to x, each on the netlist with every counted coupling cancelled: vo in section 1
+# at both inputs, and p1e in section 1 against p1eb in section 2, whose errors meet at out with opposite sense
+PROBES = (("vo", {"1": {"vo": 1e-15}}, DIN_V),
+          ("edges", {"1": {"p1e": 0.3e-15}, "2": {"p1eb": 0.3e-15}}, DIN_V[:1]))
+
 # the release bench's preset ends in its second period; the periods run after it
 RELEASE_AFTER_S = 100e-6
 PERIODS = 36
@@ -63,10 +68,9 @@ def negative_capacitors(netlist, nets):
     return lines
 
 
-def variant(text, netlists, nets):
-    """The netlist with the cancelling capacitors placed inside each section."""
+def inserted(text, additions):
+    """The netlist with lines {cell: [line, ...]} placed inside each cell, before its .ends."""
     out, inside = [], None
-    additions = {CELLS[number]: negative_capacitors(netlist, nets) for number, netlist in netlists.items()}
     for line in spice.joined_lines(text):
         words = line.split()
         if words[:1] and words[0].lower() == ".subckt":
@@ -75,7 +79,13 @@ def variant(text, netlists, nets):
             out += additions[inside]
             inside = None
         out.append(line)
-    return "\n".join(out) + "\n", sum(len(lines) for lines in additions.values())
+    return "\n".join(out) + "\n"
+
+
+def variant(text, netlists, nets):
+    """The netlist with the cancelling capacitors placed inside each section."""
+    additions = {CELLS[number]: negative_capacitors(netlist, nets) for number, netlist in netlists.items()}
+    return inserted(text, additions), sum(len(lines) for lines in additions.values())
 
 
 def deck(header, netlist, din):
@@ -95,7 +105,8 @@ def deck(header, netlist, din):
 
 
 def release_errors(record, p):
-    """The first release error of section 1 and at out in V, against each run's fitted settled value."""
+    """The first release error of section 1 and at out in V, against each run's fitted settled value, and
+    the preset's landing value (landing1, landingout), the first sample itself."""
     times = sampling.end_of_p1(record["time"], record["p1e"])
     times = times[times > RELEASE_AFTER_S]
     if len(times) < PERIODS - 2:
@@ -105,6 +116,7 @@ def release_errors(record, p):
         samples = np.interp(times, record["time"], record[output])
         constant, first, _ = sampling.mode_fit(samples, p, repeated)
         found[name] = samples[0] - constant
+        found[f"landing{name}"] = samples[0]
     return found
 
 
@@ -119,15 +131,21 @@ def run(folder, header, netlist, din, p):
     return release_errors(read_release(folder / "release.txt"), p)
 
 
-def hand(netlists, vdd, din):
-    """Section 1's preset error from its signal couplings, and the prediction at out, at this corner's vdd."""
-    coefficients = extracted.passive_coefficients("typical")
-    sections = [extracted.preset_section(netlists[number].path, coefficients) for number in CELLS]
-    signals = extracted.PresetSection(sections[0].name, sections[0].cr1_f, sections[0].cr2_f,
-                                      {net: farads for net, farads in sections[0].wiring.items() if net in SIGNALS})
-    one, _ = extracted.section_error(signals, din, False, vdd)
-    _, out = extracted.preset_errors(sections, din, vdd)
-    return one, out
+def sections_of(netlists):
+    return [extracted.preset_section(netlists[number].path, extracted.passive_coefficients("typical"))
+            for number in CELLS]
+
+
+def probed(sections, wiring):
+    """The sections with their counted wiring replaced by the probes', as the cancelled and probed netlist holds it."""
+    return [extracted.PresetSection(section.name, section.cr1_f, section.cr2_f, wiring.get(number, {}))
+            for number, section in zip(CELLS, sections)]
+
+
+def with_probes(text, probes):
+    """The netlist with each probe capacitor {section: {net: farads}} to x placed inside its section."""
+    return inserted(text, {CELLS[number]: [f"cprobe_{net} {net} x {farads:.6e}" for net, farads in wiring.items()]
+                           for number, wiring in probes.items()})
 
 
 def main():
@@ -153,23 +171,44 @@ def main():
             log(f"{name}, din {din:+g} V: section 1 {errors[name, din]['1'] * 1e3:+.3f} mV, "
                 f"out {errors[name, din]['out'] * 1e3:+.3f} mV")
 
-    # input-sign term of section 1, and its hand figure
+    # input-sign term of section 1's release error
     plus, minus = DIN_V
     sign = {name: (errors[name, plus]["1"] - errors[name, minus]["1"]) / 2 for name in VARIANTS}
-    hand_one, _ = hand(netlists, vdd, plus)
-    removed = sign["extracted"] - sign["signals"]
     figures = {f"sign1_{name}_mv": value * 1e3 for name, value in sign.items()}
-    figures["sign1_hand_mv"] = hand_one * 1e3
-    figures["sign1_hand_ratio"] = hand_one / removed if removed else float("nan")
 
-    # the prediction at out against what the cancelled couplings did
+    # the prediction of the as-extracted sections against the preset's landing with every counted coupling cancelled
+    sections = sections_of(netlists)
     for din in DIN_V:
         tag = "plus" if din > 0 else "minus"
-        _, predicted = hand(netlists, vdd, din)
-        simulated = errors["extracted", din]["out"] - errors["controls", din]["out"]
+        _, predicted = extracted.preset_errors(sections, din, vdd)
         figures[f"out_predicted_{tag}_mv"] = predicted * 1e3
-        figures[f"out_cancelled_{tag}_mv"] = simulated * 1e3
-        figures[f"out_prediction_ratio_{tag}"] = predicted / simulated if simulated else float("nan")
+        figures[f"out_landing_{tag}_mv"] = (errors["extracted", din]["landingout"] - errors["controls", din]["landingout"]) * 1e3
+
+    # probe capacitors on the cancelled netlist, large enough to compare at 20 %
+    controls = (folder / "controls.spice").read_text()
+    for name, probes, inputs in PROBES:
+        netlist = folder / f"probe_{name}.spice"
+        netlist.write_text(with_probes(controls, probes))
+        for din in inputs:
+            run_folder = folder / f"probe_{name}_{din:+g}"
+            run_folder.mkdir(exist_ok=True)
+            errors[f"probe_{name}", din] = run(run_folder, header, netlist, din, p)
+
+    # section 1's input-sign term from vo to x, by hand and simulated
+    vo_probe = probed(sections, dict(PROBES[0][1]))
+    hand_one, _ = extracted.section_error(vo_probe[0], plus, False, vdd)
+    landing = {din: errors["probe_vo", din]["landing1"] - errors["controls", din]["landing1"] for din in DIN_V}
+    simulated = (landing[plus] - landing[minus]) / 2
+    figures["sign1_probe_mv"] = simulated * 1e3
+    figures["sign1_hand_mv"] = hand_one * 1e3
+    figures["sign1_hand_ratio"] = hand_one / simulated if simulated else float("nan")
+
+    # control edges of opposite sense in the two sections, predicted and simulated at out
+    _, predicted = extracted.preset_errors(probed(sections, dict(PROBES[1][1])), plus, vdd)
+    simulated = errors["probe_edges", plus]["landingout"] - errors["controls", plus]["landingout"]
+    figures["out_probe_predicted_mv"] = predicted * 1e3
+    figures["out_probe_mv"] = simulated * 1e3
+    figures["out_probe_ratio"] = predicted / simulated if simulated else float("nan")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

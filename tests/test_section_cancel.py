@@ -90,9 +90,25 @@ def test_release_errors_of_a_short_run_fail(tmp_path):
         cancel.release_errors(record, POLE)
 
 
-def test_hand_figure_of_section_1(tmp_path):
+def test_hand_figure_of_the_vo_probe(tmp_path):
     # vo moves by -0.4 V at din +0.8 V, so 1 fF from vo to x leaves +0.4 fC on CR2 (two 53.28 fF units)
-    netlists = cancel.cells(_netlist(["vo x 1e-15", "p1e x 0.5e-15"]), tmp_path)
-    one, out = cancel.hand(netlists, 3.3, 0.8)
+    netlists = cancel.cells(_netlist(["vo x 0.3e-15", "p1e x 0.5e-15"]), tmp_path)
+    probe = cancel.probed(cancel.sections_of(netlists), dict(cancel.PROBES[0][1]))
+    assert probe[0].wiring == {"vo": 1e-15} and probe[1].wiring == {}
+    one, _ = cancel.extracted.section_error(probe[0], 0.8, False, 3.3)
     assert one == pytest.approx(0.4e-15 / (2 * 53.28225e-15), rel=1e-4)
-    assert out == pytest.approx(-2 * (one - 3.3 * 0.5e-15 / (2 * 53.28225e-15)), rel=1e-4)
+
+
+def test_edge_probes_meet_at_out_with_opposite_sense(tmp_path):
+    # p1e rises in section 1 and p1eb falls in section 2, so out = e2 - 2 e1 = 3 e2
+    netlists = cancel.cells(_netlist(), tmp_path)
+    probe = cancel.probed(cancel.sections_of(netlists), dict(cancel.PROBES[1][1]))
+    _, out = cancel.extracted.preset_errors(probe, 0.8, 3.3)
+    assert out == pytest.approx(3 * 3.3 * 0.3e-15 / (2 * 53.28225e-15), rel=1e-4)
+
+
+def test_probes_sit_inside_their_sections(tmp_path):
+    edited = cancel.with_probes(_netlist(), dict(cancel.PROBES[1][1]))
+    one, two = edited.split(".ends scf_section1")
+    assert "cprobe_p1e p1e x 3.000000e-16" in one and "cprobe_p1eb" not in one
+    assert "cprobe_p1eb p1eb x 3.000000e-16" in two
