@@ -250,6 +250,13 @@ PRESET_STILL = ("vss", "vdd", "vcm", "ibias", "pd", "az", "aze", "t1", "t2")
 INPUT_NETS = ("vi", "a")
 OUTPUT_NETS = ("vo", "d")
 
+# Normal operation sees b and c apart from x. These lines' charge on b and c reaches the loop at one
+# edge (+1 where that edge rises) and is emptied into vcm with b and c in p2 at the other, so every
+# period leaves it in the loop and the filter settles off by that charge over CR2, which the preset
+# does not share.
+LOOP_EDGES = {"p1e": 1, "p1eb": -1, "p2b": 1, "p2": -1}
+SPLIT_PLATES = ("b", "c")
+
 # input of the release rows, both signs
 PRESET_DIN_V = 0.8
 PRESET_BOUND_MV = 0.6
@@ -261,6 +268,7 @@ class PresetSection:
     cr1_f: float
     cr2_f: float
     wiring: dict  # moving net to F towards x, b and c
+    split: dict = dataclasses.field(default_factory=dict)  # net of LOOP_EDGES to F towards b and c
 
     @property
     def gain(self):
@@ -310,7 +318,8 @@ def preset_section(path, coefficients):
     for net in moving:
         pairs = [frozenset((net, side)) for side in PRESET_SUMMING]
         wiring[net] = sum(netlist.wiring.get(pair, 0.0) for pair in pairs if pair not in own)
-    return PresetSection(netlist.name, plates["CR1"], plates["CR2"], wiring)
+    split = {net: sum(netlist.wiring.get(frozenset((net, side)), 0.0) for side in SPLIT_PLATES) for net in LOOP_EDGES}
+    return PresetSection(netlist.name, plates["CR1"], plates["CR2"], wiring, split)
 
 
 def swings(input_v, input_moves, gain, vdd):
@@ -321,9 +330,14 @@ def swings(input_v, input_moves, gain, vdd):
 
 
 def section_error(section, input_v, input_moves, vdd):
-    """The section's preset error at vo in V, and each net's share of it."""
+    """The section's release error at vo in V, the preset's landing less the settled value, and each
+    net's share of it; the settled value's shares are keyed (net, "settled")."""
     moved = swings(input_v, input_moves, section.gain, vdd)
     shares = {net: -farads * moved[net] / section.cr2_f for net, farads in section.wiring.items()}
+
+    # the charge that every period leaves in the loop moves the settled value by -q/CR2
+    for net, farads in section.split.items():
+        shares[net, "settled"] = LOOP_EDGES[net] * vdd * farads / section.cr2_f
     return sum(shares.values()), shares
 
 
@@ -339,7 +353,8 @@ def preset_errors(sections, din, vdd):
 
 
 def check_preset(paths, vdd=None, passives=None, din=PRESET_DIN_V, bound_mv=PRESET_BOUND_MV, limits=None):
-    """(report lines, passed): the preset's error at out that the couplings to the summing node predict."""
+    """(report lines, passed): the release error at out that the couplings to the summing node predict,
+    the preset's landing less the shift of the settled value."""
     if len(paths) != 2:
         raise ExtractionError(f"the preset's prediction takes the two sections, section 1 first, not {len(paths)} netlists")
     if vdd is None or passives is None:
@@ -357,11 +372,17 @@ def check_preset(paths, vdd=None, passives=None, din=PRESET_DIN_V, bound_mv=PRES
         outcomes.append((sign * din, errors, out))
     for index, section in enumerate(sections):
         lines.append(f"{section.name}: CR2 {section.cr2_f * 1e15:.2f} fF, DC gain {section.gain:+.3f}")
-        lines.append("    net      to x, b, c   error at vo, din +/-")
+        lines.append("    landing, net to x, b, c    error at vo, din +/-")
         for net, farads in sorted(section.wiring.items(), key=lambda item: -item[1]):
             if farads == 0.0:
                 continue
             shares = [errors[index][1][net] * 1e3 for _, errors, _ in outcomes]
+            lines.append(f"    {net:<7} {farads * 1e15:8.4f} fF   {shares[0]:+8.3f} / {shares[1]:+8.3f} mV")
+        lines.append("    settled value, net to b, c")
+        for net, farads in sorted(section.split.items(), key=lambda item: -item[1]):
+            if farads == 0.0:
+                continue
+            shares = [errors[index][1][net, "settled"] * 1e3 for _, errors, _ in outcomes]
             lines.append(f"    {net:<7} {farads * 1e15:8.4f} fF   {shares[0]:+8.3f} / {shares[1]:+8.3f} mV")
         totals = [errors[index][0] * 1e3 for _, errors, _ in outcomes]
         lines.append(f"    section error                {totals[0]:+8.3f} / {totals[1]:+8.3f} mV")

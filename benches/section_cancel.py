@@ -20,10 +20,13 @@ CONTROLS = tuple(extracted.CONTROL_EDGES)
 VARIANTS = {"extracted": (), "signals": SIGNALS, "controls": SIGNALS + CONTROLS}
 DIN_V = (0.8, -0.8)
 
-# probe capacitors to x, each on the netlist with every counted coupling cancelled: vo in section 1
-# at both inputs, and p1e in section 1 against p1eb in section 2, whose errors meet at out with opposite sense
-PROBES = (("vo", {"1": {"vo": 1e-15}}, DIN_V),
-          ("edges", {"1": {"p1e": 0.3e-15}, "2": {"p1eb": 0.3e-15}}, DIN_V[:1]))
+# probe capacitors {section: {(net, node): farads}}, each on the netlist with every counted coupling
+# cancelled: vo to x in section 1 at both inputs; p1e to x in section 1 against p1eb to x in section 2,
+# whose errors meet at out with opposite sense; and p1e to x against p1eb to b in section 1, which
+# balance in the preset's landing and leave the settled value's share alone
+PROBES = (("vo", {"1": {("vo", "x"): 1e-15}}, DIN_V),
+          ("edges", {"1": {("p1e", "x"): 0.3e-15}, "2": {("p1eb", "x"): 0.3e-15}}, DIN_V[:1]),
+          ("settled", {"1": {("p1e", "x"): 0.3e-15, ("p1eb", "b"): 0.3e-15}}, DIN_V[:1]))
 
 # the release bench's preset ends in its second period; the periods run after it
 RELEASE_AFTER_S = 100e-6
@@ -136,16 +139,25 @@ def sections_of(netlists):
             for number in CELLS]
 
 
-def probed(sections, wiring):
+def probed(sections, probes):
     """The sections with their counted wiring replaced by the probes', as the cancelled and probed netlist holds it."""
-    return [extracted.PresetSection(section.name, section.cr1_f, section.cr2_f, wiring.get(number, {}))
-            for number, section in zip(CELLS, sections)]
+    found = []
+    for number, section in zip(CELLS, sections):
+        pairs = probes.get(number, {})
+        wiring, split = {}, {}
+        for (net, node), farads in pairs.items():
+            wiring[net] = wiring.get(net, 0.0) + farads
+            if net in extracted.LOOP_EDGES and node in extracted.SPLIT_PLATES:
+                split[net] = split.get(net, 0.0) + farads
+        found.append(extracted.PresetSection(section.name, section.cr1_f, section.cr2_f, wiring, split))
+    return found
 
 
 def with_probes(text, probes):
-    """The netlist with each probe capacitor {section: {net: farads}} to x placed inside its section."""
-    return inserted(text, {CELLS[number]: [f"cprobe_{net} {net} x {farads:.6e}" for net, farads in wiring.items()]
-                           for number, wiring in probes.items()})
+    """The netlist with each probe capacitor placed inside its section."""
+    return inserted(text, {CELLS[number]: [f"cprobe_{net}_{node} {net} {node} {farads:.6e}"
+                                           for (net, node), farads in pairs.items()]
+                           for number, pairs in probes.items()})
 
 
 def main():
@@ -176,13 +188,15 @@ def main():
     sign = {name: (errors[name, plus]["1"] - errors[name, minus]["1"]) / 2 for name in VARIANTS}
     figures = {f"sign1_{name}_mv": value * 1e3 for name, value in sign.items()}
 
-    # the prediction of the as-extracted sections against the preset's landing with every counted coupling cancelled
+    # the prediction of the as-extracted sections against the landing and the release error with every
+    # counted coupling cancelled
     sections = sections_of(netlists)
     for din in DIN_V:
         tag = "plus" if din > 0 else "minus"
         _, predicted = extracted.preset_errors(sections, din, vdd)
         figures[f"out_predicted_{tag}_mv"] = predicted * 1e3
         figures[f"out_landing_{tag}_mv"] = (errors["extracted", din]["landingout"] - errors["controls", din]["landingout"]) * 1e3
+        figures[f"out_removed_{tag}_mv"] = (errors["extracted", din]["out"] - errors["controls", din]["out"]) * 1e3
 
     # probe capacitors on the cancelled netlist, large enough to compare at 20 %
     controls = (folder / "controls.spice").read_text()
@@ -209,6 +223,13 @@ def main():
     figures["out_probe_predicted_mv"] = predicted * 1e3
     figures["out_probe_mv"] = simulated * 1e3
     figures["out_probe_ratio"] = predicted / simulated if simulated else float("nan")
+
+    # the settled value's share, predicted and simulated as the release error at out
+    _, predicted = extracted.preset_errors(probed(sections, dict(PROBES[2][1])), plus, vdd)
+    simulated = errors["probe_settled", plus]["out"] - errors["controls", plus]["out"]
+    figures["out_settled_predicted_mv"] = predicted * 1e3
+    figures["out_settled_mv"] = simulated * 1e3
+    figures["out_settled_ratio"] = predicted / simulated if simulated else float("nan")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

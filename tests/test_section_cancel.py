@@ -94,7 +94,7 @@ def test_hand_figure_of_the_vo_probe(tmp_path):
     # vo moves by -0.4 V at din +0.8 V, so 1 fF from vo to x leaves +0.4 fC on CR2 (two 53.28 fF units)
     netlists = cancel.cells(_netlist(["vo x 0.3e-15", "p1e x 0.5e-15"]), tmp_path)
     probe = cancel.probed(cancel.sections_of(netlists), dict(cancel.PROBES[0][1]))
-    assert probe[0].wiring == {"vo": 1e-15} and probe[1].wiring == {}
+    assert probe[0].wiring == {"vo": 1e-15} and probe[1].wiring == {} and probe[0].split == {}
     one, _ = cancel.extracted.section_error(probe[0], 0.8, False, 3.3)
     assert one == pytest.approx(0.4e-15 / (2 * 53.28225e-15), rel=1e-4)
 
@@ -110,5 +110,15 @@ def test_edge_probes_meet_at_out_with_opposite_sense(tmp_path):
 def test_probes_sit_inside_their_sections(tmp_path):
     edited = cancel.with_probes(_netlist(), dict(cancel.PROBES[1][1]))
     one, two = edited.split(".ends scf_section1")
-    assert "cprobe_p1e p1e x 3.000000e-16" in one and "cprobe_p1eb" not in one
-    assert "cprobe_p1eb p1eb x 3.000000e-16" in two
+    assert "cprobe_p1e_x p1e x 3.000000e-16" in one and "cprobe_p1eb" not in one
+    assert "cprobe_p1eb_x p1eb x 3.000000e-16" in two
+
+
+def test_settled_probe_balances_the_landing_and_moves_the_settled_value(tmp_path):
+    # the landing sees p1e and p1eb equally; normal operation keeps p1eb's charge on b every period
+    netlists = cancel.cells(_netlist(), tmp_path)
+    probe = cancel.probed(cancel.sections_of(netlists), dict(cancel.PROBES[2][1]))
+    assert probe[0].wiring == {"p1e": 0.3e-15, "p1eb": 0.3e-15} and probe[0].split == {"p1eb": 0.3e-15}
+    one, shares = cancel.extracted.section_error(probe[0], 0.8, False, 3.3)
+    assert shares["p1e"] + shares["p1eb"] == pytest.approx(0.0, abs=1e-12)
+    assert one == pytest.approx(-3.3 * 0.3e-15 / (2 * 53.28225e-15), rel=1e-4)
