@@ -172,3 +172,26 @@ def test_preset_command_exit_codes(tmp_path):
     bad = [str(path) for path in _sections(tmp_path / "bad", one=[("preb", "x", 1e-15)])]
     assert cli.main(["check", "coupling", "--preset", *bad]) == 1
     assert cli.main(["check", "coupling", "--preset", bad[0], str(tmp_path / "absent.spice")]) == 1
+
+
+def test_settled_value_keeps_what_normal_operation_leaves_on_b(tmp_path):
+    # p1e to x and p1eb to b balance in the landing, but every period p1eb's charge on b reaches the
+    # loop when S2 closes and is emptied into vcm after it opens
+    farads = 0.05e-15
+    lines, passed = _check(_sections(tmp_path, one=[("p1e", "x", farads), ("p1eb", "b", farads)]))
+    assert _out_mv(lines, 0.8) == pytest.approx(-2 * -VDD * farads / CR2_LOW_F * 1e3, abs=5e-4)
+    assert not passed
+    assert any(line.split()[:1] == ["p1eb"] for line in lines[lines.index("    settled value, net to b, c"):])
+
+
+def test_a_line_to_b_alone_lands_and_settles_alike(tmp_path):
+    lines, passed = _check(_sections(tmp_path, one=[("p1eb", "b", 0.2e-15)], two=[("p2b", "c", 0.2e-15)]))
+    assert passed
+    assert _out_mv(lines, 0.8) == pytest.approx(0.0, abs=5e-4)
+
+
+def test_a_pair_balanced_node_by_node_cancels_in_both(tmp_path):
+    lines, passed = _check(_sections(tmp_path, two=[("p2", "b", 0.08e-15), ("p2b", "b", 0.08e-15),
+                                                    ("p1e", "c", 0.04e-15), ("p1eb", "c", 0.04e-15)]))
+    assert passed
+    assert _out_mv(lines, 0.8) == pytest.approx(0.0, abs=5e-4)

@@ -77,7 +77,7 @@ Three own checks read signoff's extraction of the arrays and the sections (`sign
 | Command | What it checks | Fails when |
 |---|---|---|
 | `aloe-sizer check coupling NETLIST...` | Wiring capacitance from a driven-side net (vi, vo, a, d) to an x-side net (t1, t2, b, c), leaving out each capacitor's own plates (vi to t1, vo to t2, a to b, d to c) and vi to t2 and vo to t1, which are parts of C1 and C2 because t1 and t2 are always switched together. Wiring among t1, t2, b and c is x side to x side. In a section x is on the x side too, vi and vo to x count into C1 and C2, and the supplies, controls and the op-amp's own nets (xamp_...) are left out | Any pair holds more than 0.5 fF, a net has a name it can't classify, or a line can't be read |
-| `aloe-sizer check coupling --preset SECTION1 SECTION2` (`make check-preset`) | The error at out that the couplings to the preset's summing node leave. In the preset's last p1 x, b and c sum CR1 and CR2 alone, so every net that moves between the hold's opening and the join puts its swing times its capacitance to x, b and c onto CR2. It counts vo and d (the section's output), a (its input), vi in section 2 (section 1's output), and the control lines p1, p1e, p2, hold, join, preb and their complements at the full supply, rising or falling as they do in that interval. Each section's error is that charge over CR2, and out takes e2 + g2 e1 with section 2's DC gain g2 (-2), at din +0.8 V and -0.8 V, at the highest vdd of the specification's corners (3.6 V) and with CR2 at its low capacitance corner. t1 and t2 (on vcm until preb rises), az and aze (they fall while the hold still ties x to vcm), the supplies and the op-amp's own nodes are left out | The larger of the two figures at out is over the extraction line of 0.6 mV, a net has a name it can't classify, a netlist lacks CR1 or CR2, is not a section or can't be read |
+| `aloe-sizer check coupling --preset SECTION1 SECTION2` (`make check-preset`) | The release error at out that the couplings to the preset's summing node leave. In the preset's last p1 x, b and c sum CR1 and CR2 alone, so every net that moves between the hold's opening and the join puts its swing times its capacitance to x, b and c onto CR2. It counts vo and d (the section's output), a (its input), vi in section 2 (section 1's output), and the control lines p1, p1e, p2, hold, join, preb and their complements at the full supply, rising or falling as they do in that interval. Normal operation sees b and c apart from x, so the charge of p1e, p1eb, p2 and p2b on b and c reaches the loop at one edge and is emptied into vcm at the other, and every period leaves it in the loop. The filter then settles off by that charge over CR2, which the preset does not share. Each section's error is the landing's charge less the settled value's, over CR2, and out takes e2 + g2 e1 with section 2's DC gain g2 (-2), at din +0.8 V and -0.8 V, at the highest vdd of the specification's corners (3.6 V) and with CR2 at its low capacitance corner. t1 and t2 (on vcm until preb rises), az and aze (they fall while the hold still ties x to vcm), the supplies and the op-amp's own nodes are left out | The larger of the two figures at out is over the extraction line of 0.6 mV, a net has a name it can't classify, a netlist lacks CR1 or CR2, is not a section or can't be read |
 | `aloe-sizer check ratios NETLIST1 NETLIST2` | CR1/C1, CR2/C2 and C1/C2 of each section against the unit counts of the ratios file, with every capacitance from a capacitor's driven plate to the x side counted into it, because it is charged in p1 and emptied in p2 like the capacitor | A unit count or plate orientation differs from the ratios file, or the extracted cascade lies more than 0.1 dB from the drawn units at a check frequency |
 
 ## Switches
