@@ -105,7 +105,7 @@ The switch cells of the sections are described in doc/scf_switches.rst, with the
 
 benches/section_loop.py measures the op-amp's loop gain inside each section with the switches frozen in p1, in the preset's p1 and in the nulling phase. `aloe-sizer noise SECTION1 SECTION2` reads the two extracted sections that `signoff extract signoff/scf_bump.toml scf_section1 scf_section2` writes to build/extracted and prints the thermal noise that the preset leaves on each output and at out, at 27 C and 125 C. It exits with status 1 and its reason when a netlist is missing or garbled or lacks the capacitors it needs. Both are described in "Loop gain" and "Noise at release" of "scf_section1 and scf_section2".
 
-benches/section_cancel.py runs the release bench at tt three times at each input: on the extracted sections as they are, with negative capacitors that cancel the wiring from vi, vo, a and d to x, b and c, and with those of the control lines cancelled as well. It prints section 1's input-sign term (half the difference of the errors at din +0.8 V and -0.8 V), the hand figure of that term from the couplings, and the prediction of `aloe-sizer check coupling --preset` at tt against what the cancellation removed at out. Its rows (`preset_cancelled_sign1`, `preset_sign1_hand`, `preset_prediction` and `preset_prediction_minus`) are binding at tt. It is described in "The preset's summing node" of "scf_section1 and scf_section2".
+benches/section_cancel.py runs the release bench at tt on the extracted sections as they are, with negative capacitors that cancel the wiring from vi, vo, a and d to x, b and c, and with those of the control lines cancelled as well, at din +0.8 V and -0.8 V. On the fully cancelled netlist it then adds probe capacitors large enough to compare at 20 %: 1 fF from vo to x in section 1, 0.3 fF from p1e to x in section 1 against 0.3 fF from p1eb to x in section 2, and 0.3 fF from p1e to x against 0.3 fF from p1eb to b in section 1, which balance in the landing and leave only the settled value's share. Its binding rows at tt are `preset_cancelled_sign1` (section 1's input-sign term with the signal wiring cancelled, within 0.3 mV), and `preset_sign1_hand`, `preset_prediction` and `preset_settled`, each the prediction of `aloe-sizer check coupling --preset` (or its hand figure C vo/CR2) over the simulated move of the probe, within 0.8 to 1.2. It is described in "The preset's summing node" of "scf_section1 and scf_section2".
 
 ## Sizing bench
 
