@@ -18,12 +18,19 @@ if {[catch {draw_device_rows {{MP MD}} {x y onb on vdd}} message]} {
 # Gate trims, as {gate foot}: a metal2 finger from the gate's track down over an x
 # strip to foot um above the cell's bottom.  The dummy's gate lies between two x
 # strips and the switch's between x and y, so their wiring sees x and y unequally.
-# The finger makes the two gates' capacitance to the summing node equal: y counts
-# in S2 and S5 (b and c) but not in T1, T2 (t1, t2) or H (vcm).
+# The finger makes the two gates' capacitance to the summing node equal, which is
+# enough where y is t1, t2 (T1, T2) or vcm (H).
 set gate_trims {
-    scf_xswitch_s2 {on 2.29}
     scf_xswitch_top {onb 2.58}
     scf_xswitch_hold {onb 2.98}
+}
+
+# Node trims, as {onb foot over x, on foot over y} in um above the cell's bottom.
+# In S2 and S5 y is b or c. What p1eb puts on b at its fall reaches the loop, but
+# what it puts there at its rise is emptied into vcm in p2, so the two gates must
+# match on x and on y separately and not only in total.
+set node_trims {
+    scf_xswitch_s2 {2.25 2.17}
 }
 
 # Draw the finger over the switch's x strip or the dummy's outer one
@@ -39,6 +46,46 @@ if {[dict exists $gate_trims $cell]} {
     }
     rect metal2 [expr {$strip - $half}] $bottom [expr {$strip + $half}] $gy2
     rect metal2 [expr {min($gx1, $strip - $half)}] $gy1 [expr {max($gx2, $strip + $half)}] $gy2
+}
+
+# Draw the node trims: onb joins the switch's x strip through a metal1 bridge from
+# its gate stub, under a metal2 run of on that crosses to the y strip
+if {[dict exists $node_trims $cell]} {
+    lassign [dict get $node_trims $cell] onb_foot on_foot
+    lassign [label_box x] px1 py1 px2 py2
+    lassign [label_box y] yx1 yy1 yx2 yy2
+    lassign [label_box onb] bx1 by1 bx2 by2
+    lassign [label_box on] ox1 oy1 ox2 oy2
+    set half [expr {$track_width / 2}]
+    set x_strip [expr {$px1 + $track_reach}]
+    set y_strip [expr {$yx1 + $track_reach}]
+    set onb_stub [expr {($bx1 + $bx2) / 2}]
+    set on_stub [expr {($ox1 + $ox2) / 2}]
+    set run_y [expr {$by1 - $track_space - $half}]
+    set bridge_y [expr {$run_y - $half - $track_space - $track_reach}]
+    set onb_bottom [iu $onb_foot]
+    set on_bottom [iu $on_foot]
+    if {$onb_bottom < $py2 + $track_space} {
+        fail "the onb trim reaches the x pin"
+    }
+    if {$on_bottom < $yy2 + $track_space} {
+        fail "the on trim reaches the y pin"
+    }
+    if {$onb_bottom > $bridge_y - $track_reach || $on_bottom > $run_y - $half} {
+        fail "a node trim's foot lies above its run"
+    }
+
+    # onb bridge, via and finger over x
+    rect metal1 [expr {$onb_stub - $via1_half}] [expr {$bridge_y - $via1_half}] \
+        [expr {$x_strip + $via_reach}] [expr {$bridge_y + $via1_half}]
+    rect metal2 [expr {$x_strip - $half}] $onb_bottom [expr {$x_strip + $half}] [expr {$bridge_y + $track_reach}]
+    rect via1 [expr {$x_strip - $via1_half}] [expr {$bridge_y - $via1_half}] \
+        [expr {$x_strip + $via1_half}] [expr {$bridge_y + $via1_half}]
+
+    # on drop, run and finger over y
+    rect metal2 [expr {$on_stub - $half}] [expr {$run_y - $half}] [expr {$on_stub + $half}] $oy2
+    rect metal2 [expr {$y_strip - $half}] [expr {$run_y - $half}] [expr {$on_stub + $half}] [expr {$run_y + $half}]
+    rect metal2 [expr {$y_strip - $half}] $on_bottom [expr {$y_strip + $half}] [expr {$run_y + $half}]
 }
 
 save_cell
