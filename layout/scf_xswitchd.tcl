@@ -30,7 +30,7 @@ set gate_trims {
 # what it puts there at its rise is emptied into vcm in p2, so the two gates must
 # match on x and on y separately and not only in total.
 set node_trims {
-    scf_xswitch_s2 {2.25 2.17}
+    scf_xswitch_s2 {2.39 2.175}
 }
 
 # Draw the finger over the switch's x strip or the dummy's outer one
@@ -48,8 +48,10 @@ if {[dict exists $gate_trims $cell]} {
     rect metal2 [expr {min($gx1, $strip - $half)}] $gy1 [expr {max($gx2, $strip + $half)}] $gy2
 }
 
-# Draw the node trims: onb joins the switch's x strip through a metal1 bridge from
-# its gate stub, under a metal2 run of on that crosses to the y strip
+# Draw the node trims: onb reaches the switch's x strip through a metal1 bridge from
+# its gate contact, under a metal2 run of on that crosses to the y strip.  The bridge
+# covers the contact's metal1 from its bottom, because a bridge just above the
+# contact leaves a metal1 notch narrower than 0.14 um.
 if {[dict exists $node_trims $cell]} {
     lassign [dict get $node_trims $cell] onb_foot on_foot
     lassign [label_box x] px1 py1 px2 py2
@@ -62,7 +64,8 @@ if {[dict exists $node_trims $cell]} {
     set onb_stub [expr {($bx1 + $bx2) / 2}]
     set on_stub [expr {($ox1 + $ox2) / 2}]
     set run_y [expr {$by1 - $track_space - $half}]
-    set bridge_y [expr {$run_y - $half - $track_space - $track_reach}]
+    set contact_y1 [lindex [select_box metal1 [expr {$onb_stub - $via1_half}] 0 [expr {$onb_stub + $via1_half}] $by1] 1]
+    set bridge_y [expr {$contact_y1 + $via1_half}]
     set onb_bottom [iu $onb_foot]
     set on_bottom [iu $on_foot]
     if {$onb_bottom < $py2 + $track_space} {
@@ -73,6 +76,9 @@ if {[dict exists $node_trims $cell]} {
     }
     if {$onb_bottom > $bridge_y - $track_reach || $on_bottom > $run_y - $half} {
         fail "a node trim's foot lies above its run"
+    }
+    if {$bridge_y + $track_reach + $track_space > $run_y - $half} {
+        fail "the onb trim reaches the run of on"
     }
 
     # onb bridge, via and finger over x
