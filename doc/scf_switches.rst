@@ -107,37 +107,218 @@ The cells measure 3.08 um by 8.29 um (``scf_tgate``), 3.08 um by 4.06 um (``scf_
 Gate trims
 ~~~~~~~~~~
 
-In the preset's last p1 x, b and c sum CR1 and CR2 alone, so a complementary pair whose two lines reach them unequally leaves its difference times the swing on CR2 (the plan, section "The preset's summing node"). In the dummied cells the dummy's gate lies between two x strips and the switch's gate between x and y, so their wiring sees the two nodes unequally. Each dummied cell therefore carries a metal 2 finger from one gate's track down over an x strip, and layout/scf_xswitchd.tcl sets the height of its foot for each cell. The finger is on the dummy's gate (``on``) in ``scf_xswitch_s2``, because y is b or c there and counts, and on the switch's gate (``onb``) in ``scf_xswitch_top`` and ``scf_xswitch_hold``, whose y sits on vcm during the preset. The generator refuses a foot that would reach the x pin. The feet were set from sweeps of ``signoff extract`` on the cells, and the table gives the wiring capacitance of the cells of commit 1108092 from ``signoff extract signoff/scf_bump.toml scf_xswitch scf_xswitch_s2 scf_xswitch_top scf_xswitch_hold``, with the figures before the trims (commit 342ce18).
+In the preset's last p1 x, b and c sum CR1 and CR2 alone, so a complementary pair whose two lines reach them unequally leaves its difference times the swing on CR2 (the plan, section "The preset's summing node"). In the dummied cells the dummy's gate lies between two x strips and the switch's gate between x and y, so their wiring sees the two nodes unequally. ``scf_xswitch_top`` and ``scf_xswitch_hold`` carry a metal 2 finger from the switch's gate track (``onb``) down over the switch's x strip. Their y (t1, t2 or vcm) sits on vcm during the preset, so only the total on x must match.
+
+In S2 and S5 y is b or c, and normal operation sees x and y separately. When p1eb falls and S2 closes, the charge that it puts on b reaches the loop. When p1eb rises and S2 opens, its charge on b stays there and is emptied into vcm in p2. A coupling from p1eb to b with no matching coupling from p1e to b therefore leaves a net charge in the loop every period. ``scf_xswitch_s2`` must have its two gates couple equally to x and equally to y, so it carries two fingers:
+
+- ``onb`` is bridged on metal 1 from the bottom of its gate contact to the switch's x strip, where a via 1 drops a metal 2 finger over the strip.
+- ``on`` leaves its track on metal 2, runs west above the bridge and below the ``onb`` track, and drops a finger over the y strip.
+
+layout/scf_xswitchd.tcl sets the height of each foot above the cell's bottom. The generator refuses a foot that would reach the x or y pin or lie above its own run, and an ``onb`` finger that would reach the run of ``on``. The bridge covers the gate contact's metal 1 from its bottom, because a bridge that starts just above the contact leaves a metal 1 notch narrower than 0.14 um.
+
+The feet of ``scf_xswitch_s2`` were set from sweeps of ``signoff extract signoff/scf_bump.toml scf_xswitch_s2`` on the generator of commit 973fa91 with other feet, which the table gives. The ``onb`` foot sets ``onb`` to x at about -45 aF/um, and the ``on`` foot sets ``on`` to y at about -42 aF/um. The ``on`` run itself adds about 26 aF from ``on`` to x at any foot, so both gates now reach x with about 88 aF rather than 62 aF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Feet, onb / on (um)
+     - on to x (aF)
+     - onb to x (aF)
+     - on to y (aF)
+     - onb to y (aF)
+   * - 2.25 / 2.17
+     - 87.6
+     - 94.3
+     - 40.0
+     - 39.4
+   * - 2.37 / 2.175
+     - 88.3
+     - 89.2
+     - 39.8
+     - 39.2
+   * - 2.38 / 2.17
+     - 88.4
+     - 88.7
+     - 40.0
+     - 39.2
+   * - 2.39 / 2.175
+     - 88.3
+     - 88.2
+     - 39.8
+     - 39.2
+   * - 2.40 / 2.17
+     - 88.4
+     - 87.7
+     - 40.0
+     - 39.2
+   * - 2.42 / 2.17
+     - 88.4
+     - 86.7
+     - 40.0
+     - 39.2
+
+The table below gives the wiring capacitance of the cells of commit 973fa91 from ``signoff extract signoff/scf_bump.toml scf_xswitch_s2 scf_xswitch_top scf_xswitch_hold``, with the figures of commit 0852eb0, where ``scf_xswitch_s2`` had a single finger of ``on`` over the dummy's outer x strip (foot 2.29 um). The trims of ``scf_xswitch_top`` and ``scf_xswitch_hold`` are unchanged.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
-     - Finger, foot (um)
+     - Fingers, foot (um)
      - on to x (aF)
      - onb to x (aF)
+     - on to y (aF)
      - onb to y (aF)
-     - Before: on to x, onb to x, onb to y (aF)
+     - At 0852eb0: on to x, onb to x, on to y, onb to y (aF)
    * - ``scf_xswitch_s2``
-     - on, 2.29
-     - 79.5
-     - 39.4
+     - onb over x, 2.39; on over y, 2.175
+     - 88.3
+     - 88.2
+     - 39.8
      - 39.3
-     - 62.0, 39.4, 39.3
+     - 79.5, 39.4, 0, 39.3
    * - ``scf_xswitch_top``
-     - onb, 2.58
+     - onb over x, 2.58
      - 62.0
      - 61.8
+     - 0
      - 39.3
-     - 62.0, 39.4, 39.3
+     - 62.0, 61.8, 0, 39.3
    * - ``scf_xswitch_hold``
-     - onb, 2.98
+     - onb over x, 2.98
      - 63.0
      - 62.8
+     - 0
      - 46.5
-     - 63.0, 46.6, 46.5
+     - 63.0, 62.8, 0, 46.5
 
-The foot of ``scf_xswitch_s2`` leaves 0.7 aF more on ``on`` than the 78.7 aF of ``onb`` to x and y, because the section's own wiring adds 1.6 aF to p1eb. The gate of ``scf_xswitch`` (S4, S7) still reaches x and y with 39.3 aF each, and the section balances it with p2 (Control pairs in "scf_section1 and scf_section2"). A finger moves the charge that its cell puts on x by its capacitance times the swing. ``signoff sim signoff/scf_bump.toml switch_x switch_xd -j 2`` at commit 1108092 gives the pair's charge at tt as -0.147 fC for ``scf_xswitch_s2`` (-0.091 fC at commit 342ce18), +0.301 fC for ``scf_xswitch_hold`` (+0.249 fC) and -0.020 fC for ``scf_xswitch_top`` (-0.091 fC), which is 17, 16 and 22 aF at 3.3 V, as the fingers give by hand. The rows of ``scf_xswitch`` and the on-resistance and leakage rows are unchanged, and every row is a stretch row without a limit. The table under Characterisation is from the earlier run and was not repeated at every figure.
+In the sections, ``.venv/bin/python -m aloe_sizer check coupling --preset`` on ``signoff extract signoff/scf_bump.toml scf_section1 scf_section2`` at commit 973fa91 (from ``make views checks``) passes. The couplings of p1e and p1eb are the same in both sections:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net (aF)
+     - x
+     - b
+     - c
+     - At 0852eb0: x, b, c
+   * - p1e
+     - 177.2
+     - 40.2
+     - 39.9
+     - 159.3, 0, 0
+   * - p1eb
+     - 176.4
+     - 41.0
+     - 39.3
+     - 79.0, 40.8, 39.3
+
+The section's own wiring adds about 1.7 aF from p1eb to b, which one cell for S2 and S5 can't match on both b and c. The ``on`` foot therefore leaves p1e between the two, 0.8 aF under p1eb on b and 0.6 aF over it on c. The predicted error at out is +0.123 mV at din = +0.8 V and -0.176 mV at din = -0.8 V (+0.105 mV and -0.193 mV at 0852eb0).
+
+``signoff sim signoff/scf_bump.toml section_release section_cancel -j 4 --samples 0`` on the extracted sections at commit 973fa91 gives the release error of every corner, with the figures at 0852eb0 in parentheses. The columns are din +0.8 V at duties of 45 % and 55 %, then din -0.8 V at the same duties.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (mV)
+     - Corner
+     - +0.8 V, 45 %
+     - +0.8 V, 55 %
+     - -0.8 V, 45 %
+     - -0.8 V, 55 %
+   * - ``section1_release``
+     - tt
+     - -2.36 (-4.64)
+     - -2.36 (-4.63)
+     - -2.60 (-4.86)
+     - -2.59 (-4.84)
+   * - 
+     - ss_hot
+     - +1.89 (+0.09)
+     - +1.39 (-0.40)
+     - +1.67 (-0.12)
+     - +1.17 (-0.62)
+   * - 
+     - ss_cold
+     - -1.90 (-3.76)
+     - -1.94 (-3.80)
+     - -2.05 (-3.90)
+     - -2.06 (-3.90)
+   * - 
+     - ff_cold
+     - -2.49 (-5.27)
+     - -2.51 (-5.34)
+     - -2.90 (-5.80)
+     - -2.96 (-5.83)
+   * - 
+     - ff_hot
+     - +2.99 (+0.28)
+     - +2.42 (-0.30)
+     - +2.41 (-0.42)
+     - +1.73 (-1.16)
+   * - ``out_release``
+     - tt
+     - +1.90 (+4.17)
+     - +1.92 (+4.19)
+     - +2.59 (+4.81)
+     - +2.59 (+4.81)
+   * - 
+     - ss_hot
+     - -2.46 (-0.68)
+     - -1.95 (-0.17)
+     - -1.67 (+0.11)
+     - -1.16 (+0.61)
+   * - 
+     - ss_cold
+     - +1.69 (+3.53)
+     - +1.74 (+3.58)
+     - +2.05 (+3.88)
+     - +2.03 (+3.85)
+   * - 
+     - ff_cold
+     - +1.73 (+4.44)
+     - +1.71 (+4.46)
+     - +2.32 (+5.34)
+     - +2.33 (+5.32)
+   * - 
+     - ff_hot
+     - -3.95 (-1.29)
+     - -3.26 (-0.60)
+     - -3.02 (-0.33)
+     - -2.36 (+0.57)
+
+Section 1 moves by +2.2 mV to +2.9 mV at every corner, as expected from the p1eb charge on b over CR2. The worst section 1 figure falls from 5.83 mV (ff_cold) to 2.99 mV (ff_hot) and the worst at out from 5.34 mV to 3.95 mV, but both rows still miss their bounds of 0.7 mV and 2.0 mV (``aloe:section:release``). At the hot corners the old offset had partly cancelled the leakage term, so those corners are now worse. The cancellation rows of the same run hold: ``preset_cancelled_sign1`` is 0.049 mV against its bound of 0.3 mV, ``preset_sign1_hand`` is 1.058 and ``preset_prediction`` is 1.048.
+
+A finger moves the charge that its cell puts on x by its capacitance times the swing. ``signoff sim signoff/scf_bump.toml switch_xd -j 4`` gives the charge into x of the ``scf_xswitch_s2`` pair and of its switch alone at commit 973fa91, with the figures at 0852eb0 in parentheses. The balanced pair now injects about what ``scf_xswitch_top`` does (-0.020 fC at tt). At tt the pair moved by +0.127 fC, and by hand 40 aF less difference on x at 3.3 V gives +0.132 fC. The switch alone gained 0.156 fC, and 48.8 aF more from ``onb`` to x gives 0.161 fC. The rows of ``scf_xswitch_top`` and ``scf_xswitch_hold``, and the on-resistance and leakage rows, are unchanged. Every row is a stretch row without a limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Charge into x (fC)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Pair
+     - -0.020 (-0.147)
+     - -0.005 (-0.116)
+     - -0.008 (-0.124)
+     - -0.020 (-0.159)
+     - -0.013 (-0.142)
+   * - Pair, far end on vcm
+     - -0.024 (-0.151)
+     - -0.020 (-0.136)
+     - -0.010 (-0.125)
+     - -0.027 (-0.166)
+     - -0.046 (-0.185)
+   * - Switch alone
+     - 1.193 (1.037)
+     - 1.584 (1.445)
+     - 0.930 (0.788)
+     - 1.349 (1.179)
+     - 2.013 (1.848)
+
+The gate of ``scf_xswitch`` (S4, S7) still reaches x and y with 39.3 aF each, and the section balances it with p2 (Control pairs in "scf_section1 and scf_section2"). The table under Characterisation is from an earlier run and was not repeated at every figure.
 
 Characterisation
 ----------------
@@ -210,7 +391,7 @@ x-side switch ``scf_xswitch``:
      - 3.6e-4
      - 0.594
 
-Dummied switch ``scf_xswitch_s2``. ``scf_xswitch_top`` has the same sizes and layout, and its rows agree with these to three digits at every corner:
+Dummied switch ``scf_xswitch_s2``. ``scf_xswitch_top`` has the same sizes, and in this run, before the node trims, its rows agreed with these to three digits at every corner:
 
 .. list-table::
    :header-rows: 1
