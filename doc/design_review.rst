@@ -46,7 +46,7 @@ This table follows each finding of the design review of the scf_bump plan to the
      - Wiring between the driven and the x-side plates of the CR units adds capacitance to CR, 0.115 dB per fF at 20 Hz.
      - Serious
      - Driven-side wiring leaves each array on one side and x-side wiring on the other.
-     - The arrays ``scf_caparray1`` and ``scf_caparray2`` take the driven-side nets out to the south and the x-side nets (t1, t2, b and c) on metal4 and metal5 to the north (doc/scf_caparray.rst), and the sections keep the driven-side switches and buses south of the array and the x-side ones north (doc/scf_section.rst). ``aloe-sizer check coupling``, run by CI on signoff's extraction of both arrays and both sections, holds every capacitance from a, d, vi or vo to b, c, t1, t2 or x outside a capacitor's own plates within 0.5 fF (largest 0.257 fF, vo to c in section 1, and 0.249 fF, vi to b in section 2), and ``aloe-sizer check ratios`` counts the rest into the capacitors and holds the extracted cascade within 0.1 dB of the drawn units (+0.055 dB at 20 Hz); the figures are from ``make checks`` at the commit that drew the sections. tests/test_extracted.py has the 0.49 fF and 0.51 fF cases for an array and for a section and the drawn C1 against the hand calculation. The gain row is ``scf_bump:spec:gain_20hz``.
+     - The arrays ``scf_caparray1`` and ``scf_caparray2`` take the driven-side nets out to the south and the x-side nets (t1, t2, b and c) on metal4 and metal5 to the north (doc/scf_caparray.rst), and the sections keep the driven-side switches and buses south of the array and the x-side ones north (doc/scf_section.rst). ``aloe-sizer check coupling``, run by CI on signoff's extraction of both arrays and both sections, holds every capacitance from a, d, vi or vo to b, c, t1, t2 or x outside a capacitor's own plates within 0.5 fF (largest 0.056 fF, d to t1 in section 1, and 0.047 fF, a to t1 in section 2), and ``aloe-sizer check ratios`` counts the rest into the capacitors and holds the extracted cascade within 0.1 dB of the drawn units (+0.054 dB at 20 Hz); the figures are from ``make checks`` at commit e515262. tests/test_extracted.py has the 0.49 fF and 0.51 fF cases for an array and for a section and the drawn C1 against the hand calculation. The gain row is ``scf_bump:spec:gain_20hz``.
    * - M1
      - A frozen output reads a settle time of 0 us.
      - Minor
@@ -182,3 +182,28 @@ This table follows each finding of the design review of the scf_bump plan to the
      - Minor
      - The datasheet says that the differential part is not simulated.
      - doc/scf_opamp.rst, Hold of the stores.
+   * - R6-1
+     - Wiring from vo and vi to x, b and c (about 0.8 fF per section at commit 2152812, 0.23 fF of it inn to out in the op-amp) set the preset to -CR1/(CR2 + C), and out read -4.4 mV and +15.2 mV at din +0.8 V and -0.8 V at tt.
+     - Serious
+     - The coupling check predicts the error that the wiring leaves at out and holds it to the extraction line. x, b and c run inside a vcm shield, the op-amp keeps out away from inn, and the arrays take b and c out over dummies.
+     - ``aloe-sizer check coupling --preset``, which CI runs on the extracted sections (``make check-preset``) and tests/test_preset_coupling.py tests, predicts -0.272 mV at out at commit e515262 (+18.0 mV at 2152812). vo reaches x with 0.008 fF, and vi and vo no longer reach b or c. The cancellation bench (benches/section_cancel.py) holds section 1's input-sign term with the signal wiring cancelled within 0.3 mV (``preset_cancelled_sign1``, 0.049 mV) and the hand figure C vo/CR2 to the simulation within 20 % (``preset_sign1_hand``, 1.058 with a 1 fF probe; 1.065 on the sections of 2152812). doc/scf_section.rst, The preset's summing node.
+   * - R6-2
+     - Control lines reached x unequally (p1e 0.20 fF against p1eb 0.10 fF, join, hold and p2b about 0.08 fF more), and the preset's p1 put their net charge on CR2 alone.
+     - Serious
+     - Each complementary pair runs side by side, a switch and its dummy take their gates from one pair, and gate trims in the switch cells and a p2 trim over S4 and S7 balance each pair.
+     - The coupling check counts every control edge between the hold's opening and the join, and the charge that p1e, p1eb, p2 and p2b leave on b and c every period in normal operation. At commit e515262 every pair is within 1 aF on x, b and c together and p1e and p1eb within 1 aF on b and on c apart (doc/scf_section.rst, Couplings to the summing node). The cancellation bench's probes hold the prediction of a control edge to the simulated landing (``preset_prediction``, 1.048) and of the settled value's share to the simulated release error (``preset_settled``, 1.100), within 20 %.
+   * - R7-1
+     - Per-section bounds missed the error at out, because section 2 presets to -2 times section 1's output and errors of opposite sign triple.
+     - Serious
+     - The check predicts the error at out as e2 + g2 e1 at 3.6 V and the low capacitance corner.
+     - tests/test_preset_coupling.py: p1e in section 1 against p1eb in section 2 gives three times the single error at out, the p1e case just inside and just past 0.6 mV, the worse input taken in either order, a line without a partner (preb), a missing, a garbled and an unclassified netlist. ``preset_prediction`` runs the same case of opposite senses in the release bench at tt (0.3 fF each, 27.87 mV predicted against 26.58 mV simulated).
+   * - R7-10
+     - A shield on vss would put any move of vcm before the release onto x through the shield's capacitance.
+     - Minor
+     - The shield is on vcm.
+     - Drawn, and not tested by a check: layout/scf_section.tcl shields x, b and c on vcm outside the cells, and layout/scf_opamp.tcl lays a vcm track between out and inn (doc/scf_section.rst, Layout). Inside the arrays b and c run over dummies on vss, which they already faced through the dummy ring (doc/scf_caparray.rst). LVS at commit e515262 matches every shield to its net.
+   * - R8-2
+     - No width of the x hold's dummy cancels its charge at every corner (0.42 um to 0.53 um moved out by -1.3 mV at tt and -2.9 mV at ff_hot).
+     - Serious
+     - The width is the one with the smallest largest error over the five corners, both inputs and both duties.
+     - A sweep over 0.42 um to 0.58 um with the evaluate step's release runs keeps 0.42 um, the kit's least width, with -4.10 mV at out at ff_hot on the schematic, because every wider dummy moves ff_hot further from zero (doc/scf_switches.rst, Width of the x hold's dummy). The release rows at every corner, both inputs and both duties (``section1_release``, ``out_release``) miss their bounds on the extracted sections, by up to 2.99 mV and -3.95 mV at ff_hot (``aloe:section:release``), and the cell test of the dummy stays a listed miss (``aloe:test:hold_dummy``).

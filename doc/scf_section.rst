@@ -159,11 +159,11 @@ Outside the cells x, b and c run inside a shield on vcm, with metal on vcm besid
 - Between the array and the row lie five metal3 lines 1.4 um apart: a shield line, the jogs of the plates, a shield line, the trunk of x and a shield line. Each plate pin comes up from metal5 through a via4 and a via3 to its jog, which joins the two switches of that plate. A metal1 plate on vcm lies under these lines and a metal4 plate on vcm over them, and a metal3 wall closes them to the west. The holes in the metal4 around the plates' vias keep 0.45 um, because metal4 wider than 3 um needs 0.4 um to other metal4.
 - At the east end the trunk of x turns south into a column down the gap, with a shield line on each side and one across its foot, metal1 under it and metal4 over it. At the height of the op-amp's inn track it climbs to metal5 and runs east over the op-amp to a stack of vias on that track. Metal5 is the top metal, so nothing lies above this run. Under it lies a metal4 plate on vcm, 8 um tall and fed by inp, and metal5 lines on vcm run 1.6 um from it on both sides. The stub of inp and a line on vcm wall the tap's metal3 off from the op-amp's out.
 - North of the row a metal2 line on vcm, with metal1 on vcm under the control bus, screens the control lines from the x strips of the switches. It is joined to the shield east of the row. The bus holds p1e and p1eb, join and joinb, hold and holdb, p2b and p2 side by side, then preb and vdd. Each dummied switch takes its switch gate (onb) and its dummy gate (on) from the two lines of one pair, through exits of the same shape.
-- p2b, p2 and vdd rise to the north bus on metal4 west of the array, away from x. p2 serves only the trims over S4 and S7 (Control pairs). The gap holds three risers: vcm, which ends in the plate, and pd and ibias.
+- p2b, p2 and vdd rise to the north bus on metal4 west of the array, away from x. p2 serves only the trims over S4 and S7 (Couplings to the summing node). The gap holds three risers: vcm, which ends in the plate, and pd and ibias.
 - South of the array lies a bus for vi, a, d, vo and vcm, then the transmission gates upside down with a and b facing that bus, then a bus of p1, p1b, p2, p2b, vdd, vss, ibias, pd, az and aze, each complement beside its phase. The op-amp's own bus lines along its south edge (vdd, vss, vcm, az, aze and out) drop straight to the south buses. Its ibias and pd are taken up to metal4 at free points of their tracks and run west to their risers.
 - Every port is labelled on its bus line, and a port on both buses (vdd, vcm and p2b) on the south one.
 
-The generator refuses a layout whose metal3 drops of two nets would touch, whose switches would reach into the gap, whose row has no space for H, or whose shield would reach the risers west of the array. ``signoff run signoff/scf_bump.toml --only drc,lvs,pex -j 1`` passes DRC, LVS and extraction at commit 093d2d5. The areas below are signoff's figures from that run, and the sizes are the cells' bounding boxes.
+The generator refuses a layout whose metal3 drops of two nets would touch, whose switches would reach into the gap, whose row has no space for H, or whose shield would reach the risers west of the array. It places a plate's via on the west side of its pin when the next plate's pin lies within 5 um, because the arrays take c and b out 3.2 um apart. ``signoff run signoff/scf_bump.toml`` passes DRC, LVS and extraction at commit e515262. The areas below are signoff's figures from that run, and the sizes are the cells' bounding boxes.
 
 .. list-table::
    :header-rows: 1
@@ -171,170 +171,81 @@ The generator refuses a layout whose metal3 drops of two nets would touch, whose
    * - Cell
      - Bounding box (um)
      - Area (um2)
-     - Area before the shield (um2)
+     - Area at commit 2152812 (um2)
    * - ``scf_section1``
-     - 140.71 by 148.39
-     - 20,880
+     - 141.71 by 161.41
+     - 22,873
      - 19,932 (136.51 by 146.01)
    * - ``scf_section2``
-     - 173.11 by 121.99
-     - 21,118
+     - 174.11 by 138.01
+     - 24,029
      - 20,203 (168.91 by 119.61)
 
 Couplings to the summing node
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-In the preset's last p1, x, b and c sum CR1 and CR2 alone, so every net that moves between the end of the nulling phase and the release puts charge on CR2 through its capacitance to them (the plan, section "The preset's summing node"). The table gives that wiring capacitance, summed over x, b and c, from ``signoff extract signoff/scf_bump.toml scf_section1 scf_section2`` at commit 2152812, before the shield, and at commit 093d2d5. p1, p1b, p2 and preb reach none of x, b and c in either.
+In the preset's last p1, x, b and c sum CR1 and CR2 alone, so every net that moves between the hold's opening and the join puts charge on CR2 through its capacitance to them (the plan, section "The preset's summing node"). ``aloe-sizer check coupling --preset`` predicts the error that this wiring leaves at out ("The preset's summing node" below). Three cells carried most of it at commit 2152812, and each was redrawn:
+
+- The op-amp kept 0.230 fF from inn to out. Its out trunk now rises east of the input pair, which leaves 0.008 fF, and a vcm shield track lies over the input pair's gate tracks ("Layout" in "scf_opamp").
+- The arrays carried 0.11 fF to 0.26 fF from vi and vo to b and c. b and c now leave over a middle column of dummies, and no wiring from vi or vo to them remains in the extraction ("scf_caparray1 and scf_caparray2").
+- The switch cells' gates reach x, b and c unequally, because a dummy's gate lies between two strips of x and the switch's between x and y. Metal fingers on one gate of each dummied cell balance the two ("Gate trims" in "Switch cells"). In ``scf_xswitch_s2`` (S2 and S5) both gates are balanced to x and to y separately, because normal operation sees b and c apart from x. S4 and S7 have no dummy, so p2, which falls as their gate p2b rises, is brought up beside p2b, and a metal3 drop of p2 ends in a plate over each switch's b or c strip (``p2_trim_foot`` in layout/scf_section.tcl, 1.32 um).
+
+The table gives the wiring capacitance of every moving net to x, b and c in aF at commit e515262 (``signoff extract signoff/scf_bump.toml scf_section1 scf_section2``), with the sum over x, b and c at commit 2152812 in parentheses. Both sections read the same to 1 aF, except where two figures are given. p1, p1b and preb reach none of the three.
 
 .. list-table::
    :header-rows: 1
 
-   * - Net (fF)
-     - Edge in the interval
-     - Section 1, before
-     - Section 1, shielded
-     - Section 2, before
-     - Section 2, shielded
-   * - vo
-     - 0.4 V to 0.8 V
-     - 0.800
-     - 0.621
-     - 0.768
-     - 0.587
-   * - vi
-     - 0.4 V to 0.8 V (section 2)
-     - 
-     - 
-     - 0.418
-     - 0.418
-   * - p1e
+   * - Net
+     - Edge between the hold's opening and the join
+     - x
+     - b
+     - c
+   * - vo (800, 768)
+     - 0.4 V (section 1) or 0.8 V (section 2)
+     - 7.8
+     - 0
+     - 0
+   * - vi (0, 418)
+     - 0.4 V in section 2
+     - 0
+     - 0
+     - 0
+   * - a, d
+     - follow the input and the output
+     - 0
+     - 0, 12.3 (d in section 2)
+     - 17.7, 18.5 (a)
+   * - p1e (208)
      - rises
-     - 0.208
-     - 0.124
-     - 0.208
-     - 0.124
-   * - p1eb
+     - 177.2
+     - 40.2
+     - 39.9
+   * - p1eb (187)
      - falls
-     - 0.187
-     - 0.158
-     - 0.187
-     - 0.158
-   * - join
-     - rises
-     - 0.141
-     - 0.124
-     - 0.141
-     - 0.124
-   * - joinb
-     - falls
-     - 0.104
-     - 0.079
-     - 0.104
-     - 0.079
-   * - hold
-     - falls
-     - 0.063
-     - 0.063
-     - 0.063
-     - 0.063
-   * - holdb
-     - rises
-     - 0.048
-     - 0.047
-     - 0.048
-     - 0.047
-   * - p2b
-     - rises
-     - 0.107
-     - 0.079
-     - 0.108
-     - 0.079
-   * - Charge of the control edges at 3.6 V (fC)
-     - 
-     - +0.538
-     - +0.267
-     - +0.539
-     - +0.267
+     - 176.4
+     - 41.0
+     - 39.3
+   * - join (141), joinb (104)
+     - rises, falls
+     - 124.3, 123.7
+     - 0
+     - 0
+   * - hold (63), holdb (48)
+     - falls, rises
+     - 63.1, 62.9
+     - 0
+     - 0
+   * - p2b (107), p2
+     - rises, falls
+     - 0, 3.1
+     - 39.3, 37.9
+     - 39.3, 38.1
 
-The section's own wiring now adds 0.008 fF from vo to x, and less than 0.001 fF from any control line. What remains lies in the other cells:
+A pair that is balanced over x, b and c together puts no net charge on the preset's summing node. Normal operation also needs the pair balanced on b and c alone: a line's charge on b reaches the loop at the edge where S2 closes, and at the edge where S2 opens it stays on b and is emptied into vcm in p2, so every period leaves it in the loop and the filter settles off by that charge over CR2. Before ``scf_xswitch_s2`` was balanced node by node, p1eb's 80 aF to b and c with no p1e partner moved the settled value by about +2.2 mV in each section at tt and took out_release from about +2 mV to +4.2 mV to +4.8 mV there.
 
-- vo to x is 0.238 fF, and 0.230 fF of it is inn to out inside ``scf_opamp``. vo to b and c (0.126 fF and 0.257 fF in section 1, 0.148 fF and 0.200 fF in section 2) and vi to b and c (0.110 fF and 0.192 fF, 0.249 fF and 0.170 fF) lie inside the arrays, where the arrays' own extraction gives the same figures.
-- Every control coupling left lies inside the switch cells. The dummy's gate of ``scf_xswitch_s2`` and ``scf_xswitch_top`` runs between two strips of x and couples 0.062 fF to x, while the switch's gate runs between x and y and couples 0.039 fF to each. In ``scf_xswitch_hold`` the figures are 0.063 fF and 0.047 fF, and the gate of ``scf_xswitch`` couples 0.039 fF to each of x and y. Per section this leaves -0.120 fC from p1e and p1eb on S2 and S5, +0.163 fC from join and joinb on T1 and T2, -0.059 fC from hold and holdb on H and +0.283 fC from p2b on S4 and S7, which has no partner.
+The x side's shield adds capacitance to x: its wiring grows from 33.8 fF to 57.8 fF in section 1 and from 37.0 fF to 59.3 fF in section 2, while b and c each lose 8 fF to 9 fF. ``aloe-sizer noise`` on the extraction of commit e515262 finds 84.3 fF and 86.6 fF on x at the hold's opening (about 50 fF before), and 2.263 mV of noise at out at three sigma at 27 C and 2.606 mV at 125 C (2.200 mV and 2.534 mV before, in "Noise at release"). The shield lines sit 1.0 um from x to hold this down, because at 0.5 um x carried 63.0 fF.
 
-Control pairs
-~~~~~~~~~~~~~
-
-Each pair of control lines is balanced so that its two edges put no net charge on x, b and c. In the dummied switches a metal 2 finger on one gate makes the two gates' wiring to x, b and c equal (Gate trims in "Switch cells"). S4 and S7 have no dummy, so their gate p2b reaches b or c with 39.3 aF and no partner. p2, which falls as p2b rises, is brought up beside p2b, and a metal 3 drop of p2 west of each gate's drop ends in a plate over the switch's x strip. The plate's foot lies 1.32 um above the switch cell's bottom (``p2_trim_foot`` in layout/scf_section.tcl), set from a sweep of the section's extraction over 1.0 um to 2.2 um.
-
-The table gives each pair's charge on x, b and c per section at 3.6 V, rising lines counted positive and falling ones negative, from ``make views checks`` and ``aloe-sizer check coupling --preset`` on ``signoff extract signoff/scf_bump.toml scf_section1 scf_section2``. The first column is commit 342ce18, which redraws only the plates' vias, and the others commit 1108092. The capacitances behind the figures are p1e 159.3 aF and p1eb 159.1 aF, join 124.3 aF and joinb 123.7 aF, hold 63.1 aF and holdb 62.9 aF, and p2b 78.7 aF against p2 79.2 aF in section 1 and 78.1 aF in section 2. The report prints these to 0.1 aF, which is 0.4 aC at 3.6 V.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Pair (fC per section)
-     - Before the trims
-     - Section 1
-     - Section 2
-   * - p1e rises, p1eb falls
-     - -0.125
-     - +0.001
-     - +0.001
-   * - join rises, joinb falls
-     - +0.163
-     - +0.002
-     - +0.002
-   * - hold falls, holdb rises
-     - -0.059
-     - -0.001
-     - -0.001
-   * - p2b rises, p2 falls
-     - +0.283
-     - -0.002
-     - +0.002
-   * - All control edges
-     - +0.262
-     - +0.000
-     - +0.004
-
-The control lines' share of the predicted error falls from +2.9 mV to +0.001 mV in section 1 and -0.042 mV in section 2, and to -0.044 mV at out. The prediction at out is still -3.96 mV at din = +0.8 V and +3.87 mV at din = -0.8 V, over the extraction line of 0.6 mV. Almost all of it is vo, which reaches x with 0.238 fF (0.230 fF of it inn to out inside ``scf_opamp``) and is the op-amp's to remove. vo and vi no longer reach b or c, because the arrays now take b and c north over dummies ("scf_caparray1 and scf_caparray2").
-
-The release bench does not agree with this prediction. ``signoff sim signoff/scf_bump.toml section_cancel --samples 0`` gives what cancelling every coupling to x, b, c, t1 and t2 removes at out at tt, against the prediction at tt, for din = +0.8 V and -0.8 V. The middle rows were built with only one of the two generators' trims in place.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Layout
-     - Predicted at out (mV)
-     - Removed at out (mV)
-     - preset_prediction, preset_prediction_minus
-   * - Commit 342ce18, no trims
-     - -1.08 / +5.59
-     - -2.64 / +4.13
-     - 0.41 (missed), 1.35
-   * - Cell trims only
-     - -0.88 / +5.78
-     - -1.14 / +5.58
-     - 0.77, 1.04
-   * - p2 trim only
-     - -3.56 / +3.10
-     - -2.72 / +4.03
-     - 1.31, 0.77
-   * - Commit 1108092, both
-     - -3.37 / +3.30
-     - -1.25 / +5.47
-     - 2.68 (missed), 0.60 (missed)
-
-The input-sign half of each pair (vo) agrees within 2 % in every row. The common half does not. The cell trims move it by +1.47 mV in the simulation against +0.2 mV predicted, which fits a join pair that weighs nothing: join rises in the closed-loop p1 after the plates rejoin x, so its charge reaches vo over C2 + CR2 rather than CR2. The p2 trim moves it by -0.1 mV against -2.5 mV predicted, which is not explained yet.
-
-``signoff run signoff/scf_bump.toml --only drc,lvs,pex -j 2`` passes DRC, LVS and extraction at commit 1108092. The bounding boxes grow to 22,873 um2 (section 1) and 24,029 um2 (section 2) with the new arrays and the riser of p2.
-
-``signoff sim signoff/scf_bump.toml section_release --corner tt --samples 0 --at duty=0.45`` on the sections of commit 093d2d5 gives -1.28 mV and -5.82 mV in section 1 and -3.96 mV and +10.66 mV at out for din = +0.8 V and -0.8 V, against -2.83 mV, -8.61 mV, -4.36 mV and +15.22 mV before ("Release of the preset"). In section 1 the half-difference between the two inputs falls from 2.89 mV to 2.27 mV, in proportion to vo's 0.800 fF and 0.621 fF, and the mean moves from -5.72 mV to -3.55 mV, against the 2.5 mV that 0.27 fC less on CR2 (107 fF) gives by hand. Both bounds are still missed. The other corners and the 55 % duty were not run on this layout.
-
-``aloe-sizer check coupling`` still passes on both sections with the same largest pairs (vo to c, 0.257 fF, in section 1 and vi to b, 0.249 fF, in section 2), because those lie inside the arrays.
-
-The shield adds capacitance to x. The wiring of x grows from 33.8 fF to 57.8 fF in section 1 and from 37.0 fF to 59.3 fF in section 2, while b and c each lose 8.3 fF to 9.4 fF with their long bus lines. ``aloe-sizer noise`` on the netlists of commit 093d2d5 finds 81.1 fF on x at the hold's opening (49.8 fF before), and 2.308 mV of noise at out at three sigma at 27 C and 2.658 mV at 125 C (2.200 mV and 2.534 mV before, in "Noise at release"). The shield lines sit 1.0 um from x to hold this down, because at 0.5 um x carried 63.0 fF and 2.321 mV.
-
-``signoff sim signoff/scf_bump.toml section_settle section_supply section_loop -j 1 --samples 0`` on the extracted sections of commit 093d2d5 repeats the settle and supply figures under "Figures" within 0.1 us and 0.001 uA. In the preset's p1 the larger capacitance on x lowers the loop gain by 0.5 dB to 1.1 dB and the unity-gain frequency by 5 % to 9 %, and raises the phase margin by 0.3 to 2.5 degrees (section 1 now holds 59.9 degrees at ff_cold). The phase margins in p1 and in the nulling phase move by less than 0.15 degrees, so their misses under "Loop gain" stand, except that section 2 now holds 55.1 degrees in p1 at ff_hot.
+The new arrays, the shield and the riser of p2 take the two sections to 46,902 um2 together, against 40,135 um2 at commit 2152812.
 
 Figures
 -------
@@ -456,7 +367,7 @@ The bench section_release_long runs the same deck for 200 periods at tt, din -0.
 
 The direct figure has an error of its own of a few tens of uV, because its reference is a single sample at ngspice's default tolerance (section 1's last samples scatter by about 0.04 mV at tt), so the bar of section 1 cannot be much tighter.
 
-The plan's bound for the deterministic release error is 2 mV at out, about 0.7 mV of it from section 1. The figures below are the fitted ones from ``signoff sim signoff/scf_bump.toml section_release -j 2 --samples 0`` on the extracted sections at commit 1bc5471, with the 200-period figures of the earlier form of the bench (at the commit that added the release bench) in parentheses.
+The plan's bound for the deterministic release error is 2 mV at out, about 0.7 mV of it from section 1. The figures below are the fitted ones from ``signoff run signoff/scf_bump.toml`` on the extracted sections at commit e515262, after the redraw of "The preset's summing node", with those of ``signoff sim signoff/scf_bump.toml section_release -j 2 --samples 0`` at commit 1bc5471, before it, in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -468,59 +379,59 @@ The plan's bound for the deterministic release error is 2 mV at out, about 0.7 m
      - ff_cold
      - ff_hot
    * - Section 1, +0.8 V, 45 %
-     - -2.77 (-2.83)
-     - 1.89 (1.88)
-     - -1.92 (-1.93)
-     - -2.79 (-2.76)
-     - 2.24 (2.29)
+     - -2.36 (-2.77)
+     - 1.89 (1.89)
+     - -1.90 (-1.92)
+     - -2.49 (-2.79)
+     - 2.99 (2.24)
    * - Section 1, +0.8 V, 55 %
-     - -2.84 (-2.88)
+     - -2.36 (-2.84)
      - 1.39 (1.39)
-     - -1.93 (-1.94)
-     - -2.66 (-2.64)
-     - 1.56 (1.63)
+     - -1.94 (-1.93)
+     - -2.51 (-2.66)
+     - 2.42 (1.56)
    * - Section 1, -0.8 V, 45 %
-     - -8.60 (-8.61)
-     - -3.19 (-3.24)
-     - -7.14 (-7.13)
-     - -9.81 (-9.76)
-     - -4.65 (-4.59)
+     - -2.60 (-8.60)
+     - 1.67 (-3.19)
+     - -2.05 (-7.14)
+     - -2.90 (-9.81)
+     - 2.41 (-4.65)
    * - Section 1, -0.8 V, 55 %
-     - -8.67 (-8.67)
-     - -3.69 (-3.77)
-     - -7.18 (-7.17)
-     - -9.84 (-9.79)
-     - -5.40 (-5.33)
+     - -2.59 (-8.67)
+     - 1.17 (-3.69)
+     - -2.06 (-7.18)
+     - -2.96 (-9.84)
+     - 1.73 (-5.40)
    * - Out, +0.8 V, 45 %
-     - -4.55 (-4.36)
-     - -8.31 (-8.10)
-     - -4.20 (-4.01)
-     - -5.56 (-5.19)
-     - -11.24 (-11.04)
+     - 1.90 (-4.55)
+     - -2.46 (-8.31)
+     - 1.69 (-4.20)
+     - 1.73 (-5.56)
+     - -3.95 (-11.24)
    * - Out, +0.8 V, 55 %
-     - -4.57 (-4.39)
-     - -7.80 (-7.58)
-     - -4.20 (-4.01)
-     - -5.56 (-5.20)
-     - -10.58 (-10.36)
+     - 1.92 (-4.57)
+     - -1.95 (-7.80)
+     - 1.74 (-4.20)
+     - 1.71 (-5.56)
+     - -3.26 (-10.58)
    * - Out, -0.8 V, 45 %
-     - 15.11 (15.22)
-     - 8.83 (8.79)
-     - 13.12 (13.24)
-     - 16.84 (17.20)
-     - 11.42 (11.41)
+     - 2.59 (15.11)
+     - -1.67 (8.83)
+     - 2.05 (13.12)
+     - 2.32 (16.84)
+     - -3.02 (11.42)
    * - Out, -0.8 V, 55 %
-     - 15.09 (15.19)
-     - 9.33 (9.31)
-     - 13.15 (13.27)
-     - 16.80 (17.15)
-     - 12.06 (12.06)
+     - 2.59 (15.09)
+     - -1.16 (9.33)
+     - 2.03 (13.15)
+     - 2.33 (16.80)
+     - -2.36 (12.06)
 
-Every case misses the bound, by up to 9.84 mV in section 1 (ff_cold, din -0.8 V, 55 %) and 16.84 mV at out (ff_cold, din -0.8 V, 45 %), and the duty moves the figures by less than 0.8 mV. The long run at tt (``signoff sim signoff/scf_bump.toml section_release_long -j 2`` at the same commit) gives -8.607 mV and 15.222 mV directly against -8.598 mV and 15.108 mV fitted, a difference of 0.009 mV and -0.114 mV, inside both bars.
+The input-sign term is gone, and what remains is about the schematic's error. Section 1 misses its 0.7 mV at every corner, by up to 2.99 mV at ff_hot (din +0.8 V, 45 %), and out misses its 2 mV in 11 of 20 cases, by up to -3.95 mV at the same place. At tt, ss_cold and ff_cold out lies within 0.6 mV of the hand-picked schematic's figures from ``aloe-sizer evaluate`` (+1.30 mV to +2.24 mV, "Width of the x hold's dummy" in "Switch cells"), and at the hot corners the leakage into x that the preset's p1 misses sets the error, which the duty moves by 0.5 mV to 0.7 mV. The long run at tt (section_release_long in the same sign-off run) gives -2.568 mV and 2.612 mV directly against -2.605 mV and 2.587 mV fitted, a difference of -0.037 mV and -0.024 mV, inside both bars.
 
 On this machine, held to two cores (``taskset -c 4,5``, ``-j 2``), the bench at every corner took 97 s, of which each of its 20 runs spent 8.6 s to 10.1 s in ngspice. One 200-period run spent 30 s to 44 s in ngspice, and the former bench took 50.1 s for one condition at tt (``--at din=0.8 --at duty=0.45 -j 1``) where the short form took 14.0 s. The long bench took 35 s.
 
-With mismatch, 16 samples at tt and 45 % duty, each against its own fitted settled value (stretch row ``out_release_random``, ``signoff sim signoff/scf_bump.toml section_release --corner tt --at duty=0.45 --samples 16 -j 2`` at commit 1bc5471, 184 s), the error at out has a sigma of 0.53 mV at both inputs (section 1 0.33 mV), so three sigma is 1.6 mV against the plan's random share of 0.7 mV. The samples span -5.99 mV to -3.84 mV at +0.8 V and 13.67 mV to 15.80 mV at -0.8 V. The 200-period form of the bench gave a sigma of 0.51 mV (section 1 0.32 mV).
+With mismatch, 16 samples at tt and 45 % duty, each against its own fitted settled value (stretch row ``out_release_random`` in the same sign-off run at commit e515262), three sigma at out is 1.43 mV at din +0.8 V and 1.53 mV at -0.8 V about means of 1.79 mV and 2.40 mV. Before the redraw (``signoff sim signoff/scf_bump.toml section_release --corner tt --at duty=0.45 --samples 16 -j 2`` at commit 1bc5471) the sigma at out was 0.53 mV at both inputs (section 1 0.33 mV), and the 200-period form of the bench gave 0.51 mV (section 1 0.32 mV).
 
 On the schematic at tt, in the 200-period form of the bench, the error is much smaller and nearly the same at both inputs: -1.95 mV in section 1 and +1.81 mV at out at +0.8 V, -1.91 mV and +1.84 mV at -0.8 V (45 %). Making groups of switches ideal in that schematic run (a sw element with 5 kOhm closed, no channel charge) finds the term:
 
@@ -555,7 +466,82 @@ On the schematic at tt, in the 200-period form of the bench, the error is much s
      - -1.32
      - 2.08
 
-The x hold's channel charge is the term on the schematic: its dummy (W 0.42 um) leaves part of the hold's charge on x when the hold opens in the preset, where x sees only CR1 and CR2, the miss that the switch cells list as ``aloe:test:hold_dummy``. With the dummy 0.6 um wide the same run gives +1.24 mV and -1.40 mV, and with 0.75 um +3.60 mV and -3.84 mV, so about 0.53 um would cancel it at tt on the schematic. After extraction a further error appears that depends on the input's sign (section 1 moves from -2.8 mV at +0.8 V to -8.6 mV at -0.8 V at tt) and is not explained yet. Both are open items (``aloe:section:release``), and the dummy widths and the sequence are left to the sizing step.
+The x hold's channel charge is the term on the schematic: its dummy (W 0.42 um) leaves part of the hold's charge on x when the hold opens in the preset, where x sees only CR1 and CR2, the miss that the switch cells list as ``aloe:test:hold_dummy``. With the dummy 0.6 um wide the same run gives +1.24 mV and -1.40 mV, and with 0.75 um +3.60 mV and -3.84 mV, so about 0.53 um would cancel it at tt on the schematic. No width cancels it at every corner, and a release sweep over the five corners, both inputs and both duties keeps the kit's least width, 0.42 um ("Width of the x hold's dummy" in "Switch cells"). The error that depended on the input's sign after extraction came from the couplings to the preset's summing node, which the redraw removed ("The preset's summing node"). What remains is ``aloe:section:release``, and the second stage, the junction area on x and the sequence are left to the sizing step.
+
+The preset's summing node
+-------------------------
+
+In the preset's last p1 the top plates sit on vcm, so x, b and c sum CR1 and CR2 alone, and the charge of every net that moves between the hold's opening and the join lands on CR2. vo moves from its nulling-phase value to its preset value there, and in section 2 so does vi, so wiring from vo and vi to x, b and c sets the preset's gain to -CR1/(CR2 + C) (design review R6-1), and control lines of a pair that couple unequally leave a net charge at each edge (R6-2). Normal operation does not share either. ``aloe-sizer check coupling --preset`` predicts the release error that this wiring leaves, from the extracted sections (the README gives what it counts):
+
+- the landing: each moving net's swing times its capacitance to x, b and c, over CR2 (vo and d with the output, a with the input, vi in section 2, the control lines at the full supply);
+- the settled value: the charge of p1e, p1eb, p2 and p2b on b and c, which every period leaves in the loop, over CR2;
+- out = e2 + g2 e1 with g2 = -2, at 3.6 V and with CR2 at the low capacitance corner (90.84 fF), at din +0.8 V and -0.8 V, held to the extraction line of 0.6 mV.
+
+The check gave these figures at out (``make check-preset``), the worse of the two inputs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Layout
+     - Predicted at out (mV)
+   * - 2152812
+     - before the repair
+     - +18.0 (landing only)
+   * - 44f25c1
+     - arrays take b and c out over dummies
+     - +13.0 (landing only)
+   * - 4e27052
+     - op-amp's out trunk moved and the x side shielded on vcm
+     - no extraction: the plates' jogs of c and b met over the new arrays, which LVS refused
+   * - cce2c2b
+     - plates' vias moved, gate trims balancing each pair over x, b and c together
+     - -0.19 for the landing, +3.18 with the settled value
+   * - e515262
+     - ``scf_xswitch_s2`` balanced node by node
+     - -0.272 (section errors -0.04 mV to +0.20 mV)
+
+Two steps of the table were found with the release bench. The gate trims balanced each pair over x, b and c, and the check without its settled term passed, but out_release at tt rose to +4.2 mV to +4.8 mV. Cancelling the control lines' wiring in the extracted netlist moved the preset's landing by 0.003 mV and the run's fitted settled value by 2.2 mV, and p1eb's 80 aF to b and c, with no p1e partner, accounts for it (3.3 V times 80 aF over 107 fF is 2.5 mV). The check has counted the settled value since, and ``scf_xswitch_s2`` was balanced to x and to y apart, which took out_release at tt to +1.9 mV to +2.6 mV.
+
+benches/section_cancel.py checks the prediction against the release bench at tt on the extracted sections. It runs the bench with the sections as extracted, with negative capacitors that cancel the wiring from vi, vo, a and d to x, b and c, and with the control lines' wiring cancelled as well, at both inputs, and then adds probe capacitors to the fully cancelled netlist. It compares the preset's landing (the first end-of-p1 sample after the release) where the landing is predicted, and the fitted release error where the settled value is. The figures come from ``signoff run signoff/scf_bump.toml`` at commit e515262, and from ``signoff sim signoff/scf_bump.toml section_cancel`` at commit e561747 on the sections of commit 2152812.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt)
+     - Commit 2152812
+     - Commit e515262
+     - Row
+   * - Section 1's input-sign term, as extracted (mV)
+     - 2.856
+     - 0.076
+     - ``preset_sign1``
+   * - The same, signal wiring cancelled (mV)
+     - 0.049
+     - 0.049
+     - ``preset_cancelled_sign1``, within 0.3 mV
+   * - Hand figure of the term, C vo/CR2, over the simulation
+     - 1.065 (2.989 mV against 2.807 mV removed)
+     - 1.058 (1 fF probe, 3.754 mV against 3.548 mV)
+     - ``preset_sign1_hand``, 0.8 to 1.2
+   * - p1e to x in section 1 against p1eb to x in section 2, 0.3 fF each, at out, predicted over simulated
+     - 
+     - 1.048 (27.87 mV against 26.58 mV)
+     - ``preset_prediction``, 0.8 to 1.2
+   * - p1e to x against p1eb to b in section 1, 0.3 fF each, at out, predicted over simulated
+     - 
+     - 1.100 (18.58 mV against 16.86 mV)
+     - ``preset_settled``, 0.8 to 1.2
+   * - Prediction at out for the sections as extracted, at 3.3 V and typical capacitance (mV)
+     - +14.92 at din -0.8 V
+     - +0.031 at din +0.8 V
+     - ``preset_release_predicted``
+   * - Release error at out removed by cancelling every counted coupling (mV)
+     - +12.63 at din -0.8 V
+     - -0.231 at din +0.8 V
+     - ``preset_release_removed``
+
+The probes are large enough that a factor of 2 or a swapped sense falls far outside the rows' 0.8 to 1.2. The settled value's probe reads 10 % high, because part of each edge falls while the switch still conducts, and that share goes to vcm. The check counts the whole edge.
 
 Gain at 64 Hz
 -------------

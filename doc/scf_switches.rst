@@ -318,7 +318,7 @@ A finger moves the charge that its cell puts on x by its capacitance times the s
      - 1.349 (1.179)
      - 2.013 (1.848)
 
-The gate of ``scf_xswitch`` (S4, S7) still reaches x and y with 39.3 aF each, and the section balances it with p2 (Control pairs in "scf_section1 and scf_section2"). The table under Characterisation is from an earlier run and was not repeated at every figure.
+The gate of ``scf_xswitch`` (S4, S7) still reaches x and y with 39.3 aF each, and the section balances it with p2 (Couplings to the summing node in "scf_section1 and scf_section2"). The table under Characterisation is from an earlier run and was not repeated at every figure.
 
 Characterisation
 ----------------
