@@ -7,14 +7,23 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, tomlfile
+from . import kit, release, tomlfile
 
 BOUND_DB = 0.1
 BOLTZMANN = 1.380649e-23
 ROOM_KELVIN = 300.15
 BAND_POINTS = 200
-TARGET_KEYS = {"name", "gain", "dc_gain", "zeros", "poles", "fc", "frequencies", "band", "capacitors", "reference"}
+TARGET_KEYS = {"name", "gain", "dc_gain", "zeros", "poles", "fc", "frequencies", "band", "capacitors", "reference",
+               "start_up"}
 CAPACITOR_KEYS = {"unit_um", "c_units", "max_units"}
+SEARCH = "search"
+START_UP_KEYS = {"line_mv", "celsius", "smallest_um", "step_um", "noise", "random"}
+RANDOM_KEYS = {"measured_mv", "measured_um", "residual_mv", "stores_mv"}
+
+# fixed capacitance of each sampling in release.SAMPLINGS: (sampled, feedback) keys of [start_up.noise]
+NOISE_PAIRS = (("hold_x", "feedback_preset"), ("nulling_b_c", "feedback_preset"),
+               ("release_t1_t2", "feedback_joined"), ("preset_b_c", "feedback_held"))
+NOISE_KEYS = {key for pair in NOISE_PAIRS for key in pair}
 
 
 class TargetError(Exception):
@@ -26,6 +35,39 @@ class Refused(Exception):
 
 
 @dataclasses.dataclass(frozen=True)
+class Random:
+    measured_mv: tuple
+    measured_um: float
+    residual_mv: float
+    stores_mv: float
+
+    def fixed_mv(self):
+        return math.hypot(self.residual_mv, self.stores_mv)
+
+
+@dataclasses.dataclass(frozen=True)
+class StartUp:
+    line_mv: float
+    celsius: float
+    smallest_um: float
+    step_um: float
+    fixed: tuple  # each section's (sampled, feedback) capacitance in F beside the units, by sampling
+    random: Random
+
+
+@dataclasses.dataclass(frozen=True)
+class Share:
+    unit_um: float
+    unit_ff: float
+    noise_mv: float
+    random_mv: float
+
+    @property
+    def total_mv(self):
+        return math.hypot(self.noise_mv, self.random_mv)
+
+
+@dataclasses.dataclass(frozen=True)
 class Target:
     name: str
     gain: float
@@ -34,10 +76,11 @@ class Target:
     fc: float
     frequencies: tuple
     band: tuple
-    unit_um: float
+    unit_um: float | None  # None: searched on the start-up grid
     c_units: int
     max_units: int
     reference_pf: float | None
+    start_up: StartUp | None = None
 
     def continuous(self, frequency):
         """T(j 2 pi f)."""
@@ -72,10 +115,12 @@ class Derived:
     sections: tuple
     quantised: tuple
     c_units: int
+    unit_um: float
     unit_ff: float
     checks: list
     band_sampled_db: tuple
     band_quantised_db: tuple
+    shares: tuple = ()  # start-up shares, the next smaller side first when the side was searched
 
 
 def _number(path, key, value, positive=True):
@@ -97,6 +142,62 @@ def _root(path, key, value):
     if isinstance(value, list) and len(value) == 2:
         return complex(_number(path, key, value[0], False), _number(path, key, value[1], False))
     return complex(_number(path, key, value, False), 0.0)
+
+
+def _table(path, table, key, keys):
+    value = table.get(key)
+    if not isinstance(value, dict):
+        raise TargetError(f"{path}: needs a [{key}] table")
+    if unknown := set(value) - keys:
+        raise TargetError(f"{path}: unknown keys in [{key}]: {', '.join(sorted(unknown))}")
+    if missing := keys - set(value):
+        raise TargetError(f"{path}: [{key}] needs {', '.join(sorted(missing))}")
+    return value
+
+
+def _numbers(path, key, value, length=None):
+    if not isinstance(value, list) or not value or (length is not None and len(value) != length):
+        size = "one number" if length is None else f"{length} numbers, one for each section"
+        raise TargetError(f"{path}: {key} must be a list of {size}")
+    return tuple(_number(path, key, entry, positive=False) for entry in value)
+
+
+def _start_up(path, table, sections):
+    """The [start_up] table: the line, the side grid and the inputs of the noise and random shares."""
+    start_up = _table(path, {"start_up": table}, "start_up", START_UP_KEYS)
+
+    # noise: fixed capacitance beside the units, fF, section 1 first
+    noise = _table(path, start_up, "noise", NOISE_KEYS)
+    farads = {}
+    for key in NOISE_KEYS:
+        values = _numbers(path, f"start_up.noise.{key}", noise[key], sections)
+        if any(value < 0 for value in values) or (key == "hold_x" and min(values) <= 0):
+            raise TargetError(f"{path}: start_up.noise.{key} must be above zero" if key == "hold_x"
+                              else f"{path}: start_up.noise.{key} must not be negative")
+        farads[key] = [value * 1e-15 for value in values]
+    fixed = tuple(tuple((farads[sampled][number], farads[feedback][number]) for sampled, feedback in NOISE_PAIRS)
+                  for number in range(sections))
+
+    # random share, three sigma at out
+    given = _table(path, start_up, "random", RANDOM_KEYS)
+    measured = _numbers(path, "start_up.random.measured_mv", given["measured_mv"])
+    if min(measured) <= 0:
+        raise TargetError(f"{path}: start_up.random.measured_mv must be above zero")
+    random = Random(measured, _number(path, "start_up.random.measured_um", given["measured_um"]),
+                    _number(path, "start_up.random.residual_mv", given["residual_mv"], positive=False),
+                    _number(path, "start_up.random.stores_mv", given["stores_mv"], positive=False))
+    if min(random.residual_mv, random.stores_mv) < 0:
+        raise TargetError(f"{path}: start_up.random.residual_mv and stores_mv must not be negative")
+    if max(measured) <= random.fixed_mv():
+        raise TargetError(f"{path}: the measured random share of {max(measured):g} mV is not above its fixed part "
+                          f"of {random.fixed_mv():.3f} mV, so no part of it scales with the unit")
+
+    celsius = _number(path, "start_up.celsius", start_up["celsius"], positive=False)
+    if celsius <= -273.15:
+        raise TargetError(f"{path}: start_up.celsius must lie above absolute zero")
+    return StartUp(_number(path, "start_up.line_mv", start_up["line_mv"]), celsius,
+                   _number(path, "start_up.smallest_um", start_up["smallest_um"]),
+                   _number(path, "start_up.step_um", start_up["step_um"]), fixed, random)
 
 
 def default_target():
@@ -158,6 +259,15 @@ def read_target(path=None):
         raise TargetError(f"{source}: [reference] holds only c_pf")
     reference_pf = _number(source, "c_pf", reference["c_pf"]) if "c_pf" in reference else None
 
+    # unit side and the start-up line
+    start_up = _start_up(source, table["start_up"], len(roots["poles"])) if "start_up" in table else None
+    if capacitors["unit_um"] == SEARCH:
+        if start_up is None:
+            raise TargetError(f'{source}: unit_um = "{SEARCH}" needs a [start_up] table with the line and its inputs')
+        unit_um = None
+    else:
+        unit_um = _number(source, "unit_um", capacitors["unit_um"])
+
     return Target(
         name=str(table.get("name", source.stem)),
         gain=gain,
@@ -166,10 +276,11 @@ def read_target(path=None):
         fc=fc,
         frequencies=frequencies,
         band=band,
-        unit_um=_number(source, "unit_um", capacitors["unit_um"]),
+        unit_um=unit_um,
         c_units=_count(source, "c_units", capacitors["c_units"]),
         max_units=_count(source, "max_units", capacitors["max_units"]),
         reference_pf=reference_pf,
+        start_up=start_up,
     )
 
 
@@ -242,7 +353,46 @@ def grid(target):
     return np.concatenate(([0.0], np.asarray(target.frequencies), band))
 
 
-def derive(target, bound_db=BOUND_DB, unit_ff=None):
+def share(start_up, rounded, side_um):
+    """The predicted noise and random share at release, three sigma at out in mV, with units of the given side."""
+    unit_ff = kit.mim_unit_ff(side_um)
+    found = [release.predicted({"C1": part.c1, "C2": part.c2, "CR1": part.cr1, "CR2": part.cr2}, unit_ff * 1e-15, fixed)
+             for part, fixed in zip(rounded, start_up.fixed, strict=True)]
+    gains = [part.cr1 / part.cr2 for part in rounded]
+    noise_mv = 3e3 * release.out_sigma(found, gains, start_up.celsius)
+
+    # random share: the measured part above the fixed one scales as the inverse of the unit's capacitance
+    random = start_up.random
+    measured = max(random.measured_mv)
+    scaling = math.sqrt(measured ** 2 - random.fixed_mv() ** 2) * kit.mim_unit_ff(random.measured_um) / unit_ff
+    return Share(side_um, unit_ff, noise_mv, math.hypot(scaling, random.fixed_mv()))
+
+
+def _within_kit(side_um, what):
+    low, high = kit.mim_side_limits()
+    if not low <= side_um <= high:
+        raise Refused(f"{what} of {side_um:g} um lies outside the kit's {low:g} to {high:g} um of a cap_mim_m3_1 side")
+    return low, high
+
+
+def choose_side(start_up, rounded):
+    """(next smaller side's share or None, chosen share): the smallest side on the grid whose share fits the line."""
+    low, high = _within_kit(start_up.smallest_um, "the smallest side of the search")
+    nearest = None
+    for step in range(int(math.floor((high - start_up.smallest_um) / start_up.step_um + 1e-9)) + 1):
+        side = round(start_up.smallest_um + step * start_up.step_um, 9)
+        found = share(start_up, rounded, side)
+        if found.total_mv <= start_up.line_mv:
+            smaller = side - start_up.step_um
+            return (share(start_up, rounded, smaller) if smaller >= low else None), found
+        if nearest is None or found.total_mv < nearest.total_mv:
+            nearest = found
+    raise Refused(f"no side from {start_up.smallest_um:g} um up to the kit's largest of {high:g} um fits the "
+                  f"line of {start_up.line_mv:g} mV; the nearest, {nearest.unit_um:g} um, gives "
+                  f"{nearest.total_mv:.3f} mV (noise {nearest.noise_mv:.3f} mV, random {nearest.random_mv:.3f} mV)")
+
+
+def derive(target, bound_db=BOUND_DB):
     """Ratios, units and responses of a target, or Refused with the reason."""
     parts = sections(target)
     frequencies = np.asarray(target.frequencies)
@@ -273,9 +423,20 @@ def derive(target, bound_db=BOUND_DB, unit_ff=None):
                 break
         units += 1
 
+    # unit side
+    shares = ()
+    if target.unit_um is None:
+        smaller, chosen = choose_side(target.start_up, rounded)
+        shares = (chosen,) if smaller is None else (smaller, chosen)
+        unit_um = chosen.unit_um
+    else:
+        unit_um = target.unit_um
+        _within_kit(unit_um, "the unit's side")
+        if target.start_up is not None:
+            shares = (share(target.start_up, rounded, unit_um),)
+    unit_ff = kit.mim_unit_ff(unit_um)
+
     # report
-    if unit_ff is None:
-        unit_ff = kit.mim_unit_ff(target.unit_um)
     quantised = decibels(cascade(rounded, frequencies, target.fc))
     checks = [{"frequency": f, "continuous_db": c, "sampled_db": s, "quantised_db": q,
                "sampled_error_db": s - c, "quantised_error_db": q - s}
@@ -283,8 +444,8 @@ def derive(target, bound_db=BOUND_DB, unit_ff=None):
     band = np.geomspace(target.band[0], target.band[1], BAND_POINTS)
     band_sampled = decibels(cascade(parts, band, target.fc)) - decibels(target.continuous(band))
     band_quantised = decibels(cascade(rounded, band, target.fc)) - decibels(cascade(parts, band, target.fc))
-    return Derived(target, parts, rounded, units, unit_ff, checks,
-                   worst(list(zip(band, band_sampled))), worst(list(zip(band, band_quantised))))
+    return Derived(target, parts, rounded, units, unit_um, unit_ff, checks,
+                   worst(list(zip(band, band_sampled))), worst(list(zip(band, band_quantised))), shares)
 
 
 def kt_c_noise_mv(capacitance_ff):
@@ -303,10 +464,22 @@ def table(derived):
                      f"{part.cr2 / part.c2:6.4f}  {rounded.c1:4d} {rounded.c2:4d} {rounded.cr1:4d} {rounded.cr2:4d}")
     smallest = min(min(part.cr1, part.cr2) for part in derived.quantised) * derived.unit_ff
     lines.append("")
-    lines.append(f"unit: {target.unit_um:g} um square cap_mim_m3_1, {derived.unit_ff:.2f} fF nominal; "
+    lines.append(f"unit: {derived.unit_um:g} um square cap_mim_m3_1, {derived.unit_ff:.2f} fF nominal; "
                  f"C2 = {derived.c_units} units ({derived.c_units * derived.unit_ff / 1000:.3f} pF), "
                  f"{total_units(derived.quantised)} units in all")
     lines.append(f"kT/C noise of the smallest capacitor ({smallest:.1f} fF) at 27 C: {kt_c_noise_mv(smallest):.3f} mV rms")
+    if derived.shares:
+        start_up = target.start_up
+        how = "searched" if target.unit_um is None else "fixed by the target"
+        lines.append("")
+        lines.append(f"noise at release at {start_up.celsius:g} C and random share, three sigma at out, against the "
+                     f"line of {start_up.line_mv:g} mV (side {how}):")
+        lines.append("  side um   unit fF   noise mV   random mV   sum mV")
+        for found in derived.shares:
+            verdict = "fits" if found.total_mv <= start_up.line_mv else "over the line"
+            chosen = ", chosen" if found.unit_um == derived.unit_um and target.unit_um is None else ""
+            lines.append(f"  {found.unit_um:7g}   {found.unit_ff:7.2f}   {found.noise_mv:8.3f}   {found.random_mv:9.3f}   "
+                         f"{found.total_mv:6.3f}  {verdict}{chosen}")
     if target.reference_pf is not None:
         lines.append("")
         lines.append(f"at C2 = {target.reference_pf:g} pF (the reference design's scale):")
@@ -338,11 +511,16 @@ def ratios_text(derived):
         f'target = "{target.name}"',
         f"fc = {_toml_number(target.fc)}",
         f"gain = {_toml_number(target.gain)}",
-        f"unit_um = {_toml_number(target.unit_um)}",
+        f"unit_um = {_toml_number(derived.unit_um)}",
         f"unit_ff = {derived.unit_ff:.4f}",
         f"c_units = {derived.c_units}",
         f"total_units = {total_units(derived.quantised)}",
     ]
+    if derived.shares:
+        found = derived.shares[-1]
+        lines += ["", "[start_up]", f"line_mv = {_toml_number(target.start_up.line_mv)}",
+                  f"celsius = {_toml_number(target.start_up.celsius)}", f"noise_mv = {found.noise_mv:.4f}",
+                  f"random_mv = {found.random_mv:.4f}", f"total_mv = {found.total_mv:.4f}"]
     for part, rounded in zip(derived.sections, derived.quantised):
         lines += [
             "",

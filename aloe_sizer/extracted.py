@@ -190,8 +190,9 @@ def capacitors(netlist, coefficients):
     return found
 
 
-def check_ratios(ratios_path, paths, coefficients=None, bound_db=derive.BOUND_DB):
+def check_ratios(ratios_path, paths, coefficients=None, bound_db=None):
     """(report lines, passed): the extracted arrays' ratios against the unit counts, and the cascade's error."""
+    bound_db = derive.BOUND_DB if bound_db is None else bound_db
     ratios = tomlfile.load(Path(ratios_path), ExtractionError, "ratios")
     try:
         sections = ratios["section"]

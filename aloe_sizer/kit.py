@@ -61,3 +61,26 @@ def mim_unit_ff(side_um, name="sky130"):
     area = values["camimc"] * side * side
     perimeter = values["cpmimc"] * 4 * side
     return (area + perimeter) * 1e15
+
+
+MAGIC_TCL = "libs.tech/magic/sky130A.tcl"
+
+
+def mim_side_limits(name="sky130"):
+    """(smallest, largest) side in um of a square cap_mim_m3_1, from the defaults of the kit's Magic device generator."""
+    path = Path(kit_folder(name), MAGIC_TCL)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KitError(f"can't read {path}: {error.strerror}") from None
+    found = re.search(r"proc sky130::sky130_fd_pr__cap_mim_m3_1_defaults \{\} \{\s*return \{([^}]*)\}", text)
+    if found is None:
+        raise KitError(f"{path}: no defaults of sky130_fd_pr__cap_mim_m3_1")
+    words = found.group(1).replace("\\", " ").split()
+    values = dict(zip(words[::2], words[1::2]))
+    try:
+        low = max(float(values["wmin"]), float(values["lmin"]))
+        high = min(float(values["wmax"]), float(values["lmax"]))
+    except (KeyError, ValueError):
+        raise KitError(f"{path}: the defaults of sky130_fd_pr__cap_mim_m3_1 lack a number for wmin, lmin, wmax or lmax") from None
+    return low, high

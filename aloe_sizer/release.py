@@ -22,6 +22,10 @@ SAMPLINGS = (
     "CR1 and CR2 (b and c), when p1e falls at the end of the preset's p1",
 )
 
+# units of each sampling in SAMPLINGS and of its feedback path
+SAMPLED_UNITS = ((), ("CR1", "CR2"), ("C1", "C2"), ("CR1", "CR2"))
+FEEDBACK_UNITS = (("CR2",), ("CR2",), ("C2", "CR2"), ("C2",))
+
 
 def pairs_of(netlist, coefficients):
     """Capacitance in F between each pair of nets of an extracted section: wiring and MIM units."""
@@ -70,6 +74,17 @@ def samplings(pairs, x_devices=X_DEVICES_F):
     return found
 
 
+def predicted(counts, unit_f, fixed):
+    """(sampled capacitance, feedback capacitance) in F of each sampling in SAMPLINGS, from the unit
+    counts of C1, C2, CR1 and CR2, the unit's capacitance and the fixed (sampled, feedback) capacitance
+    beside the units of each sampling."""
+    found = []
+    for sampled_units, feedback_units, (sampled, feedback) in zip(SAMPLED_UNITS, FEEDBACK_UNITS, fixed, strict=True):
+        found.append((sampled + unit_f * sum(counts[name] for name in sampled_units),
+                      feedback + unit_f * sum(counts[name] for name in feedback_units)))
+    return found
+
+
 def sigma_v(sampled, feedback, celsius):
     """Output noise in V rms of a charge sampled on a capacitance, referred through a feedback capacitance."""
     return math.sqrt(BOLTZMANN * (celsius + 273.15) * sampled) / feedback
@@ -84,13 +99,24 @@ def cascade_sigma(first, second, gain):
     return math.hypot(gain * first, second)
 
 
+def out_sigma(found, gains, celsius):
+    """Noise in V rms at out from the samplings of each section, section 1 first, where each section's
+    noise passes through the DC gains of the sections after it. gains holds every section's DC gain."""
+    sigma = 0.0
+    for section, gain in zip(found, gains, strict=True):
+        sigma = cascade_sigma(sigma, section_sigma(section, celsius), gain)
+    return sigma
+
+
 def report(paths, coefficients=None, x_devices=X_DEVICES_F):
     """Report lines of both extracted sections, section 1 first."""
     coefficients = coefficients or extracted.kit_coefficients()
     netlists = [extracted.read(path) for path in paths]
     found = [samplings(pairs_of(netlist, coefficients), x_devices) for netlist in netlists]
-    units = extracted.capacitors(netlists[1], coefficients)
-    gain = units["CR1"]["units"] / units["CR2"]["units"]
+    gains = []
+    for netlist in netlists:
+        units = extracted.capacitors(netlist, coefficients)
+        gains.append(units["CR1"]["units"] / units["CR2"]["units"])
 
     lines = [f"device capacitance on x: {x_devices * 1e15:.1f} fF"]
     for number, (netlist, section) in enumerate(zip(netlists, found), 1):
@@ -100,8 +126,8 @@ def report(paths, coefficients=None, x_devices=X_DEVICES_F):
             lines.append(f"  {figures}  {name}: {sampled * 1e15:.1f} fF through {feedback * 1e15:.1f} fF")
         total = "  ".join(f"{1e6 * section_sigma(section, t):7.1f}" for t in TEMPERATURES_C)
         lines.append(f"  {total}  all")
-    lines.append(f"out, section 1 through a gain of {gain:g}:")
+    lines.append(f"out, section 1 through a gain of {gains[1]:g}:")
     for t in TEMPERATURES_C:
-        sigma = cascade_sigma(section_sigma(found[0], t), section_sigma(found[1], t), gain)
+        sigma = out_sigma(found, gains, t)
         lines.append(f"  {t} C: {1e6 * sigma:.1f} uV rms, {3e3 * sigma:.3f} mV at three sigma")
     return lines

@@ -177,7 +177,8 @@ def test_committed_sizes_files_read():
         counts = {name: read[name].count for name in LETTERS}
         print(f"scf_caparray{number}: {counts}")
         _check_map(list(read.placement), counts)
-        assert read["C1"] == sizes.Size(5.0, 5.0, 50)
+        side = place.read_ratios(ROOT / "sizes" / "scf_bump_ratios.toml").unit_um
+        assert read["C1"] == sizes.Size(side, side, 50)
 
 
 def _edited(tmp_path, old, new, count=1):
