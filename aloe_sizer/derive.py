@@ -144,14 +144,14 @@ def _root(path, key, value):
     return complex(_number(path, key, value, False), 0.0)
 
 
-def _table(path, table, key, keys):
+def _table(path, table, key, keys, name):
     value = table.get(key)
     if not isinstance(value, dict):
-        raise TargetError(f"{path}: needs a [{key}] table")
+        raise TargetError(f"{path}: needs a [{name}] table")
     if unknown := set(value) - keys:
-        raise TargetError(f"{path}: unknown keys in [{key}]: {', '.join(sorted(unknown))}")
+        raise TargetError(f"{path}: unknown keys in [{name}]: {', '.join(sorted(unknown))}")
     if missing := keys - set(value):
-        raise TargetError(f"{path}: [{key}] needs {', '.join(sorted(missing))}")
+        raise TargetError(f"{path}: [{name}] needs {', '.join(sorted(missing))}")
     return value
 
 
@@ -164,10 +164,10 @@ def _numbers(path, key, value, length=None):
 
 def _start_up(path, table, sections):
     """The [start_up] table: the line, the side grid and the inputs of the noise and random shares."""
-    start_up = _table(path, {"start_up": table}, "start_up", START_UP_KEYS)
+    start_up = _table(path, {"start_up": table}, "start_up", START_UP_KEYS, "start_up")
 
     # noise: fixed capacitance beside the units, fF, section 1 first
-    noise = _table(path, start_up, "noise", NOISE_KEYS)
+    noise = _table(path, start_up, "noise", NOISE_KEYS, "start_up.noise")
     farads = {}
     for key in NOISE_KEYS:
         values = _numbers(path, f"start_up.noise.{key}", noise[key], sections)
@@ -179,7 +179,7 @@ def _start_up(path, table, sections):
                   for number in range(sections))
 
     # random share, three sigma at out
-    given = _table(path, start_up, "random", RANDOM_KEYS)
+    given = _table(path, start_up, "random", RANDOM_KEYS, "start_up.random")
     measured = _numbers(path, "start_up.random.measured_mv", given["measured_mv"])
     if min(measured) <= 0:
         raise TargetError(f"{path}: start_up.random.measured_mv must be above zero")

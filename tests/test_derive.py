@@ -9,7 +9,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from aloe_sizer import cli, derive, kit
+from aloe_sizer import cells, cli, derive, kit, release, sizes
 from conftest import CASES, ROOT
 
 FAULTS = ROOT / "tests" / "faults"
@@ -242,6 +242,236 @@ def test_command_refuses_with_the_reason(tmp_path, monkeypatch, capsys, name, wo
 def test_command_refuses_a_missing_file(tmp_path, capsys):
     assert cli.main(["derive", str(tmp_path / "absent.toml")]) == 1
     assert "no such target file" in capsys.readouterr().err
+
+
+# unit side for the start-up line
+
+# aloe-sizer noise on the extraction of commit e515262, section 1 then section 2: (sampled fF, feedback fF)
+# of each sampling, and three sigma at out in mV at 27 C and 125 C
+EXTRACTED_FF = (
+    ((84.3, 112.5), (220.3, 112.5), (6008.0, 2986.9), (231.4, 2874.4)),
+    ((86.6, 112.5), (387.9, 112.5), (6059.7, 2990.0), (400.9, 2877.5)),
+)
+EXTRACTED_MV = {27: 2.263, 125: 2.606}
+
+
+def _edited(tmp_path, name, old, new):
+    text = (CASES / f"target_{name}.toml").read_text()
+    assert old in text, old
+    path = tmp_path / "target.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def _printed_shares(derived):
+    for found in derived.shares:
+        print(f"  {found.unit_um:g} um: noise {found.noise_mv:.4f} mV, random {found.random_mv:.4f} mV, "
+              f"sum {found.total_mv:.4f} mV")
+
+
+def test_embedded_target_searches_the_side():
+    derived = _default()
+    _printed_shares(derived)
+    assert derived.target.unit_um is None
+    assert [found.unit_um for found in derived.shares] == [7.5, 8.0]
+    assert derived.unit_um == 8.0
+    assert derived.shares[-1].total_mv <= 1.8 < derived.shares[0].total_mv
+
+
+@pytest.mark.parametrize("name, side", [("line_inside", 8.0), ("line_past", 8.5)])
+def test_line_just_inside_and_just_past(name, side):
+    derived = derive.derive(_case(name))
+    _printed_shares(derived)
+    assert derived.unit_um == side
+    assert derived.shares[-1].total_mv <= derived.target.start_up.line_mv < derived.shares[0].total_mv
+
+
+def test_line_met_at_the_smallest_side_keeps_it():
+    derived = derive.derive(_case("line_at_5um"))
+    _printed_shares(derived)
+    assert derived.unit_um == 5.0
+    assert derived.unit_ff == pytest.approx(kit.mim_unit_ff(5.0))
+    assert [found.unit_um for found in derived.shares] == [4.5, 5.0]
+    assert [(part.c1, part.c2, part.cr1, part.cr2) for part in derived.quantised] == [(50, 50, 1, 2), (50, 50, 4, 2)]
+
+
+def test_share_by_hand_at_8um():
+    derived = _default()
+    found = derived.shares[-1]
+    unit = kit.mim_unit_ff(8.0)
+
+    # random: the part of 1.53 mV above hypot(0.67, 0.24) scales with 53.28 fF over the unit's capacitance
+    fixed = math.hypot(0.67, 0.24)
+    scaling = math.sqrt(1.53 ** 2 - fixed ** 2) * kit.mim_unit_ff(5.0) / unit
+    random_mv = math.hypot(scaling, fixed)
+
+    # noise: sqrt(kT C) / C in fF of the four samplings, section 1 through a gain of 2
+    kt = 1.380649e-23 * 398.15
+    sections = [
+        [(84.3, 2 * unit + 5.9), (3 * unit + 60.5, 2 * unit + 5.9), (100 * unit + 679.8, 52 * unit + 216.2),
+         (3 * unit + 71.5, 50 * unit + 210.3)],
+        [(86.6, 2 * unit + 5.9), (6 * unit + 68.2, 2 * unit + 5.9), (100 * unit + 731.5, 52 * unit + 219.3),
+         (6 * unit + 81.2, 50 * unit + 213.4)],
+    ]
+    variances = [sum(kt * sampled * 1e-15 / (feedback * 1e-15) ** 2 for sampled, feedback in section)
+                 for section in sections]
+    noise_mv = 3e3 * math.sqrt(4 * variances[0] + variances[1])
+    print(f"8 um: noise {found.noise_mv:.4f} mV (hand {noise_mv:.4f}), random {found.random_mv:.4f} mV "
+          f"(hand {random_mv:.4f})")
+    assert found.noise_mv == pytest.approx(noise_mv, rel=1e-9)
+    assert found.random_mv == pytest.approx(random_mv, rel=1e-12)
+    assert found.total_mv == pytest.approx(math.hypot(noise_mv, random_mv), rel=1e-9)
+
+
+@pytest.mark.parametrize("measured", ["[1.43, 1.53]", "[1.53, 1.43]"])
+def test_larger_measured_share_is_taken_in_either_order(tmp_path, measured):
+    path = _edited(tmp_path, "line_inside", "measured_mv = [1.43, 1.53]", f"measured_mv = {measured}")
+    derived = derive.derive(derive.read_target(path))
+    assert derived.unit_um == 8.0
+    at_5um = derive.share(derived.target.start_up, derived.quantised, 5.0)
+    print(f"measured {measured}: random share at 5 um {at_5um.random_mv:.4f} mV")
+    assert at_5um.random_mv == pytest.approx(1.53)
+
+
+def test_prediction_at_5um_against_the_extraction():
+    # Within 10 %: the fixed parts of the target file are these figures less 53.28 fF for each unit.
+    target = dataclasses.replace(derive.read_target(), unit_um=5.0)
+    derived = derive.derive(target)
+    unit_f = kit.mim_unit_ff(5.0) * 1e-15
+    for number, (part, fixed, extracted) in enumerate(zip(derived.quantised, target.start_up.fixed, EXTRACTED_FF), 1):
+        counts = {"C1": part.c1, "C2": part.c2, "CR1": part.cr1, "CR2": part.cr2}
+        found = [(sampled * 1e15, feedback * 1e15) for sampled, feedback in release.predicted(counts, unit_f, fixed)]
+        print(f"section {number} at 5 um, fF: predicted {[(round(a, 1), round(b, 1)) for a, b in found]}")
+        for (sampled, feedback), (extracted_sampled, extracted_feedback) in zip(found, extracted):
+            assert sampled == pytest.approx(extracted_sampled, rel=0.1)
+            assert feedback == pytest.approx(extracted_feedback, rel=0.1)
+    for celsius, figure in EXTRACTED_MV.items():
+        start_up = dataclasses.replace(target.start_up, celsius=float(celsius))
+        predicted = derive.share(start_up, derived.quantised, 5.0).noise_mv
+        print(f"noise at out at {celsius} C with 5 um units: predicted {predicted:.3f} mV, aloe-sizer noise {figure:.3f} mV")
+        assert predicted == pytest.approx(figure, rel=0.1)
+
+
+def test_fixed_side_reports_the_share_beside_the_line():
+    derived = derive.derive(_case("fixed_side"))
+    _printed_shares(derived)
+    assert derived.unit_um == 5.0
+    assert [found.unit_um for found in derived.shares] == [5.0]
+    assert derived.shares[0].total_mv == pytest.approx(3.023, abs=0.001)
+    text = derive.table(derived)
+    assert "against the line of 1.8 mV (side fixed by the target)" in text
+    assert "over the line" in text and "chosen" not in text
+
+
+def test_fixed_side_without_a_line_reports_no_share():
+    derived = derive.derive(_case("5khz"))
+    assert derived.shares == ()
+    assert "[start_up]" not in derive.ratios_text(derived)
+
+
+def test_no_side_up_to_the_kit_limit_refused():
+    with pytest.raises(derive.Refused, match=r"no side from 5 um up to the kit's largest of 30 um fits the line of "
+                                             r"0\.79 mV; the nearest, 30 um, gives 0\.799 mV"):
+        derive.derive(_case("line_unreachable"))
+
+
+def test_largest_side_just_inside_the_line():
+    target = derive.read_target(CASES / "target_line_unreachable.toml")
+    start_up = dataclasses.replace(target.start_up, line_mv=0.80)
+    derived = derive.derive(dataclasses.replace(target, start_up=start_up))
+    assert derived.unit_um == 30.0
+
+
+def test_mim_limits_from_the_kit():
+    assert kit.mim_side_limits() == sizes.LIMITS[cells.MIM]["w"] == (2.0, 30.0)
+
+
+def test_garbled_mim_limits_refused(tmp_path, monkeypatch):
+    folder = tmp_path / "sky130A" / "libs.tech" / "magic"
+    folder.mkdir(parents=True)
+    (folder / "sky130A.tcl").write_text("proc sky130::sky130_fd_pr__cap_mim_m3_1_defaults {} {\n"
+                                        "    return {w 2.00 l 2.00 lmin 2.00 wmin two lmax 30.0 wmax 30.0}\n}\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kit.KitError, match="lack a number"):
+        kit.mim_side_limits()
+
+
+@pytest.mark.parametrize("name, old, new, words", [
+    ("fixed_side", "unit_um = 5.0", "unit_um = 30.5", "unit's side of 30.5 um lies outside the kit's 2 to 30 um"),
+    ("fixed_side", "unit_um = 5.0", "unit_um = 1.5", "unit's side of 1.5 um lies outside the kit's 2 to 30 um"),
+    ("line_inside", "smallest_um = 5.0", "smallest_um = 30.5", "smallest side of the search of 30.5 um lies outside"),
+])
+def test_side_past_the_mim_range_refused(tmp_path, name, old, new, words):
+    with pytest.raises(derive.Refused, match=words):
+        derive.derive(derive.read_target(_edited(tmp_path, name, old, new)))
+
+
+@pytest.mark.parametrize("old, new", [("unit_um = 5.0", "unit_um = 30.0"), ("unit_um = 5.0", "unit_um = 2.0")])
+def test_side_at_the_mim_range_passes(tmp_path, old, new):
+    derived = derive.derive(derive.read_target(_edited(tmp_path, "fixed_side", old, new)))
+    assert derived.unit_um == float(new.split()[-1])
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("measured_mv = [1.43, 1.53]\n", "", r"\[start_up.random\] needs measured_mv"),
+    ("measured_mv = [1.43, 1.53]", 'measured_mv = "1.5 mV"', "measured_mv must be a list of one number"),
+    ("measured_mv = [1.43, 1.53]", "measured_mv = []", "measured_mv must be a list"),
+    ("measured_mv = [1.43, 1.53]", "measured_mv = [1.43, -1.53]", "measured_mv must be above zero"),
+    ("measured_mv = [1.43, 1.53]", "measured_mv = [0.5, 0.7]", "not above its fixed part of 0.712 mV"),
+    ("residual_mv = 0.67", "residual_mv = true", "residual_mv must be a number"),
+    ("stores_mv = 0.24", "stores_mv = -0.24", "must not be negative"),
+    ("measured_um = 5.0", "measured_um = 0.0", "measured_um must be above zero"),
+    ("[start_up.random]", "[start_up.randomness]", "unknown keys in \\[start_up\\]: randomness"),
+    ("hold_x = [84.3, 86.6]\n", "", r"\[start_up.noise\] needs hold_x"),
+    ("hold_x = [84.3, 86.6]", "hold_x = [84.3]", "hold_x must be a list of 2 numbers, one for each section"),
+    ("hold_x = [84.3, 86.6]", "hold_x = [0.0, 86.6]", "hold_x must be above zero"),
+    ("hold_x = [84.3, 86.6]", 'hold_x = [84.3, "x"]', "hold_x must be a number"),
+    ("feedback_preset = [5.9, 5.9]", "feedback_preset = [5.9, -5.9]", "feedback_preset must not be negative"),
+    ("feedback_held = [210.3, 213.4]", "feedback_gain = [210.3, 213.4]", "unknown keys in \\[start_up.noise\\]: feedback_gain"),
+    ("line_mv = 1.7202", "line_mv = 0.0", "line_mv must be above zero"),
+    ("celsius = 125.0", 'celsius = "hot"', "celsius must be a number"),
+    ("celsius = 125.0", "celsius = -300.0", "above absolute zero"),
+    ("step_um = 0.5", "", r"\[start_up\] needs step_um"),
+    ('unit_um = "search"', 'unit_um = "seek"', "unit_um must be a number"),
+])
+def test_missing_or_garbled_start_up_input_refused(tmp_path, old, new, words):
+    with pytest.raises(derive.TargetError, match=words):
+        derive.read_target(_edited(tmp_path, "line_inside", old, new))
+
+
+def test_search_without_a_line_refused(tmp_path):
+    text = (CASES / "target_line_inside.toml").read_text().split("\n# Random and noise line")[0]
+    path = tmp_path / "target.toml"
+    path.write_text(text + "\n")
+    with pytest.raises(derive.TargetError, match='unit_um = "search" needs a \\[start_up\\] table'):
+        derive.read_target(path)
+
+
+def test_command_prints_the_chosen_side_and_the_next_smaller(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["derive", str(CASES / "target_line_past.toml")]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    rows = [line.split() for line in out.splitlines() if line.strip().startswith(("8 ", "8.5 "))]
+    assert [row[0] for row in rows] == ["8", "8.5"]
+    assert rows[0][-3:] == ["over", "the", "line"] and rows[1][-2:] == ["fits,", "chosen"]
+    assert "unit: 8.5 um square cap_mim_m3_1" in out
+    assert "unit_um = 8.5\n" in (tmp_path / "sizes" / "scf_bump_ratios.toml").read_text()
+
+
+@pytest.mark.parametrize("name, old, new, words", [
+    ("line_unreachable", None, None, "refused: no side from 5 um"),
+    ("fixed_side", "unit_um = 5.0", "unit_um = 31.0", "refused: the unit's side of 31 um"),
+    ("line_inside", "stores_mv = 0.24", "stores_mv = [0.24]", "stores_mv must be a number"),
+])
+def test_command_refuses_a_side_and_writes_nothing(tmp_path, monkeypatch, capsys, name, old, new, words):
+    path = CASES / f"target_{name}.toml" if old is None else _edited(tmp_path, name, old, new)
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    monkeypatch.chdir(run_folder)
+    assert cli.main(["derive", str(path)]) == 1
+    assert words in capsys.readouterr().err
+    assert not list(run_folder.iterdir())
 
 
 # second simulation: section 1 with ideal switches in ngspice

@@ -231,3 +231,31 @@ def test_noise_command_by_hand(tmp_path, capsys):
     hand = math.sqrt(kt(27) * (30e-15 + release.X_DEVICES_F)) / (2 * unit)
     assert f"{hand * 1e6:7.1f}" in next(line for line in text.splitlines() if "hold opens" in line)
     assert "out, section 1 through a gain of 2:" in text
+
+
+def test_predicted_capacitances_match_the_samplings():
+    # the pairs of test_samplings_by_hand, as units of 1 pF and the capacitance beside them
+    pairs = ideal_pairs("1")
+    pairs[frozenset(("c", "vss"))] = 0.25e-12
+    pairs[frozenset(("b", "c"))] = 0.1e-12
+    found = release.samplings(pairs, x_devices=0.5e-12)
+    fixed = ((0.5e-12, 0.0), (0.25e-12, 0.0), (0.0, 0.0), (0.45e-12, 0.0))
+    predicted = release.predicted(COUNTS["1"], 1e-12, fixed)
+    print("samplings, pF: " + ", ".join(f"{a * 1e12:g} through {b * 1e12:g}" for a, b in predicted))
+    assert [value for pair in predicted for value in pair] == pytest.approx([value for pair in found for value in pair])
+
+
+def test_predicted_needs_every_sampling():
+    with pytest.raises(ValueError):
+        release.predicted(COUNTS["1"], 1e-12, ((0.5e-12, 0.0),) * 3)
+
+
+def test_section_1_passes_through_section_2_gain():
+    # 1 pF feedback and unequal samplings, so that a swap of the sections or gains shows
+    first = [(1e-13, 1e-12)] * 4
+    second = [(4e-13, 1e-12)] * 4
+    one, two = release.section_sigma(first, 27), release.section_sigma(second, 27)
+    assert release.out_sigma([first, second], [5, 2], 27) == pytest.approx(math.hypot(2 * one, two))
+    assert release.out_sigma([second, first], [2, 5], 27) == pytest.approx(math.hypot(5 * two, one))
+    with pytest.raises(ValueError):
+        release.out_sigma([first, second], [2], 27)
