@@ -144,8 +144,7 @@ def _root(path, key, value):
     return complex(_number(path, key, value, False), 0.0)
 
 
-def _table(path, table, key, keys, name):
-    value = table.get(key)
+def _table(path, value, keys, name):
     if not isinstance(value, dict):
         raise TargetError(f"{path}: needs a [{name}] table")
     if unknown := set(value) - keys:
@@ -164,22 +163,23 @@ def _numbers(path, key, value, length=None):
 
 def _start_up(path, table, sections):
     """The [start_up] table: the line, the side grid and the inputs of the noise and random shares."""
-    start_up = _table(path, {"start_up": table}, "start_up", START_UP_KEYS, "start_up")
+    start_up = _table(path, table, START_UP_KEYS, "start_up")
 
     # noise: fixed capacitance beside the units, fF, section 1 first
-    noise = _table(path, start_up, "noise", NOISE_KEYS, "start_up.noise")
+    noise = _table(path, start_up["noise"], NOISE_KEYS, "start_up.noise")
     farads = {}
     for key in NOISE_KEYS:
         values = _numbers(path, f"start_up.noise.{key}", noise[key], sections)
-        if any(value < 0 for value in values) or (key == "hold_x" and min(values) <= 0):
-            raise TargetError(f"{path}: start_up.noise.{key} must be above zero" if key == "hold_x"
-                              else f"{path}: start_up.noise.{key} must not be negative")
+        if key == "hold_x" and min(values) <= 0:
+            raise TargetError(f"{path}: start_up.noise.hold_x must be above zero, because x holds no unit")
+        if min(values) < 0:
+            raise TargetError(f"{path}: start_up.noise.{key} must not be negative")
         farads[key] = [value * 1e-15 for value in values]
     fixed = tuple(tuple((farads[sampled][number], farads[feedback][number]) for sampled, feedback in NOISE_PAIRS)
                   for number in range(sections))
 
     # random share, three sigma at out
-    given = _table(path, start_up, "random", RANDOM_KEYS, "start_up.random")
+    given = _table(path, start_up["random"], RANDOM_KEYS, "start_up.random")
     measured = _numbers(path, "start_up.random.measured_mv", given["measured_mv"])
     if min(measured) <= 0:
         raise TargetError(f"{path}: start_up.random.measured_mv must be above zero")

@@ -44,18 +44,37 @@ The Python package needs Python 3.11, numpy, matplotlib and spicelib (1.6.4, the
 | fc | Clock rate in Hz |
 | frequencies | Frequencies in Hz where the responses are checked and reported |
 | band | Lowest and highest frequency in Hz of the band that is reported, and over which the rounding is judged |
-| capacitors.unit_um | Side of the square cap_mim_m3_1 unit in um |
+| capacitors.unit_um | Side of the square cap_mim_m3_1 unit in um, or `"search"` to choose the side for the start-up line |
 | capacitors.c_units | Units of C2 in each section that the search starts from |
 | capacitors.max_units | Units of all sections together, dummies not counted, that the rounding may use |
 | reference.c_pf | Optional. C2 in pF at which the capacitors are also printed, for a comparison with a worked design |
+| start_up.line_mv | The random and noise line of the start-up band in mV, three sigma at out. The search needs the [start_up] table, and with a fixed side the table is optional and only adds the report of that side's share |
+| start_up.celsius | Temperature of the noise prediction |
+| start_up.smallest_um, start_up.step_um | The grid of sides that is searched, from the smallest side up to the kit's largest |
+| start_up.noise.hold_x, nulling_b_c, release_t1_t2, preset_b_c | Capacitance in fF beside the units of each of the four samplings at release, section 1 first (x at the hold's opening with the devices, b and c at the end of the nulling phase, t1 and t2 at the release, b and c when p1e falls) |
+| start_up.noise.feedback_preset, feedback_joined, feedback_held | Capacitance in fF beside the units of the feedback paths of those samplings (beside CR2, C2 and CR2, and C2), section 1 first |
+| start_up.random.measured_mv, measured_um | The random share measured at out at each input, three sigma, with units of the given side. The largest is taken |
+| start_up.random.residual_mv, stores_mv | The parts of the random share that do not scale with the unit: the residual offset after auto-zero and the kT/C of the nulling stores, three sigma at out |
 
-The tool computes the exact sampled response of each section from the charge balance at the summing node, H(z) = -(C1 (1 - 1/z) + CR1)/(C2 (1 - 1/z) + CR2), and of the cascade. The sampled target of the gain rows is the response of the unquantised ratios. The rounded capacitors use the fewest units of C2, from c_units up, whose response stays within 0.1 dB of the sampled target at DC, at the check frequencies and over the band. The unit's capacitance comes from the kit's nominal area and perimeter coefficients of cap_mim_m3_1 (53.28 fF for a 5 um unit).
+The tool computes the exact sampled response of each section from the charge balance at the summing node, H(z) = -(C1 (1 - 1/z) + CR1)/(C2 (1 - 1/z) + CR2), and of the cascade. The sampled target of the gain rows is the response of the unquantised ratios. The rounded capacitors use the fewest units of C2, from c_units up, whose response stays within 0.1 dB of the sampled target at DC, at the check frequencies and over the band. The unit's capacitance comes from the kit's nominal area and perimeter coefficients of cap_mim_m3_1 (53.28 fF for a 5 um unit, 133.26 fF for 8 um).
 
-`derive` exits with status 1 and its reason, and writes nothing, when a zero or pole is not real and negative, when zeros and poles are not paired one for one, when the sign of the gain is not that of the cascade, when the sampled response of the unquantised ratios lies more than 0.1 dB from T(jw) at a check frequency (the clock is too low), when no rounding within max_units holds the 0.1 dB, or when the target file is missing or garbled. Otherwise it prints the ratio table, the capacitors at the reference scale and the deviations at each check frequency, and writes two files:
+With `unit_um = "search"` the unit's side is chosen for the start-up band. It is the smallest side on the grid of [start_up] whose predicted noise at release and random share, added in quadrature, stay within line_mv. The noise is the hand formula of `aloe-sizer noise` (the four samplings of "Noise at release" in "scf_section1 and scf_section2", section 1 through section 2's DC gain to out), with each capacitance written as its units times the unit's capacitance plus the fixed part that the target gives. The random share is a part that scales as the inverse of the unit's capacitance and a fixed part, hypot(residual_mv, stores_mv), added in quadrature. The scaling part is the largest measured share less the fixed part in quadrature, at measured_um. The side must lie within the kit's range of a cap_mim_m3_1 side (2 um to 30 um, from the defaults of the kit's Magic device generator), and the search ends at 30 um. With a number for unit_um and a [start_up] table, derive keeps that side and prints its share beside the line.
+
+The embedded target takes its fixed capacitances from `aloe-sizer noise build/extracted/scf_section1.spice build/extracted/scf_section2.spice` on the extraction of commit e515262 (after `make views checks`), less the nominal capacitance of the 5 um units of each sampling, and its random share from the stretch row out_release_random of `signoff run signoff/scf_bump.toml` at the same commit (1.43 mV at din +0.8 V and 1.53 mV at -0.8 V, 16 samples at tt). The residual offset of 0.67 mV is its row's bound of 0.25 mV at three sigma for each op-amp, reaching out as 1.92 Vos2 - 1.85 Vos1, and the stores' kT/C is 0.24 mV. The target file names each source beside its figure. At 5 um the prediction gives 2.607 mV of noise at 125 C and 2.264 mV at 27 C, against the 2.606 mV and 2.263 mV that `aloe-sizer noise` printed (a test holds the two within 10 %). derive chooses 8 um:
+
+| Side (um) | Unit (fF) | Noise at 125 C (mV) | Random (mV) | Sum (mV) |
+|---|---|---|---|---|
+| 5 | 53.28 | 2.607 | 1.530 | 3.023 |
+| 7.5 | 117.43 | 1.585 | 0.940 | 1.843 |
+| 8 | 133.26 | 1.469 | 0.894 | 1.720 |
+
+The rows of 7.5 um and 8 um come from `aloe-sizer derive` at commit c86dfe5, which prints the chosen side and the next smaller one, and the row of 5 um from `aloe-sizer derive tests/cases/target_fixed_side.toml`, the same target with the side fixed at 5 um.
+
+`derive` exits with status 1 and its reason, and writes nothing, when a zero or pole is not real and negative, when zeros and poles are not paired one for one, when the sign of the gain is not that of the cascade, when the sampled response of the unquantised ratios lies more than 0.1 dB from T(jw) at a check frequency (the clock is too low), when no rounding within max_units holds the 0.1 dB, when the unit's side or the smallest side of the search lies outside the kit's range, when no side up to the kit's largest fits the start-up line (it then gives the nearest side and its figure), or when the target file is missing or garbled, a start-up input among them. Otherwise it prints the ratio table, the unit, the start-up shares, the capacitors at the reference scale and the deviations at each check frequency, and writes two files:
 
 | File | Contents |
 |---|---|
-| sizes/NAME_ratios.toml | The ratios, unit counts and check figures, read by the later steps. It is generated, and the committed copy for the default target must match the command's output (a test checks this) |
+| sizes/NAME_ratios.toml | The ratios, the unit's side, unit counts, start-up shares and check figures, read by the later steps. It is generated, and the committed copy for the default target must match the command's output (a test checks this) |
 | build/derive/NAME_response.png | The magnitudes of T(jw), the sampled target and the quantised response over the band |
 
 `--ratios` and `--plot` write elsewhere. For the bump filter at 10 kHz the output gives CR1/C1 = 0.02 and CR2/C2 = 0.04 in section 1, 0.08 and 0.04 in section 2, the reference design's 2 pF, 4 pF, 8 pF and 4 pF at 100 pF, and 50, 50, 1 and 2 units and 50, 50, 4 and 2 units, 209 in all. The sampled response lies +0.0017 dB, -0.0343 dB and -0.0221 dB from T(jw) at 20 Hz, 64 Hz and 127 Hz, and the rounding adds nothing because the ratios are whole units (from `aloe-sizer derive` at the commit that added this section).
