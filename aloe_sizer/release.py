@@ -84,13 +84,18 @@ def cascade_sigma(first, second, gain):
     return math.hypot(gain * first, second)
 
 
+def cascade_gain(second, coefficients):
+    """Section 2's DC gain CR1/CR2 in units, through which section 1's noise reaches out."""
+    units = extracted.capacitors(second, coefficients)
+    return units["CR1"]["units"] / units["CR2"]["units"]
+
+
 def report(paths, coefficients=None, x_devices=X_DEVICES_F):
     """Report lines of both extracted sections, section 1 first."""
     coefficients = coefficients or extracted.kit_coefficients()
     netlists = [extracted.read(path) for path in paths]
     found = [samplings(pairs_of(netlist, coefficients), x_devices) for netlist in netlists]
-    units = extracted.capacitors(netlists[1], coefficients)
-    gain = units["CR1"]["units"] / units["CR2"]["units"]
+    gain = cascade_gain(netlists[1], coefficients)
 
     lines = [f"device capacitance on x: {x_devices * 1e15:.1f} fF"]
     for number, (netlist, section) in enumerate(zip(netlists, found), 1):
