@@ -1,12 +1,13 @@
 """Noise at the release: the preset's sampled charges against the noise run and an ideal preset"""
 
+import dataclasses
 import math
 
 import pytest
 
-from aloe_sizer import cli, extracted, kit, release, spice
+from aloe_sizer import cli, evaluate, extracted, kit, models, release, runner, sampling, spice
 from conftest import ROOT
-from figures import LIBRARY, VDD_TT, build_netlists, ngspice, printed
+from figures import LIBRARY, VDD_TT, bench_script, build_netlists, ngspice, printed
 from test_autozero import subcircuit
 
 COUNTS = {"1": {"C1": 50, "C2": 50, "CR1": 1, "CR2": 2}, "2": {"C1": 50, "C2": 50, "CR1": 4, "CR2": 2}}
@@ -231,3 +232,152 @@ def test_noise_command_by_hand(tmp_path, capsys):
     hand = math.sqrt(kt(27) * (30e-15 + release.X_DEVICES_F)) / (2 * unit)
     assert f"{hand * 1e6:7.1f}" in next(line for line in text.splitlines() if "hold opens" in line)
     assert "out, section 1 through a gain of 2:" in text
+
+
+
+# 1 fC in a 10 ns pulse, 40 ns after the sampling's edge has ended
+CHARGE_C = 1e-15
+PULSE = "pulse(0 {{{charge:g}/10n}} {{{edge} + edge + 40n}} 1n 1n 9n 1)"
+
+# Each injection names its sampling in release.SAMPLINGS, the node the current leaves (0 for ground),
+# the node it enters, and the start of the sampling's edge in the release bench's own parameters.
+INJECTIONS = {
+    "x": (0, "0", "x", "nulled + 0.3u"),
+    "b": (1, "0", "b", "p2_start + p2_width"),
+    "c": (1, "0", "c", "p2_start + p2_width"),
+    "t1": (2, "0", "t1", "release"),
+    "t2": (2, "0", "t2", "release"),
+    "x to b": (3, "x", "b", "period + gap + p1_width - early"),
+    "x to c": (3, "x", "c", "period + gap + p1_width - early"),
+}
+INSTANCES = {"1": "xone", "2": "xtwo"}
+
+# The first end-of-p1 sample comes 0.75 us after join rises, before the loop has settled the top
+# plates' charge, and before p1e falls. The late samplings are therefore compared one period later,
+# after one period of the section's own decay.
+COMPARED_SAMPLE = {0: 0, 1: 0, 2: 1, 3: 1}
+
+# Section 1's late charges reach out through section 2's high-frequency gain of about 1, where the
+# calculation takes its DC gain of 2 for every sampling.
+LATE_AT_OUT = pytest.mark.xfail(strict=True, reason=(
+    "listed miss aloe:test:noise_cascade_late: 1 fC of section 1 on t1 and t2 after preb rises and on b and c "
+    "after p1e falls moves out by +0.368 mV, +0.369 mV, -0.376 mV and -0.377 mV one period after the release "
+    "(tt, schematic), against +0.694 mV, +0.694 mV, -0.722 mV and -0.722 mV through section 2's DC gain of 2 "
+    "in the noise calculation, which therefore overstates these two samplings at out by about 1.9 times"))
+
+
+def injection_line(section, name):
+    _, source, sink, edge = INJECTIONS[name]
+    nodes = [node if node == "0" else f"{INSTANCES[section]}.{node}" for node in (source, sink)]
+    return f"iinject {' '.join(nodes)} {PULSE.format(charge=CHARGE_C, edge=edge)}\n"
+
+
+def schematic_section(text, section):
+    """A schematic section as the noise calculation reads an extracted one: its array's MIM units
+    under the section's net names, with no wiring."""
+    found = spice.definitions(spice.joined_lines(text))
+    ports, body = found[f"scf_caparray{section}"]
+    instance = next(line for line in found[f"scf_section{section}"][1] if line.split()[0] == "xarr")
+    assert instance.split()[1:-1] == ports, "the array's ports must carry the section's net names"
+    mims = []
+    for line in body:
+        _, nodes, _, rest = spice.element(line)
+        parameters = dict(word.lower().split("=", 1) for word in rest.split())
+        mims.append((*nodes[:2], extracted.value(parameters["w"]), extracted.value(parameters["l"])))
+    return extracted.Netlist(ROOT / "build" / "xschem" / f"scf_section{section}.spice", f"scf_section{section}",
+                             ports, set(ports), mims, {})
+
+
+def calculated_mv(text, section, name):
+    """vo1 and out in mV as the noise calculation refers the charge (1 fC over the sampling's feedback
+    capacitance, section 1 through section 2's DC gain), and the feedback capacitance in F."""
+    coefficients = extracted.kit_coefficients()
+    which, source, _, _ = INJECTIONS[name]
+    pairs = release.pairs_of(schematic_section(text, section), coefficients)
+    feedback = release.samplings(pairs)[which][1]
+
+    # charge left on the summing node, which the loop moves onto the feedback capacitance
+    left = CHARGE_C if source == "0" else -CHARGE_C
+    vo = -1e3 * left / feedback
+    if section == "1":
+        gain = release.cascade_gain(schematic_section(text, "2"), coefficients)
+        return {"1": vo, "out": -gain * vo}, feedback
+    return {"1": 0.0, "out": vo}, feedback
+
+
+@pytest.fixture(scope="module")
+def injected(tmp_path_factory):
+    """The evaluate step's release deck at tt, din +0.8 V and 45 % duty, without a charge and with each
+    injection: the schematic text, the pole, and each case's end-of-p1 samples and release figures."""
+    build_netlists(["scf_section1", "scf_section2"])
+    text = evaluate.netlist(evaluate.read_design(ROOT / "sizes" / "scf_opamp.toml"), ROOT / "build" / "xschem")
+    counts = {section: evaluate.array_counts(text, f"scf_caparray{section}") for section in "12"}
+    corner = models.chosen(models.corners(), ["tt"])[0]
+    header = models.header(corner)
+    post = bench_script("section_post")
+
+    # Tighten reltol to 1e-6. At the evaluate step's 1e-5 two runs differ by about 20 uV from
+    # sample to sample, 6 % of the 0.36 mV that the late samplings leave.
+    cases = {"none": ""}
+    cases.update({f"{section}_{name.replace(' ', '_')}": injection_line(section, name)
+                  for section in "12" for name in INJECTIONS})
+    runs = []
+    for case, line in cases.items():
+        run = evaluate.release_run(corner, header, text + line, 0.8, 0.45, samples=post.FIT_SAMPLES)
+        assert run.deck.count(".options reltol=1e-5\n") == 1
+        runs.append(dataclasses.replace(run, name=case, deck=run.deck.replace(".options reltol=1e-5\n",
+                                                                              ".options reltol=1e-6\n")))
+    print(f"running {len(runs)} release runs at tt, two at a time", flush=True)
+    results = runner.simulate(runs, tmp_path_factory.mktemp("inject"), jobs=2,
+                              progress=lambda name: print(f"{name} done", flush=True))
+
+    found = {}
+    for case in cases:
+        result = results[case]
+        record = {"time": result.vector("time").real, "p1e": result.vector("v(p1e)").real,
+                  "vo1": result.vector("v(vo1)").real, "vo2": result.vector("v(vo2)").real}
+        p, samples = post.release_samples(record, counts, post.RELEASE_AFTER_S)
+        found[case] = (samples, post.release(record, counts, post.RELEASE_AFTER_S))
+    return text, p, found
+
+
+def moved_mv(found, section, name):
+    """Each output's end-of-p1 samples and release figure with the charge, less those without it, in mV."""
+    samples, figures = found[f"{section}_{name.replace(' ', '_')}"]
+    base_samples, base_figures = found["none"]
+    return {output: (1e3 * (samples[output] - base_samples[output]),
+                     figures[f"release{output}_mv"] - base_figures[f"release{output}_mv"]) for output in ("1", "out")}
+
+
+INJECTION_CASES = [pytest.param(section, name, output, id=f"{section}-{name.replace(' ', '_')}-{output}",
+                                marks=[LATE_AT_OUT] if section == "1" and output == "out"
+                                and INJECTIONS[name][0] >= 2 else [])
+                   for section in "12" for name in INJECTIONS for output in ("1", "out")]
+
+
+@pytest.mark.parametrize("section, name, output", INJECTION_CASES)
+def test_injected_charge_moves_the_sample_as_the_calculation_refers_it(injected, section, name, output):
+    # Within 10 %: a gain of 1 in place of 2 is 50 % off, and a swapped sign 200 %.
+    text, p, found = injected
+    calculated, feedback = calculated_mv(text, section, name)
+    index = COMPARED_SAMPLE[INJECTIONS[name][0]]
+    expected = {key: value * p ** index for key, value in calculated.items()}
+    samples, figure = moved_mv(found, section, name)[output]
+    label = "vo1" if output == "1" else "out"
+    print(f"section {section}, 1 fC {name} through {feedback * 1e15:.1f} fF: {label} moves {samples[0]:+.4f} mV "
+          f"at the first sample, {samples[index]:+.4f} mV at sample {index} against {expected[output]:+.4f} mV, "
+          f"fitted release figure {figure:+.4f} mV")
+    own = expected[section if section == "1" else "out"]
+    assert samples[index] == pytest.approx(expected[output], rel=0.1, abs=0.1 * abs(own) if section == "2" else 0)
+
+
+@pytest.mark.parametrize("section", ["1", "2"])
+@pytest.mark.parametrize("name", [name for name, entry in INJECTIONS.items() if entry[0] < 2])
+def test_nulling_charge_moves_the_fitted_release_figure(injected, section, name):
+    # The fit starts at the first sample, which the nulling phase's charges have reached and settled.
+    text, _, found = injected
+    calculated, _ = calculated_mv(text, section, name)
+    figure = moved_mv(found, section, name)["out"][1]
+    print(f"section {section}, 1 fC on {name}: the fitted release figure at out moves {figure:+.4f} mV "
+          f"against {calculated['out']:+.4f} mV")
+    assert figure == pytest.approx(calculated["out"], rel=0.1)
