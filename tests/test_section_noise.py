@@ -305,6 +305,10 @@ def calculated_mv(text, section, name):
     return {"1": 0.0, "out": vo}, feedback
 
 
+def late(name):
+    return INJECTIONS[name][0] >= 2
+
+
 @pytest.fixture(scope="module")
 def injected(tmp_path_factory):
     """The evaluate step's release deck at tt, din +0.8 V and 45 % duty, without a charge and with each
@@ -316,42 +320,53 @@ def injected(tmp_path_factory):
     header = models.header(corner)
     post = bench_script("section_post")
 
-    # Tighten reltol to 1e-6. At the evaluate step's 1e-5 two runs differ by about 20 uV from
-    # sample to sample, 6 % of the 0.36 mV that the late samplings leave.
-    cases = {"none": ""}
-    cases.update({f"{section}_{name.replace(' ', '_')}": injection_line(section, name)
+    # Run the nulling phase's charges at the evaluate step's reltol of 1e-5 over the fit's samples.
+    # The late charges leave only 0.36 mV, and at 1e-5 two runs differ by about 20 uV from sample to
+    # sample, so they run at 1e-6 and stop after the sample they are compared at.
+    cases = {"none": ("", False), "none_late": ("", True)}
+    cases.update({f"{section}_{name.replace(' ', '_')}": (injection_line(section, name), late(name))
                   for section in "12" for name in INJECTIONS})
     runs = []
-    for case, line in cases.items():
-        run = evaluate.release_run(corner, header, text + line, 0.8, 0.45, samples=post.FIT_SAMPLES)
+    for case, (line, short) in cases.items():
+        samples = max(COMPARED_SAMPLE.values()) + 1 if short else post.FIT_SAMPLES
+        run = evaluate.release_run(corner, header, text + line, 0.8, 0.45, samples=samples)
         assert run.deck.count(".options reltol=1e-5\n") == 1
-        runs.append(dataclasses.replace(run, name=case, deck=run.deck.replace(".options reltol=1e-5\n",
-                                                                              ".options reltol=1e-6\n")))
+        deck = run.deck.replace(".options reltol=1e-5\n", ".options reltol=1e-6\n") if short else run.deck
+        runs.append(dataclasses.replace(run, name=case, deck=deck))
     print(f"running {len(runs)} release runs at tt, two at a time", flush=True)
     results = runner.simulate(runs, tmp_path_factory.mktemp("inject"), jobs=2,
                               progress=lambda name: print(f"{name} done", flush=True))
 
     found = {}
-    for case in cases:
+    for case, (_, short) in cases.items():
         result = results[case]
         record = {"time": result.vector("time").real, "p1e": result.vector("v(p1e)").real,
                   "vo1": result.vector("v(vo1)").real, "vo2": result.vector("v(vo2)").real}
         p, samples = post.release_samples(record, counts, post.RELEASE_AFTER_S)
-        found[case] = (samples, post.release(record, counts, post.RELEASE_AFTER_S))
+        found[case] = (samples, None if short else post.release(record, counts, post.RELEASE_AFTER_S))
     return text, p, found
 
 
 def moved_mv(found, section, name):
-    """Each output's end-of-p1 samples and release figure with the charge, less those without it, in mV."""
+    """Each output's end-of-p1 samples with the charge less those without it, and for the nulling
+    phase's charges the same difference of the release figures, in mV."""
     samples, figures = found[f"{section}_{name.replace(' ', '_')}"]
-    base_samples, base_figures = found["none"]
-    return {output: (1e3 * (samples[output] - base_samples[output]),
-                     figures[f"release{output}_mv"] - base_figures[f"release{output}_mv"]) for output in ("1", "out")}
+    base_samples, base_figures = found["none_late" if late(name) else "none"]
+    moved = {}
+    for output in ("1", "out"):
+        count = min(len(samples[output]), len(base_samples[output]))
+        figure = None if figures is None else figures[f"release{output}_mv"] - base_figures[f"release{output}_mv"]
+        moved[output] = (1e3 * (samples[output][:count] - base_samples[output][:count]), figure)
+    return moved
+
+
+def own_output(calculated, section):
+    """The move of the injected section's own output, which sets the bar where the other one stays still."""
+    return calculated["1" if section == "1" else "out"]
 
 
 INJECTION_CASES = [pytest.param(section, name, output, id=f"{section}-{name.replace(' ', '_')}-{output}",
-                                marks=[LATE_AT_OUT] if section == "1" and output == "out"
-                                and INJECTIONS[name][0] >= 2 else [])
+                                marks=[LATE_AT_OUT] if section == "1" and output == "out" and late(name) else [])
                    for section in "12" for name in INJECTIONS for output in ("1", "out")]
 
 
@@ -365,19 +380,19 @@ def test_injected_charge_moves_the_sample_as_the_calculation_refers_it(injected,
     samples, figure = moved_mv(found, section, name)[output]
     label = "vo1" if output == "1" else "out"
     print(f"section {section}, 1 fC {name} through {feedback * 1e15:.1f} fF: {label} moves {samples[0]:+.4f} mV "
-          f"at the first sample, {samples[index]:+.4f} mV at sample {index} against {expected[output]:+.4f} mV, "
-          f"fitted release figure {figure:+.4f} mV")
-    own = expected[section if section == "1" else "out"]
-    assert samples[index] == pytest.approx(expected[output], rel=0.1, abs=0.1 * abs(own) if section == "2" else 0)
+          f"at the first sample, {samples[index]:+.4f} mV at sample {index} against {expected[output]:+.4f} mV"
+          + ("" if figure is None else f", fitted release figure {figure:+.4f} mV"))
+    assert samples[index] == pytest.approx(expected[output], rel=0.1, abs=0.1 * abs(own_output(expected, section)))
 
 
+@pytest.mark.parametrize("output", ["1", "out"])
 @pytest.mark.parametrize("section", ["1", "2"])
-@pytest.mark.parametrize("name", [name for name, entry in INJECTIONS.items() if entry[0] < 2])
-def test_nulling_charge_moves_the_fitted_release_figure(injected, section, name):
+@pytest.mark.parametrize("name", [name for name in INJECTIONS if not late(name)])
+def test_nulling_charge_moves_the_fitted_release_figure(injected, section, name, output):
     # The fit starts at the first sample, which the nulling phase's charges have reached and settled.
     text, _, found = injected
     calculated, _ = calculated_mv(text, section, name)
-    figure = moved_mv(found, section, name)["out"][1]
-    print(f"section {section}, 1 fC on {name}: the fitted release figure at out moves {figure:+.4f} mV "
-          f"against {calculated['out']:+.4f} mV")
-    assert figure == pytest.approx(calculated["out"], rel=0.1)
+    figure = moved_mv(found, section, name)[output][1]
+    print(f"section {section}, 1 fC on {name}: the fitted release figure at {'vo1' if output == '1' else 'out'} "
+          f"moves {figure:+.4f} mV against {calculated[output]:+.4f} mV")
+    assert figure == pytest.approx(calculated[output], rel=0.1, abs=0.1 * abs(own_output(calculated, section)))
