@@ -853,6 +853,111 @@ tests/test_section_noise.py runs both schematic sections frozen in the nulling p
 
 The noise across CR1 and CR2 lies 6 % to 7 % below sqrt(kT/C) of the units, because the parasitics of a and b (or c and d) add to the capacitance that the two switches see. The nulling-phase network of signoff's extraction of section 1 at tt, with its transmission gates as drawn (a run outside CI), gives 65.8 fF on x against 58.0 fF from the sum of the devices and the wiring, so the x figure may read about 7 % low. This adds about 1 % to section 1's total.
 
+Transfer of each sampling to out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each transfer of the calculation is checked by a second simulation. The schematic release bench at tt (the evaluate step's deck of benches/section_release.sp, din +0.8 V, 45 % duty) carries no device noise, so 1 fC is injected in its place at each sampling instant, one at a time, by a current pulse of 10 ns that starts 40 ns after the sampling's edge has ended. The charge enters x after the hold opens, b or c after the p2 switches open, and t1 or t2 after preb rises. At the fall of p1e the pulse moves 1 fC from x into b or c, which is what the sampling leaves on the two sides of S2 or S5. The move is the end-of-p1 sample of the run with the charge less that of the run without it. The calculated move is 1 fC over the sampling's feedback capacitance from ``release.samplings`` on the schematic's capacitances (the MIM units at the kit's nominal coefficients and no wiring, which give 106.6 fF for CR2, 2770.7 fF for C2 + CR2 and 2664.1 fF for C2), with section 1's share taken to out through section 2's DC gain of -2 as ``aloe-sizer noise`` takes it. Note that the feedback capacitance of an extracted section is larger by its wiring to vo and d.
+
+The first sample after the release comes 0.75 us after join rises, when the loop has moved vo by only 53 % to 78 % of the top plates' charge, and before p1e falls. The two late samplings are therefore compared at the next sample, against the calculated move times one period's decay p = 50/52. The nulling phase's charges run at the evaluate step's reltol of 1e-5. The late ones leave only 0.36 mV, and at that tolerance two runs differ by about 20 uV from sample to sample, so they run at reltol 1e-6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 1 fC injected
+     - Sample
+     - vo1, simulated (mV)
+     - vo1, calculated (mV)
+     - out, simulated (mV)
+     - out, calculated (mV)
+   * - Section 1, x at the hold's opening
+     - 0
+     - -9.417
+     - -9.384
+     - +18.843
+     - +18.768
+   * - Section 1, b at the p2 switches' opening
+     - 0
+     - -9.424
+     - -9.384
+     - +18.842
+     - +18.768
+   * - Section 1, c at the p2 switches' opening
+     - 0
+     - -9.422
+     - -9.384
+     - +18.846
+     - +18.768
+   * - Section 1, t1 at the rise of preb
+     - 1
+     - -0.349
+     - -0.347
+     - +0.368
+     - +0.694
+   * - Section 1, t2 at the rise of preb
+     - 1
+     - -0.349
+     - -0.347
+     - +0.369
+     - +0.694
+   * - Section 1, x to b at the fall of p1e
+     - 1
+     - +0.363
+     - +0.361
+     - -0.376
+     - -0.722
+   * - Section 1, x to c at the fall of p1e
+     - 1
+     - +0.363
+     - +0.361
+     - -0.377
+     - -0.722
+   * - Section 2, x at the hold's opening
+     - 0
+     - +0.005
+     - 0
+     - -9.429
+     - -9.384
+   * - Section 2, b at the p2 switches' opening
+     - 0
+     - +0.002
+     - 0
+     - -9.423
+     - -9.384
+   * - Section 2, c at the p2 switches' opening
+     - 0
+     - +0.005
+     - 0
+     - -9.426
+     - -9.384
+   * - Section 2, t1 at the rise of preb
+     - 1
+     - +0.000
+     - 0
+     - -0.345
+     - -0.347
+   * - Section 2, t2 at the rise of preb
+     - 1
+     - +0.000
+     - 0
+     - -0.347
+     - -0.347
+   * - Section 2, x to b at the fall of p1e
+     - 1
+     - +0.000
+     - 0
+     - +0.362
+     - +0.361
+   * - Section 2, x to c at the fall of p1e
+     - 1
+     - +0.000
+     - 0
+     - +0.362
+     - +0.361
+
+The figures come from ``pytest -s tests/test_section_noise.py`` at commit 9aa1483, held to two cores (``taskset -c 3,4``). The file took 131 s, and its injection cases alone (``-k "injected or fitted"``, 16 release runs two at a time) 100 s. Every move at vo1 and every move of section 2 at out lies within 0.7 % of the calculation, and section 2's charges move vo1 by 5 uV at most. The nulling phase's charges, the two large terms, reach out at -2.00 times section 1's move, so section 2's DC gain holds for them. The fitted release figure of benches/section_post.py moves with them by the same amounts within 0.9 % (for example +18.819 mV at out for the charge on x of section 1, and -9.464 mV for that of section 2).
+
+Section 1's two late samplings miss at out. Their charge reaches section 2 after its top plates have rejoined x, so section 2 passes it at its high-frequency gain (-1.04 to -1.05 in the table), and out moves by 0.52 to 0.53 of the calculated figure. The calculation therefore overstates these two terms at out by about 1.9 times, which is the listed miss ``aloe:test:noise_cascade_late``. Both terms are small. Taking them through a gain of 1.05 with the extracted figures of the table above gives 727.7 uV rms at 27 C and 838.2 uV rms at 125 C at out in place of 733.5 uV and 844.8 uV, 0.8 % less. The fitted figure cannot be compared for the late samplings, because its fit starts at the first sample, which does not hold their settled charge. In the same runs with 61 samples, every one at reltol 1e-6 (the test at commit fda795f, 280 s), the fitted figure moved at vo1 by -0.350 mV and -0.344 mV for t1 and t2 of section 1 and by +0.320 mV and +0.319 mV for x to b and x to c, whose first sample is still unmoved, against -0.361 mV and +0.375 mV calculated.
+
 Release budget
 --------------
 
@@ -895,4 +1000,4 @@ tests/test_tone_fit.py feeds the fit made-up records. A tone with a 20 mV consta
 
 tests/test_section_loop.py checks the loop bench's netlist edits: the gates on x and on the store move in a flat section and in a nested one, two differing copies of a cell and a wrong node count are refused, and a netlist without a gate on x or on the store, or without section 2, must fail. The script must fail when ngspice fails or a figure is missing or garbled. At tt on the schematic it compares each section's crossover in p1 with gm of the input pair times the feedback factor over 2 pi times the Miller capacitor (309 kHz and 300 kHz by hand against 268 kHz and 261 kHz), the nulling crossover with gm of M14 over 2 pi times the Miller capacitor (190 kHz against 168 kHz), both within 30 %, and the loop gain in p1 and in the preset's p1 with the op-amp's open-loop gain times the feedback factor from the unit counts within 2 dB (for example 77.8 dB against 76.8 dB in section 2's preset).
 
-tests/test_section_noise.py holds the noise calculation to the noise run of the table above (CR1 and CR2 within 15 % of sqrt(kT/C) of the units, the device capacitance on x within 10 %, at 27 C and 125 C). In an ideal preset (switches of 1 kOhm, an op-amp of gain 1e6, units of 1 pF) it puts 1 fC on x in the preset's p1, on t1 between the rise of preb and join, and on x after p1e has fallen, and compares the move of vo with 1 fC over the feedback capacitance of the calculation (CR2, C2 + CR2 and C2) within 1 %. It also checks the arithmetic on a made-up capacitance table, and a missing feedback capacitor, missing top plates and a missing or garbled netlist, each of which must fail.
+tests/test_section_noise.py holds the noise calculation to the noise run of the table above (CR1 and CR2 within 15 % of sqrt(kT/C) of the units, the device capacitance on x within 10 %, at 27 C and 125 C). In an ideal preset (switches of 1 kOhm, an op-amp of gain 1e6, units of 1 pF) it puts 1 fC on x in the preset's p1, on t1 between the rise of preb and join, and on x after p1e has fallen, and compares the move of vo with 1 fC over the feedback capacitance of the calculation (CR2, C2 + CR2 and C2) within 1 %. It also checks the arithmetic on a made-up capacitance table, and a missing feedback capacitor, missing top plates and a missing or garbled netlist, each of which must fail. On the schematic release bench at tt it injects 1 fC at each sampling of the calculation in each section, one at a time, and holds the move of vo1 and of out to the calculation within 10 % ("Transfer of each sampling to out"). Section 1's late samplings at out stay in as expected failures (``aloe:test:noise_cascade_late``).

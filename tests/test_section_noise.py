@@ -1,4 +1,4 @@
-"""Noise at the release: the preset's sampled charges against the noise run and an ideal preset"""
+"""Noise at the release: the preset's sampled charges against the noise run, an ideal preset and injected charge"""
 
 import dataclasses
 import math
