@@ -358,7 +358,7 @@ def share(start_up, rounded, side_um):
     unit_ff = kit.mim_unit_ff(side_um)
     found = [release.predicted({"C1": part.c1, "C2": part.c2, "CR1": part.cr1, "CR2": part.cr2}, unit_ff * 1e-15, fixed)
              for part, fixed in zip(rounded, start_up.fixed, strict=True)]
-    gains = [part.cr1 / part.cr2 for part in rounded]
+    gains = [release.section_gains({"C1": part.c1, "C2": part.c2, "CR1": part.cr1, "CR2": part.cr2}) for part in rounded]
     noise_mv = 3e3 * release.out_sigma(found, gains, start_up.celsius)
 
     # random share: the measured part above the fixed one scales as the inverse of the unit's capacitance

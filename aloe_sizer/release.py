@@ -15,6 +15,11 @@ TEMPERATURES_C = (27, 125)
 # holds this figure to that run.
 X_DEVICES_F = 24.2e-15
 
+# The charges of the nulling phase reach section 2 while its top plates sit on vcm, so they pass it at
+# its DC gain. Those of the release and after pass it at its high-frequency gain (C1 + CR1)/(C2 + CR2),
+# about 1 and not 2, as charge injected in the release bench shows.
+LATE = (False, False, True, True)
+
 SAMPLINGS = (
     "x, when the hold opens at the end of the nulling phase",
     "CR1 and CR2 (b and c), when their p2 switches open at the end of the nulling phase",
@@ -95,17 +100,39 @@ def section_sigma(found, celsius):
 
 
 def cascade_sigma(first, second, gain):
-    """Noise at out: section 1's passes through section 2 at its DC gain."""
+    """Noise at out of two sections' noise, section 1's through a gain."""
     return math.hypot(gain * first, second)
 
 
+def section_gains(counts):
+    """A section's DC gain CR1/CR2 and its high-frequency gain (C1 + CR1)/(C2 + CR2), from unit counts."""
+    return counts["CR1"] / counts["CR2"], (counts["C1"] + counts["CR1"]) / (counts["C2"] + counts["CR2"])
+
+
+def gains_of(netlist, coefficients):
+    """section_gains of an extracted section, from its MIM units."""
+    units = extracted.capacitors(netlist, coefficients)
+    return section_gains({name: units[name]["units"] for name in ("C1", "C2", "CR1", "CR2")})
+
+
+def transfer(later, sampling):
+    """Gain from a section's output to out through the sections after it, each (DC, high-frequency)."""
+    gain = 1.0
+    for dc, high in later:
+        gain *= high if LATE[sampling] else dc
+    return gain
+
+
 def out_sigma(found, gains, celsius):
-    """Noise in V rms at out from the samplings of each section, section 1 first, where each section's
-    noise passes through the DC gains of the sections after it. gains holds every section's DC gain."""
-    sigma = 0.0
-    for section, gain in zip(found, gains, strict=True):
-        sigma = cascade_sigma(sigma, section_sigma(section, celsius), gain)
-    return sigma
+    """Noise in V rms at out from the samplings of each section, section 1 first. gains holds every
+    section's (DC gain, high-frequency gain), and each sampling passes the later sections by transfer."""
+    if len(found) != len(gains):
+        raise ValueError(f"{len(found)} sections of samplings against {len(gains)} sections of gains")
+    total = 0.0
+    for index, section in enumerate(found):
+        for sampling, (sampled, feedback) in enumerate(section):
+            total += (sigma_v(sampled, feedback, celsius) * transfer(gains[index + 1:], sampling)) ** 2
+    return math.sqrt(total)
 
 
 def report(paths, coefficients=None, x_devices=X_DEVICES_F):
@@ -113,10 +140,7 @@ def report(paths, coefficients=None, x_devices=X_DEVICES_F):
     coefficients = coefficients or extracted.kit_coefficients()
     netlists = [extracted.read(path) for path in paths]
     found = [samplings(pairs_of(netlist, coefficients), x_devices) for netlist in netlists]
-    gains = []
-    for netlist in netlists:
-        units = extracted.capacitors(netlist, coefficients)
-        gains.append(units["CR1"]["units"] / units["CR2"]["units"])
+    gains = [gains_of(netlist, coefficients) for netlist in netlists]
 
     lines = [f"device capacitance on x: {x_devices * 1e15:.1f} fF"]
     for number, (netlist, section) in enumerate(zip(netlists, found), 1):
@@ -126,7 +150,8 @@ def report(paths, coefficients=None, x_devices=X_DEVICES_F):
             lines.append(f"  {figures}  {name}: {sampled * 1e15:.1f} fF through {feedback * 1e15:.1f} fF")
         total = "  ".join(f"{1e6 * section_sigma(section, t):7.1f}" for t in TEMPERATURES_C)
         lines.append(f"  {total}  all")
-    lines.append(f"out, section 1 through a gain of {gains[1]:g}:")
+    lines.append(f"out, section 1 through section 2's DC gain of {gains[1][0]:g} before its top plates rejoin x "
+                 f"and its high-frequency gain of {gains[1][1]:.3f} after:")
     for t in TEMPERATURES_C:
         sigma = out_sigma(found, gains, t)
         lines.append(f"  {t} C: {1e6 * sigma:.1f} uV rms, {3e3 * sigma:.3f} mV at three sigma")

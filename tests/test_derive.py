@@ -252,7 +252,7 @@ EXTRACTED_FF = (
     ((84.3, 112.5), (220.3, 112.5), (6008.0, 2986.9), (231.4, 2874.4)),
     ((86.6, 112.5), (387.9, 112.5), (6059.7, 2990.0), (400.9, 2877.5)),
 )
-EXTRACTED_MV = {27: 2.263, 125: 2.606}
+EXTRACTED_MV = {27: 2.246, 125: 2.587}
 
 
 def _edited(tmp_path, name, old, new):
@@ -305,7 +305,8 @@ def test_share_by_hand_at_8um():
     scaling = math.sqrt(1.53 ** 2 - fixed ** 2) * kit.mim_unit_ff(5.0) / unit
     random_mv = math.hypot(scaling, fixed)
 
-    # noise: sqrt(kT C) / C in fF of the four samplings, section 1 through a gain of 2
+    # noise: sqrt(kT C) / C in fF of the four samplings, section 1's first two through section 2's DC
+    # gain of 2 and its last two through its high-frequency gain of 54/52
     kt = 1.380649e-23 * 398.15
     sections = [
         [(84.3, 2 * unit + 5.9), (3 * unit + 60.5, 2 * unit + 5.9), (100 * unit + 679.8, 52 * unit + 216.2),
@@ -313,9 +314,9 @@ def test_share_by_hand_at_8um():
         [(86.6, 2 * unit + 5.9), (6 * unit + 68.2, 2 * unit + 5.9), (100 * unit + 731.5, 52 * unit + 219.3),
          (6 * unit + 81.2, 50 * unit + 213.4)],
     ]
-    variances = [sum(kt * sampled * 1e-15 / (feedback * 1e-15) ** 2 for sampled, feedback in section)
-                 for section in sections]
-    noise_mv = 3e3 * math.sqrt(4 * variances[0] + variances[1])
+    variances = [[kt * sampled * 1e-15 / (feedback * 1e-15) ** 2 for sampled, feedback in section] for section in sections]
+    first = 4 * (variances[0][0] + variances[0][1]) + (54 / 52) ** 2 * (variances[0][2] + variances[0][3])
+    noise_mv = 3e3 * math.sqrt(first + sum(variances[1]))
     print(f"8 um: noise {found.noise_mv:.4f} mV (hand {noise_mv:.4f}), random {found.random_mv:.4f} mV "
           f"(hand {random_mv:.4f})")
     assert found.noise_mv == pytest.approx(noise_mv, rel=1e-9)
@@ -357,7 +358,7 @@ def test_fixed_side_reports_the_share_beside_the_line():
     _printed_shares(derived)
     assert derived.unit_um == 5.0
     assert [found.unit_um for found in derived.shares] == [5.0]
-    assert derived.shares[0].total_mv == pytest.approx(3.023, abs=0.001)
+    assert derived.shares[0].total_mv == pytest.approx(3.006, abs=0.001)
     text = derive.table(derived)
     assert "against the line of 1.8 mV (side fixed by the target)" in text
     assert "over the line" in text and "chosen" not in text
@@ -371,13 +372,13 @@ def test_fixed_side_without_a_line_reports_no_share():
 
 def test_no_side_up_to_the_kit_limit_refused():
     with pytest.raises(derive.Refused, match=r"no side from 5 um up to the kit's largest of 30 um fits the line of "
-                                             r"0\.79 mV; the nearest, 30 um, gives 0\.799 mV"):
+                                             r"0\.79 mV; the nearest, 30 um, gives 0\.797 mV"):
         derive.derive(_case("line_unreachable"))
 
 
 def test_largest_side_just_inside_the_line():
     target = derive.read_target(CASES / "target_line_unreachable.toml")
-    start_up = dataclasses.replace(target.start_up, line_mv=0.80)
+    start_up = dataclasses.replace(target.start_up, line_mv=0.798)
     derived = derive.derive(dataclasses.replace(target, start_up=start_up))
     assert derived.unit_um == 30.0
 
@@ -428,7 +429,7 @@ def test_side_at_the_mim_range_passes(tmp_path, old, new):
     ("hold_x = [84.3, 86.6]", 'hold_x = [84.3, "x"]', "hold_x must be a number"),
     ("feedback_preset = [5.9, 5.9]", "feedback_preset = [5.9, -5.9]", "feedback_preset must not be negative"),
     ("feedback_held = [210.3, 213.4]", "feedback_gain = [210.3, 213.4]", "unknown keys in \\[start_up.noise\\]: feedback_gain"),
-    ("line_mv = 1.7202", "line_mv = 0.0", "line_mv must be above zero"),
+    ("line_mv = 1.7082", "line_mv = 0.0", "line_mv must be above zero"),
     ("celsius = 125.0", 'celsius = "hot"', "celsius must be a number"),
     ("celsius = 125.0", "celsius = -300.0", "above absolute zero"),
     ("step_um = 0.5", "", r"\[start_up\] needs step_um"),

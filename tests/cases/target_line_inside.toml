@@ -20,7 +20,7 @@ c_pf = 100.0
 # Random and noise line of the start-up band (the plan, section "Random offset and noise at release"),
 # three sigma at out, and the grid of unit sides that is searched
 [start_up]
-line_mv = 1.7202
+line_mv = 1.7082
 celsius = 125.0
 smallest_um = 5.0
 step_um = 0.5
