@@ -816,7 +816,7 @@ The command gave these figures on signoff's extraction at the commit that added 
      - 391.9
      - 451.3
 
-Section 1's noise passes through section 2 at its DC gain of 2 to out. This is exact for the charges of the nulling phase, which reach section 2 before its top plates rejoin x, and an upper bound for the two small later ones. At out the noise is 733.5 uV rms at 27 C and 844.8 uV rms at 125 C, so three sigma is 2.20 mV and 2.53 mV.
+Section 1's charges of the nulling phase reach section 2 before its top plates rejoin x and pass it at its DC gain of 2. Its two later ones pass at section 2's high-frequency gain (C1 + CR1)/(C2 + CR2) of 1.038 ("Transfer of each sampling to out"). At out the noise was 733.5 uV rms at 27 C and 844.8 uV rms at 125 C in the run of the table, with every sampling then taken through the DC gain, so three sigma was 2.20 mV and 2.53 mV.
 
 The plan's release budget at out allows 2 mV deterministic, 0.7 mV random, 2 mV of noise and 0.3 mV of margin. The noise share is taken here as three sigma of the thermal noise at out at the first sample after the release. The preset exceeds it by 10 % at 27 C and by 27 % at 125 C. The kT/C on CR1 and CR2 at the end of the nulling phase is the largest term. The hold's kT/C on x and the kT/C that the preset's last p1 leaves on CR1 and CR2 alone give 0.86 mV at three sigma at 27 C. The op-amp's own noise sampled at the release and the kT/C of the nulling stores are not counted.
 
@@ -956,7 +956,7 @@ The first sample after the release comes 0.75 us after join rises, when the loop
 
 The simulated figures come from ``pytest -s tests/test_section_noise.py`` at commit 9aa1483, held to two cores (``taskset -c 3,4``), and the calculated ones of section 1's late samplings at out from the corrected calculation. The file took 131 s, and its injection cases alone (``-k "injected or fitted"``, 16 release runs two at a time) 100 s. Every move at vo1 and every move of section 2 at out lies within 0.7 % of the calculation, and section 2's charges move vo1 by 5 uV at most. The nulling phase's charges, the two large terms, reach out at -2.00 times section 1's move, so section 2's DC gain holds for them. The fitted release figure of benches/section_post.py moves with them by the same amounts within 0.9 % (for example +18.819 mV at out for the charge on x of section 1, and -9.464 mV for that of section 2).
 
-Section 1's two late samplings reach section 2 after its top plates have rejoined x, so section 2 passes them at its high-frequency gain. The first form of the calculation took every sampling through the DC gain of 2, and these four cases then read 0.52 to 0.53 of the calculated figure at out (+0.368 mV against +0.694 mV for t1), a miss of about 1.9 times in two small terms. The calculation was corrected, and the table gives the corrected figures, within 4 % of the simulation. The correction takes the noise at out on the extraction of commit e515262 from 2.263 mV to 2.246 mV at 27 C and from 2.606 mV to 2.587 mV at 125 C, at three sigma. The fitted figure cannot be compared for the late samplings, because its fit starts at the first sample, which does not hold their settled charge. In the same runs with 61 samples, every one at reltol 1e-6 (the test at commit fda795f, 280 s), the fitted figure moved at vo1 by -0.350 mV and -0.344 mV for t1 and t2 of section 1 and by +0.320 mV and +0.319 mV for x to b and x to c, whose first sample is still unmoved, against -0.361 mV and +0.375 mV calculated.
+Section 1's two late samplings reach section 2 after its top plates have rejoined x, so section 2 passes them at its high-frequency gain. The first form of the calculation took every sampling through the DC gain of 2, and these four cases then read 0.52 to 0.53 of the calculated figure at out (+0.368 mV against +0.694 mV for t1), a miss of about 1.9 times in two small terms. The calculation was corrected, and the table gives the corrected figures, within 3 % of the simulation. The correction takes the noise at out on the extraction of commit e515262 from 2.263 mV to 2.246 mV at 27 C and from 2.606 mV to 2.587 mV at 125 C, at three sigma. The fitted figure cannot be compared for the late samplings, because its fit starts at the first sample, which does not hold their settled charge. In the same runs with 61 samples, every one at reltol 1e-6 (the test at commit fda795f, 280 s), the fitted figure moved at vo1 by -0.350 mV and -0.344 mV for t1 and t2 of section 1 and by +0.320 mV and +0.319 mV for x to b and x to c, whose first sample is still unmoved, against -0.361 mV and +0.375 mV calculated.
 
 Release budget
 --------------
