@@ -172,12 +172,13 @@ def test_committed_sizes_files_are_current(tmp_path, monkeypatch):
 
 
 def test_committed_sizes_files_read():
+    side = place.read_ratios(ROOT / "sizes" / "scf_bump_ratios.toml").unit_um
     for number in (1, 2):
         read = sizes.read(ROOT / "sizes" / f"scf_caparray{number}.toml")
         counts = {name: read[name].count for name in LETTERS}
-        print(f"scf_caparray{number}: {counts}")
+        print(f"scf_caparray{number}: {counts}, unit {side} um")
         _check_map(list(read.placement), counts)
-        assert read["C1"] == sizes.Size(5.0, 5.0, 50)
+        assert read["C1"] == sizes.Size(side, side, 50)
 
 
 def _edited(tmp_path, old, new, count=1):
