@@ -247,7 +247,8 @@ def test_drawn_array_against_the_hand_calculation(tmp_path):
     found = extracted.capacitors(extracted.read(folder / "scf_caparray1_extracted.spice"), extracted.kit_coefficients())
 
     # 2.00 fF/um2 and 0.19 fF/um on a side narrowed by the 0.025 um metal 3 bias; 1 % catches one unit of 50
-    unit = 2.00 * 4.975 ** 2 + 0.19 * 4 * 4.975
+    side = read["C1"].w - 0.025
+    unit = 2.00 * side ** 2 + 0.19 * 4 * side
     for name, units in (("C1", 50), ("C2", 50), ("CR1", 1), ("CR2", 2)):
         print(f"{name}: {found[name]['mim_ff']:.1f} fF drawn against {units * unit:.1f} fF by hand")
         assert found[name]["mim_ff"] == pytest.approx(units * unit, rel=0.01)

@@ -4,13 +4,13 @@ import math
 
 import pytest
 
-from aloe_sizer import cli, extracted, kit, release, spice
+from aloe_sizer import cli, extracted, kit, place, release, spice
 from conftest import ROOT
 from figures import LIBRARY, VDD_TT, build_netlists, ngspice, printed
 from test_autozero import subcircuit
 
 COUNTS = {"1": {"C1": 50, "C2": 50, "CR1": 1, "CR2": 2}, "2": {"C1": 50, "C2": 50, "CR1": 4, "CR2": 2}}
-UNIT_F = kit.mim_unit_ff(5) * 1e-15
+UNIT_F = kit.mim_unit_ff(place.read_ratios(ROOT / "sizes" / "scf_bump_ratios.toml").unit_um) * 1e-15
 
 # nulling phase: p2 switches, the hold and the top plates' switches to vcm closed
 NULLING = "0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vdd"
