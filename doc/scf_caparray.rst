@@ -1,7 +1,7 @@
 scf_caparray1 and scf_caparray2
 ===============================
 
-Each first-order section keeps its four capacitors in one array of equal ``cap_mim_m3_1`` units of 5 um by 5 um: C1 from vi to t1, C2 from vo to t2, CR1 from a to b and CR2 from d to c. ``scf_caparray1`` holds section 1 (C1 = C2 = 50 units, CR1 = 1, CR2 = 2) and ``scf_caparray2`` section 2 (C1 = C2 = 50, CR1 = 4, CR2 = 2). Both cells are drawn from one schematic, xschem/scf_caparray.sch, and one generator, layout/scf_caparray.tcl, with the counts and the placement map of sizes/scf_caparray1.toml or sizes/scf_caparray2.toml.
+Each first-order section keeps its four capacitors in one array of equal ``cap_mim_m3_1`` units of 8.5 um by 8.5 um (150.09 fF at the kit's nominal coefficients): C1 from vi to t1, C2 from vo to t2, CR1 from a to b and CR2 from d to c. ``scf_caparray1`` holds section 1 (C1 = C2 = 50 units, CR1 = 1, CR2 = 2) and ``scf_caparray2`` section 2 (C1 = C2 = 50, CR1 = 4, CR2 = 2). Both cells are drawn from one schematic, xschem/scf_caparray.sch, and one generator, layout/scf_caparray.tcl, with the counts, the unit's side and the placement map of sizes/scf_caparray1.toml or sizes/scf_caparray2.toml. The side comes from ``unit_um`` in the target through sizes/scf_bump_ratios.toml, and the generator takes every pitch and shift from it, so a new side needs only ``make derive place views``.
 
 In normal operation the section's switches join t1 and t2 to its summing node x, so that C1 and C2 act as one capacitor each between their driven net and x. During the fast-start preset the same top plates are switched to vcm, apart from x, while C1 tracks vi and C2 tracks vo. t1 and t2 therefore always stand at one potential, at x or at vcm.
 
@@ -88,7 +88,7 @@ The driven-side nets leave the array on the west side and reach their ports at t
 - Each run of switched units joins its top plates on metal 4 just north of the plates, across the whole width of the run. b and c go north on two metal 5 wires over the middle column, c 1.6 um west and b 1.6 um east of its centre, through one slot of the t2 plane. A run on the middle column takes its via4 to its wire directly. The other runs of a net join on a metal 4 lane north of the centre row, the lane of b nearest the row, and the lane takes a via4 to the wire of its net. The lanes keep 2 um from the runs, because nearer the lane of c couples to the bottom plates of CR1 below it.
 - Every dummy ties its top plate to its bottom plate with metal 4, and the ring's bottom plates form one metal 3 ring on vss. The dummies of the centre row, and in every other row the dummies around the middle column, are covered in metal 4 on vss that reaches over the column gaps on both sides, so that the wires and lanes of b and c do not see the metal 2 tracks in the gaps.
 
-The rows beside the centre row are moved out by the same distance on both sides, which keeps the centroids in place and leaves room north of the centre row for the runs, the lanes and the strap of t2: 5.1 um in ``scf_caparray1``, with one lane, and 6.6 um in ``scf_caparray2``, with two (at least 2.4 um). The pitch is 8.10 um by 6.60 um, set by the 1.34 um that the kit requires from a MIM to foreign metal 3.
+The rows beside the centre row are moved out by the same distance on both sides, which keeps the centroids in place and leaves room north of the centre row for the runs, the lanes and the strap of t2: 5.1 um in ``scf_caparray1``, with one lane, and 6.6 um in ``scf_caparray2``, with two (at least 2.4 um). The pitch is 11.60 um by 10.10 um with 8.5 um units (8.10 um by 6.60 um with 5 um units), the unit's side plus the room for its vias and the 1.34 um that the kit requires from a MIM to foreign metal 3. The shifts do not depend on the side, because the runs, the lanes and the strap take the same room north of the centre row.
 
 The metal 4 on vss sits between b or c and the bottom plates only, inside the array, which has no vcm port. b and c already faced several fF of vss in the array before it was added (2.95 fF and 9.74 fF in ``scf_caparray1``, 6.94 fF and 10.67 fF in ``scf_caparray2``, from ``signoff extract signoff/scf_bump.toml scf_caparray1 scf_caparray2`` at commit 2152812), and vss does not move during the preset.
 
@@ -97,7 +97,7 @@ The placement and the shields are there for the preset. During the preset's last
 Layout figures
 --------------
 
-These figures come from ``signoff run signoff/scf_bump.toml --only drc,lvs,pex -j 1`` and ``make views checks`` (which runs ``signoff extract signoff/scf_bump.toml`` on both arrays and both sections) at commit ec5e0e2. Both cells passed drc in both decks, lvs with sizes (187 and 195 devices and 9 ports, in the configured port order) and pex, and so did both sections. The rest of the sign-off, whose benches do not read the arrays, was not run for them. The outline is the bounding box that Magic reports for the cell and the area is signoff's figure. The wiring capacitance of t1 and of t2 is the sum of every extracted wiring capacitance on that net, t1 to t2 included.
+These figures come from ``taskset -c 5,6,7 signoff run signoff/scf_bump.toml --only drc,lvs,pex -j 3`` and ``make views checks`` (which runs ``signoff extract signoff/scf_bump.toml`` on both arrays and both sections) at commit 9f7424b, with 8.5 um units. Both cells passed drc in both decks, lvs with sizes (187 and 195 devices and 9 ports, in the configured port order) and pex, and so did both sections. The figures in parentheses are those of the 5 um units from the same commands at commit ec5e0e2, whose generator is the one used here. The outline is the bounding box that Magic reports for the cell and the area is signoff's figure. The wiring capacitance of t1 and of t2 is the sum of every extracted wiring capacitance on that net, t1 to t2 included.
 
 .. list-table::
    :header-rows: 1
@@ -106,31 +106,31 @@ These figures come from ``signoff run signoff/scf_bump.toml --only drc,lvs,pex -
      - scf_caparray1
      - scf_caparray2
    * - Outline (um)
-     - 93.39 by 125.80
-     - 125.79 by 102.40
+     - 131.89 by 185.30 (93.39 by 125.80)
+     - 178.29 by 147.90 (125.79 by 102.40)
    * - Area (um2)
-     - 11,756
-     - 12,887
+     - 24,450 (11,756)
+     - 26,378 (12,887)
    * - Wiring capacitance (fF)
-     - 1,487.8
-     - 1,578.2
+     - 2,801.8 (1,487.8)
+     - 2,963.8 (1,578.2)
    * - Wiring capacitance of t1 (fF)
-     - 534.9
-     - 565.3
+     - 1,114.5 (534.9)
+     - 1,170.1 (565.3)
    * - Wiring capacitance of t2 (fF)
-     - 526.3
-     - 560.7
+     - 1,100.7 (526.3)
+     - 1,162.7 (560.7)
    * - t1 to t2 (fF)
-     - 196.7
-     - 203.2
+     - 407.4 (196.7)
+     - 418.0 (203.2)
    * - b to vss (fF)
-     - 11.81
-     - 11.75
+     - 18.75 (11.81)
+     - 18.13 (11.75)
    * - c to vss (fF)
-     - 14.28
-     - 12.84
+     - 22.23 (14.28)
+     - 19.56 (12.84)
 
-The extracted netlist, build/extracted/CELL.spice, keeps the port names as net names and has no other nets. Each unit is an instance of ``sky130_fd_pr__cap_mim_m3_1`` with its top plate first, the dummies included with both plates on vss, and the wiring capacitances stand as lines ``Cw<n> NET1 NET2 FARADS`` between ports. The capacitances between a driven-side and an x-side net outside C1 and C2, as the extraction gave them (fF), are below, with those that ``signoff extract`` gave at commit 2152812 in brackets. A pair that the extraction leaves out is given as 0.
+The extracted netlist, build/extracted/CELL.spice, keeps the port names as net names and has no other nets. Each unit is an instance of ``sky130_fd_pr__cap_mim_m3_1`` with its top plate first, the dummies included with both plates on vss, and the wiring capacitances stand as lines ``Cw<n> NET1 NET2 FARADS`` between ports. The capacitances between a driven-side and an x-side net outside C1 and C2, as the extraction at commit 9f7424b gave them (fF), are below, with those of the 5 um units at commit ec5e0e2 in brackets. A pair that the extraction leaves out is given as 0.
 
 .. list-table::
    :header-rows: 1
@@ -139,45 +139,45 @@ The extracted netlist, build/extracted/CELL.spice, keeps the port names as net n
      - scf_caparray1
      - scf_caparray2
    * - a to b
-     - 3.077 (2.757)
-     - 12.256 (11.863)
+     - 7.469 (3.077)
+     - 30.449 (12.256)
    * - d to c
-     - 5.916 (5.514)
-     - 5.914 (5.514)
+     - 14.869 (5.916)
+     - 14.864 (5.914)
    * - vi to b
-     - 0 (0.1097)
-     - 0 (0.2485)
+     - 0 (0)
+     - 0 (0)
    * - vi to c
-     - 0 (0.1922)
-     - 0 (0.1695)
+     - 0 (0)
+     - 0 (0)
    * - vo to b
-     - 0 (0.1259)
-     - 0 (0.1480)
+     - 0 (0)
+     - 0 (0)
    * - vo to c
-     - 0 (0.2572)
-     - 0 (0.2004)
+     - 0 (0)
+     - 0 (0)
    * - a to c
-     - 0.0177 (0.0035)
-     - 0.0185 (0.0035)
+     - 0.0221 (0.0177)
+     - 0.0274 (0.0185)
    * - d to b
-     - 0 (0.0035)
-     - 0.0123 (0.0191)
+     - 0 (0)
+     - 0.0097 (0.0123)
    * - a to t1
-     - 0.0148 (0.0595)
-     - 0.0377 (0.2157)
+     - 0.0166 (0.0148)
+     - 0.0429 (0.0377)
    * - a to t2
-     - 0.0019 (0.0485)
-     - 0.0046 (0.1251)
+     - 0.0028 (0.0019)
+     - 0.0070 (0.0046)
    * - d to t1
-     - 0.0288 (0.1054)
-     - 0.0191 (0.1076)
+     - 0.0330 (0.0288)
+     - 0.0216 (0.0191)
    * - d to t2
-     - 0.0044 (0.1003)
-     - 0.0026 (0.1035)
+     - 0.0063 (0.0044)
+     - 0.0037 (0.0026)
 
-Note that a to b and d to c lie across the switched capacitors' own plates, in parallel with CR1 and CR2. Most of them is each unit's top-plate metal 4 over its own bottom plate, which every C1 and C2 unit carries too (vi to t1 is 168.8 fF over the 50 units of C1 in ``scf_caparray1``), and the metal 4 that joins each run across the north edge of its plates adds 0.3 fF to 0.4 fF to each of these four figures. a to c and d to b are charged in p1 and emptied in p2 like CR1 and CR2, in normal operation and in the preset alike, so they move the ratios and not the preset. The couplings of a and d to t1 and t2 act as further CR1 and CR2 in normal operation only, because t1 and t2 sit on vcm during the preset, so they are kept small as well. Every pair stays below the 0.5 fF that finding S7 of the Design review of the scf_bump plan sets, the largest being a to t1 at 0.038 fF in ``scf_caparray2``.
+Note that a to b and d to c lie across the switched capacitors' own plates, in parallel with CR1 and CR2. Most of them is each unit's top-plate metal 4 over its own bottom plate, which every C1 and C2 unit carries too (vi to t1 is 405.1 fF over the 50 units of C1 in ``scf_caparray1``, 168.8 fF with 5 um units). With 5 um units the metal 4 that joins each run across the north edge of its plates added 0.3 fF to 0.4 fF to each of these four figures, which was not measured again. a to c and d to b are charged in p1 and emptied in p2 like CR1 and CR2, in normal operation and in the preset alike, so they move the ratios and not the preset. The couplings of a and d to t1 and t2 act as further CR1 and CR2 in normal operation only, because t1 and t2 sit on vcm during the preset, so they are kept small as well. Every pair stays below the 0.5 fF that finding S7 of the Design review of the scf_bump plan sets, the largest being a to t1 at 0.043 fF in ``scf_caparray2``. The larger units leave every pair within 0.01 fF of its 5 um figure, because the wiring near the switched units' plates is the same.
 
-In the checkerboard each bottom plate of C1 also faces top plates of C2, and each bottom plate of C2 those of C1. vi to t2 is 41.2 fF in ``scf_caparray1`` and 42.3 fF in ``scf_caparray2``, and vo to t1 is 39.2 fF and 41.0 fF. Because t1 and t2 always stand at one potential, this wiring is charged and emptied like C1 and C2 themselves. ``aloe-sizer check coupling`` therefore prints it as part of C1 and C2 and does not hold it to the 0.5 fF, and ``aloe-sizer check ratios`` counts it into C1 and C2 with every other capacitance from their driven plates to the x side. The ratios check gave these deviations from the unit counts (%):
+In the checkerboard each bottom plate of C1 also faces top plates of C2, and each bottom plate of C2 those of C1. vi to t2 is 62.8 fF in ``scf_caparray1`` and 64.7 fF in ``scf_caparray2``, and vo to t1 is 59.8 fF and 62.6 fF (41.2 fF, 42.3 fF, 39.2 fF and 41.0 fF with 5 um units). Because t1 and t2 always stand at one potential, this wiring is charged and emptied like C1 and C2 themselves. ``aloe-sizer check coupling`` therefore prints it as part of C1 and C2 and does not hold it to the 0.5 fF, and ``aloe-sizer check ratios`` counts it into C1 and C2 with every other capacitance from their driven plates to the x side. The ratios check (``make check-ratios``) gave these deviations from the unit counts (%), with those of the 5 um units in brackets:
 
 .. list-table::
    :header-rows: 1
@@ -186,16 +186,16 @@ In the checkerboard each bottom plate of C1 also faces top plates of C2, and eac
      - Section 1
      - Section 2
    * - CR1/C1
-     - -1.895
-     - -2.041
+     - -1.160 (-1.895)
+     - -1.134 (-2.041)
    * - CR2/C2
-     - -2.137
-     - -2.244
+     - -1.198 (-2.137)
+     - -1.258 (-2.244)
    * - C1/C2
-     - -0.006
-     - -0.020
+     - -0.003 (-0.006)
+     - -0.010 (-0.020)
 
-The extracted cascade lies +0.0539 dB from the drawn units at 20 Hz, its worst check frequency, within the 0.1 dB bound.
+The extracted cascade lies +0.0249 dB from the drawn units at 20 Hz, its worst check frequency, within the 0.1 dB bound (+0.0539 dB with 5 um units). The wiring of b and c grows more slowly than the units, so the ratios lie nearer their counts.
 
 Building
 --------
