@@ -207,3 +207,28 @@ This table follows each finding of the design review of the scf_bump plan to the
      - Serious
      - The width is the one with the smallest largest error over the five corners, both inputs and both duties.
      - A sweep over 0.42 um to 0.58 um with the evaluate step's release runs keeps 0.42 um, the kit's least width, with -4.10 mV at out at ff_hot on the schematic, because every wider dummy moves ff_hot further from zero (doc/scf_switches.rst, Width of the x hold's dummy). The release rows at every corner, both inputs and both duties (``section1_release``, ``out_release``) miss their bounds on the extracted sections, by up to 2.99 mV and -3.95 mV at ff_hot (``aloe:section:release``), and the cell test of the dummy stays a listed miss (``aloe:test:hold_dummy``).
+   * - R7-2
+     - The schematic already read +1.81 mV against the 2 mV deterministic share, the extracted sections with every coupling cancelled +2.2 mV to +2.5 mV, and with the random (1.5 mV) and noise (2.5 mV) shares the band came to about 6 mV against 5 mV.
+     - Serious
+     - The band is split into a schematic line (1.4 mV), an extraction line (0.6 mV) and a line for random and noise (1.8 mV), the x hold's dummy is sized, and the unit capacitor is chosen so that noise and random fit their line.
+     - ``aloe-sizer derive`` chooses 8 um units (README, Ratios), and the arrays and sections are drawn with them. On the extracted sections of commit dd3ff55 (``signoff run signoff/scf_bump.toml``) ``out_release`` holds its 2 mV at every corner, both inputs and both duties (largest 1.49 mV at ff_cold), ``aloe-sizer check coupling --preset`` predicts -0.12 mV of it from the extraction, and noise (1.47 mV at 125 C, ``aloe-sizer noise``) and random (0.71 mV, ``out_release_random``) give 1.63 mV in quadrature. ``section1_release`` misses its 0.7 mV share, by up to -1.38 mV (``aloe:section:release``).
+   * - R8-1
+     - At ff_hot the release error at out was -4.10 mV at 45 % duty, because the preset's p1 collects the leakage into x only while p1 lasts, and a schematic line of 0.8 mV found no feasible design.
+     - Serious
+     - The band is re-split (schematic 1.4 mV, extraction 0.6 mV, random and noise 1.8 mV, hold 0.6 mV, margin 0.6 mV), the leakage term is held down by the junction area on x, and the unit is chosen for the 1.8 mV line.
+     - The release rows at every corner and duty on the sections of commit dd3ff55 read -1.17 mV at ff_hot and -0.98 mV at ss_hot at out (din +0.8 V, 45 %), against -3.95 mV and -2.46 mV with 5 um units at commit e515262 (doc/scf_section.rst, Release of the preset). The study's release constraint is ``aloe:tool:size``.
+   * - R8-3
+     - The random error at release falls as the inverse of the unit capacitance (0.60 mV to 0.32 mV of sigma when the unit was doubled, schematic, tt).
+     - Minor
+     - The unit's choice counts it.
+     - ``out_release_random`` (16 samples at tt, 45 %) gives three sigma at out of 1.43 mV and 1.53 mV with 5 um units (commit e515262) and 0.65 mV and 0.71 mV with 8 um units (commit dd3ff55), 0.46 of the former where the units' capacitance falls to 0.40 of it.
+   * - R9-3
+     - The residual offset after auto-zero on the fixed stores (0.67 mV at out at its row's bound) and the stores' kT/C (about 0.24 mV) do not scale with the unit.
+     - Serious
+     - derive sums a scaling part and a fixed part of the random share.
+     - ``aloe-sizer derive`` prints noise, random share and their sum for the chosen side and the next smaller one (7.5 um over the line at 1.830 mV, 8 um at 1.708 mV), with the fixed part hypot(0.67, 0.24) mV. tests/test_derive.py holds the choice just inside and just past the line, the larger measured share in either order, a hand figure at 8 um and every refusal. The prediction's random share at 8 um (0.894 mV) lies above the measured 0.71 mV, because it holds the residual offset at its row's bound.
+   * - R9-4
+     - Section 1's held noise through section 2's DC gain of 2 or its high-frequency gain of 1 gives 0.89 mV or 0.60 mV rms at out, and a .noise run of the frozen phases agrees with either.
+     - Serious
+     - Each sampled charge of the noise calculation is injected once in the noiseless release bench and the error at out is compared with the calculation's transfer.
+     - tests/test_section_noise.py injects 1 fC at each of the four samplings in each section of the schematic release bench at tt and holds vo1 and out to the calculation within 10 % (doc/scf_section.rst, Transfer of each sampling to out). It showed that section 1's two late samplings pass section 2 at its high-frequency gain (1.038), not its DC gain, and the calculation was corrected. The nulling phase's charges reach out at -2.00 times section 1's move.

@@ -529,3 +529,19 @@ def test_swapped_phases_fail_the_comparison(tmp_path):
                              capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
     assert not _agrees(_simulate(tmp_path / "section_ideal.sp", tmp_path))
+
+
+# aloe-sizer noise on the sections drawn with the chosen 8 um units (signoff run at commit dd3ff55)
+EXTRACTED_8UM_MV = {27: 1.278, 125: 1.472}
+
+
+def test_prediction_at_the_chosen_side_against_its_extraction():
+    # Within 10 %: the target's fixed parts come from the 5 um extraction, whose x and wiring grow a little
+    # with the larger arrays.
+    derived = _default()
+    assert derived.unit_um == 8.0
+    for celsius, figure in EXTRACTED_8UM_MV.items():
+        start_up = dataclasses.replace(derived.target.start_up, celsius=float(celsius))
+        predicted = derive.share(start_up, derived.quantised, derived.unit_um).noise_mv
+        print(f"noise at out at {celsius} C with 8 um units: predicted {predicted:.3f} mV, aloe-sizer noise {figure:.3f} mV")
+        assert predicted == pytest.approx(figure, rel=0.1)
