@@ -1,7 +1,7 @@
 scf_caparray1 and scf_caparray2
 ===============================
 
-Each first-order section keeps its four capacitors in one array of equal ``cap_mim_m3_1`` units of 8.5 um by 8.5 um (150.09 fF at the kit's nominal coefficients): C1 from vi to t1, C2 from vo to t2, CR1 from a to b and CR2 from d to c. ``scf_caparray1`` holds section 1 (C1 = C2 = 50 units, CR1 = 1, CR2 = 2) and ``scf_caparray2`` section 2 (C1 = C2 = 50, CR1 = 4, CR2 = 2). Both cells are drawn from one schematic, xschem/scf_caparray.sch, and one generator, layout/scf_caparray.tcl, with the counts, the unit's side and the placement map of sizes/scf_caparray1.toml or sizes/scf_caparray2.toml. The side comes from ``unit_um`` in the target through sizes/scf_bump_ratios.toml, and the generator takes every pitch and shift from it, so a new side needs only ``make derive place views``.
+Each first-order section keeps its four capacitors in one array of equal ``cap_mim_m3_1`` units of 8 um by 8 um (133.26 fF at the kit's nominal coefficients): C1 from vi to t1, C2 from vo to t2, CR1 from a to b and CR2 from d to c. ``scf_caparray1`` holds section 1 (C1 = C2 = 50 units, CR1 = 1, CR2 = 2) and ``scf_caparray2`` section 2 (C1 = C2 = 50, CR1 = 4, CR2 = 2). Both cells are drawn from one schematic, xschem/scf_caparray.sch, and one generator, layout/scf_caparray.tcl, with the counts, the unit's side and the placement map of sizes/scf_caparray1.toml or sizes/scf_caparray2.toml. The side comes from ``unit_um`` in the target through sizes/scf_bump_ratios.toml, and the generator takes every pitch and shift from it, so a new side needs only ``make derive place views``.
 
 In normal operation the section's switches join t1 and t2 to its summing node x, so that C1 and C2 act as one capacitor each between their driven net and x. During the fast-start preset the same top plates are switched to vcm, apart from x, while C1 tracks vi and C2 tracks vo. t1 and t2 therefore always stand at one potential, at x or at vcm.
 
@@ -88,7 +88,7 @@ The driven-side nets leave the array on the west side and reach their ports at t
 - Each run of switched units joins its top plates on metal 4 just north of the plates, across the whole width of the run. b and c go north on two metal 5 wires over the middle column, c 1.6 um west and b 1.6 um east of its centre, through one slot of the t2 plane. A run on the middle column takes its via4 to its wire directly. The other runs of a net join on a metal 4 lane north of the centre row, the lane of b nearest the row, and the lane takes a via4 to the wire of its net. The lanes keep 2 um from the runs, because nearer the lane of c couples to the bottom plates of CR1 below it.
 - Every dummy ties its top plate to its bottom plate with metal 4, and the ring's bottom plates form one metal 3 ring on vss. The dummies of the centre row, and in every other row the dummies around the middle column, are covered in metal 4 on vss that reaches over the column gaps on both sides, so that the wires and lanes of b and c do not see the metal 2 tracks in the gaps.
 
-The rows beside the centre row are moved out by the same distance on both sides, which keeps the centroids in place and leaves room north of the centre row for the runs, the lanes and the strap of t2: 5.1 um in ``scf_caparray1``, with one lane, and 6.6 um in ``scf_caparray2``, with two (at least 2.4 um). The pitch is 11.60 um by 10.10 um with 8.5 um units (8.10 um by 6.60 um with 5 um units), the unit's side plus the room for its vias and the 1.34 um that the kit requires from a MIM to foreign metal 3. The shifts do not depend on the side, because the runs, the lanes and the strap take the same room north of the centre row.
+The rows beside the centre row are moved out by the same distance on both sides, which keeps the centroids in place and leaves room north of the centre row for the runs, the lanes and the strap of t2: 5.1 um in ``scf_caparray1``, with one lane, and 6.6 um in ``scf_caparray2``, with two (at least 2.4 um). The pitch is the unit's side plus the room for its vias and the 1.34 um that the kit requires from a MIM to foreign metal 3. The generator reports 11.10 um by 9.60 um with 8 um units in ``make views`` at commit dd3ff55 (8.10 um by 6.60 um with 5 um units). The shifts do not depend on the side, because the runs, the lanes and the strap take the same room north of the centre row.
 
 The metal 4 on vss sits between b or c and the bottom plates only, inside the array, which has no vcm port. b and c already faced several fF of vss in the array before it was added (2.95 fF and 9.74 fF in ``scf_caparray1``, 6.94 fF and 10.67 fF in ``scf_caparray2``, from ``signoff extract signoff/scf_bump.toml scf_caparray1 scf_caparray2`` at commit 2152812), and vss does not move during the preset.
 
@@ -97,7 +97,7 @@ The placement and the shields are there for the preset. During the preset's last
 Layout figures
 --------------
 
-These figures come from ``taskset -c 5,6,7 signoff run signoff/scf_bump.toml --only drc,lvs,pex -j 3`` and ``make views checks`` (which runs ``signoff extract signoff/scf_bump.toml`` on both arrays and both sections) at commit 9f7424b, with 8.5 um units. Both cells passed drc in both decks, lvs with sizes (187 and 195 devices and 9 ports, in the configured port order) and pex, and so did both sections. The figures in parentheses are those of the 5 um units from the same commands at commit ec5e0e2, whose generator is the one used here. The outline is the bounding box that Magic reports for the cell and the area is signoff's figure. The wiring capacitance of t1 and of t2 is the sum of every extracted wiring capacitance on that net, t1 to t2 included.
+These figures come from ``signoff run signoff/scf_bump.toml -j 8`` and ``make views checks`` (which runs ``signoff extract signoff/scf_bump.toml`` on both arrays and both sections) at commit dd3ff55, with 8 um units. Both cells passed drc in both decks, lvs with sizes (187 and 195 devices and 9 ports, in the configured port order) and pex, and so did both sections. The figures in parentheses are those of the 5 um units from the same commands at commit ec5e0e2, whose generator is the one used here. The outline is the bounding box of the top cell in the run's GDS, and the area is signoff's figure. The 5 um outlines are Magic's own report, which is 0.06 um narrower (126.39 um and 170.79 um wide at commit dd3ff55). The wiring capacitance of t1 and of t2 is the sum of every extracted wiring capacitance on that net, t1 to t2 included.
 
 .. list-table::
    :header-rows: 1
@@ -106,31 +106,31 @@ These figures come from ``taskset -c 5,6,7 signoff run signoff/scf_bump.toml --o
      - scf_caparray1
      - scf_caparray2
    * - Outline (um)
-     - 131.89 by 185.30 (93.39 by 125.80)
-     - 178.29 by 147.90 (125.79 by 102.40)
+     - 126.45 by 176.80 (93.39 by 125.80)
+     - 170.85 by 141.40 (125.79 by 102.40)
    * - Area (um2)
-     - 24,450 (11,756)
-     - 26,378 (12,887)
+     - 22,356 (11,756)
+     - 24,158 (12,887)
    * - Wiring capacitance (fF)
-     - 2,801.8 (1,487.8)
-     - 2,963.8 (1,578.2)
+     - 2,592.3 (1,487.8)
+     - 2,742.5 (1,578.2)
    * - Wiring capacitance of t1 (fF)
-     - 1,114.5 (534.9)
-     - 1,170.1 (565.3)
+     - 1,019.0 (534.9)
+     - 1,070.6 (565.3)
    * - Wiring capacitance of t2 (fF)
-     - 1,100.7 (526.3)
-     - 1,162.7 (560.7)
+     - 1,006.0 (526.3)
+     - 1,063.5 (560.7)
    * - t1 to t2 (fF)
-     - 407.4 (196.7)
-     - 418.0 (203.2)
+     - 372.3 (196.7)
+     - 382.2 (203.2)
    * - b to vss (fF)
-     - 18.75 (11.81)
-     - 18.13 (11.75)
+     - 17.73 (11.81)
+     - 17.19 (11.75)
    * - c to vss (fF)
-     - 22.23 (14.28)
-     - 19.56 (12.84)
+     - 21.10 (14.28)
+     - 18.61 (12.84)
 
-The extracted netlist, build/extracted/CELL.spice, keeps the port names as net names and has no other nets. Each unit is an instance of ``sky130_fd_pr__cap_mim_m3_1`` with its top plate first, the dummies included with both plates on vss, and the wiring capacitances stand as lines ``Cw<n> NET1 NET2 FARADS`` between ports. The capacitances between a driven-side and an x-side net outside C1 and C2, as the extraction at commit 9f7424b gave them (fF), are below, with those of the 5 um units at commit ec5e0e2 in brackets. A pair that the extraction leaves out is given as 0.
+The extracted netlist, build/extracted/CELL.spice, keeps the port names as net names and has no other nets. Each unit is an instance of ``sky130_fd_pr__cap_mim_m3_1`` with its top plate first, the dummies included with both plates on vss, and the wiring capacitances stand as lines ``Cw<n> NET1 NET2 FARADS`` between ports. The capacitances between a driven-side and an x-side net outside C1 and C2, as the extraction at commit dd3ff55 gave them (fF), are below, with those of the 5 um units at commit ec5e0e2 in brackets. A pair that the extraction leaves out is given as 0.
 
 .. list-table::
    :header-rows: 1
@@ -139,11 +139,11 @@ The extracted netlist, build/extracted/CELL.spice, keeps the port names as net n
      - scf_caparray1
      - scf_caparray2
    * - a to b
-     - 7.469 (3.077)
-     - 30.449 (12.256)
+     - 6.705 (3.077)
+     - 27.347 (12.256)
    * - d to c
-     - 14.869 (5.916)
-     - 14.864 (5.914)
+     - 13.338 (5.916)
+     - 13.334 (5.914)
    * - vi to b
      - 0 (0)
      - 0 (0)
@@ -157,27 +157,27 @@ The extracted netlist, build/extracted/CELL.spice, keeps the port names as net n
      - 0 (0)
      - 0 (0)
    * - a to c
-     - 0.0221 (0.0177)
-     - 0.0274 (0.0185)
+     - 0.0214 (0.0177)
+     - 0.0261 (0.0185)
    * - d to b
      - 0 (0)
-     - 0.0097 (0.0123)
+     - 0.0100 (0.0123)
    * - a to t1
-     - 0.0166 (0.0148)
-     - 0.0429 (0.0377)
+     - 0.0163 (0.0148)
+     - 0.0422 (0.0377)
    * - a to t2
-     - 0.0028 (0.0019)
-     - 0.0070 (0.0046)
+     - 0.0027 (0.0019)
+     - 0.0066 (0.0046)
    * - d to t1
-     - 0.0330 (0.0288)
-     - 0.0216 (0.0191)
+     - 0.0323 (0.0288)
+     - 0.0213 (0.0191)
    * - d to t2
-     - 0.0063 (0.0044)
-     - 0.0037 (0.0026)
+     - 0.0060 (0.0044)
+     - 0.0036 (0.0026)
 
-Note that a to b and d to c lie across the switched capacitors' own plates, in parallel with CR1 and CR2. Most of them is each unit's top-plate metal 4 over its own bottom plate, which every C1 and C2 unit carries too (vi to t1 is 405.1 fF over the 50 units of C1 in ``scf_caparray1``, 168.8 fF with 5 um units). With 5 um units the metal 4 that joins each run across the north edge of its plates added 0.3 fF to 0.4 fF to each of these four figures, which was not measured again. a to c and d to b are charged in p1 and emptied in p2 like CR1 and CR2, in normal operation and in the preset alike, so they move the ratios and not the preset. The couplings of a and d to t1 and t2 act as further CR1 and CR2 in normal operation only, because t1 and t2 sit on vcm during the preset, so they are kept small as well. Every pair stays below the 0.5 fF that finding S7 of the Design review of the scf_bump plan sets, the largest being a to t1 at 0.043 fF in ``scf_caparray2``. The larger units leave every pair within 0.01 fF of its 5 um figure, because the wiring near the switched units' plates is the same.
+Note that a to b and d to c lie across the switched capacitors' own plates, in parallel with CR1 and CR2. Most of them is each unit's top-plate metal 4 over its own bottom plate, which every C1 and C2 unit carries too (vi to t1 is 365.1 fF over the 50 units of C1 in ``scf_caparray1``, 168.8 fF with 5 um units). With 5 um units the metal 4 that joins each run across the north edge of its plates added 0.3 fF to 0.4 fF to each of these four figures, which was not measured again. a to c and d to b are charged in p1 and emptied in p2 like CR1 and CR2, in normal operation and in the preset alike, so they move the ratios and not the preset. The couplings of a and d to t1 and t2 act as further CR1 and CR2 in normal operation only, because t1 and t2 sit on vcm during the preset, so they are kept small as well. Every pair stays below the 0.5 fF that finding S7 of the Design review of the scf_bump plan sets, the largest being a to t1 at 0.042 fF in ``scf_caparray2``. The larger units leave every pair within 0.01 fF of its 5 um figure, because the wiring near the switched units' plates is the same.
 
-In the checkerboard each bottom plate of C1 also faces top plates of C2, and each bottom plate of C2 those of C1. vi to t2 is 62.8 fF in ``scf_caparray1`` and 64.7 fF in ``scf_caparray2``, and vo to t1 is 59.8 fF and 62.6 fF (41.2 fF, 42.3 fF, 39.2 fF and 41.0 fF with 5 um units). Because t1 and t2 always stand at one potential, this wiring is charged and emptied like C1 and C2 themselves. ``aloe-sizer check coupling`` therefore prints it as part of C1 and C2 and does not hold it to the 0.5 fF, and ``aloe-sizer check ratios`` counts it into C1 and C2 with every other capacitance from their driven plates to the x side. The ratios check (``make check-ratios``) gave these deviations from the unit counts (%), with those of the 5 um units in brackets:
+In the checkerboard each bottom plate of C1 also faces top plates of C2, and each bottom plate of C2 those of C1. vi to t2 is 59.8 fF in ``scf_caparray1`` and 61.5 fF in ``scf_caparray2``, and vo to t1 is 56.9 fF and 59.5 fF (41.2 fF, 42.3 fF, 39.2 fF and 41.0 fF with 5 um units). Because t1 and t2 always stand at one potential, this wiring is charged and emptied like C1 and C2 themselves. ``aloe-sizer check coupling`` therefore prints it as part of C1 and C2 and does not hold it to the 0.5 fF, and ``aloe-sizer check ratios`` counts it into C1 and C2 with every other capacitance from their driven plates to the x side. The ratios check (``make check-ratios`` at commit dd3ff55) gave these deviations from the unit counts (%), with those of the 5 um units in brackets:
 
 .. list-table::
    :header-rows: 1
@@ -186,16 +186,16 @@ In the checkerboard each bottom plate of C1 also faces top plates of C2, and eac
      - Section 1
      - Section 2
    * - CR1/C1
-     - -1.160 (-1.895)
-     - -1.134 (-2.041)
+     - -1.236 (-1.895)
+     - -1.212 (-2.041)
    * - CR2/C2
-     - -1.198 (-2.137)
-     - -1.258 (-2.244)
+     - -1.280 (-2.137)
+     - -1.343 (-2.244)
    * - C1/C2
-     - -0.003 (-0.006)
+     - -0.004 (-0.006)
      - -0.010 (-0.020)
 
-The extracted cascade lies +0.0249 dB from the drawn units at 20 Hz, its worst check frequency, within the 0.1 dB bound (+0.0539 dB with 5 um units). The wiring of b and c grows more slowly than the units, so the ratios lie nearer their counts.
+The extracted cascade lies +0.0266 dB from the drawn units at 20 Hz, its worst check frequency, within the 0.1 dB bound (+0.0539 dB with 5 um units). The wiring of b and c grows more slowly than the units, so the ratios lie nearer their counts.
 
 Building
 --------

@@ -163,7 +163,7 @@ Outside the cells x, b and c run inside a shield on vcm, with metal on vcm besid
 - South of the array lies a bus for vi, a, d, vo and vcm, then the transmission gates upside down with a and b facing that bus, then a bus of p1, p1b, p2, p2b, vdd, vss, ibias, pd, az and aze, each complement beside its phase. The op-amp's own bus lines along its south edge (vdd, vss, vcm, az, aze and out) drop straight to the south buses. Its ibias and pd are taken up to metal4 at free points of their tracks and run west to their risers.
 - Every port is labelled on its bus line, and a port on both buses (vdd, vcm and p2b) on the south one.
 
-The generator refuses a layout whose metal3 drops of two nets would touch, whose switches would reach into the gap, whose row has no space for H, or whose shield would reach the risers west of the array. It places a plate's via on the west side of its pin when the next plate's pin lies within 5 um, because the arrays take c and b out 3.2 um apart. With the 8.5 um units ``taskset -c 5,6,7 signoff run signoff/scf_bump.toml -j 3`` passes DRC, LVS and extraction at commit 9f7424b. The generator took the larger arrays without a change, because it places every cell and route from the bounding boxes and pins of the built cells. The areas below are signoff's figures, and the sizes are the cells' bounding boxes as Magic reports them. The 5 um figures come from ``signoff run signoff/scf_bump.toml`` at commit e515262.
+The generator refuses a layout whose metal3 drops of two nets would touch, whose switches would reach into the gap, whose row has no space for H, or whose shield would reach the risers west of the array. It places a plate's via on the west side of its pin when the next plate's pin lies within 5 um, because the arrays take c and b out 3.2 um apart. With the 8 um units ``signoff run signoff/scf_bump.toml -j 8`` passes DRC, LVS and extraction at commit dd3ff55. The generator took the larger arrays without a change, because it places every cell and route from the bounding boxes and pins of the built cells. The areas below are signoff's figures from that run, and the sizes are the bounding boxes of the top cells in its GDS. The 5 um figures come from ``signoff run signoff/scf_bump.toml`` at commit e515262.
 
 .. list-table::
    :header-rows: 1
@@ -173,15 +173,15 @@ The generator refuses a layout whose metal3 drops of two nets would touch, whose
      - Area (um2)
      - With 5 um units at commit e515262 (um2)
    * - ``scf_section1``
-     - 180.21 by 220.91
-     - 39,810
+     - 174.71 by 212.41
+     - 37,110
      - 22,873 (141.71 by 161.41)
    * - ``scf_section2``
-     - 226.61 by 183.51
-     - 41,585
+     - 219.11 by 177.01
+     - 38,785
      - 24,029 (174.11 by 138.01)
 
-The two sections take 81,395 um2 together, against 46,902 um2 with 5 um units. The arrays account for 26,185 um2 of the growth, and the rest is the longer buses, shield and trunk of x around them.
+The two sections take 75,895 um2 together, against 46,902 um2 with 5 um units. The arrays account for 21,871 um2 of the growth, and the rest is the longer buses, shield and trunk of x around them.
 
 Couplings to the summing node
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -192,7 +192,7 @@ In the preset's last p1, x, b and c sum CR1 and CR2 alone, so every net that mov
 - The arrays carried 0.11 fF to 0.26 fF from vi and vo to b and c. b and c now leave over a middle column of dummies, and no wiring from vi or vo to them remains in the extraction ("scf_caparray1 and scf_caparray2").
 - The switch cells' gates reach x, b and c unequally, because a dummy's gate lies between two strips of x and the switch's between x and y. Metal fingers on one gate of each dummied cell balance the two ("Gate trims" in "Switch cells"). In ``scf_xswitch_s2`` (S2 and S5) both gates are balanced to x and to y separately, because normal operation sees b and c apart from x. S4 and S7 have no dummy, so p2, which falls as their gate p2b rises, is brought up beside p2b, and a metal3 drop of p2 ends in a plate over each switch's b or c strip (``p2_trim_foot`` in layout/scf_section.tcl, 1.32 um).
 
-The table gives the wiring capacitance of every moving net to x, b and c in aF with the 8.5 um units at commit 9f7424b (``signoff extract signoff/scf_bump.toml scf_section1 scf_section2``), with the sum over x, b and c at commit 2152812 in parentheses. Both sections read the same to 1 aF, except where two figures are given. p1, p1b and preb reach none of the three. With 5 um units at commit e515262 every figure was the same within 0.1 aF, except a to c (17.8 aF and 18.5 aF), d to b in section 2 (12.3 aF) and p2 to x in section 1 (3.1 aF). The larger arrays leave the wiring outside them as it was, so the trims needed no change.
+The table gives the wiring capacitance of every moving net to x, b and c in aF with the 8 um units at commit dd3ff55 (``signoff extract signoff/scf_bump.toml scf_section1 scf_section2``, run by ``make views checks``), with the sum over x, b and c at commit 2152812 in parentheses. Both sections read the same to 1 aF, except where two figures are given. p1, p1b and preb reach none of the three. With 5 um units at commit e515262 every figure was the same within 0.1 aF, except a to c (17.8 aF and 18.5 aF), d to b in section 2 (12.3 aF) and p2 to x in section 1 (3.1 aF). The larger arrays leave the wiring outside them as it was, so the trims needed no change.
 
 .. list-table::
    :header-rows: 1
@@ -215,8 +215,8 @@ The table gives the wiring capacitance of every moving net to x, b and c in aF w
    * - a, d
      - follow the input and the output
      - 0
-     - 0, 9.7 (d in section 2)
-     - 22.1, 27.4 (a)
+     - 0, 10.0 (d in section 2)
+     - 21.4, 26.1 (a)
    * - p1e (208)
      - rises
      - 177.2
@@ -245,14 +245,14 @@ The table gives the wiring capacitance of every moving net to x, b and c in aF w
 
 A pair that is balanced over x, b and c together puts no net charge on the preset's summing node. Normal operation also needs the pair balanced on b and c alone: a line's charge on b reaches the loop at the edge where S2 closes, and at the edge where S2 opens it stays on b and is emptied into vcm in p2, so every period leaves it in the loop and the filter settles off by that charge over CR2. Before ``scf_xswitch_s2`` was balanced node by node, p1eb's 80 aF to b and c with no p1e partner moved the settled value by about +2.2 mV in each section at tt and took out_release from about +2 mV to +4.2 mV to +4.8 mV there.
 
-The x side's shield adds capacitance to x: its wiring grows from 33.8 fF to 57.8 fF in section 1 and from 37.0 fF to 59.3 fF in section 2, while b and c each lose 8 fF to 9 fF. ``aloe-sizer noise`` on the extraction of commit e515262 finds 84.3 fF and 86.6 fF on x at the hold's opening (about 50 fF before), and 2.263 mV of noise at out at three sigma at 27 C and 2.606 mV at 125 C (2.200 mV and 2.534 mV before). The shield lines sit 1.0 um from x to hold this down, because at 0.5 um x carried 63.0 fF. With the 8.5 um units the trunk of x and its column run along the larger array, and x to vcm grows from 51.6 fF to 74.9 fF in section 1, which puts 107.7 fF and 110.0 fF on x at the hold's opening ("Noise at release").
+The x side's shield adds capacitance to x: its wiring grows from 33.8 fF to 57.8 fF in section 1 and from 37.0 fF to 59.3 fF in section 2, while b and c each lose 8 fF to 9 fF. ``aloe-sizer noise`` on the extraction of commit e515262 finds 84.3 fF and 86.6 fF on x at the hold's opening (about 50 fF before), and 2.263 mV of noise at out at three sigma at 27 C and 2.606 mV at 125 C (2.200 mV and 2.534 mV before). The shield lines sit 1.0 um from x to hold this down, because at 0.5 um x carried 63.0 fF. With the 8 um units the trunk of x and its column run along the larger array, and x to vcm grows from 51.6 fF to 71.6 fF in section 1, which puts 104.4 fF and 106.6 fF on x at the hold's opening ("Noise at release").
 
 The new arrays, the shield and the riser of p2 took the two sections to 46,902 um2 together with 5 um units at commit e515262, against 40,135 um2 at commit 2152812.
 
 Figures
 -------
 
-The figures come from ``taskset -c 5,6,7 signoff run signoff/scf_bump.toml -j 3`` with 8.5 um units at commit 9f7424b, on the extracted sections, at the five corners. The figures in parentheses are those of the 5 um units from ``taskset -c 5,6,7 signoff sim signoff/scf_bump.toml section_settle section_supply section_offset section_gain section_loop -j 3`` at commit e515262. The clock runs at 10 kHz with 45 % duty: p1 lasts 44 us, p1e falls 0.2 us before it, p2 lasts 54.5 us, and the gaps are 0.5 us. Each output carries 3 pF, which was about the next section's C1 and CR1 with 5 um units (2.9 pF). With 8.5 um units section 2's C1 and CR1 are 8.1 pF, so the benches load section 1 less than the cascade does.
+The figures come from ``signoff run signoff/scf_bump.toml -j 8`` with 8 um units at commit dd3ff55, on the extracted sections, at the five corners. The figures in parentheses are those of the 5 um units from ``taskset -c 5,6,7 signoff sim signoff/scf_bump.toml section_settle section_supply section_offset section_gain section_loop -j 3`` at commit e515262. The clock runs at 10 kHz with 45 % duty: p1 lasts 44 us, p1e falls 0.2 us before it, p2 lasts 54.5 us, and the gaps are 0.5 us. Each output carries 3 pF, which was about the next section's C1 and CR1 with 5 um units (2.9 pF). With 8 um units section 2's C1 and CR1 are 7.2 pF, so the benches load section 1 less than the cascade does.
 
 - benches/section_settle.sp steps vi of both sections by 1 V from rest at the start of a p1. benches/section_post.py finds the step and the fall of p1e in the record, takes the output 0.05 us before p1e falls as the end-of-phase value, and gives the time after the step from which the output stays within 1 mV of it. When the end-of-phase step lies more than 2 % from -(C1 + CR1)/(C2 + CR2) of the input step, it gives 50 us, so that a frozen output never reads as settled.
 - benches/section_supply.sp averages each section's supply current over two whole clock periods while switching, and measures a powered-down pair with every switch open and no bias current.
@@ -270,24 +270,24 @@ The figures come from ``taskset -c 5,6,7 signoff run signoff/scf_bump.toml -j 3`
      - ff_hot
    * - Section 1 settle (us)
      - at most 45
-     - 22.4 (15.5)
-     - 25.9 (17.3)
-     - 23.8 (16.4)
-     - 20.4 (13.8)
-     - 20.7 (14.4)
+     - 21.3 (15.5)
+     - 24.6 (17.3)
+     - 22.6 (16.4)
+     - 18.5 (13.8)
+     - 19.7 (14.4)
    * - Section 2 settle (us)
      - at most 45
-     - 23.4 (16.1)
-     - 27.9 (18.4)
-     - 24.9 (17.0)
-     - 21.3 (14.3)
-     - 21.7 (15.0)
+     - 22.2 (16.1)
+     - 26.4 (18.4)
+     - 23.6 (17.0)
+     - 19.3 (14.3)
+     - 20.6 (15.0)
    * - Section 1 supply, switching (uA)
      - none
      - 2.197 (2.198)
-     - 2.174 (2.176)
-     - 2.128 (2.130)
-     - 2.231 (2.233)
+     - 2.175 (2.176)
+     - 2.129 (2.130)
+     - 2.232 (2.233)
      - 2.255 (2.256)
    * - Section 2 supply, switching (uA)
      - none
@@ -295,7 +295,7 @@ The figures come from ``taskset -c 5,6,7 signoff run signoff/scf_bump.toml -j 3`
      - 2.193 (2.191)
      - 2.147 (2.146)
      - 2.248 (2.247)
-     - 2.271 (2.269)
+     - 2.270 (2.269)
    * - Section 1 supply, power-down (nA)
      - none
      - 0.0007 (0.0007)
@@ -312,31 +312,31 @@ The figures come from ``taskset -c 5,6,7 signoff run signoff/scf_bump.toml -j 3`
      - 0.341 (0.341)
    * - Section 1 settled offset, din +0.8 V and -0.8 V (mV)
      - none
-     - 0.12, 0.34 (-0.35, 1.62)
-     - -2.35, -2.19 (-6.95, -5.36)
-     - -0.15, 0.07 (-0.81, 0.89)
-     - 0.32, 0.68 (0.18, 2.66)
-     - -2.35, -2.05 (-7.58, -5.21)
+     - 0.12, 0.40 (-0.35, 1.62)
+     - -2.64, -2.45 (-6.95, -5.36)
+     - -0.17, 0.10 (-0.81, 0.89)
+     - 0.36, 0.77 (0.18, 2.66)
+     - -2.67, -2.32 (-7.58, -5.21)
    * - Section 2 settled offset, din +0.8 V and -0.8 V (mV)
      - none
-     - 1.37, -0.20 (2.34, -0.32)
-     - -1.28, -2.48 (-4.64, -6.80)
-     - 0.87, -0.50 (1.47, -0.77)
-     - 1.88, 0.04 (3.45, 0.49)
-     - -0.65, -2.30 (-4.23, -7.10)
+     - 1.45, -0.23 (2.34, -0.32)
+     - -1.50, -2.79 (-4.64, -6.80)
+     - 0.92, -0.53 (1.47, -0.77)
+     - 2.00, 0.04 (3.45, 0.49)
+     - -0.89, -2.66 (-4.23, -7.10)
    * - Out settled offset, din +0.8 V and -0.8 V (mV)
      - none
-     - 1.13, -0.88 (3.05, -3.56)
-     - 3.43, 1.91 (9.27, 3.92)
-     - 1.17, -0.63 (3.09, -2.55)
-     - 1.24, -1.31 (3.08, -4.83)
-     - 4.04, 1.80 (10.94, 3.33)
+     - 1.21, -1.03 (3.05, -3.56)
+     - 3.78, 2.12 (9.27, 3.92)
+     - 1.26, -0.72 (3.09, -2.55)
+     - 1.29, -1.50 (3.08, -4.83)
+     - 4.45, 1.99 (10.94, 3.33)
 
-Every settle time lies inside the settle row's 45 us after extraction, up to 27.9 us at ss_hot in section 2, about 1.5 times the 5 um figures, because the op-amp now drives 2.8 times the capacitance of C2 and CR2. An earlier schematic run with 5 um units (``signoff sim signoff/scf_bump.toml section_settle --schematic``) gave 12.3 us to 16.5 us, inside the plan's 35 us, and was not repeated. With each output loaded by 8.1 pF, as section 1 is in the cascade (``taskset -c 5,6,7 signoff sim signoff/scf_bump.toml section_settle --at cload=8.1p -j 3`` at commit 9f7424b), the extracted sections settle in 28.8 us to 35.7 us, still inside the row's 45 us, with the longest at ss_hot (35.6 us and 35.7 us). The end-of-phase step lies 0.3 % to 1.4 % short of the ideal step (-977.1 mV against -980.8 mV in section 1 at tt, and -1030.8 mV against -1038.5 mV in section 2), mostly from the channel charge that the switches leave on x, CR1 and CR2 when the phase starts.
+Every settle time lies inside the settle row's 45 us after extraction, up to 26.4 us at ss_hot in section 2, about 1.4 times the 5 um figures, because the op-amp now drives 2.5 times the capacitance of C2 and CR2. An earlier schematic run with 5 um units (``signoff sim signoff/scf_bump.toml section_settle --schematic``) gave 12.3 us to 16.5 us, inside the plan's 35 us, and was not repeated. With each output loaded by 7.2 pF, as section 1 is in the cascade (``taskset -c 6,7 signoff sim signoff/scf_bump.toml section_settle --at cload=7.2p -j 2`` at commit dd3ff55), the extracted sections settle in 26.5 us to 33.1 us, still inside the row's 45 us, with the longest at ss_hot (32.8 us and 33.1 us). The end-of-phase step lies 0.3 % to 1.4 % short of the ideal step (-977.1 mV against -980.8 mV in section 1 at tt, and -1030.7 mV against -1038.5 mV in section 2), mostly from the channel charge that the switches leave on x, CR1 and CR2 when the phase starts.
 
-At the hot corners the junction leakage into x moves each section by about -2.5 mV after extraction (section 1 reads 0.12 mV at tt and -2.35 mV at ss_hot at din +0.8 V). A current I into x balances as I/(CR2 fc), 0.33 mV per pA with CR2 = 2 units of 8.5 um at 10 kHz (0.93 mV per pA with 5 um units, where the shift was about -6.6 mV), so about 7.5 pA reaches x at 125 C. Five dummied cells (S2, S5, T1, T2 and H) sit on x, each leaking about 1 pA at 125 C on the schematic (0.95 pA to 1.0 pA in the switch benches at ss_hot) and about 1.6 pA after extraction, because Magic gives a dummy the whole diffusion of x (``aloe:extraction:dummy_diffusion``). On the schematic the same bench gave -2.2 mV to -3.2 mV. The study behind the plan found the settled offset within 1.92 mV at out with single pfets on x, but the top-plate switches were ideal in every study (R5-7 of the design review). The cascade's output reads up to 4.04 mV off at ff_hot (10.94 mV with 5 um units).
+At the hot corners the junction leakage into x moves each section by about -2.8 mV after extraction (section 1 reads 0.12 mV at tt and -2.64 mV at ss_hot at din +0.8 V). A current I into x balances as I/(CR2 fc), 0.38 mV per pA with CR2 = 2 units of 8 um at 10 kHz (0.93 mV per pA with 5 um units, where the shift was about -6.6 mV), so about 7.4 pA reaches x at 125 C. Five dummied cells (S2, S5, T1, T2 and H) sit on x, each leaking about 1 pA at 125 C on the schematic (0.95 pA to 1.0 pA in the switch benches at ss_hot) and about 1.6 pA after extraction, because Magic gives a dummy the whole diffusion of x (``aloe:extraction:dummy_diffusion``). On the schematic the same bench gave -2.2 mV to -3.2 mV. The study behind the plan found the settled offset within 1.92 mV at out with single pfets on x, but the top-plate switches were ideal in every study (R5-7 of the design review). The cascade's output reads up to 4.45 mV off at ff_hot (10.94 mV with 5 um units).
 
-Section 2's settled offset also depends on its input after extraction: 1.37 mV at din +0.8 V and -0.20 mV at -0.8 V at tt, a gain error of about 0.10 % (2.34 mV and -0.32 mV, 0.17 %, with 5 um units), against 0.5 mV between the two on the schematic at an earlier commit. With 5 um units the couplings from a and d to t1 and t2 that the coupling check lists (0.23 fF and 0.24 fF) accounted for about 0.12 %, and the rest is not explained yet. No row bounds the settled offset; the start-up band's share of it is ``aloe:study:startup_offset``.
+Section 2's settled offset also depends on its input after extraction: 1.45 mV at din +0.8 V and -0.23 mV at -0.8 V at tt, a gain error of about 0.11 % (2.34 mV and -0.32 mV, 0.17 %, with 5 um units), against 0.5 mV between the two on the schematic at an earlier commit. With 5 um units the couplings from a and d to t1 and t2 that the coupling check lists (0.23 fF and 0.24 fF) accounted for about 0.12 %, and the rest is not explained yet. No row bounds the settled offset; the start-up band's share of it is ``aloe:study:startup_offset``.
 
 Release of the preset
 ---------------------
@@ -376,7 +376,7 @@ The bench section_release_long runs the same deck for 200 periods at tt, din -0.
 
 The direct figure has an error of its own of a few tens of uV, because its reference is a single sample at ngspice's default tolerance (section 1's last samples scatter by about 0.04 mV at tt), so the bar of section 1 cannot be much tighter.
 
-The plan's bound for the deterministic release error is 2 mV at out, about 0.7 mV of it from section 1. The figures below are the fitted ones from ``taskset -c 5,6,7 signoff run signoff/scf_bump.toml -j 3`` on the extracted sections with 8.5 um units at commit 9f7424b, with those of ``signoff run signoff/scf_bump.toml`` with 5 um units at commit e515262 in parentheses.
+The plan's bound for the deterministic release error is 2 mV at out, about 0.7 mV of it from section 1. The figures below are the fitted ones from ``signoff run signoff/scf_bump.toml -j 8`` on the extracted sections with 8 um units at commit dd3ff55, with those of ``signoff run signoff/scf_bump.toml`` with 5 um units at commit e515262 in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -388,61 +388,61 @@ The plan's bound for the deterministic release error is 2 mV at out, about 0.7 m
      - ff_cold
      - ff_hot
    * - Section 1, +0.8 V, 45 %
-     - -0.99 (-2.36)
-     - 0.66 (1.89)
-     - -0.65 (-1.90)
-     - -0.99 (-2.49)
-     - 0.56 (2.99)
+     - -1.15 (-2.36)
+     - 0.75 (1.89)
+     - -0.73 (-1.90)
+     - -1.14 (-2.49)
+     - 0.88 (2.99)
    * - Section 1, +0.8 V, 55 %
-     - -1.03 (-2.36)
-     - 0.50 (1.39)
-     - -0.64 (-1.94)
-     - -0.93 (-2.51)
-     - 0.28 (2.42)
+     - -1.23 (-2.36)
+     - 0.56 (1.39)
+     - -0.72 (-1.94)
+     - -1.10 (-2.51)
+     - 0.68 (2.42)
    * - Section 1, -0.8 V, 45 %
-     - -1.11 (-2.60)
-     - 0.50 (1.67)
-     - -0.76 (-2.05)
-     - -1.26 (-2.90)
-     - 0.35 (2.41)
+     - -1.30 (-2.60)
+     - 0.57 (1.67)
+     - -0.85 (-2.05)
+     - -1.31 (-2.90)
+     - 0.65 (2.41)
    * - Section 1, -0.8 V, 55 %
-     - -1.14 (-2.59)
-     - 0.34 (1.17)
-     - -0.76 (-2.06)
-     - -1.23 (-2.96)
-     - 0.07 (1.73)
+     - -1.38 (-2.59)
+     - 0.38 (1.17)
+     - -0.85 (-2.06)
+     - -1.27 (-2.96)
+     - 0.45 (1.73)
    * - Out, +0.8 V, 45 %
-     - 0.83 (1.90)
-     - -0.79 (-2.46)
-     - 0.53 (1.69)
-     - 0.91 (1.73)
-     - -0.93 (-3.95)
+     - 0.92 (1.90)
+     - -0.98 (-2.46)
+     - 0.61 (1.69)
+     - 1.01 (1.73)
+     - -1.17 (-3.95)
    * - Out, +0.8 V, 55 %
-     - 0.84 (1.92)
-     - -0.76 (-1.95)
-     - 0.53 (1.74)
-     - 0.94 (1.71)
-     - -0.66 (-3.26)
+     - 0.99 (1.92)
+     - -0.82 (-1.95)
+     - 0.60 (1.74)
+     - 1.05 (1.71)
+     - -0.86 (-3.26)
    * - Out, -0.8 V, 45 %
-     - 1.22 (2.59)
-     - -0.40 (-1.67)
-     - 0.87 (2.05)
-     - 1.31 (2.32)
-     - -0.35 (-3.02)
+     - 1.40 (2.59)
+     - -0.45 (-1.67)
+     - 0.96 (2.05)
+     - 1.47 (2.32)
+     - -0.53 (-3.02)
    * - Out, -0.8 V, 55 %
-     - 1.25 (2.59)
-     - -0.19 (-1.16)
-     - 0.87 (2.03)
-     - 1.30 (2.33)
-     - -0.06 (-2.36)
+     - 1.46 (2.59)
+     - -0.24 (-1.16)
+     - 0.96 (2.03)
+     - 1.49 (2.33)
+     - -0.26 (-2.36)
 
-With the 8.5 um units out holds its 2 mV in all 20 cases, the largest being 1.31 mV at ff_cold (din -0.8 V, 45 %). Section 1 still misses its 0.7 mV in 10 of 20 cases, at every case of tt and ff_cold and at ss_cold with din -0.8 V, by up to -1.26 mV at ff_cold (din -0.8 V, 45 %). Every term of the error is a charge on CR2, which has 2.8 times the capacitance, and the figures fell by a factor of 1.8 to 3.2 at tt, ss_cold and ff_cold. At the hot corners they fell further, and the duty moves them by up to 0.3 mV. The long run at tt (section_release_long in the same sign-off run) gives -1.100 mV and 1.223 mV directly against -1.112 mV and 1.216 mV fitted, a difference of -0.012 mV and -0.007 mV, inside both bars.
+With the 8 um units out holds its 2 mV in all 20 cases, the largest being 1.49 mV at ff_cold (din -0.8 V, 55 %). Section 1 still misses its 0.7 mV in 14 of 20 cases, at every case of tt, ss_cold and ff_cold and at ss_hot and ff_hot with din +0.8 V and 45 % duty, by up to -1.38 mV at tt (din -0.8 V, 55 %). Every term of the error is a charge on CR2, which has 2.5 times the capacitance, and the figures fell by a factor of 1.6 to 2.9 at tt, ss_cold and ff_cold. At the hot corners they fell by 2.4 to 9.2, and the duty moves them by up to 0.3 mV. The long run at tt (section_release_long in the same sign-off run) gives -1.264 mV and 1.411 mV directly against -1.296 mV and 1.404 mV fitted, a difference of -0.032 mV and -0.007 mV, inside both bars.
 
 With 5 um units at commit e515262 the input-sign term was already gone and what remained was about the schematic's error. Section 1 missed its 0.7 mV at every corner, by up to 2.99 mV at ff_hot (din +0.8 V, 45 %), and out missed its 2 mV in 11 of 20 cases, by up to -3.95 mV at the same place. At tt, ss_cold and ff_cold out lay within 0.6 mV of the hand-picked schematic's figures from ``aloe-sizer evaluate`` (+1.30 mV to +2.24 mV, "Width of the x hold's dummy" in "Switch cells"), and at the hot corners the leakage into x set the error. The long run at tt gave -2.568 mV and 2.612 mV directly against -2.605 mV and 2.587 mV fitted.
 
 On this machine, held to two cores (``taskset -c 4,5``, ``-j 2``), the bench at every corner took 97 s, of which each of its 20 runs spent 8.6 s to 10.1 s in ngspice. One 200-period run spent 30 s to 44 s in ngspice, and the former bench took 50.1 s for one condition at tt (``--at din=0.8 --at duty=0.45 -j 1``) where the short form took 14.0 s. The long bench took 35 s.
 
-With mismatch, 16 samples at tt and 45 % duty, each against its own fitted settled value (stretch row ``out_release_random`` in the sign-off run at commit 9f7424b), three sigma at out is 0.56 mV at din +0.8 V and 0.55 mV at -0.8 V about means of 0.72 mV and 1.17 mV, and in section 1 0.35 mV and 0.33 mV (from the samples' records of the same run). With 5 um units at commit e515262 three sigma at out was 1.43 mV and 1.53 mV about means of 1.79 mV and 2.40 mV. Before the redraw (``signoff sim signoff/scf_bump.toml section_release --corner tt --at duty=0.45 --samples 16 -j 2`` at commit 1bc5471) the sigma at out was 0.53 mV at both inputs (section 1 0.33 mV), and the 200-period form of the bench gave 0.51 mV (section 1 0.32 mV).
+With mismatch, 16 samples at tt and 45 % duty, each against its own fitted settled value (stretch row ``out_release_random`` in the sign-off run at commit dd3ff55), three sigma at out is 0.65 mV at din +0.8 V and 0.71 mV at -0.8 V about means of 0.80 mV and 1.26 mV, and in section 1 0.26 mV and 0.25 mV (from the samples' records of the same run). With 5 um units at commit e515262 three sigma at out was 1.43 mV and 1.53 mV about means of 1.79 mV and 2.40 mV. Before the redraw (``signoff sim signoff/scf_bump.toml section_release --corner tt --at duty=0.45 --samples 16 -j 2`` at commit 1bc5471) the sigma at out was 0.53 mV at both inputs (section 1 0.33 mV), and the 200-period form of the bench gave 0.51 mV (section 1 0.32 mV).
 
 On the schematic at tt, in the 200-period form of the bench, the error is much smaller and nearly the same at both inputs: -1.95 mV in section 1 and +1.81 mV at out at +0.8 V, -1.91 mV and +1.84 mV at -0.8 V (45 %). Making groups of switches ideal in that schematic run (a sw element with 5 kOhm closed, no channel charge) finds the term:
 
@@ -486,7 +486,7 @@ In the preset's last p1 the top plates sit on vcm, so x, b and c sum CR1 and CR2
 
 - the landing: each moving net's swing times its capacitance to x, b and c, over CR2 (vo and d with the output, a with the input, vi in section 2, the control lines at the full supply);
 - the settled value: the charge of p1e, p1eb, p2 and p2b on b and c, which every period leaves in the loop, over CR2;
-- out = e2 + g2 e1 with g2 = -2, at 3.6 V and with CR2 at the low capacitance corner (90.84 fF), at din +0.8 V and -0.8 V, held to the extraction line of 0.6 mV.
+- out = e2 + g2 e1 with g2 = -2, at 3.6 V and with CR2 at the low capacitance corner (230.68 fF with 8 um units in ``make check-preset`` at commit dd3ff55), at din +0.8 V and -0.8 V, held to the extraction line of 0.6 mV.
 
 The check gave these figures at out (``make check-preset``), the worse of the two inputs:
 
@@ -511,13 +511,13 @@ The check gave these figures at out (``make check-preset``), the worse of the tw
    * - e515262
      - ``scf_xswitch_s2`` balanced node by node
      - -0.272 (section errors -0.04 mV to +0.20 mV)
-   * - 9f7424b
-     - arrays of 8.5 um units
-     - -0.113 (section errors -0.04 mV to +0.07 mV)
+   * - dd3ff55
+     - arrays of 8 um units
+     - -0.120 (section errors -0.047 mV to +0.075 mV)
 
 Two steps of the table were found with the release bench. The gate trims balanced each pair over x, b and c, and the check without its settled term passed, but out_release at tt rose to +4.2 mV to +4.8 mV. Cancelling the control lines' wiring in the extracted netlist moved the preset's landing by 0.003 mV and the run's fitted settled value by 2.2 mV, and p1eb's 80 aF to b and c, with no p1e partner, accounts for it (3.3 V times 80 aF over 107 fF is 2.5 mV). The check has counted the settled value since, and ``scf_xswitch_s2`` was balanced to x and to y apart, which took out_release at tt to +1.9 mV to +2.6 mV.
 
-benches/section_cancel.py checks the prediction against the release bench at tt on the extracted sections. It runs the bench with the sections as extracted, with negative capacitors that cancel the wiring from vi, vo, a and d to x, b and c, and with the control lines' wiring cancelled as well, at both inputs, and then adds probe capacitors to the fully cancelled netlist. It compares the preset's landing (the first end-of-p1 sample after the release) where the landing is predicted, and the fitted release error where the settled value is. The figures come from ``taskset -c 5,6,7 signoff run signoff/scf_bump.toml -j 3`` at commit 9f7424b (8.5 um units), from ``signoff run signoff/scf_bump.toml`` at commit e515262, and from ``signoff sim signoff/scf_bump.toml section_cancel`` at commit e561747 on the sections of commit 2152812.
+benches/section_cancel.py checks the prediction against the release bench at tt on the extracted sections. It runs the bench with the sections as extracted, with negative capacitors that cancel the wiring from vi, vo, a and d to x, b and c, and with the control lines' wiring cancelled as well, at both inputs, and then adds probe capacitors to the fully cancelled netlist. It compares the preset's landing (the first end-of-p1 sample after the release) where the landing is predicted, and the fitted release error where the settled value is. The figures come from ``signoff run signoff/scf_bump.toml -j 8`` at commit dd3ff55 (8 um units), from ``signoff run signoff/scf_bump.toml`` at commit e515262, and from ``signoff sim signoff/scf_bump.toml section_cancel`` at commit e561747 on the sections of commit 2152812.
 
 .. list-table::
    :header-rows: 1
@@ -525,45 +525,45 @@ benches/section_cancel.py checks the prediction against the release bench at tt 
    * - Figure (tt)
      - Commit 2152812
      - Commit e515262
-     - Commit 9f7424b, 8.5 um units
+     - Commit dd3ff55, 8 um units
      - Row
    * - Section 1's input-sign term, as extracted (mV)
      - 2.856
      - 0.076
-     - 0.026
+     - 0.039
      - ``preset_sign1``
    * - The same, signal wiring cancelled (mV)
      - 0.049
      - 0.049
-     - 0.016
+     - 0.028
      - ``preset_cancelled_sign1``, within 0.3 mV
    * - Hand figure of the term, C vo/CR2, over the simulation
      - 1.065 (2.989 mV against 2.807 mV removed)
      - 1.058 (1 fF probe, 3.754 mV against 3.548 mV)
-     - 1.050 (1 fF probe, 1.333 mV against 1.269 mV)
+     - 1.051 (1 fF probe, 1.501 mV against 1.428 mV)
      - ``preset_sign1_hand``, 0.8 to 1.2
    * - p1e to x in section 1 against p1eb to x in section 2, 0.3 fF each, at out, predicted over simulated
      - 
      - 1.048 (27.87 mV against 26.58 mV)
-     - 1.047 (9.89 mV against 9.45 mV)
+     - 1.047 (11.14 mV against 10.64 mV)
      - ``preset_prediction``, 0.8 to 1.2
    * - p1e to x against p1eb to b in section 1, 0.3 fF each, at out, predicted over simulated
      - 
      - 1.100 (18.58 mV against 16.86 mV)
-     - 1.087 (6.60 mV against 6.07 mV)
+     - 1.087 (7.43 mV against 6.84 mV)
      - ``preset_settled``, 0.8 to 1.2
    * - Prediction at out for the sections as extracted, at 3.3 V and typical capacitance (mV)
      - +14.92 at din -0.8 V
      - +0.031 at din +0.8 V
-     - +0.077 at din +0.8 V, -0.097 at -0.8 V
+     - +0.080 at din +0.8 V, -0.103 at -0.8 V
      - ``preset_release_predicted``
    * - Release error at out removed by cancelling every counted coupling (mV)
      - +12.63 at din -0.8 V
      - -0.231 at din +0.8 V
-     - -0.058 at din +0.8 V, +0.021 at -0.8 V
+     - -0.065 at din +0.8 V, +0.023 at -0.8 V
      - ``preset_release_removed``
 
-The probes are large enough that a factor of 2 or a swapped sense falls far outside the rows' 0.8 to 1.2. With the 8.5 um units the same probes move the release about 2.8 times less, as the larger CR2 predicts, and every ratio stays within 9 % of 1. The settled value's probe reads 10 % high, because part of each edge falls while the switch still conducts, and that share goes to vcm. The check counts the whole edge.
+The probes are large enough that a factor of 2 or a swapped sense falls far outside the rows' 0.8 to 1.2. With the 8 um units the same probes move the release 2.5 times less, as the larger CR2 predicts, and every ratio stays within 9 % of 1. The settled value's probe reads 9 % to 10 % high, because part of each edge falls while the switch still conducts, and that share goes to vcm. The check counts the whole edge.
 
 Gain at 64 Hz
 -------------
@@ -574,7 +574,7 @@ benches/tone_fit.py takes each output 0.05 us before every fall of p1e, as the s
 
 The script fails with its reason, and prints no figure, when the record is missing, holds a line that is not a row of numbers or is shorter than one tone period, when p1e falls more than 1 % away from the 100 us of the target's clock, or when the input holds less than 1 mV of the tone or leaves more than 0.1 % of it unexplained by the fit.
 
-You run the bench at every corner on the extracted sections with ``signoff sim signoff/scf_bump.toml section_gain --out FOLDER``. The figures below come from ``taskset -c 5,6,7 signoff run signoff/scf_bump.toml -j 3`` with 8.5 um units at commit 9f7424b, with those of the 5 um units from ``taskset -c 5,6,7 signoff sim signoff/scf_bump.toml section_settle section_supply section_offset section_gain section_loop -j 3`` at commit e515262 in parentheses. The stretch rows ``section1_gain_64hz`` and ``section2_gain_64hz`` hold each error to the block's gain bound of 0.3 dB either way.
+You run the bench at every corner on the extracted sections with ``signoff sim signoff/scf_bump.toml section_gain --out FOLDER``. The figures below come from ``signoff run signoff/scf_bump.toml -j 8`` with 8 um units at commit dd3ff55, with those of the 5 um units from ``taskset -c 5,6,7 signoff sim signoff/scf_bump.toml section_settle section_supply section_offset section_gain section_loop -j 3`` at commit e515262 in parentheses. The stretch rows ``section1_gain_64hz`` and ``section2_gain_64hz`` hold each error to the block's gain bound of 0.3 dB either way.
 
 .. list-table::
    :header-rows: 1
@@ -586,31 +586,31 @@ You run the bench at every corner on the extracted sections with ``signoff sim s
      - ff_cold
      - ff_hot
    * - Section 1 gain error (dB)
-     - 0.0299 (0.0576)
-     - 0.0256 (0.0493)
-     - 0.0267 (0.0507)
-     - 0.0345 (0.0667)
-     - 0.0338 (0.0656)
+     - 0.0320 (0.0576)
+     - 0.0275 (0.0493)
+     - 0.0286 (0.0507)
+     - 0.0370 (0.0667)
+     - 0.0363 (0.0656)
    * - Section 2 gain error (dB)
-     - -0.0267 (-0.0483)
-     - -0.0243 (-0.0433)
-     - -0.0236 (-0.0425)
-     - -0.0301 (-0.0565)
-     - -0.0308 (-0.0573)
+     - -0.0286 (-0.0483)
+     - -0.0259 (-0.0433)
+     - -0.0252 (-0.0425)
+     - -0.0323 (-0.0565)
+     - -0.0330 (-0.0573)
    * - Section 1 phase error (degrees)
      - -0.10 (-0.21)
+     - -0.10 (-0.19)
      - -0.09 (-0.19)
-     - -0.08 (-0.19)
-     - -0.10 (-0.23)
-     - -0.11 (-0.24)
+     - -0.11 (-0.23)
+     - -0.12 (-0.24)
    * - Section 2 phase error (degrees)
-     - -0.11 (-0.19)
+     - -0.12 (-0.19)
      - -0.11 (-0.17)
      - -0.10 (-0.16)
-     - -0.12 (-0.21)
+     - -0.13 (-0.21)
      - -0.13 (-0.22)
 
-On the schematic at tt with 5 um units (``signoff sim signoff/scf_bump.toml section_gain --corner tt --schematic``, not repeated with 8.5 um units) the errors were -0.0003 dB and -0.0008 dB, and the phase errors -0.01 and -0.02 degrees. Most of the extracted error comes from the ratios. ``aloe-sizer check ratios`` on the extracted sections of commit 9f7424b finds CR1/C1 and CR2/C2 1.13 % to 1.25 % below the unit counts (1.88 % to 2.22 % with 5 um units), and those ratios give +0.031 dB and -0.025 dB at 64 Hz against +0.030 dB and -0.027 dB from the bench at tt. With 5 um units the extracted pole (0.9624 against 50/52) also left 0.2 mV to 0.3 mV rms of section 2's start in the fit, which moved its error by about 0.0005 dB at tt.
+On the schematic at tt with 5 um units (``signoff sim signoff/scf_bump.toml section_gain --corner tt --schematic``, not repeated with 8 um units) the errors were -0.0003 dB and -0.0008 dB, and the phase errors -0.01 and -0.02 degrees. Most of the extracted error comes from the ratios. ``aloe-sizer check ratios`` on the extracted arrays of commit dd3ff55 finds CR1/C1 and CR2/C2 1.21 % to 1.34 % below the unit counts (1.88 % to 2.22 % with 5 um units), and those ratios give +0.033 dB and -0.027 dB at 64 Hz in H(z) against +0.032 dB and -0.029 dB from the bench at tt. With 5 um units the extracted pole (0.9624 against 50/52) also left 0.2 mV to 0.3 mV rms of section 2's start in the fit, which moved its error by about 0.0005 dB at tt.
 
 Each run took about 55 s on one core with 5 um units, and the five corners took 2 min 52 s on two cores including the extraction.
 
@@ -643,7 +643,7 @@ The script expands the cells of each section in place, so that the schematic's i
 
 x has no DC path in p1, so an inductor of 1e15 H from vo to x closes the loop at DC. It moves the loop gain by less than 0.01 dB at 1 Hz. A 1 TOhm resistor, as in the op-amp's AC bench, would not do, because the junctions leak 9 pA into x and the plates joined to it at ff_hot after extraction, which would pull vo several volts away. The loop gain is read at 1 Hz, below the dominant pole near 30 Hz.
 
-The figures come from ``taskset -c 5,6,7 signoff run signoff/scf_bump.toml -j 3`` on the extracted sections with 8.5 um units at commit 9f7424b, with those of the 5 um units from ``taskset -c 5,6,7 signoff sim signoff/scf_bump.toml section_settle section_supply section_offset section_gain section_loop -j 3`` at commit e515262 in parentheses. Each is a stretch row of signoff/scf_bump.toml (``section1_pm_p1``, ``section1_loop_db_p1``, ``section1_ugf_p1`` and so on), so it is printed and gates nothing.
+The figures come from ``signoff run signoff/scf_bump.toml -j 8`` on the extracted sections with 8 um units at commit dd3ff55, with those of the 5 um units from ``taskset -c 5,6,7 signoff sim signoff/scf_bump.toml section_settle section_supply section_offset section_gain section_loop -j 3`` at commit e515262 in parentheses. Each is a stretch row of signoff/scf_bump.toml (``section1_pm_p1``, ``section1_loop_db_p1``, ``section1_ugf_p1`` and so on), so it is printed and gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -657,18 +657,18 @@ The figures come from ``taskset -c 5,6,7 signoff run signoff/scf_bump.toml -j 3`
      - ff_hot
    * - Section 1, p1, loop gain at 1 Hz (dB)
      - none
-     - 79.9 (79.7)
+     - 79.8 (79.7)
      - 76.1 (75.9)
      - 81.6 (81.4)
      - 82.4 (82.2)
      - 76.9 (76.7)
    * - Section 1, preset's p1, loop gain at 1 Hz (dB)
      - none
-     - 79.9 (77.7)
-     - 76.4 (74.4)
-     - 81.9 (79.9)
-     - 82.2 (79.8)
-     - 76.7 (74.2)
+     - 79.7 (77.7)
+     - 76.2 (74.4)
+     - 81.7 (79.9)
+     - 82.0 (79.8)
+     - 76.5 (74.2)
    * - Section 1, nulling phase, loop gain at 1 Hz (dB)
      - none
      - 76.3 (76.3)
@@ -678,46 +678,46 @@ The figures come from ``taskset -c 5,6,7 signoff run signoff/scf_bump.toml -j 3`
      - 74.6 (74.6)
    * - Section 1, p1, phase margin (deg)
      - at least 55
-     - 50.5 (54.6), missed
-     - 54.1 (57.8), missed
-     - 57.3 (56.1)
-     - 46.4 (50.9), missed
-     - 48.9 (54.7), missed
+     - 50.8 (54.6), missed
+     - 54.3 (57.8), missed
+     - 57.0 (56.1)
+     - 46.7 (50.9), missed
+     - 49.5 (54.7), missed
    * - Section 1, preset's p1, phase margin (deg)
      - at least 55
-     - 47.5 (59.4), missed
-     - 50.3 (60.8), missed
-     - 57.7 (60.9)
-     - 44.0 (57.7), missed
-     - 45.8 (60.9), missed
+     - 48.3 (59.4), missed
+     - 50.9 (60.8), missed
+     - 57.6 (60.9)
+     - 45.1 (57.7), missed
+     - 47.1 (60.9), missed
    * - Section 1, nulling phase, phase margin (deg)
      - at least 55
-     - 51.0 (57.2), missed
-     - 54.3 (60.3), missed
-     - 58.7 (59.2)
-     - 47.0 (53.4), missed
-     - 47.6 (54.7), missed
+     - 51.7 (57.2), missed
+     - 54.9 (60.3), missed
+     - 58.4 (59.2)
+     - 47.7 (53.4), missed
+     - 48.4 (54.7), missed
    * - Section 1, p1, unity-gain frequency (kHz)
      - none
-     - 212 (238)
-     - 147 (165)
-     - 241 (262)
-     - 299 (334)
-     - 188 (207)
+     - 217 (238)
+     - 150 (165)
+     - 243 (262)
+     - 305 (334)
+     - 191 (207)
    * - Section 1, preset's p1, unity-gain frequency (kHz)
      - none
-     - 186 (185)
-     - 132 (133)
+     - 189 (185)
+     - 133 (133)
      - 218 (211)
-     - 256 (249)
-     - 163 (154)
+     - 259 (249)
+     - 164 (154)
    * - Section 1, nulling phase, unity-gain frequency (kHz)
      - none
-     - 139 (163)
-     - 94 (109)
-     - 132 (153)
-     - 203 (239)
-     - 137 (160)
+     - 143 (163)
+     - 96 (109)
+     - 135 (153)
+     - 208 (239)
+     - 141 (160)
    * - Section 2, p1, loop gain at 1 Hz (dB)
      - none
      - 79.6 (79.4)
@@ -727,11 +727,11 @@ The figures come from ``taskset -c 5,6,7 signoff run signoff/scf_bump.toml -j 3`
      - 76.6 (76.4)
    * - Section 2, preset's p1, loop gain at 1 Hz (dB)
      - none
-     - 75.1 (73.8)
-     - 71.5 (70.3)
-     - 77.0 (75.8)
-     - 77.6 (76.0)
-     - 72.0 (70.5)
+     - 75.0 (73.8)
+     - 71.4 (70.3)
+     - 76.9 (75.8)
+     - 77.4 (76.0)
+     - 71.9 (70.5)
    * - Section 2, nulling phase, loop gain at 1 Hz (dB)
      - none
      - 76.3 (76.3)
@@ -741,52 +741,52 @@ The figures come from ``taskset -c 5,6,7 signoff run signoff/scf_bump.toml -j 3`
      - 74.6 (74.6)
    * - Section 2, p1, phase margin (deg)
      - at least 55
-     - 50.4 (55.0), missed
-     - 53.8 (58.1), missed
-     - 55.9 (56.0)
-     - 46.4 (51.5), missed
-     - 49.0 (55.3), missed
+     - 50.7 (55.0), missed
+     - 54.1 (58.1), missed
+     - 55.8 (56.0)
+     - 46.8 (51.5), missed
+     - 49.7 (55.3), missed
    * - Section 2, preset's p1, phase margin (deg)
      - at least 55
-     - 56.8 (68.1)
-     - 59.3 (69.6)
+     - 57.9 (68.1)
+     - 60.3 (69.6)
      - 64.8 (68.9)
-     - 53.8 (66.3), missed
-     - 56.2 (69.1)
+     - 55.0 (66.3)
+     - 57.6 (69.1)
    * - Section 2, nulling phase, phase margin (deg)
      - at least 55
-     - 51.0 (57.1), missed
-     - 54.3 (60.3), missed
-     - 58.6 (59.1)
-     - 47.0 (53.4), missed
-     - 47.6 (54.7), missed
+     - 51.6 (57.1), missed
+     - 54.9 (60.3), missed
+     - 58.4 (59.1)
+     - 47.7 (53.4), missed
+     - 48.4 (54.7), missed
    * - Section 2, p1, unity-gain frequency (kHz)
      - none
-     - 207 (231)
-     - 143 (160)
-     - 232 (254)
-     - 291 (324)
-     - 183 (201)
+     - 211 (231)
+     - 146 (160)
+     - 235 (254)
+     - 296 (324)
+     - 186 (201)
    * - Section 2, preset's p1, unity-gain frequency (kHz)
      - none
-     - 126 (127)
-     - 88 (89)
-     - 139 (143)
-     - 177 (175)
-     - 111 (107)
+     - 128 (127)
+     - 89 (89)
+     - 141 (143)
+     - 179 (175)
+     - 112 (107)
    * - Section 2, nulling phase, unity-gain frequency (kHz)
      - none
-     - 139 (163)
-     - 94 (109)
-     - 132 (153)
-     - 203 (238)
-     - 137 (160)
+     - 143 (163)
+     - 96 (109)
+     - 135 (153)
+     - 208 (238)
+     - 141 (160)
 
-With the 8.5 um units the phase margin in p1 misses the 55 degrees at every corner but ss_cold in both sections, down to 46.4 degrees at ff_cold (50.9 and 51.5 degrees with 5 um units). Inside the section out drives C2 in series with the rest of x, about 3.9 pF besides its 3 pF load, against about 1.4 pF with 5 um units, and the crossover in p1 falls from 238 kHz to 212 kHz at tt. The nulling loop misses at the same four corners, down to 47.0 degrees at ff_cold (53.4 degrees), because its output carries the 3 pF and C2 to the top plate held at vcm, about 10.5 pF against 5.7 pF. Section 1's preset p1 misses at the same four corners, down to 44.0 degrees at ff_cold (57.7 degrees). The wiring of x, b and c no longer lowers its feedback factor much against CR1 and CR2 of 8.5 um units, so its loop gain rises by 2.2 dB at tt and it approaches the schematic's case below. Section 2's preset p1 misses only at ff_cold (53.8 degrees). The op-amp was not resized for the larger load, and every miss is left to the sizing step (``aloe:tool:size``).
+With the 8 um units the phase margin in p1 misses the 55 degrees at every corner but ss_cold in both sections, down to 46.7 and 46.8 degrees at ff_cold (50.9 and 51.5 degrees with 5 um units). Inside the section out drives C2 in series with the rest of x, about 3.4 pF besides its 3 pF load, against about 1.4 pF with 5 um units, and the crossover in p1 falls from 238 kHz to 217 kHz at tt. The nulling loop misses at the same four corners, down to 47.7 degrees at ff_cold (53.4 degrees), because its output carries the 3 pF and C2 to the top plate held at vcm, about 9.7 pF against 5.7 pF. Section 1's preset p1 misses at the same four corners, down to 45.1 degrees at ff_cold (57.7 degrees). The wiring of x, b and c no longer lowers its feedback factor much against CR1 and CR2 of 8 um units, so its loop gain rises by 2.0 dB at tt and it approaches the schematic's case below. Section 2's preset p1 holds at every corner, with 55.04 degrees at ff_cold the least (66.3 degrees). The op-amp was not resized for the larger load, and every miss is left to the sizing step (``aloe:tool:size``).
 
 With 5 um units the phase margin in p1 missed at tt, ff_cold and ff_hot in both sections and lay 5.4 to 7.6 degrees below the op-amp's AC bench at the same corners ("Characterisation" in "scf_opamp"), which breaks its loop at out with a series source, so out drives only its 3 pF load there. The nulling loop missed at ff_cold and ff_hot, 1.1 to 2.9 degrees below the op-amp's nulling-loop bench without offset.
 
-The preset's p1 held at least 57.4 degrees after extraction with 5 um units. On the schematic with 5 um units, section 1 read only 50.8 degrees there at tt (``signoff sim signoff/scf_bump.toml section_loop --corner tt --schematic``, not repeated with 8.5 um units), because without wiring the feedback factor is CR2/(CR1 + CR2) = 2/3 and the loop crosses at 284 kHz. After extraction the wiring of x, b and c (about 100 fF) brought the loop gain down by 4.2 dB and the crossover to 196 kHz.
+The preset's p1 held at least 57.4 degrees after extraction with 5 um units. On the schematic with 5 um units, section 1 read only 50.8 degrees there at tt (``signoff sim signoff/scf_bump.toml section_loop --corner tt --schematic``, not repeated with 8 um units), because without wiring the feedback factor is CR2/(CR1 + CR2) = 2/3 and the loop crosses at 284 kHz. After extraction the wiring of x, b and c (about 100 fF) brought the loop gain down by 4.2 dB and the crossover to 196 kHz.
 
 Noise at release
 ----------------
@@ -802,7 +802,7 @@ In the preset's p1, x, b and c form one node, and CR2 alone feeds back, so the f
 
 ``aloe-sizer noise build/extracted/scf_section1.spice build/extracted/scf_section2.spice`` computes these figures after ``signoff extract signoff/scf_bump.toml scf_section1 scf_section2``. Each capacitance is the MIM units at the kit's nominal coefficients plus every extracted wiring capacitance of the sampled nets. The extraction holds no device capacitance, so the devices on x (24.2 fF) come from the noise run below, on the schematic at tt and 27 C, where x has no wiring. The junctions of the switches on b, c, t1 and t2 are not counted.
 
-The command gave these figures on signoff's extraction with 8.5 um units at commit 9f7424b (``make views checks``), in uV rms at vo, with those of the 5 um units at commit e515262 in parentheses.
+The command gave these figures on signoff's extraction with 8 um units at commit dd3ff55 (run as ``.venv/bin/python -m aloe_sizer noise`` on the two netlists that ``make views checks`` extracted), in uV rms at vo, with those of the 5 um units at commit e515262 in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -812,37 +812,37 @@ The command gave these figures on signoff's extraction with 8.5 um units at comm
      - Section 1, 125 C
      - Section 2, 27 C
      - Section 2, 125 C
-   * - x at the hold's opening (107.7 fF and 110.0 fF through 315.1 fF; 84.3 fF and 86.6 fF through 112.5 fF)
-     - 67.1 (166.2)
-     - 77.2 (191.4)
-     - 67.7 (168.4)
-     - 78.0 (193.9)
-   * - CR1 and CR2 at the end of the nulling phase (544.0 fF and 1014.1 fF through 315.1 fF; 220.3 fF and 387.9 fF through 112.5 fF)
-     - 150.7 (268.6)
-     - 173.6 (309.4)
-     - 205.8 (356.4)
-     - 237.0 (410.5)
-   * - C1 and C2 at the release (16,422 fF and 16,518 fF through 8,288 fF and 8,293 fF)
-     - 31.5 (52.8)
-     - 36.3 (60.8)
-     - 31.5 (53.0)
-     - 36.3 (61.0)
-   * - CR1 and CR2 at the end of the preset's p1 (559.5 fF and 1032.0 fF through 7,973 fF and 7,978 fF)
-     - 6.0 (10.8)
-     - 7.0 (12.4)
-     - 8.2 (14.2)
-     - 9.4 (16.3)
+   * - x at the hold's opening (104.4 fF and 106.6 fF through 279.9 fF; 84.3 fF and 86.6 fF through 112.5 fF)
+     - 74.3 (166.2)
+     - 85.6 (191.4)
+     - 75.1 (168.4)
+     - 86.5 (193.9)
+   * - CR1 and CR2 at the end of the nulling phase (488.4 fF and 905.9 fF through 279.9 fF; 220.3 fF and 387.9 fF through 112.5 fF)
+     - 160.7 (268.6)
+     - 185.1 (309.4)
+     - 218.9 (356.4)
+     - 252.1 (410.5)
+   * - C1 and C2 at the release (14,619 fF and 14,708 fF through 7,368 fF and 7,373 fF)
+     - 33.4 (52.8)
+     - 38.5 (60.8)
+     - 33.5 (53.0)
+     - 38.6 (61.0)
+   * - CR1 and CR2 at the end of the preset's p1 (503.2 fF and 923.1 fF through 7,088 fF and 7,093 fF)
+     - 6.4 (10.8)
+     - 7.4 (12.4)
+     - 8.7 (14.2)
+     - 10.0 (16.3)
    * - All four
-     - 168.0 (320.4)
-     - 193.5 (369.0)
-     - 219.1 (398.0)
-     - 252.3 (458.3)
+     - 180.3 (320.4)
+     - 207.7 (369.0)
+     - 234.0 (398.0)
+     - 269.5 (458.3)
 
-Section 1's charges of the nulling phase reach section 2 before its top plates rejoin x and pass it at its DC gain of 2. Its two later ones pass at section 2's high-frequency gain (C1 + CR1)/(C2 + CR2) of 1.038 ("Transfer of each sampling to out"). At out the noise was 733.5 uV rms at 27 C and 844.8 uV rms at 125 C in the run of the table, with every sampling then taken through the DC gain, so three sigma was 2.20 mV and 2.53 mV.
+Section 1's charges of the nulling phase reach section 2 before its top plates rejoin x and pass it at its DC gain of 2. Its two later ones pass at section 2's high-frequency gain (C1 + CR1)/(C2 + CR2) of 1.038 ("Transfer of each sampling to out"). At out the same run gives 426.0 uV rms at 27 C and 490.6 uV rms at 125 C, 1.278 mV and 1.472 mV at three sigma. The derive step predicted 1.455 mV at 125 C for the 8 um unit (``noise_mv`` in sizes/scf_bump_ratios.toml at commit dd3ff55), 1.1 % below that figure.
 
-The noise on CR1 and CR2 at the end of the nulling phase is still the largest term, and it falls about as the inverse square root of the units' capacitance (0.56 times the 5 um figure, against 0.60 for 2.8 times the capacitance). The term on x falls faster, by 0.40, because the feedback capacitance CR2 grows and the capacitance on x grows only by the longer trunk of x. Together with the random share measured above (0.56 mV at three sigma at out, "Release of the preset"), the noise at 125 C gives 1.49 mV in quadrature, inside the 1.8 mV line of the random and noise share in the plan (section "Random offset and noise at release"). The op-amp's own noise sampled at the release and the kT/C of the nulling stores (about 0.24 mV at out by the plan's estimate) are not counted, and the stores' term would take the sum to 1.51 mV.
+The noise on CR1 and CR2 at the end of the nulling phase is still the largest term, and it falls about as the inverse square root of the units' capacitance (0.60 and 0.61 times the 5 um figure, against 0.63 for 2.5 times the capacitance). The term on x falls faster, by 0.45, because the feedback capacitance CR2 grows and the capacitance on x grows only by the longer trunk of x. Together with the random share measured above (0.71 mV at three sigma at out, "Release of the preset"), the noise at 125 C gives 1.63 mV in quadrature, inside the 1.8 mV line of the random and noise share in the plan (section "Random offset and noise at release"). The op-amp's own noise sampled at the release and the kT/C of the nulling stores (about 0.24 mV at out by the plan's estimate) are not counted, and the stores' term would take the sum to 1.65 mV.
 
-tests/test_section_noise.py runs both schematic sections frozen in the nulling phase at tt, with S3 and S8 as resistors of 13.9 kOhm in place of the transmission gates, because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise. It integrates the noise from 1 Hz to 10 GHz, about 30 times the corner of the hold with x. Above 10 GHz the noise on x stays at a floor of about 0.3 nV per root Hz, which does not fall with frequency and which the integral would otherwise pick up without limit. The figures below come from ``taskset -c 5,6,7 make test`` with 8.5 um units (the tests of commit ab9c56d on the sizes of commit 9f7424b), with those of 5 um units in parentheses.
+tests/test_section_noise.py runs both schematic sections frozen in the nulling phase at tt, with S3 and S8 as resistors of 13.9 kOhm in place of the transmission gates, because the kit gives a fully-on nfet_g5v0d10v5 negative thermal noise. It integrates the noise from 1 Hz to 10 GHz, about 30 times the corner of the hold with x. Above 10 GHz the noise on x stays at a floor of about 0.3 nV per root Hz, which does not fall with frequency and which the integral would otherwise pick up without limit. The figures below come from ``taskset -c 6,7 .venv/bin/python -m pytest -s tests/test_section_noise.py -k "kt_over_c or device_capacitance"`` with 8 um units at commit dd3ff55, with those of 5 um units in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -858,20 +858,20 @@ tests/test_section_noise.py runs both schematic sections frozen in the nulling p
      - 476.6
      - 474.7
    * - Across CR1 of section 1, 1 unit
-     - 166.2 (278.9)
-     - 155.9 (260.4)
-     - 191.4 (321.2)
-     - 180.0 (300.7)
+     - 176.3 (278.9)
+     - 165.4 (260.4)
+     - 203.1 (321.2)
+     - 191.0 (300.7)
    * - Across CR1 of section 2, 4 units
-     - 83.1 (139.4)
-     - 78.1 (131.0)
-     - 95.7 (160.6)
-     - 90.2 (151.3)
+     - 88.2 (139.4)
+     - 82.9 (131.0)
+     - 101.6 (160.6)
+     - 95.7 (151.3)
    * - Across CR2, 2 units
-     - 117.5 (197.2)
-     - 110.4 (184.9)
-     - 135.3 (227.1)
-     - 127.5 (213.5)
+     - 124.7 (197.2)
+     - 117.1 (184.9)
+     - 143.6 (227.1)
+     - 135.3 (213.5)
 
 The noise across CR1 and CR2 lies 6 % to 7 % below sqrt(kT/C) of the units at both sides, because the parasitics of a and b (or c and d) add to the capacitance that the two switches see. The nulling-phase network of signoff's extraction of section 1 at tt, with its transmission gates as drawn (a run outside CI), gave 65.8 fF on x against 58.0 fF from the sum of the devices and the wiring with 5 um units, so the x figure may read about 7 % low. This added about 1 % to section 1's total, and was not run again.
 
@@ -976,14 +976,14 @@ The first sample after the release comes 0.75 us after join rises, when the loop
      - +0.362
      - +0.361
 
-The simulated figures come from ``pytest -s tests/test_section_noise.py`` at commit 9aa1483, held to two cores (``taskset -c 3,4``), and the calculated ones of section 1's late samplings at out from the corrected calculation. The file took 131 s, and its injection cases alone (``-k "injected or fitted"``, 16 release runs two at a time) 100 s. Every move at vo1 and every move of section 2 at out lies within 0.7 % of the calculation, and section 2's charges move vo1 by 5 uV at most. The nulling phase's charges, the two large terms, reach out at -2.00 times section 1's move, so section 2's DC gain holds for them. The fitted release figure of benches/section_post.py moves with them by the same amounts within 0.9 % (for example +18.819 mV at out for the charge on x of section 1, and -9.464 mV for that of section 2).
+The simulated figures come from ``pytest -s tests/test_section_noise.py`` at commit 9aa1483, with 5 um units, held to two cores (``taskset -c 3,4``), and the calculated ones of section 1's late samplings at out from the corrected calculation. The file took 131 s, and its injection cases alone (``-k "injected or fitted"``, 16 release runs two at a time) 100 s. Every move at vo1 and every move of section 2 at out lies within 0.7 % of the calculation, and section 2's charges move vo1 by 5 uV at most. The nulling phase's charges, the two large terms, reach out at -2.00 times section 1's move, so section 2's DC gain holds for them. The fitted release figure of benches/section_post.py moves with them by the same amounts within 0.9 % (for example +18.819 mV at out for the charge on x of section 1, and -9.464 mV for that of section 2).
 
 Section 1's two late samplings reach section 2 after its top plates have rejoined x, so section 2 passes them at its high-frequency gain. The first form of the calculation took every sampling through the DC gain of 2, and these four cases then read 0.52 to 0.53 of the calculated figure at out (+0.368 mV against +0.694 mV for t1), a miss of about 1.9 times in two small terms. The calculation was corrected, and the table gives the corrected figures, within 3 % of the simulation. The correction takes the noise at out on the extraction of commit e515262 from 2.263 mV to 2.246 mV at 27 C and from 2.606 mV to 2.587 mV at 125 C, at three sigma. The fitted figure cannot be compared for the late samplings, because its fit starts at the first sample, which does not hold their settled charge. In the same runs with 61 samples, every one at reltol 1e-6 (the test at commit fda795f, 280 s), the fitted figure moved at vo1 by -0.350 mV and -0.344 mV for t1 and t2 of section 1 and by +0.320 mV and +0.319 mV for x to b and x to c, whose first sample is still unmoved, against -0.361 mV and +0.375 mV calculated.
 
 Release budget
 --------------
 
-The plan splits the 5 mV start-up band at out into shares (section "Random offset and noise at release"). Each share below is the worst figure at out from the runs above, with the 8.5 um units at commit 9f7424b.
+The plan splits the 5 mV start-up band at out into shares (section "Random offset and noise at release"). Each share below is the worst figure at out from the runs above, with the 8 um units at commit dd3ff55.
 
 .. list-table::
    :header-rows: 1
@@ -994,15 +994,15 @@ The plan splits the 5 mV start-up band at out into shares (section "Random offse
      - From
    * - Deterministic, schematic and extraction together
      - 2.0
-     - 1.31 (ff_cold, din -0.8 V, 45 %)
+     - 1.49 (ff_cold, din -0.8 V, 55 %)
      - Release of the preset, extracted, fitted figure
    * - Deterministic, extraction alone
      - 0.6
-     - -0.113 predicted at 3.6 V
+     - -0.120 predicted at 3.6 V
      - ``aloe-sizer check coupling --preset``
    * - Random and noise, three sigma each, in quadrature
      - 1.8
-     - 1.49 (noise 1.386 at 125 C, random 0.56 at tt)
+     - 1.63 (noise 1.472 at 125 C, random 0.71 at tt)
      - Noise at release, and the release with 16 mismatch samples
    * - Hold
      - 0.6
@@ -1013,7 +1013,7 @@ The plan splits the 5 mV start-up band at out into shares (section "Random offse
      - 
      - 
 
-With 5 um units at commit e515262 the same figures were 3.95 mV (ff_hot), -0.272 mV, and 2.61 mV of noise with 1.53 mV of random error (3.0 mV in quadrature). Section 1 still misses its own 0.7 mV of the deterministic share in 10 of 20 cases, by up to -1.26 mV (``aloe:section:release``). The random share counts the op-amps' residual offset as the 16 samples draw it (``opamp_az_residual_random`` reads 0.081 mV at three sigma in the same run, against its bound of 0.25 mV), not at that bound.
+With 5 um units at commit e515262 the same figures were 3.95 mV (ff_hot), -0.272 mV, and 2.61 mV of noise with 1.53 mV of random error (3.0 mV in quadrature). Section 1 still misses its own 0.7 mV of the deterministic share in 14 of 20 cases, by up to -1.38 mV (``aloe:section:release``). The random share counts the op-amps' residual offset as the 16 samples draw it (``opamp_az_residual_random`` reads 0.081 mV at three sigma in the same run, against its bound of 0.25 mV), not at that bound.
 
 Tests
 -----
