@@ -68,7 +68,7 @@ The embedded target takes its fixed capacitances from `aloe-sizer noise build/ex
 | 7.5 | 117.43 | 1.570 | 0.940 | 1.830 |
 | 8 | 133.26 | 1.455 | 0.894 | 1.708 |
 
-The rows of 7.5 um and 8 um come from `aloe-sizer derive` at the commit that takes section 1's late samplings through section 2's high-frequency gain, which prints the chosen side and the next smaller one, and the row of 5 um from `aloe-sizer derive tests/cases/target_fixed_side.toml`, the same target with the side fixed at 5 um.
+The rows of 7.5 um and 8 um come from `aloe-sizer derive` at the commit that takes section 1's late samplings through section 2's high-frequency gain, which prints the chosen side and the next smaller one, and the row of 5 um from `aloe-sizer derive tests/cases/target_fixed_side.toml`, the same target with the side fixed at 5 um. The arrays and sections are drawn with the chosen 8 um units, and on their extraction (`signoff run signoff/scf_bump.toml` at commit dd3ff55) `aloe-sizer noise` gives 1.472 mV at 125 C against the predicted 1.455 mV, and the 16 mismatch samples of out_release_random 0.71 mV, so noise and random give 1.63 mV against the 1.8 mV line (a test holds the prediction to that extraction within 10 %).
 
 `derive` exits with status 1 and its reason, and writes nothing, when a zero or pole is not real and negative, when zeros and poles are not paired one for one, when the sign of the gain is not that of the cascade, when the sampled response of the unquantised ratios lies more than 0.1 dB from T(jw) at a check frequency (the clock is too low), when no rounding within max_units holds the 0.1 dB, when the unit's side or the smallest side of the search lies outside the kit's range, when no side up to the kit's largest fits the start-up line (it then gives the nearest side and its figure), or when the target file is missing or garbled, a start-up input among them. Otherwise it prints the ratio table, the unit, the start-up shares, the capacitors at the reference scale and the deviations at each check frequency, and writes two files:
 
