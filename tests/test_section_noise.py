@@ -1,16 +1,17 @@
-"""Noise at the release: the preset's sampled charges against the noise run and an ideal preset"""
+"""Noise at the release: the preset's sampled charges against the noise run, an ideal preset and injected charge"""
 
+import dataclasses
 import math
 
 import pytest
 
-from aloe_sizer import cli, extracted, kit, release, spice
+from aloe_sizer import cli, evaluate, extracted, kit, models, place, release, runner, sampling, spice
 from conftest import ROOT
-from figures import LIBRARY, VDD_TT, build_netlists, ngspice, printed
+from figures import LIBRARY, VDD_TT, bench_script, build_netlists, ngspice, printed
 from test_autozero import subcircuit
 
 COUNTS = {"1": {"C1": 50, "C2": 50, "CR1": 1, "CR2": 2}, "2": {"C1": 50, "C2": 50, "CR1": 4, "CR2": 2}}
-UNIT_F = kit.mim_unit_ff(5) * 1e-15
+UNIT_F = kit.mim_unit_ff(place.read_ratios(ROOT / "sizes" / "scf_bump_ratios.toml").unit_um) * 1e-15
 
 # nulling phase: p2 switches, the hold and the top plates' switches to vcm closed
 NULLING = "0 vdd vdd 0 0 vdd 0 vdd 0 vdd 0 vdd vdd"
@@ -230,4 +231,195 @@ def test_noise_command_by_hand(tmp_path, capsys):
     unit = extracted.mim_ff(5, 5, extracted.kit_coefficients()) * 1e-15
     hand = math.sqrt(kt(27) * (30e-15 + release.X_DEVICES_F)) / (2 * unit)
     assert f"{hand * 1e6:7.1f}" in next(line for line in text.splitlines() if "hold opens" in line)
-    assert "out, section 1 through a gain of 2:" in text
+    assert "out, section 1 through section 2's DC gain of 2 before its top plates rejoin x and its high-frequency gain of 1.038 after:" in text
+
+
+def test_predicted_capacitances_match_the_samplings():
+    # the pairs of test_samplings_by_hand, as units of 1 pF and the capacitance beside them
+    pairs = ideal_pairs("1")
+    pairs[frozenset(("c", "vss"))] = 0.25e-12
+    pairs[frozenset(("b", "c"))] = 0.1e-12
+    found = release.samplings(pairs, x_devices=0.5e-12)
+    fixed = ((0.5e-12, 0.0), (0.25e-12, 0.0), (0.0, 0.0), (0.45e-12, 0.0))
+    predicted = release.predicted(COUNTS["1"], 1e-12, fixed)
+    print("samplings, pF: " + ", ".join(f"{a * 1e12:g} through {b * 1e12:g}" for a, b in predicted))
+    assert [value for pair in predicted for value in pair] == pytest.approx([value for pair in found for value in pair])
+
+
+def test_predicted_needs_every_sampling():
+    with pytest.raises(ValueError):
+        release.predicted(COUNTS["1"], 1e-12, ((0.5e-12, 0.0),) * 3)
+
+
+def test_section_1_passes_through_section_2_gain():
+    # 1 pF feedback and unequal samplings, so that a swap of the sections or gains shows; the nulling
+    # phase's samplings pass at the DC gain and the late ones at the high-frequency gain
+    first = [(1e-13, 1e-12)] * 4
+    second = [(4e-13, 1e-12)] * 4
+    one, four = release.sigma_v(1e-13, 1e-12, 27), release.sigma_v(4e-13, 1e-12, 27)
+    expected = math.sqrt(2 * (5 * one) ** 2 + 2 * (1.5 * one) ** 2 + 4 * four ** 2)
+    assert release.out_sigma([first, second], [(9, 9), (5, 1.5)], 27) == pytest.approx(expected)
+    swapped = math.sqrt(2 * (2 * four) ** 2 + 2 * (1.2 * four) ** 2 + 4 * one ** 2)
+    assert release.out_sigma([second, first], [(9, 9), (2, 1.2)], 27) == pytest.approx(swapped)
+    with pytest.raises(ValueError):
+        release.out_sigma([first, second], [(2, 1)], 27)
+
+
+def test_late_samplings_take_the_high_frequency_gain():
+    later = [(2.0, 54 / 52)]
+    assert [release.transfer(later, sampling) for sampling in range(4)] == pytest.approx([2.0, 2.0, 54 / 52, 54 / 52])
+    assert release.transfer([], 3) == 1.0
+    assert release.section_gains({"C1": 50, "C2": 50, "CR1": 4, "CR2": 2}) == pytest.approx((2.0, 54 / 52))
+
+
+# 1 fC in a 10 ns pulse, 40 ns after the sampling's edge has ended
+CHARGE_C = 1e-15
+PULSE = "pulse(0 {{{charge:g}/10n}} {{{edge} + edge + 40n}} 1n 1n 9n 1)"
+
+# Each injection names its sampling in release.SAMPLINGS, the node the current leaves (0 for ground),
+# the node it enters, and the start of the sampling's edge in the release bench's own parameters.
+INJECTIONS = {
+    "x": (0, "0", "x", "nulled + 0.3u"),
+    "b": (1, "0", "b", "p2_start + p2_width"),
+    "c": (1, "0", "c", "p2_start + p2_width"),
+    "t1": (2, "0", "t1", "release"),
+    "t2": (2, "0", "t2", "release"),
+    "x to b": (3, "x", "b", "period + gap + p1_width - early"),
+    "x to c": (3, "x", "c", "period + gap + p1_width - early"),
+}
+INSTANCES = {"1": "xone", "2": "xtwo"}
+
+# The first end-of-p1 sample comes 0.75 us after join rises, before the loop has settled the top
+# plates' charge, and before p1e falls. The late samplings are therefore compared one period later,
+# after one period of the section's own decay.
+COMPARED_SAMPLE = {0: 0, 1: 0, 2: 1, 3: 1}
+
+def injection_line(section, name):
+    _, source, sink, edge = INJECTIONS[name]
+    nodes = [node if node == "0" else f"{INSTANCES[section]}.{node}" for node in (source, sink)]
+    return f"iinject {' '.join(nodes)} {PULSE.format(charge=CHARGE_C, edge=edge)}\n"
+
+
+def schematic_section(text, section):
+    """A schematic section as the noise calculation reads an extracted one: its array's MIM units
+    under the section's net names, with no wiring."""
+    found = spice.definitions(spice.joined_lines(text))
+    ports, body = found[f"scf_caparray{section}"]
+    instance = next(line for line in found[f"scf_section{section}"][1] if line.split()[0] == "xarr")
+    assert instance.split()[1:-1] == ports, "the array's ports must carry the section's net names"
+    mims = []
+    for line in body:
+        _, nodes, _, rest = spice.element(line)
+        parameters = dict(word.lower().split("=", 1) for word in rest.split())
+        mims.append((*nodes[:2], extracted.value(parameters["w"]), extracted.value(parameters["l"])))
+    return extracted.Netlist(ROOT / "build" / "xschem" / f"scf_section{section}.spice", f"scf_section{section}",
+                             ports, set(ports), mims, {})
+
+
+def calculated_mv(text, section, name):
+    """vo1 and out in mV as the noise calculation refers the charge (1 fC over the sampling's feedback
+    capacitance, section 1 through section 2 by the calculation's transfer), and the feedback capacitance in F."""
+    coefficients = extracted.kit_coefficients()
+    which, source, _, _ = INJECTIONS[name]
+    pairs = release.pairs_of(schematic_section(text, section), coefficients)
+    feedback = release.samplings(pairs)[which][1]
+
+    # charge left on the summing node, which the loop moves onto the feedback capacitance
+    left = CHARGE_C if source == "0" else -CHARGE_C
+    vo = -1e3 * left / feedback
+    if section == "1":
+        gain = release.transfer([release.gains_of(schematic_section(text, "2"), coefficients)], which)
+        return {"1": vo, "out": -gain * vo}, feedback
+    return {"1": 0.0, "out": vo}, feedback
+
+
+def late(name):
+    return INJECTIONS[name][0] >= 2
+
+
+@pytest.fixture(scope="module")
+def injected(tmp_path_factory):
+    """The evaluate step's release deck at tt, din +0.8 V and 45 % duty, without a charge and with each
+    injection: the schematic text, the pole, and each case's end-of-p1 samples and release figures."""
+    build_netlists(["scf_section1", "scf_section2"])
+    text = evaluate.netlist(evaluate.read_design(ROOT / "sizes" / "scf_opamp.toml"), ROOT / "build" / "xschem")
+    counts = {section: evaluate.array_counts(text, f"scf_caparray{section}") for section in "12"}
+    corner = models.chosen(models.corners(), ["tt"])[0]
+    header = models.header(corner)
+    post = bench_script("section_post")
+
+    # Run the nulling phase's charges at the evaluate step's reltol of 1e-5 over the fit's samples.
+    # The late charges leave only 0.36 mV, and at 1e-5 two runs differ by about 20 uV from sample to
+    # sample, so they run at 1e-6 and stop after the sample they are compared at.
+    cases = {"none": ("", False), "none_late": ("", True)}
+    cases.update({f"{section}_{name.replace(' ', '_')}": (injection_line(section, name), late(name))
+                  for section in "12" for name in INJECTIONS})
+    runs = []
+    for case, (line, short) in cases.items():
+        samples = max(COMPARED_SAMPLE.values()) + 1 if short else post.FIT_SAMPLES
+        run = evaluate.release_run(corner, header, text + line, 0.8, 0.45, samples=samples)
+        assert run.deck.count(".options reltol=1e-5\n") == 1
+        deck = run.deck.replace(".options reltol=1e-5\n", ".options reltol=1e-6\n") if short else run.deck
+        runs.append(dataclasses.replace(run, name=case, deck=deck))
+    print(f"running {len(runs)} release runs at tt, two at a time", flush=True)
+    results = runner.simulate(runs, tmp_path_factory.mktemp("inject"), jobs=2,
+                              progress=lambda name: print(f"{name} done", flush=True))
+
+    found = {}
+    for case, (_, short) in cases.items():
+        result = results[case]
+        record = {"time": result.vector("time").real, "p1e": result.vector("v(p1e)").real,
+                  "vo1": result.vector("v(vo1)").real, "vo2": result.vector("v(vo2)").real}
+        p, samples = post.release_samples(record, counts, post.RELEASE_AFTER_S)
+        found[case] = (samples, None if short else post.release(record, counts, post.RELEASE_AFTER_S))
+    return text, p, found
+
+
+def moved_mv(found, section, name):
+    """Each output's end-of-p1 samples with the charge less those without it, and for the nulling
+    phase's charges the same difference of the release figures, in mV."""
+    samples, figures = found[f"{section}_{name.replace(' ', '_')}"]
+    base_samples, base_figures = found["none_late" if late(name) else "none"]
+    moved = {}
+    for output in ("1", "out"):
+        count = min(len(samples[output]), len(base_samples[output]))
+        figure = None if figures is None else figures[f"release{output}_mv"] - base_figures[f"release{output}_mv"]
+        moved[output] = (1e3 * (samples[output][:count] - base_samples[output][:count]), figure)
+    return moved
+
+
+def own_output(calculated, section):
+    """The move of the injected section's own output, which sets the bar where the other one stays still."""
+    return calculated["1" if section == "1" else "out"]
+
+
+INJECTION_CASES = [pytest.param(section, name, output, id=f"{section}-{name.replace(' ', '_')}-{output}")
+                   for section in "12" for name in INJECTIONS for output in ("1", "out")]
+
+
+@pytest.mark.parametrize("section, name, output", INJECTION_CASES)
+def test_injected_charge_moves_the_sample_as_the_calculation_refers_it(injected, section, name, output):
+    # Within 10 %: a gain of 1 in place of 2 is 50 % off, and a swapped sign 200 %.
+    text, p, found = injected
+    calculated, feedback = calculated_mv(text, section, name)
+    index = COMPARED_SAMPLE[INJECTIONS[name][0]]
+    expected = {key: value * p ** index for key, value in calculated.items()}
+    samples, figure = moved_mv(found, section, name)[output]
+    label = "vo1" if output == "1" else "out"
+    print(f"section {section}, 1 fC {name} through {feedback * 1e15:.1f} fF: {label} moves {samples[0]:+.4f} mV "
+          f"at the first sample, {samples[index]:+.4f} mV at sample {index} against {expected[output]:+.4f} mV"
+          + ("" if figure is None else f", fitted release figure {figure:+.4f} mV"))
+    assert samples[index] == pytest.approx(expected[output], rel=0.1, abs=0.1 * abs(own_output(expected, section)))
+
+
+@pytest.mark.parametrize("output", ["1", "out"])
+@pytest.mark.parametrize("section", ["1", "2"])
+@pytest.mark.parametrize("name", [name for name in INJECTIONS if not late(name)])
+def test_nulling_charge_moves_the_fitted_release_figure(injected, section, name, output):
+    # The fit starts at the first sample, which the nulling phase's charges have reached and settled.
+    text, _, found = injected
+    calculated, _ = calculated_mv(text, section, name)
+    figure = moved_mv(found, section, name)[output][1]
+    print(f"section {section}, 1 fC on {name}: the fitted release figure at {'vo1' if output == '1' else 'out'} "
+          f"moves {figure:+.4f} mV against {calculated[output]:+.4f} mV")
+    assert figure == pytest.approx(calculated[output], rel=0.1, abs=0.1 * abs(own_output(calculated, section)))
