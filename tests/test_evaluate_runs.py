@@ -100,10 +100,9 @@ def test_phase_margins_match_the_loop_bench(lone, benches):
             assert ours == pytest.approx(theirs, abs=0.5)
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss aloe:test:release_evaluate_tt: with 8.5 um units the release errors at "
-                   "tt are below 1.2 mV, and the evaluation's 30-sample fit and the bench's 61-sample fit lie more than 25 % apart at out "
-                   "(0.583 mV against 0.894 mV at din +0.8 V and 55 % duty, 1.121 mV against 0.790 mV at -0.8 V and 55 %); "
-                   "section 1 lies within 0.23 mV")
+@pytest.mark.xfail(strict=False, reason="listed miss aloe:test:release_evaluate_tt: with 8 um units the release errors at "
+                   "tt are below 1.5 mV, and the evaluation's 30-sample fit and the bench's 61-sample fit lie more than 25 % apart at out "
+                   "(0.686 mV against 0.951 mV at din +0.8 V and 45 % duty); section 1 lies within 0.07 mV there (-0.963 mV against -1.029 mV)")
 def test_release_errors_match_the_release_bench(lone, benches):
     """The bench runs 200 periods at ngspice's default tolerance, so only a factor or a sign is caught here;
     the fit itself is compared with a long run at the same tolerance below."""
