@@ -191,7 +191,9 @@ The table below is the output of ``aloe-sizer evaluate sizes/scf_opamp.toml --jo
 
 The hand-picked design misses two constraints. The release error at out reaches -4.10 mV at ff_hot (din +0.8 V) against 2 mV, and the phase margin falls to 48.0 degrees at ff_cold, in section 1's preset p1 (50.8 degrees at tt), against 55. The offset sigma from the Pelgrom table is 9.04 mV at tt, so 36.2 mV was injected in the nulling runs. The 45 runs took 97 s, and ngspice spent 367 s of CPU in them, of which 26 s (7 %) went to reading, expanding and parsing the netlist and the model cards, as ngspice's rusage reports them. Because loading is this small a share, the tool loads the kit's whole library section and no subset of it (finding M11).
 
+The table and the paragraph above are for 5 um units. With the 8 um units that derive chose, the same command (at commit dd3ff55, held to three cores with ``--jobs 3``, 100 s) gives the hand-picked op-amp these worst corners: settle 22.45 us (ss_hot), release error 1.183 mV at out (tt), which now holds both the printed 2 mV and the plan's schematic line of 1.4 mV, settled offset 1.609 mV (ff_hot) and phase margin 40.94 degrees (ff_cold, section 1's preset p1), which misses by 14.1 degrees, because out drives 2.5 times the capacitance. Gain, offset, nulling, swing and supply do not depend on the unit and read as in the table.
+
 Comparisons
 -----------
 
-tests/test_evaluate_runs.py runs ``aloe-sizer evaluate`` at tt, as CI does, and compares it with the section benches run by ``signoff sim --schematic`` at tt without mismatch samples. The settle times (13.93 us and 14.43 us) and the six phase margins agree to the printed digits. The release bench runs 60 periods at ngspice's default tolerance and fits them, and its figures lie within 25 % of the evaluate step's (section 1 -2.07 mV against -2.26 mV at din +0.8 V and 45 % duty, at the commit that shortened the release bench). A 200-period run at the evaluate step's own tolerance (din -0.8 V, 45 % duty) gives -2.074 mV for section 1 and 1.939 mV at out, against -2.209 mV and 2.015 mV from the fit, within the 0.2 mV that the test allows. The supply of both sections (4.406 uA against 4.410 uA), the systematic offset (0.0728 mV) and the nulling residual at four sigma (-0.0131 mV against -0.0136 mV at 37 mV) agree with the supply, op-amp and nulling benches, and the open-loop gain in section 1 (86.65 dB) equals that of the op-amp alone driven differentially. The op-amp's AC bench reads 87.34 dB, because its input common mode moves with half the output, so that comparison is a listed miss (``aloe:test:opamp_gain_common_mode``). The settled offset agrees with the offset bench at ss_hot within 25 % (3.10 mV against 2.63 mV at din +0.8 V). At tt the offset is a fraction of a millivolt and the three figures differ (the fit -0.69 mV, a 200-period run at reltol 1e-5 -0.98 mV, the bench at its default tolerance -1.27 mV), so that comparison is a listed miss (``aloe:test:settled_offset_tt``). The 30-sample fit leaves out a slow drift of out that a 200-period run still shows between periods 100 and 150 (-0.19 mV), and 60 samples bring the fitted settled value within 0.09 mV of the long run's. The drift stays (-0.14 mV) with gmin lowered from 1e-15 to 1e-18, so it is not the simulator's leakage of the stores, and its source is not found yet. The same file runs two evaluations at once and checks that their figures equal those of the lone one, and that a missing ngspice, a crashed run and a garbled sizes file fail with their reason. tests/test_evaluate.py holds the worst-corner choice, the bounds, the phase margin of a two-pole loop against its hand figure and the swing and release fits on made-up records.
+tests/test_evaluate_runs.py runs ``aloe-sizer evaluate`` at tt, as CI does, and compares it with the section benches run by ``signoff sim --schematic`` at tt without mismatch samples. The settle times (13.93 us and 14.43 us) and the six phase margins agree to the printed digits. The release bench runs 60 periods at ngspice's default tolerance and fits them, and its figures lay within 25 % of the evaluate step's with 5 um units (section 1 -2.07 mV against -2.26 mV at din +0.8 V and 45 % duty, at the commit that shortened the release bench). With 8 um units the errors at tt are small and out lies 28 % apart (0.951 mV from the bench against 0.686 mV at din +0.8 V and 45 %), a listed miss (``aloe:test:release_evaluate_tt``). A 200-period run at the evaluate step's own tolerance (din -0.8 V, 45 % duty) gives -2.074 mV for section 1 and 1.939 mV at out, against -2.209 mV and 2.015 mV from the fit, within the 0.2 mV that the test allows. The supply of both sections (4.406 uA against 4.410 uA), the systematic offset (0.0728 mV) and the nulling residual at four sigma (-0.0131 mV against -0.0136 mV at 37 mV) agree with the supply, op-amp and nulling benches, and the open-loop gain in section 1 (86.65 dB) equals that of the op-amp alone driven differentially. The op-amp's AC bench reads 87.34 dB, because its input common mode moves with half the output, so that comparison is a listed miss (``aloe:test:opamp_gain_common_mode``). The settled offset agrees with the offset bench at ss_hot within 25 % (3.10 mV against 2.63 mV at din +0.8 V). At tt the offset is a fraction of a millivolt and the three figures differ (the fit -0.69 mV, a 200-period run at reltol 1e-5 -0.98 mV, the bench at its default tolerance -1.27 mV), so that comparison is a listed miss (``aloe:test:settled_offset_tt``). The 30-sample fit leaves out a slow drift of out that a 200-period run still shows between periods 100 and 150 (-0.19 mV), and 60 samples bring the fitted settled value within 0.09 mV of the long run's. The drift stays (-0.14 mV) with gmin lowered from 1e-15 to 1e-18, so it is not the simulator's leakage of the stores, and its source is not found yet. The same file runs two evaluations at once and checks that their figures equal those of the lone one, and that a missing ngspice, a crashed run and a garbled sizes file fail with their reason. tests/test_evaluate.py holds the worst-corner choice, the bounds, the phase margin of a two-pole loop against its hand figure and the swing and release fits on made-up records.
