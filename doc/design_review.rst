@@ -46,7 +46,7 @@ This table follows each finding of the design review of the scf_bump plan to the
      - Wiring between the driven and the x-side plates of the CR units adds capacitance to CR, 0.115 dB per fF at 20 Hz.
      - Serious
      - Driven-side wiring leaves each array on one side and x-side wiring on the other.
-     - The arrays ``scf_caparray1`` and ``scf_caparray2`` take the driven-side nets out to the south and the x-side nets (t1, t2, b and c) on metal4 and metal5 to the north (doc/scf_caparray.rst), and the sections keep the driven-side switches and buses south of the array and the x-side ones north (doc/scf_section.rst). ``aloe-sizer check coupling``, run by CI on signoff's extraction of both arrays and both sections, holds every capacitance from a, d, vi or vo to b, c, t1, t2 or x outside a capacitor's own plates within 0.5 fF (largest 0.056 fF, d to t1 in section 1, and 0.047 fF, a to t1 in section 2), and ``aloe-sizer check ratios`` counts the rest into the capacitors and holds the extracted cascade within 0.1 dB of the drawn units (+0.054 dB at 20 Hz); the figures are from ``make checks`` at commit e515262. tests/test_extracted.py has the 0.49 fF and 0.51 fF cases for an array and for a section and the drawn C1 against the hand calculation. The gain row is ``scf_bump:spec:gain_20hz``.
+     - The arrays ``scf_caparray1`` and ``scf_caparray2`` take the driven-side nets out to the south and the x-side nets (t1, t2, b and c) on metal4 and metal5 to the north (doc/scf_caparray.rst), and the sections keep the driven-side switches and buses south of the array and the x-side ones north (doc/scf_section.rst). ``aloe-sizer check coupling``, run by CI on signoff's extraction of both arrays and both sections, holds every capacitance from a, d, vi or vo to b, c, t1, t2 or x outside a capacitor's own plates within 0.5 fF (largest 0.056 fF, d to t1 in section 1, and 0.048 fF, a to t1 in section 2), and ``aloe-sizer check ratios`` counts the rest into the capacitors and holds the extracted cascade within 0.1 dB of the drawn units (+0.027 dB at 20 Hz); the figures are from ``make checks`` at commit dd3ff55, with 8 um units. tests/test_extracted.py has the 0.49 fF and 0.51 fF cases for an array and for a section and the drawn C1 against the hand calculation. The gain row is ``scf_bump:spec:gain_20hz``.
    * - M1
      - A frozen output reads a settle time of 0 us.
      - Minor
