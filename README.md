@@ -14,7 +14,7 @@ Run every test:
 
     make test
 
-`.ci/run` on a clean clone with an empty HOME, held to two cores of this machine with `taskset`, took 1516 s, of which 568 s went to the tests (most of them the evaluate step's runs and the section benches it is compared with) and most of the rest to the benches of the sign-off, whose release bench now runs 60 periods after the release and fits the decay, with one 200-period run at tt (run at commit 92cab27, which redrew the sections' summing node).
+`.ci/run` on a clean clone with an empty HOME, held to two cores of this machine with `taskset`, took 1511 s, of which 653 s went to the tests (most of them the evaluate step's runs, the section benches it is compared with and the noise calculation's injection runs) and most of the rest to the benches of the sign-off, whose release bench runs 60 periods after the release and fits the decay, with one 200-period run at tt (run at commit e950807, with the 8 um units that derive chose).
 
 `make views` builds the schematic netlists (xschem, into build/xschem) and the layouts (Magic, into build/layout) from the sizes files under sizes/. `.ci/run` runs `make test`, builds the views and runs the sign-off.
 
