@@ -4,7 +4,7 @@ import dataclasses
 import re
 from pathlib import Path
 
-from . import derive, kit, spice, tomlfile
+from . import derive, kit, models, spice, tomlfile
 
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -286,8 +286,6 @@ def passive_coefficients(passives, name="sky130"):
 
 def preset_conditions(limits=None):
     """Highest vdd of the specification's corners, and its lowest capacitance corner's passives."""
-    from . import models
-
     corners = models.corners(limits or models.LIMITS)
     caps = {corner.cap for corner in corners}
     passives = "low" if "low" in caps else "typical"

@@ -6,10 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from aloe_sizer import extracted, sampling, spice
-from section_post import SECTIONS, read_release, unit_counts
+from section_post import REPEATED, SECTIONS, read_release, release_samples, unit_counts
 
 CELLS = {"1": "scf_section1", "2": "scf_section2"}
 DECK = Path("benches/section_release.sp")
@@ -107,23 +105,21 @@ def deck(header, netlist, din):
     return f"{lines[0]}, couplings to the summing node cancelled\n.include {header}\n.include {netlist}\n{body}\n"
 
 
-def release_errors(record, p):
+def release_errors(record, counts):
     """The first release error of section 1 and at out in V, against each run's fitted settled value, and
     the preset's landing value (landing1, landingout), the first sample itself."""
-    times = sampling.end_of_p1(record["time"], record["p1e"])
-    times = times[times > RELEASE_AFTER_S]
-    if len(times) < PERIODS - 2:
-        fail(f"{len(times)} end-of-p1 samples after the release, fewer than {PERIODS - 2}")
+    p, samples = release_samples(record, counts, RELEASE_AFTER_S)
     found = {}
-    for name, output, repeated in (("1", "vo1", False), ("out", "vo2", True)):
-        samples = np.interp(times, record["time"], record[output])
-        constant, first, _ = sampling.mode_fit(samples, p, repeated)
-        found[name] = samples[0] - constant
-        found[f"landing{name}"] = samples[0]
+    for name, repeated in REPEATED.items():
+        if len(samples[name]) < PERIODS - 2:
+            fail(f"{len(samples[name])} end-of-p1 samples after the release, fewer than {PERIODS - 2}")
+        constant, _, _ = sampling.mode_fit(samples[name], p, repeated)
+        found[name] = samples[name][0] - constant
+        found[f"landing{name}"] = samples[name][0]
     return found
 
 
-def run(folder, header, netlist, din, p):
+def run(folder, header, netlist, din, counts):
     path = folder / "release.sp"
     path.write_text(deck(header, netlist, din))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -131,7 +127,7 @@ def run(folder, header, netlist, din, p):
     (folder / "release.log").write_text(result.stdout + result.stderr)
     if result.returncode:
         fail(f"ngspice failed with {result.returncode}, see {folder / 'release.log'}")
-    return release_errors(read_release(folder / "release.txt"), p)
+    return release_errors(read_release(folder / "release.txt"), counts)
 
 
 def sections_of(netlists):
@@ -167,7 +163,7 @@ def main():
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     log(os.environ.get("SIGNOFF_CORNER", ""))
     netlists = cells(text, folder)
-    p = sampling.pole(unit_counts(SECTIONS["1"]))
+    counts = {section: unit_counts(path) for section, path in SECTIONS.items()}
 
     # run each variant at both inputs
     errors = {}
@@ -179,7 +175,7 @@ def main():
         for din in DIN_V:
             run_folder = folder / f"{name}_{din:+g}"
             run_folder.mkdir(exist_ok=True)
-            errors[name, din] = run(run_folder, header, netlist, din, p)
+            errors[name, din] = run(run_folder, header, netlist, din, counts)
             log(f"{name}, din {din:+g} V: section 1 {errors[name, din]['1'] * 1e3:+.3f} mV, "
                 f"out {errors[name, din]['out'] * 1e3:+.3f} mV")
 
@@ -206,7 +202,7 @@ def main():
         for din in inputs:
             run_folder = folder / f"probe_{name}_{din:+g}"
             run_folder.mkdir(exist_ok=True)
-            errors[f"probe_{name}", din] = run(run_folder, header, netlist, din, p)
+            errors[f"probe_{name}", din] = run(run_folder, header, netlist, din, counts)
 
     # section 1's input-sign term from vo to x, by hand and simulated
     vo_probe = probed(sections, dict(PROBES[0][1]))

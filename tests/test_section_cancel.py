@@ -8,7 +8,7 @@ from figures import bench_script
 from test_sections import modes, release_record
 
 cancel = bench_script("section_cancel")
-POLE = 50 / 52
+COUNTS = {"1": {"C1": 50, "C2": 50, "CR1": 1, "CR2": 2}, "2": {"C1": 50, "C2": 50, "CR1": 4, "CR2": 2}}
 
 
 def _netlist(extra_one=(), extra_two=()):
@@ -77,7 +77,7 @@ def test_release_errors_are_the_first_samples_against_the_fit(tmp_path):
     count = cancel.PERIODS
     one = modes(1.25, -1.5e-3, 0.0, count=count)
     two = modes(2.05, 0.7e-3, 1e-4, count=count)
-    found = cancel.release_errors(cancel.read_release(release_record(tmp_path / "release.txt", one, two)), POLE)
+    found = cancel.release_errors(cancel.read_release(release_record(tmp_path / "release.txt", one, two)), COUNTS)
     assert found["1"] == pytest.approx(-1.5e-3, abs=1e-6)
     assert found["out"] == pytest.approx(0.7e-3, abs=1e-6)
 
@@ -87,7 +87,7 @@ def test_release_errors_of_a_short_run_fail(tmp_path):
     one = modes(1.25, -1.5e-3, 0.0, count=count)
     record = cancel.read_release(release_record(tmp_path / "release.txt", one, one))
     with pytest.raises(SystemExit, match="fewer than"):
-        cancel.release_errors(record, POLE)
+        cancel.release_errors(record, COUNTS)
 
 
 def test_hand_figure_of_the_vo_probe(tmp_path):
