@@ -141,7 +141,7 @@ Auto-zero in normal operation
 
 The op-amp cancels its own input offset through a nulling input. A small nfet pair M14 and M15 (W/L 1/15) with its own tail of four repeated units M16 feeds the first stage's outputs d1 and o1. Its transconductance is about a third to a quarter of the main pair's: the stored difference of the nulling bench on the schematic is 3.2 times the injected offset at tt and 3.6 times at ss_cold. Its gates sit on two MIM stores C2 and C3 (15.7 um square, about 0.5 pF each, bottom plates on vss).
 
-While az is high, the section shorts the inputs (x joined to vcm), the out-side store is joined to out and the vcm-side store to vcm, and the nulling loop drives out until the first stage is balanced. The stored difference then cancels the offset of both pairs and of the mirror. When az falls the op-amp works as before, with the correction held on the stores for the whole active period.
+While az is high, the section shorts the inputs (x joined to vcm), the out-side store is joined to out and the vcm-side store to vcm, and the nulling loop drives out until the first stage is balanced. The stored difference then cancels the offset of both pairs and of the mirror. When az falls the op-amp works as before, with the correction held on the stores. At 125 C the stores droop towards vdd, and with a real offset the correction fails within 1 s at ss_hot and ff_hot and the op-amp's whole offset returns (Hold of the stores). Enable the block again, which runs a fresh nulling, before then.
 
 Each store is reached through a storage pfet (M17, M18, in the ordinary n-well at vdd) and a far transmission gate (M19 to M22). The middle node between them is held at vcm by M23 and M24 while the switches are open, so that the storage pfet's channel sees at most the stored correction. The storage pfets open first, on the fall of aze, and the far gates open and the holds close 0.2 us later, on the fall of az. Of three orders tried at 25 mV of either sign at every corner on the schematic, this one left the smallest residual (34 uV, against 57 uV with every switch on az and 76 uV with the far gate first).
 
@@ -253,7 +253,7 @@ Every figure below comes from ``signoff sim signoff/scf_bump.toml BENCH -j 1 --s
      - not run
      - not run
      - -0.049
-   * - Hold time to 1 mV (ms, capped at 1000)
+   * - Hold time to 1 mV, no mismatch (ms, capped at 1000)
      - none
      - 1000
      - 1000
@@ -278,6 +278,8 @@ Hold of the stores
 ------------------
 
 The kit's junction leakage has no mismatch and does not vary with reverse bias, so the simulated hold shows only the common-mode droop of the stores, never their differential leakage. The differential leakage is not simulated. The common-mode droop still moves the residual, because the two stores' capacitances differ after extraction: store_cm has 42.75 fF of wiring capacitance and store_out 41.68 fF, 1.07 fF apart, mostly to vss (a Magic extraction of the drawn cell with signoff's settings, outside CI). With equal leakage, the smaller store moves faster. In an extracted hold run at ff_hot (dummies then on aze), setting both stores' wiring capacitance alike turned the 20 ms change from -0.055 mV to +0.012 mV, and giving the dummies their drawn junction area instead of the extracted one (``aloe:extraction:dummy_diffusion``) halved it to -0.029 mV. The same difference sets the hold time of 405 ms at ff_hot.
+
+The hold times of the table are measured without mismatch, where the stores hold almost no difference and nothing returns as they droop. With a real offset both stores droop towards vdd until they clamp there, the stored difference collapses, and the op-amp's whole offset returns. A run outside CI on the extracted op-amp with mismatch samples (nulled for 44 us, then a buffer at vcm for 1 s) showed this at ss_hot and ff_hot, and no such loss at tt.
 
 Auto-zero in power-down
 -----------------------
@@ -373,14 +375,14 @@ Every figure below comes from the same runs as the auto-zero figures (benches ``
      - 89.2
      - 89.3
      - 83.6
-   * - Phase margin (deg)
+   * - Phase margin, series source at out (deg)
      - at least 55
      - 62.1
      - 65.3
      - 61.8
      - 58.4
      - 62.0
-   * - Loop unity-gain frequency (kHz)
+   * - Loop unity-gain frequency, series source at out (kHz)
      - none
      - 247
      - 171
@@ -409,7 +411,7 @@ Every figure below comes from the same runs as the auto-zero figures (benches ``
      - 0.081
      - 0.417
 
-The bars are the plan's op-amp bounds, entered as stretch rows of signoff/scf_bump.toml, so they are printed and do not gate the sign-off. The worst corner is ss_hot for gain (83.2 dB), ff_cold for phase margin (58.4 degrees) and ff_hot for offset (0.23 mV).
+The bars are the plan's op-amp bounds, entered as stretch rows of signoff/scf_bump.toml, so they are printed and do not gate the sign-off. The worst corner is ss_hot for gain (83.2 dB), ff_cold for phase margin (58.4 degrees) and ff_hot for offset (0.23 mV). The phase margin and unity-gain frequency come from a series source at out, which overstates the margin, because the second stage's output impedance is not small against the 3 pF load. Broken at the gates of the input pair instead, as benches/section_loop.py breaks the sections' loops, the same network fails the 55-degree bar at ff_cold (a run outside CI on the extracted op-amp).
 
 As a hand check of the unity-gain frequency, each input device carries 0.25 uA in moderate inversion, which gives a transconductance of about 5 uS. With the Miller capacitor at about 1.27 pF (625 um2 at 2 fF/um2 plus the perimeter) and a feedback factor of 0.5, the loop crosses unity near 310 kHz. The simulated 247 kHz at tt is within 25 % of this, and the feedback factor falls a little below 0.5 with the input capacitance. The nulling loop's crossover is checked the same way in tests/test_azbenches.py: gm of M14 over 2 pi C1 gives 190 kHz at tt on the schematic against 173 kHz from benches/opamp_azloop.py.
 

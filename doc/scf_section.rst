@@ -78,13 +78,13 @@ Ports
      - 3.3 V nominal and ground
    * - vcm
      - input
-     - Mid-supply reference, the op-amp's non-inverting input
+     - Mid-supply reference, the op-amp's non-inverting input. During the preset C2 couples vo into vcm. vcm must therefore come from a buffer whose output impedance stays below the plan's bound up to the sections' loop crossover and which sources and sinks the preset's charge (the plan, section "Bias and mid-supply"). A divider with decoupling is not enough.
    * - vi
      - input
      - Section input
    * - vo
      - output
-     - Op-amp output
+     - Op-amp output. vo steps at the start of every p1 and is valid late in p1, before p1e falls, where the settle, release and start-up figures are read.
    * - ibias
      - input
      - Bias current of the op-amp, 0.25 uA in the benches

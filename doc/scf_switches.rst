@@ -328,7 +328,7 @@ Every figure below comes from one sign-off run, ``signoff run signoff/scf_bump.t
 The benches are benches/switch_tgate.sp, benches/switch_x.sp and benches/switch_xd.sp:
 
 - The on-resistance is 10 mV over the current through the closed switch. The transmission gate is swept from vdd/2 - 1.25 V to vdd/2 + 1.25 V in 10 mV steps and the worst value is reported. The x-side switches are measured at vcm = vdd/2.
-- The injected charge is the charge that enters the 100 fF capacitor on x (on a for the gate) when the switch opens at vcm with 1 ns edges. The far end has another 100 fF, or sits on vcm where stated. For a dummied cell, the pair opens the switch and closes the dummy together, and the switch alone is the same cell with the dummy's gate held at vdd.
+- The injected charge is the charge that enters the 100 fF capacitor on x (on a for the gate) when the switch opens at vcm with 1 ns edges. The far end has another 100 fF, or sits on vcm where stated. Each sampled node is tied to vcm only through 1 TOhm. At ss_hot and ff_hot the junction leakage therefore holds the nodes far from vcm before the edge, and the hot-corner charges are not those of a switch opening at vcm. For a dummied cell, the pair opens the switch and closes the dummy together, and the switch alone is the same cell with the dummy's gate held at vdd.
 - The leakage is the current into both ends of the open switch, each held at vcm. It is positive into the nodes, so the nfet junction of the gate gives a negative figure. ngspice adds gmin across every junction, which is 1.65 pA at vcm with the default, so the benches set gmin to 1e-16 S.
 
 Transmission gate ``scf_tgate``:
