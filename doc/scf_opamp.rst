@@ -141,7 +141,7 @@ Auto-zero in normal operation
 
 The op-amp cancels its own input offset through a nulling input. A small nfet pair M14 and M15 (W/L 1/15) with its own tail of four repeated units M16 feeds the first stage's outputs d1 and o1. Its transconductance is about a third to a quarter of the main pair's: the stored difference of the nulling bench on the schematic is 3.2 times the injected offset at tt and 3.6 times at ss_cold. Its gates sit on two MIM stores C2 and C3 (15.7 um square, about 0.5 pF each, bottom plates on vss).
 
-While az is high, the section shorts the inputs (x joined to vcm), the out-side store is joined to out and the vcm-side store to vcm, and the nulling loop drives out until the first stage is balanced. The stored difference then cancels the offset of both pairs and of the mirror. When az falls the op-amp works as before, with the correction held on the stores. At 125 C the stores droop towards vdd, and with a real offset the correction fails within 1 s at ss_hot and ff_hot and the op-amp's whole offset returns (Hold of the stores). Enable the block again, which runs a fresh nulling, before then.
+While az is high, the section shorts the inputs (x joined to vcm), the out-side store is joined to out and the vcm-side store to vcm, and the nulling loop drives out until the first stage is balanced. The stored difference then cancels the offset of both pairs and of the mirror. When az falls the op-amp works as before, with the correction held on the stores. With a real offset the correction fails within 1 s at ss_hot and ff_hot (Hold of the stores). Enable the block again, which runs a fresh nulling, before then.
 
 Each store is reached through a storage pfet (M17, M18, in the ordinary n-well at vdd) and a far transmission gate (M19 to M22). The middle node between them is held at vcm by M23 and M24 while the switches are open, so that the storage pfet's channel sees at most the stored correction. The storage pfets open first, on the fall of aze, and the far gates open and the holds close 0.2 us later, on the fall of az. Of three orders tried at 25 mV of either sign at every corner on the schematic, this one left the smallest residual (34 uV, against 57 uV with every switch on az and 76 uV with the far gate first).
 
